@@ -1,0 +1,2 @@
+buf placeholder
+.end

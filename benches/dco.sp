@@ -1,0 +1,2 @@
+dco placeholder
+.end

@@ -1,0 +1,2 @@
+dtc placeholder
+.end

@@ -1,0 +1,2 @@
+mmd placeholder
+.end

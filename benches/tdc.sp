@@ -1,0 +1,2 @@
+tdc placeholder
+.end
