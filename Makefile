@@ -1,0 +1,80 @@
+# Eurilo build
+
+VERILATOR ?= verilator
+OPENVAF   ?= openvaf
+NGSPICE   ?= ngspice
+PYTHON    ?= python3
+JOBS      ?= 2
+
+# Headers that ngspice installs for d_cosim shims (cmtypes.h, cosim.h)
+NGSPICE_COSIM_INCLUDE ?= /usr/local/share/ngspice/scripts/src
+
+BUILD      := build
+COSIM_DIR  := $(BUILD)/cosim
+OSDI_DIR   := $(BUILD)/osdi
+LOOP_DIR   := $(BUILD)/behav-loop
+
+RTL_SOURCES   := $(wildcard rtl/*.sv)
+BEHAV_SOURCES := $(wildcard model/behav/*.sv)
+SHIM          := model/cosim/eurilo_cosim_shim.cpp
+
+LOOP_SO   := $(COSIM_DIR)/eurilo_loop_cosim.so
+BLOCKS_SO := $(COSIM_DIR)/eurilo_blocks_behav.so
+DCO_OSDI  := $(OSDI_DIR)/eurilo_dco_behav.osdi
+
+# Build a shared library for d_cosim: the "executable" is linked with -shared.
+# d_cosim loads every library with RTLD_GLOBAL, so each one keeps its symbols
+# hidden and bound to itself, and two Verilated models never share one copy
+# of the Verilator runtime.
+VERILATE_SO = $(VERILATOR) --cc --exe --build -j $(JOBS) \
+	-CFLAGS "-fPIC -O2 -fvisibility=hidden -fvisibility-inlines-hidden" \
+	-CFLAGS "-I$(abspath $(NGSPICE_COSIM_INCLUDE))" \
+	-LDFLAGS "-shared -Wl,-Bsymbolic"
+
+.PHONY: all cosim osdi behav-loop check clean
+
+all: cosim osdi
+
+cosim: $(LOOP_SO) $(BLOCKS_SO)
+
+osdi: $(DCO_OSDI)
+
+$(LOOP_SO): $(RTL_SOURCES) model/cosim/eurilo_loop_cosim.sv $(SHIM)
+	@echo "building $@"
+	@mkdir -p $(COSIM_DIR)
+	rm -rf $(COSIM_DIR)/loop_obj
+	$(VERILATE_SO) --prefix Vloop --Mdir $(COSIM_DIR)/loop_obj -o ../$(notdir $@) \
+		-CFLAGS "-DVL_MODEL=Vloop -DIN_WIDTH=20 -DOUT_WIDTH=25" \
+		--top-module eurilo_loop_cosim $^ > $(COSIM_DIR)/loop_build.log
+	@echo "built $@"
+
+$(BLOCKS_SO): $(BEHAV_SOURCES) $(SHIM)
+	@echo "building $@"
+	@mkdir -p $(COSIM_DIR)
+	rm -rf $(COSIM_DIR)/blocks_obj
+	$(VERILATE_SO) --prefix Vblocks --timing --no-sched-zero-delay \
+		--Mdir $(COSIM_DIR)/blocks_obj -o ../$(notdir $@) \
+		-CFLAGS "-DVL_MODEL=Vblocks -DWITH_TIMING -DIN_WIDTH=13 -DOUT_WIDTH=20" \
+		--top-module eurilo_blocks_behav $^ > $(COSIM_DIR)/blocks_build.log
+	@echo "built $@"
+
+$(DCO_OSDI): model/va/eurilo_dco_behav.va
+	@echo "building $@"
+	@mkdir -p $(OSDI_DIR)
+	$(OPENVAF) $< -o $@
+
+# Two loops of 2.5 us each, about 75 s of CPU
+behav-loop: cosim osdi
+	@mkdir -p $(LOOP_DIR)
+	@echo "running benches/loop_behav.sp"
+	{ $(NGSPICE) -b benches/loop_behav.sp 2>&1; echo "ngspice_exit $$?"; } | tee $(LOOP_DIR)/loop_behav.log
+	@grep -q "^ngspice_exit 0" $(LOOP_DIR)/loop_behav.log
+	@grep -q "^cpu_seconds = " $(LOOP_DIR)/loop_behav.log
+	@echo "figures:"
+	@grep -E "^[a-z_]+ = " $(LOOP_DIR)/loop_behav.log
+
+check: cosim osdi
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(COSIM_DIR) $(OSDI_DIR) $(LOOP_DIR)

@@ -1,0 +1,56 @@
+// DTC code path
+
+module eurilo_dtc_path (
+    input  logic        clk,
+    input  logic        ref_clk,
+    input  logic        reset,
+    input  logic [15:0] gain,
+    input  logic [15:0] residue,
+    output logic [6:0]  code
+);
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [31:0]        product;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic signed [25:0] target;
+    logic signed [25:0] shaped;
+    logic [25:0]        biased;
+    logic [9:0]         rounded;
+    logic signed [16:0] error;
+    logic signed [16:0] error_next;
+    logic [6:0]         code_next;
+    logic [6:0]         code_early;
+
+    // Scale the residue to DTC steps (Q8.16)
+    assign product = gain * residue;
+    assign target  = $signed({2'b00, product[31:8]});
+
+    // Add the last rounding error
+    assign shaped = target + 26'(error);
+
+    // Round to the nearest step
+    assign biased     = unsigned'(shaped + 26'sd32768);
+    assign rounded    = biased[25:16];
+    assign error_next = $signed({1'b0, biased[15:0]}) - 17'sd32768;
+
+    // Clamp to the DTC range
+    assign code_next = (rounded > 10'd127) ? 7'd127 : rounded[6:0];
+
+    // Compute one fb cycle ahead
+    always_ff @(posedge clk) begin
+        if (reset) begin
+            code_early <= '0;
+            error      <= '0;
+        end else begin
+            code_early <= code_next;
+            error      <= error_next;
+        end
+    end
+
+    // Retime on the falling reference edge. The DTC load then never changes
+    // while a rising reference edge is in flight, and the word crosses with
+    // half a reference period of margin and no logic in the path.
+    always_ff @(negedge ref_clk)
+        code <= code_early;
+
+endmodule

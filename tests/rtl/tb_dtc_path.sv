@@ -1,0 +1,134 @@
+// DTC code path testbench
+
+`timescale 1ns / 1ps
+
+module tb_dtc_path;
+
+    logic        clk = 1'b0;
+    logic        ref_clk = 1'b0;
+    logic        reset = 1'b1;
+    logic [15:0] gain = '0;
+    logic [15:0] residue = '0;
+    logic [6:0]  code;
+
+    int    passed = 0;
+    int    failed = 0;
+    int    bad_edges = 0;
+    real   last_fall = -1.0;
+    real   target = 0.0;
+    logic [31:0] lfsr = 32'h1234_5678;
+
+    eurilo_dtc_path dut (
+        .clk     (clk),
+        .ref_clk (ref_clk),
+        .reset   (reset),
+        .gain    (gain),
+        .residue (residue),
+        .code    (code)
+    );
+
+    task automatic check(input string name, input bit ok, input string detail);
+        if (ok) begin
+            passed++;
+            $display("PASS %s", name);
+        end else begin
+            failed++;
+            $display("FAIL %s: %s", name, detail);
+        end
+    endtask
+
+    // Run one reference cycle: rising ref at 0, fb 1 ns later, falling ref
+    // at 5 ns. The residue changes just after fb, as the modulator's does.
+    // The target is the product latched at this fb edge, which the code
+    // must carry from the falling edge on.
+    task automatic cycle(input logic [15:0] next_residue);
+        ref_clk = 1'b1;
+        #1 clk = 1'b1;
+        target = real'(gain) * real'(residue) / 16777216.0;
+        #0.5 residue = next_residue;
+        #3.5 ref_clk = 1'b0;
+        #1 clk = 1'b0;
+        #4;
+    endtask
+
+    function automatic logic [15:0] next_random();
+        lfsr = {lfsr[30:0], lfsr[31] ^ lfsr[21] ^ lfsr[1] ^ lfsr[0]};
+        return lfsr[15:0];
+    endfunction
+
+    // Record every code change and when it happened
+    always @(code) begin
+        if ($realtime != last_fall)
+            bad_edges++;
+    end
+
+    always @(negedge ref_clk)
+        last_fall = $realtime;
+
+    // Hold one product and compare the mean code with it
+    task automatic constant_case(input logic [15:0] set_gain, input logic [15:0] set_residue,
+                                 input int cycles, input string name);
+        real sum;
+        real expected;
+        gain = set_gain;
+        residue = set_residue;
+        repeat (4)
+            cycle(set_residue);
+        expected = real'(set_gain) * real'(set_residue) / 16777216.0;
+        if (expected > 127.0)
+            expected = 127.0;
+        sum = 0.0;
+        for (int k = 0; k < cycles; k++) begin
+            cycle(set_residue);
+            sum += real'(code);
+        end
+        check(name, sum / cycles > expected - 0.01 && sum / cycles < expected + 0.01,
+              $sformatf("mean code %0.4f, expected %0.4f", sum / cycles, expected));
+    endtask
+
+    initial begin
+        $display("INFO reset");
+        repeat (3)
+            cycle('0);
+        reset = 1'b0;
+
+        // Random residues at the typical gain
+        $display("INFO random residues, gain 68.1");
+        begin
+            real error;
+            real error_sum;
+            real worst;
+            gain = 16'd17433;
+            cycle(next_random());
+            error_sum = 0.0;
+            worst = 0.0;
+            for (int k = 0; k < 20000; k++) begin
+                cycle(next_random());
+                error = real'(code) - target;
+                error_sum += error;
+                if (error > worst)
+                    worst = error;
+                if (-error > worst)
+                    worst = -error;
+            end
+            check("within_one_step", worst <= 1.0,
+                  $sformatf("worst |code - gain x residue| %0.3f", worst));
+            check("mean_error", error_sum / 20000.0 > -0.01 && error_sum / 20000.0 < 0.01,
+                  $sformatf("mean error %0.4f", error_sum / 20000.0));
+        end
+
+        // A fixed fraction of a step must come out on average, not rounded
+        $display("INFO constant products");
+        constant_case(16'd17433, 16'd9868, 4000, "error_feedback_fraction");
+        constant_case(16'd7168, 16'd26624, 4000, "error_feedback_eighths");
+        constant_case(16'hFFFF, 16'hFFFF, 200, "clamp_high");
+        constant_case(16'd0, 16'hFFFF, 200, "gain_zero");
+
+        check("falling_edge_only", bad_edges == 0,
+              $sformatf("%0d code changes away from a falling ref_clk edge", bad_edges));
+
+        $display("SUMMARY passed=%0d failed=%0d", passed, failed);
+        $finish(0);
+    end
+
+endmodule
