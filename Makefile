@@ -31,7 +31,7 @@ VERILATE_SO = $(VERILATOR) --cc --exe --build -j $(JOBS) \
 	-CFLAGS "-I$(abspath $(NGSPICE_COSIM_INCLUDE))" \
 	-LDFLAGS "-shared -Wl,-Bsymbolic"
 
-.PHONY: all cosim osdi behav-loop check clean
+.PHONY: all setup cosim osdi behav-loop test signoff check loop tables clean
 
 all: cosim osdi
 
@@ -73,8 +73,26 @@ behav-loop: cosim osdi
 	@echo "figures:"
 	@grep -E "^[a-z_]+ = " $(LOOP_DIR)/loop_behav.log
 
-check: cosim osdi
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: setup cosim osdi
 	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/, whole; an open row is listed in signoff/pending
+signoff: setup cosim osdi
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; signoff run $$config; done
+	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending
+
+check: test signoff
+
+# Whole transistor loop at the typical corner
+loop: setup cosim
+	signoff sim signoff/eurilo.toml loop --corner tt
+
+tables:
+	$(PYTHON) model/sizing.py
 
 clean:
 	rm -rf $(COSIM_DIR) $(OSDI_DIR) $(LOOP_DIR)

@@ -1,7 +1,12 @@
-* eurilo_coil placeholder
+* Eurilo tank coil
 .subckt eurilo_coil ta tb vss
-rph0 ta vss 1g
-cph0 ta vss 1f
-rph1 tb vss 1g
-cph1 tb vss 1f
+
+* series branch, Q 10 at 2.95 GHz
+ls ta mid 1.5n
+rs mid tb 2.78
+
+* terminal capacitance of the spiral
+cpa ta vss 60f
+cpb tb vss 60f
+
 .ends eurilo_coil

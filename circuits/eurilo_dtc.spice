@@ -1,21 +1,144 @@
-* eurilo_dtc placeholder
+* Eurilo DTC
+
 .subckt eurilo_dtc vdd vss in code6 code5 code4 code3 code2 code1 code0 out
-rph2 in vss 1g
-cph2 in vss 1f
-rph3 code6 vss 1g
-cph3 code6 vss 1f
-rph4 code5 vss 1g
-cph4 code5 vss 1f
-rph5 code4 vss 1g
-cph5 code4 vss 1f
-rph6 code3 vss 1g
-cph6 code3 vss 1f
-rph7 code2 vss 1g
-cph7 code2 vss 1f
-rph8 code1 vss 1g
-cph8 code1 vss 1f
-rph9 code0 vss 1g
-cph9 code0 vss 1f
-rph10 out vss 1g
-cph10 out vss 1f
+
+* Buffer the input
+xinn in_n in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinp in_n in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlaunchn launch in_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xlaunchp launch in_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
+cwlaunch launch vss 3f ; wire estimate
+
+* Drive the ramp
+* 1.74 um sets the ramp current: full scale 427 ps at ff, 698 ps at tt (own sweep, first cut from
+* inverter_slope.csv, Wn 1.68 um, 1.15 ps/fF at tt over 20 to 200 fF)
+xrampn ramp launch vss vss sky130_fd_pr__nfet_01v8 w=1.74 l=0.15 ad=0.5046 as=0.5046 pd=4.06 ps=4.06
+* 16 um brings ramp back to vdd within the 5 ns low phase at ss with every bit selected. With 8 um
+* the top codes started short of vdd and the peak INL at ss was 8.9 ps.
+xrampp ramp launch vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+cwramp ramp vss 20f ; wire estimate across the array
+
+* Add fixed load, 64 units
+* The fixed load narrows the range of ramp slopes that the restoring stage sees and so halves its
+* slope-dependent bow (peak INL at tt 0.60 ps with it, 1.12 ps without).
+* Its bottom plate sits on vss, so it needs no bottom-plate estimate.
+xcapfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=64 m=64
+
+* Switch the load
+* A selected plate is held at vss by xground. An unselected plate is tied to ramp by xtie, so it
+* keeps no charge from one cycle to the next. The tie nfet conducts only below vdd minus its
+* threshold, so for most of the falling ramp the plate simply follows and no switch resistance
+* shows in the delay. Bottom plates face ramp, which leaves only junctions on the plate node and
+* turns the bottom-plate parasitic into fixed load.
+* The select drivers scale with the unit count like the switches. The plates couple into the
+* select lines, and with a minimum driver on every bit, bit 6 came out about 2 ps too heavy.
+
+* Select bit 6, 64 units
+xcode6n code_n6 code6 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
+xcode6p code_n6 code6 vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82
+xsel6n sel6 code_n6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=64 m=64
+xsel6p sel6 code_n6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=64 m=64
+xseln6n sel_n6 sel6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=64 m=64
+xseln6p sel_n6 sel6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=64 m=64
+xground6 plate6 sel6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=64 m=64
+xtie6 plate6 sel_n6 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=64 m=64
+xcap6 plate6 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=64 m=64
+cwbottom6 ramp vss 52.48f ; bottom plate, 15% of the MIM
+cwplate6 plate6 vss 6.4f ; wire estimate
+cwsel6 sel6 vss 19.2f ; wire estimate
+
+* Select bit 5, 32 units
+xcode5n code_n5 code5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcode5p code_n5 code5 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
+xsel5n sel5 code_n5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32
+xsel5p sel5 code_n5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=32 m=32
+xseln5n sel_n5 sel5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32
+xseln5p sel_n5 sel5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=32 m=32
+xground5 plate5 sel5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=32 m=32
+xtie5 plate5 sel_n5 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32
+xcap5 plate5 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=32 m=32
+cwbottom5 ramp vss 26.24f ; bottom plate, 15% of the MIM
+cwplate5 plate5 vss 3.2f ; wire estimate
+cwsel5 sel5 vss 9.6f ; wire estimate
+
+* Select bit 4, 16 units
+xcode4n code_n4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcode4p code_n4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xsel4n sel4 code_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
+xsel4p sel4 code_n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16
+xseln4n sel_n4 sel4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
+xseln4p sel_n4 sel4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16
+xground4 plate4 sel4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16
+xtie4 plate4 sel_n4 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
+xcap4 plate4 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=16 m=16
+cwbottom4 ramp vss 13.12f ; bottom plate, 15% of the MIM
+cwplate4 plate4 vss 1.6f ; wire estimate
+cwsel4 sel4 vss 4.8f ; wire estimate
+
+* Select bit 3, 8 units
+xcode3n code_n3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcode3p code_n3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel3n sel3 code_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
+xsel3p sel3 code_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8
+xseln3n sel_n3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
+xseln3p sel_n3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8
+xground3 plate3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8
+xtie3 plate3 sel_n3 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
+xcap3 plate3 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=8 m=8
+cwbottom3 ramp vss 6.56f ; bottom plate, 15% of the MIM
+cwplate3 plate3 vss 0.8f ; wire estimate
+cwsel3 sel3 vss 2.4f ; wire estimate
+
+* Select bit 2, 4 units
+xcode2n code_n2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcode2p code_n2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel2n sel2 code_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xsel2p sel2 code_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=4 m=4
+xseln2n sel_n2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xseln2p sel_n2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=4 m=4
+xground2 plate2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=4 m=4
+xtie2 plate2 sel_n2 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
+xcap2 plate2 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=4 m=4
+cwbottom2 ramp vss 3.28f ; bottom plate, 15% of the MIM
+cwplate2 plate2 vss 0.4f ; wire estimate
+cwsel2 sel2 vss 1.2f ; wire estimate
+
+* Select bit 1, 2 units
+xcode1n code_n1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcode1p code_n1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel1n sel1 code_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
+xsel1p sel1 code_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2
+xseln1n sel_n1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
+xseln1p sel_n1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2
+xground1 plate1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2
+xtie1 plate1 sel_n1 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
+xcap1 plate1 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=2 m=2
+cwbottom1 ramp vss 1.64f ; bottom plate, 15% of the MIM
+cwplate1 plate1 vss 0.2f ; wire estimate
+cwsel1 sel1 vss 0.6f ; wire estimate
+
+* Select bit 0, 1 unit
+xcode0n code_n0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcode0p code_n0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsel0n sel0 code_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsel0p sel0 code_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xseln0n sel_n0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xseln0p sel_n0 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xground0 plate0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtie0 plate0 sel_n0 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap0 plate0 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1
+cwbottom0 ramp vss 0.82f ; bottom plate, 15% of the MIM
+cwplate0 plate0 vss 0.1f ; wire estimate
+cwsel0 sel0 vss 0.3f ; wire estimate
+
+* Restore the edge
+* A large first stage with a light load keeps its delay nearly independent of the ramp slope.
+xedgen edge ramp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xedgep edge ramp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+xedge_nn edge_n edge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xedge_np edge_n edge vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xoutn out edge_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutp out edge_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwedge edge vss 2f ; wire estimate
+
 .ends eurilo_dtc
