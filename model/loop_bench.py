@@ -190,7 +190,7 @@ def measure_dtc_step(corner, cpu):
     for k in range(1, cycles):
         measures.append("meas tran d%d trig v(ref_clk) val=%.4f rise=%d targ v(dtc_out) val=%.4f rise=%d"
                         % (k, corner.vdd / 2, k + 1, corner.vdd / 2, k + 1))
-    body += (".tran 5p %.3e 0 50p\n.control\nrun\n%s\n" % (edges[-1] + 4e-9, "\n".join(measures))
+    body += (".tran 5p %.3e 0 50p\n.control\nset num_threads=1\nrun\n%s\n" % (edges[-1] + 4e-9, "\n".join(measures))
              + "".join('echo "delay_%d = $&d%d"\n' % (k, k) for k in range(1, cycles))
              + ".endc\n")
     text = run_ngspice(corner, "gain_dtc", body, cpu)
@@ -215,7 +215,7 @@ def measure_dco(corner, coarse, fines, cpu):
     for bit in FINE_BITS:
         body += "v%s s%s 0 0\n" % (bit, bit)
         body += logic_buffer("d" + bit, "s" + bit, bit)
-    lines = [".tran 2p 12n 0 5p", ".control"]
+    lines = [".tran 2p 12n 0 5p", ".control", "set num_threads=1"]
     for run, fine in enumerate(fines):
         for index, bit in enumerate(FINE_BITS):
             level = (fine >> (7 - index)) & 1
@@ -284,7 +284,9 @@ def measure_tdc_step(corner, cpu):
              "xfo fsb 0 0 vdda vdda fb sky130_fd_sc_hd__inv_2\n"
              "xpfd vdda 0 ref fb up dn eurilo_pfd\n"
              "xtdc vdda 0 up dn %s sign done eurilo_tdc\n" % " ".join(Q_BITS))
-    body += ".tran 5p %.3e 0 50p\n.control\nrun\n" % (start + len(intervals) * T_REF)
+    # tap nodes carry less charge than the default tolerance
+    body += ".options chgtol=1e-16\n"
+    body += ".tran 5p %.3e 0 20p\n.control\nset num_threads=1\nrun\n" % (start + len(intervals) * T_REF)
     for k in range(len(intervals)):
         body += "meas tran tdone%d when v(done)=%.4f rise=%d\n" % (k, corner.vdd / 2, k + 1)
         sample = "tdone%d+1n" % k
@@ -343,7 +345,7 @@ def loop_body(corner, presets, edges, stop):
         + ["v(%s)" % pins[b] for b in FINE_BITS + RATIO_BITS]
     body += ".save %s\n" % " ".join(saved)
     body += ".tran 2p %.4e 0 6.5p\n" % stop
-    body += ".control\nrun\nwrite loop.raw %s\n.endc\n" % " ".join(saved)
+    body += ".control\nset num_threads=1\nrun\nwrite loop.raw %s\n.endc\n" % " ".join(saved)
     return body, pins
 
 
@@ -363,7 +365,7 @@ def edges_of(corner, waves, name):
     return waveform.crossings(time_axis, waveform.signal(waves, name), corner.vdd / 2)
 
 
-def conversions(corner, waves, pins, after):
+def conversions(corner, waves, pins, after, least=4):
     """Per fb edge: analog phase error, TDC code, fine code and divider period."""
     time_axis = waveform.signal(waves, "time")
     half = corner.vdd / 2
@@ -372,7 +374,7 @@ def conversions(corner, waves, pins, after):
     clock_edges = edges_of(corner, waves, "v(clk_div)")
     done_edges = edges_of(corner, waves, "v(done)")
     fb_edges = fb_edges[fb_edges > after]
-    if fb_edges.size < 4 or ref_edges.size < 4:
+    if fb_edges.size < least or ref_edges.size < least:
         raise BenchError("too few fb (%d) or reference (%d) edges after %.1f ns"
                          % (fb_edges.size, ref_edges.size, after * 1e9))
 
@@ -479,8 +481,8 @@ def place_reference(corner, presets, dtc_delay0, dtc_step, step, cpu):
 
     # phase error of the open loop on that reference
     open_loop = dict(presets, alpha=0, beta=0)
-    waves, pins = run_loop(corner, "place_ref", open_loop, edges, edges[-1] + 2e-9, cpu)
-    result = conversions(corner, waves, pins, anchor - T_REF / 2)
+    waves, pins = run_loop(corner, "place_ref", open_loop, edges, edges[-1] + 4e-9, cpu)
+    result = conversions(corner, waves, pins, anchor - T_REF / 2, least=2)
     print("  open-loop errors %s ps" % " ".join("%.1f" % (e * 1e12) for e in result["errors"]))
     shift = result["errors"][0] - step
     return edges[0] + shift, float(result["fb"][0])
