@@ -41,7 +41,7 @@ def test_truncated_binary_raw_fails(tmp_path):
 
 def test_garbled_ascii_raw_fails():
     with pytest.raises(w.WaveformError):
-        w.read_raw(CASES / "cut_short_ascii.raw")
+        w.read_raw(CASES / "cut_short_ascii_raw.txt")
 
 
 def test_missing_file_and_signal_fail(tmp_path):
