@@ -67,21 +67,21 @@ end
 
 * Build the interval list
 * One warm-up conversion, two coarse points on each side out to 26 steps, and fine points a
-* third of a step apart out to 21 steps. The fine grid reaches past the 16th threshold by more
+* third of a step apart out to 22 steps. The fine grid reaches past the 16th threshold by more
 * than the PFD offset of a mismatch sample (up to 28 ps at tt), and it avoids zero, where the sign
 * is a toss.
-let fine_points = 126
+let fine_points = 132
 let fine_step = expected/3
 let count = fine_points + 5
 let intervals = vector(count)*0
 let intervals[1] = -26*expected
-let intervals[2] = -23.5*expected
+let intervals[2] = -24*expected
 let j = 0
 while j < fine_points
   let intervals[3+j] = (j - (fine_points - 1)/2)*fine_step
   let j = j + 1
 end
-let intervals[count-2] = 23.5*expected
+let intervals[count-2] = 24*expected
 let intervals[count-1] = 26*expected
 
 * Place the feedback edges
@@ -152,7 +152,7 @@ end
 
 * Drop the warm-up conversion and split the fine points by sign
 let used = vector(count) gt 0
-let fine = used*(abs(measured) lt 21.5*expected*1e12)
+let fine = used*(abs(measured) lt 22.5*expected*1e12)
 let positive = fine*(measured gt 0)
 let negative = fine*(measured lt 0)
 let spacing = fine_step*1e12

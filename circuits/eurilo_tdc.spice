@@ -15,13 +15,13 @@ cw_out out vss 1f
 .ends eurilo_tdc_stop_stage
 
 * Delay one start-line step
-* At two thirds of the stop-stage width it is about 8 ps slower per step at tt, 11 ps at ss and
+* At 0.69 of the stop-stage width it is about 8 ps slower per step at tt, 10.5 ps at ss and
 * 7 ps at ff (own sweep).
 .subckt eurilo_tdc_start_stage in out vdd vss
-xn1 middle in vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-xp1 middle in vdd vdd sky130_fd_pr__pfet_01v8 w=2.12 l=0.15 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
-xn2 out middle vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.3074 as=0.3074 pd=2.7 ps=2.7
-xp2 out middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.12 l=0.15 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+xn1 middle in vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15 ad=0.3219 as=0.3219 pd=2.8 ps=2.8
+xp1 middle in vdd vdd sky130_fd_pr__pfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xn2 out middle vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15 ad=0.3219 as=0.3219 pd=2.8 ps=2.8
+xp2 out middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
 * wire estimates
 cw_middle middle vss 0.5f
 cw_out out vss 1f

@@ -62,8 +62,8 @@ First review
      - In lock the residual is inside one TDC step, so the TDC gain is not 1/step and a large-step bench would not see the real bandwidth.
      - serious
      - The model uses the TDC's measured thresholds, the bandwidth is measured small-signal in lock, the TDC step is about 8 ps at tt.
-     - tdc bench (step at every corner); loop bench uses a step of more than 4 TDC codes; model bandwidth row.
-     - tdc bench and loop step run here; bandwidth row open
+     - tdc bench (step and mean step at every corner); the loop bench starts 45 ps from lock, more than 4 TDC codes; model bandwidth row.
+     - tdc bench and loop bench run here; bandwidth row open
    * - DR-9
      - The DTC code was computed and used within half a reference cycle, too slow at the slow library.
      - serious
@@ -74,13 +74,13 @@ First review
      - The loop bench repeated all block fits and the monitor window would be 6 million ngspice points.
      - moderate
      - The loop bench measures only the gains it needs and starts from preset codes. Long runs go to the event-driven model.
-     - CPU time of each bench printed by CI and listed in the README.
-     - run here
+     - The loop bench prints cpu_seconds, and its cost is recorded in the notes on the loop's CPU time.
+     - run here; the settling runs at ss and ff wait for the settle bench
    * - DR-11
      - With no strobe, a TDC code read at fb plus clock insertion mixes stages of two conversions.
      - moderate
      - The TDC raises done after its last stop tap, the code is registered on done and read at the next fb edge. The latency is in the coefficient script.
-     - tdc bench with conversions one reference period apart; loop bench ten-cycle run (loop_sign).
+     - tdc bench (every conversion one reference period after the last, with late_codes and rearm_errors); RTL test of the capture; loop bench (loop_sign).
      - run here
    * - DR-12
      - Multi-bit words crossing by two-flop synchronizers, and NINT and NFRAC written separately, give transient wrong ratios.

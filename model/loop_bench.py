@@ -40,7 +40,7 @@ COARSE_GUESS = {"tt": 12, "ss": 9, "ff": 15}
 SETTLE_CORNERS = ("tt",)
 STEP_SETTLE = 45e-12
 STEP_SHORT = 40e-12
-SETTLE_CYCLES = 45
+SETTLE_CYCLES = 35
 SHORT_CYCLES = 12
 
 # fb periods from a ratio command to the period that it sets
@@ -400,11 +400,11 @@ def conversions(corner, waves, pins, after, least=4):
     # DCO periods in each fb period, and the ratio commanded just after its start
     periods = waveform.edges_between(clock_edges, fb_edges[:-1], fb_edges[1:])
     commanded = waveform.bus_value(waves, fb_edges[:-1] + 2e-9,
-                                   [pins[b] for b in RATIO_BITS], half) + 16
+                                   ["v(%s)" % pins[b] for b in RATIO_BITS], half) + 16
 
     # fine code in force after each fb edge
     fine = waveform.bus_value(waves, np.minimum(fb_edges + 2e-9, time_axis[-1]),
-                              [pins[b] for b in FINE_BITS], half)
+                              ["v(%s)" % pins[b] for b in FINE_BITS], half)
     return dict(fb=fb_edges, errors=errors, codes=codes, has_done=has_done,
                 periods=periods, commanded=commanded, fine=fine)
 

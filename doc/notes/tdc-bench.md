@@ -8,7 +8,7 @@ You run it at one corner with `signoff sim signoff/eurilo.toml tdc --corner tt -
 
 The reference stays at 100 MHz. The control block places one feedback edge in every 10 ns cycle, so every cycle holds one conversion. The interval is taken at the PFD inputs as the fb crossing minus the ref crossing at vdd/2, so it is positive when the feedback is late and up rises first.
 
-The sweep is set in expected steps E, which the bench takes from the corner supply (8.0 ps at 1.8 V, 10.8 ps at 1.71 V, 7.1 ps at 1.89 V). After one warm-up conversion it runs 126 fine points E/3 apart from -20.8 E to +20.8 E, plus coarse points at ±23.5 E and ±26 E. The fine grid reaches past the 16th threshold even when a mismatch sample moves the PFD zero by 28 ps, and it steps over zero, where the sign mutex has no right answer. A wrong E only changes the resolution and the range of the sweep, and the figures show it.
+The sweep is set in expected steps E, which the bench takes from the corner supply (8.0 ps at 1.8 V, 10.8 ps at 1.71 V, 7.1 ps at 1.89 V). After one warm-up conversion it runs 132 fine points E/3 apart from -21.8 E to +21.8 E, plus coarse points at ±24 E and ±26 E. The fine grid reaches past the 16th threshold even when a mismatch sample moves the PFD zero by 28 ps, and it steps over zero, where the sign mutex has no right answer. A wrong E only changes the resolution and the range of the sweep, and the figures show it.
 
 Each conversion is decoded twice. The first sample is taken 100 ps before done rises, as a register clocked by done would take it. The second is taken 2 ns after done.
 
@@ -50,4 +50,4 @@ The runs below were made with `signoff sim signoff/eurilo.toml tdc --corner tt,s
 
 ## CPU time
 
-The bench misses its target of 1 to 3 minutes a corner by a factor of three to four. A conversion costs about 500 time points at about 10 ms each, and the time step cannot be relaxed (see tdc-simulation-cost.md). Placing each threshold to a third of a step on both signs, with room for the PFD offset, needs 131 conversions.
+The bench misses its target of 1 to 3 minutes a corner by a factor of three to four. A conversion costs about 500 time points at about 10 ms each, and the time step cannot be relaxed (see tdc-simulation-cost.md). Placing each threshold to a third of a step on both signs, with room for the PFD offset, needs 137 conversions.
