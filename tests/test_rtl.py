@@ -97,7 +97,7 @@ def run_bench(name, rtl_dir, work_dir):
     image = work_dir / f"{name}.vvp"
     print(f"compiling {name} against {rtl_dir}")
     subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), str(BENCH_DIR / f"{name}.sv")]
+        ["iverilog", "-g2012", "-I", str(BENCH_DIR), "-o", str(image), str(BENCH_DIR / f"{name}.sv")]
         + [str(rtl_dir / source) for source in sources],
         check=True, capture_output=True, text=True,
     )

@@ -15,8 +15,6 @@ module tb_loop;
     logic [7:0]  fine;
     logic [4:0]  coarse;
 
-    int passed = 0;
-    int failed = 0;
 
     eurilo_loop dut (
         .clk           (clk),
@@ -38,15 +36,7 @@ module tb_loop;
         .coarse        (coarse)
     );
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
+    `include "check.svh"
 
     // Run one reference cycle: ref rises, fb follows 1 ns later, the TDC
     // raises done 1.2 ns after fb when asked to, ref falls at 5 ns

@@ -16,8 +16,6 @@ module tb_loop_filter;
     logic [7:0]        fine;
     logic [4:0]        coarse;
 
-    int passed = 0;
-    int failed = 0;
 
     // Reference model state: integrator in 1/8192 fine codes
     longint model_integrator;
@@ -43,15 +41,7 @@ module tb_loop_filter;
         .coarse        (coarse)
     );
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
+    `include "check.svh"
 
     function automatic longint floor_divide(input longint value, input longint divisor);
         longint quotient;

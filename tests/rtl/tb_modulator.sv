@@ -11,8 +11,6 @@ module tb_modulator;
     logic [3:0]  p;
     logic [15:0] residue;
 
-    int passed = 0;
-    int failed = 0;
 
     eurilo_modulator dut (
         .clk     (clk),
@@ -23,15 +21,7 @@ module tb_modulator;
         .residue (residue)
     );
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
+    `include "check.svh"
 
     task automatic tick;
         #5 clk = 1'b1;

@@ -12,8 +12,6 @@ module tb_tdc_capture;
     logic signed [6:0] error;
     logic              valid;
 
-    int passed = 0;
-    int failed = 0;
 
     eurilo_tdc_capture dut (
         .clk   (clk),
@@ -25,15 +23,7 @@ module tb_tdc_capture;
         .valid (valid)
     );
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
+    `include "check.svh"
 
     // Run one reference cycle: fb at 0, a conversion 1 ns later when asked
     // for, and the decoded word read just before the next fb edge
