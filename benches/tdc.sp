@@ -1,7 +1,7 @@
 Eurilo PFD and TDC testbench
 
 * Tighten the charge tolerance
-* With the default the steps grow to 100 ps on the lines and the taps move by several
+* With the default the steps grow to 100 ps on the lines and the taps move by tens of
 * picoseconds. At 1e-16 they stay within 0.5 ps of a 1 ps fixed-step run.
 .options chgtol=1e-16 bypass=1 klu
 

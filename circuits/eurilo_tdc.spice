@@ -15,8 +15,8 @@ cw_out out vss 1f
 .ends eurilo_tdc_stop_stage
 
 * Delay one start-line step
-* At 0.69 of the stop-stage width it is about 8 ps slower per step at tt, 10.5 ps at ss and
-* 7 ps at ff (own sweep).
+* At 0.69 of the stop-stage width the mean step is 8.0 ps at tt, 10.6 ps at ss and 7.2 ps at ff
+* (tdc bench).
 .subckt eurilo_tdc_start_stage in out vdd vss
 xn1 middle in vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15 ad=0.3219 as=0.3219 pd=2.8 ps=2.8
 xp1 middle in vdd vdd sky130_fd_pr__pfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
@@ -54,9 +54,9 @@ cw_stop stop_grant_b vss 0.5f
 .ends eurilo_tdc_arbiter
 
 * Sharpen an input and delay a copy for the steering gates
-* The six-inverter delay lets the steering selects cross vdd/2 about 60 ps before the late edge
-* arrives at tt. Everything after the sharp tap belongs to one input only, so it is three times as
-* wide as the delay needs, which held the up-to-dn path mismatch near 2 ps (five samples).
+* The six-inverter delay gives the steering selects time to settle before the late edge arrives.
+* Everything after the sharp tap belongs to one input only, so it is three times as wide as the
+* delay needs, which held the up-to-dn path mismatch near 2 ps (five samples).
 .subckt eurilo_tdc_input in sharp late vdd vss
 xn_in in_b in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_in in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

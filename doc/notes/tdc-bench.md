@@ -33,21 +33,40 @@ Note that a code-density threshold is only known to within half a grid step, so 
 
 ## Results
 
-The runs below were made with `signoff sim signoff/eurilo.toml tdc --corner tt,ss,ff --samples 5 -j 2` on the schematics. Each run took about 11 minutes on a shared machine.
+The runs below were made with `signoff sim signoff/eurilo.toml tdc --corner tt,ss,ff --samples 5 -j 2` on the schematics. Each run took 17 to 19 minutes on a machine shared with other simulations.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| step_ps | 10.67 | 14.0 | |
-| step_mean_ps | 8.00 | 10.29 | |
-| step_min_ps | 5.33 | 7.0 | |
-| offset_ps | 0 | 0 | |
-| range_ps | 128.1 | 164.7 | |
-| done_delay_ps | 2265 | 2986 | |
-| sign_errors | 0 | 0 | |
-| late_codes | 0 | 0 | |
-| rearm_errors | 0 | 0 | |
-| power_mw | 0.276 | 0.258 | |
+| step_ps | 10.97 | 14.88 | 9.61 |
+| step_mean_ps | 8.01 | 10.57 | 7.25 |
+| step_min_ps | 5.33 | 7.20 | 4.73 |
+| offset_ps | -0.1 | -3.6 | 0 |
+| range_ps | 128.1 | 169.1 | 116.0 |
+| done_delay_ps | 2147 | 2811 | 1706 |
+| sign_errors | 0 | 0 | 0 |
+| late_codes | 0 | 0 | 0 |
+| rearm_errors | 0 | 0 | 0 |
+| power_mw | 0.470 | 0.441 | 0.505 |
+
+The ss offset is one grid step (E/3 = 3.6 ps) and is within the resolution of the sweep.
+
+The mismatch samples at tt (seeds 1 to 5 of signoff) read as follows. The same command went on to draw samples at ss and ff, and those runs were stopped unfinished.
+
+| Figure | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| step_ps | 16.33 | 10.67 | 21.33 | 13.33 | 13.33 |
+| step_mean_ps | 7.59 | 7.84 | 7.92 | 8.08 | 8.00 |
+| step_min_ps | 2.67 | 2.67 | -0.23 | 5.33 | 2.67 |
+| offset_ps | 11.4 | 13.4 | 0.4 | -7.6 | -0.9 |
+| range_ps | 117.1 | 118.7 | 122.9 | 124.2 | 126.3 |
+| done_delay_ps | 2168 | 2203 | 2216 | 2162 | 2232 |
+| sign_errors | 0 | 0 | 0 | 0 | 0 |
+| late_codes | 0 | 0 | 0 | 0 | 0 |
+| rearm_errors | 0 | 0 | 0 | 0 | 0 |
+| power_mw | 0.470 | 0.470 | 0.470 | 0.471 | 0.470 |
+
+Sample 3 misses the limit of 20 ps on step_ps. Its narrowest code is negative, which means that its sign boundary lies beyond its first threshold on one side. The sign mutex sees the inputs before the per-input delay and steering paths, so their mismatch (up to 4.5 ps in single conversions of the same sample) and the offset of the mutex itself move the sign boundary against the zero of the lines. This was not fixed. A mutex on the two late edges, used only for the sign output, would take the same paths as the lines.
 
 ## CPU time
 
-The bench misses its target of 1 to 3 minutes a corner by a factor of three to four. A conversion costs about 500 time points at about 10 ms each, and the time step cannot be relaxed (see tdc-simulation-cost.md). Placing each threshold to a third of a step on both signs, with room for the PFD offset, needs 137 conversions.
+The bench misses its target of 1 to 3 minutes a corner by a factor of five or more. A conversion costs about 500 time points at about 10 ms each, and the time step cannot be relaxed (see tdc-simulation-cost.md). Placing each threshold to a third of a step on both signs, with room for the PFD offset, needs 137 conversions. If you need a shorter run, raise fine_step to expected/2 and cut fine_points to 88, which keeps the range and makes the error on each code width half as large again.

@@ -9,3 +9,5 @@ The line stages and tap mutexes are now twice as wide, with the start stage at 0
 The PFD offset stays, because the kit cells are fixed. It shifts the sign boundary and all the thresholds together, so it leaves the code widths alone. It does show in offset_ps, range_ps and sign_errors, which take the interval at the PFD inputs, and in the loop it is a static phase offset.
 
 The bench of that run also had a fine grid that ended at 17.5 steps. In a sample with a large PFD offset the last thresholds of one sign fell beyond it, and the code-density estimate then put them at the end of the grid, which reads as a zero-width code. The grid now runs to about 22 steps, so part of the failing figures above belongs to the bench and not to the circuit.
+
+After the resizing the bench still fails in one of the five samples. Sample 3 reads step_ps 21.3 ps and a narrowest code of -0.2 ps, so its sign boundary lies past its first threshold on one side (see tdc-bench.md, Results). The cause named there, the sign mutex sitting ahead of the per-input paths, is an inference from the figures and has not been checked in a run of its own.
