@@ -17,7 +17,7 @@ This release holds the first loop: every analog block as first-cut transistors, 
 
 ## Results
 
-Each figure names the run that made it. All come from schematics with junction areas and estimated wire loads, because no block is drawn yet. The block figures come from `signoff sim signoff/eurilo.toml BENCH --corner CORNER` and the loop figures from the `loop` bench in the same way. The whole-configuration run that CI makes repeats every one of them.
+Each figure names the run that made it. All come from schematics with junction areas and estimated wire loads, because no block is drawn yet. The block figures were read from a whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit f2c042a, and they agree with single runs of each bench (`signoff sim signoff/eurilo.toml BENCH --corner CORNER`). The loop figures come from single runs of the loop bench on commit a083c51, whose fix of the bench's bus names came after that CI run.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -38,11 +38,40 @@ The TDC and loop figures are in the tables below. They are given with the run th
 
 ### TDC
 
-TDC_RESULTS
+The PFD and TDC are measured together by the tdc bench, which sweeps the interval between ref and fb over both signs, one conversion per reference cycle, and locates every threshold by code density on a grid of a third of a step. The bench figures come from `signoff sim signoff/eurilo.toml tdc --corner tt,ss,ff --samples 5` on the committed design, and the mean step in the last row from the loop bench.
+
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Largest code width (ps) | ≤ 20 | 10.97 | 14.88 | 9.61 | schematic, bench tdc |
+| Largest code width over 5 mismatch samples at tt (ps) | ≤ 20 | 10.67 to 21.33 | | | schematic, bench tdc |
+| Mean step (ps) | about 8 at tt (plan) | 8.01 | 10.57 | 7.25 | schematic, bench tdc |
+| Range (ps) | | 128.1 | 169.1 | 116.0 | schematic, bench tdc |
+| done after the later edge (ps) | | 2147 | 2811 | 1706 | schematic, bench tdc |
+| Power of PFD and TDC (mW) | | 0.470 | 0.441 | 0.505 | schematic, bench tdc |
+| Step fitted by the loop bench (ps) | | 8.00 | 10.00 | 6.67 | schematic, bench loop |
+
+Sample 3 of the mismatch run misses the limit (21.33 ps), so the mismatch row is open in `signoff/pending`. Its narrowest code is negative, so the sign boundary sits past the first threshold on one side.
 
 ### Whole loop on transistors
 
-LOOP_RESULTS
+The loop bench (`signoff sim signoff/eurilo.toml loop --corner CORNER`) runs every analog block as transistors and the loop logic through d_cosim, at a ratio of 29.37. It measures the DTC step, the TDC step and the DCO fine gain at its corner, presets the coarse and fine codes and the DTC gain word from them, and computes α and β by the closed form. Two short open-loop runs then place the reference so that the first closed-loop conversion sees the wanted phase error. At tt the loop runs 35 reference cycles from a 45 ps error. At ss and ff it runs 12 cycles from the locked codes with a 40 ps error, which shows the divider count and the sign of the correction but not settling.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| DTC step (ps) | 5.49 | 9.10 | 3.24 | schematic, bench loop |
+| TDC step (ps) | 8.00 | 10.00 | 6.67 | schematic, bench loop |
+| DCO fine gain (kHz per code) | 110.6 | 120.0 | 104.0 | schematic, bench loop |
+| α, β | 2.150, 0.0544 | 2.478, 0.0627 | 1.906, 0.0483 | closed form, bench loop |
+| Coarse and fine preset | 12, 155 | 9, 79 | 15, 125 | schematic, bench loop |
+| Initial phase error (ps) | 45.0 | 40.0 | not reached | schematic, bench loop |
+| Divider periods differing from the command | 0 of 34 | 0 of 11 | not reached | schematic, bench loop |
+| Corrections of the wrong sign | 0 of 28 | 0 of 7 | not reached | schematic, bench loop |
+| Cycles held in lock at the end | 0 | | | schematic, bench loop |
+| TDC rms code in lock (half steps) | 17.42 | | | schematic, bench loop |
+| Analog power (mW) | 12.36 | 10.77 | | schematic, bench loop |
+| CPU (s) | 4168 | 2137 | over 2000 in the first placement run | bench loop |
+
+At tt the loop does not lock. The first error is corrected with the right sign and crosses zero after nine cycles, but the feedback then drifts early to -79 ps while the fine code climbs from 143 to 182, so the DCO in the loop runs faster than the placement runs measured. The cause is open, and lock_typical is listed in `signoff/pending`. At ss the phase error falls from 40 ps to 7 ps in the 12 cycles, and the fine code steps from its preset of 79 to 71 on the first conversion, which is the right sign for a late feedback. At ff the first placement run (25 ns) took more than 2000 s of CPU, about eight times the tt run, so the ten-cycle run cannot finish within the bench's time limit. That corner stays open in `signoff/pending` until the cause is found. The settling run at ss and ff belongs to the settle bench, which is not built yet. Phase noise and random jitter are not given here. The transient has no device noise, so the rms codes above are quantization and residual errors, not random jitter.
 
 ### Crossed corners
 
@@ -91,4 +120,15 @@ Other targets are `make behav-loop` (the behavioural loop, with the Verilog-A DC
 
 ## Bench CPU time
 
-CPU_TABLE
+The CPU time of one run of each bench at one corner was measured on a shared 8-core machine, so the figures are upper bounds. `signoff run` runs the benches in parallel, and the typical loop run sets the length of a whole run.
+
+| Bench | CPU per corner | Note |
+|---|---|---|
+| dco | 3 min | 71 short transients over the coarse and fine codes |
+| dtc | 2.5 min | one transient through all 128 codes |
+| tdc | 17 to 19 min | 137 conversions, at the tight charge tolerance that the tap nodes need |
+| mmd | 7 min | 18 output periods over all 16 ratios |
+| buf | 0.5 min | |
+| loop | 69 min at tt, 36 min at ss | gains, two placement runs, then the loop |
+
+The loop bench prints its own CPU time as cpu_seconds.
