@@ -289,14 +289,12 @@ def measure_tdc_step(corner, cpu):
     body += ".tran 5p %.3e 0 20p\n.control\nset num_threads=1\nrun\n" % (start + len(intervals) * T_REF)
     for k in range(len(intervals)):
         body += "meas tran tdone%d when v(done)=%.4f rise=%d\n" % (k, corner.vdd / 2, k + 1)
-        sample = "tdone%d+1n" % k
         body += "let when%d = tdone%d + 1n\n" % (k, k)
         count = " + ".join("v(%s)" % bit for bit in Q_BITS)
         body += "let count_all = (%s) / %.4f\n" % (count, corner.vdd)
         body += "meas tran count%d find count_all at=$&when%d\n" % (k, k)
         body += "meas tran sign%d find v(sign) at=$&when%d\n" % (k, k)
         body += 'echo "count_%d = $&count%d"\necho "sign_%d = $&sign%d"\n' % (k, k, k, k)
-        del sample
     body += ".endc\n"
     text = run_ngspice(corner, "gain_tdc", body, cpu)
     names = ["count_%d" % k for k in range(len(intervals))] + ["sign_%d" % k for k in range(len(intervals))]
@@ -549,7 +547,6 @@ def main():
         power = waveform.mean_power(time_axis, waveform.signal(waves, "i(vdda)"), corner.vdd,
                                     time_axis[-1] - window, time_axis[-1])
         print("power_mw = %.3f" % (power * 1e3))
-        del k_fine
         return 0
     except (BenchError, waveform.WaveformError) as error:
         print("loop bench failed: %s" % error, file=sys.stderr)
