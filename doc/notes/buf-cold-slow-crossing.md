@@ -12,4 +12,4 @@ These changes were tried at that crossing and none of them made the outputs togg
 | First inverters at Wp = 3 Wn | outputs stuck |
 | Tank coupled through 100 fF into pair gates biased at 0.36 V | outputs stuck, and 56% duty at ss 125 °C |
 
-The buffer was left as it is, because it holds at the three signoff corners and at ff with 125 °C and 1.71 V (47.8% duty, 4.19 mW). The ss, -40 °C case is open.
+The tank is now AC-coupled into an NMOS pair whose gates are biased from a resistor divider, and the first inverters are lvt (buf-redesign.md). At ss and -40 °C the outputs toggle with 49.3% duty at 3.226 GHz (buffer_slow_cold) and the buffer takes 2.93 mW, from the schematic with `signoff sim signoff/eurilo.toml buf --corner ss -j 1`.
