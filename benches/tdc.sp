@@ -65,141 +65,208 @@ if vsup > 1.85
   let expected = 7.1e-12
 end
 
-* Build the interval list
-* One warm-up conversion, two coarse points on each side out to 26 steps, and fine points a
-* third of a step apart out to 22 steps. The fine grid reaches past the 16th threshold by more
-* than the PFD offset of a mismatch sample (up to 28 ps at tt), and it avoids zero, where the sign
-* is a toss.
-let fine_points = 132
-let fine_step = expected/3
-let count = fine_points + 5
-let intervals = vector(count)*0
-let intervals[1] = -26*expected
-let intervals[2] = -24*expected
+* Sweep in two passes
+* The first pass is a grid one expected step apart out to 20.5 steps, which reaches past the 16th
+* threshold even when a mismatch sample moves the PFD zero by 28 ps, and it steps over zero. The
+* second pass adds the midpoint of every transition's bracket, so every transition ends within a
+* bracket of half a step, in 77 conversions. Each further pass would halve the brackets for 34
+* more conversions, which the CPU time of the bench does not allow.
+let grid_points = 42
+let passes = 2
+let capacity = grid_points + 33
+let positions = vector(capacity)*0
+let levels = vector(capacity)*0
+let signs = vector(capacity)*0
+let delays = vector(capacity)*0
+let unstable = vector(capacity)*0
+let late = vector(capacity)*0
+let stored = 0
+let energy = 0
+let duration = 0
+let drift = 0
+let gain = 1
+let lower = vector(33)*0
+let upper = vector(33)*0
+let pass = 1
+while pass <= passes
+
+  * Plan the intervals of this pass
+  let planned = vector(capacity + 1)*0
+  let planned[0] = 24*expected
+  if pass eq 2
+    let planned[0] = -24*expected
+  end
+  let count = 1
+  if pass eq 1
+    let i = 0
+    while i < grid_points
+      let planned[count] = (i - grid_points/2 + 0.5)*expected
+      let count = count + 1
+      let i = i + 1
+    end
+  else
+    let j = 0
+    while j < 33
+      let target = (lower[j] + upper[j])/2
+      let wanted = (lower[j] gt -1e5)*(upper[j] lt 1e5)*(upper[j] - lower[j] gt 0.05)
+      let n = 1
+      while n < count
+        if abs(planned[n] - (target*1e-12 - drift)/gain) < 0.02e-12
+          let wanted = 0
+        end
+        let n = n + 1
+      end
+      if wanted
+        let planned[count] = (target*1e-12 - drift)/gain
+        let count = count + 1
+      end
+      let j = j + 1
+    end
+  end
+
+  * Place the feedback edges
+  let points = vector(8*count + 2)*0
+  let points[1] = vsup
+  let k = 0
+  while k < count
+    let edge = first_edge + k*period + planned[k]
+    let points[8*k+2] = edge
+    let points[8*k+3] = vsup
+    let points[8*k+4] = edge + 50e-12
+    let points[8*k+5] = 0
+    let points[8*k+6] = edge + 1.55e-9
+    let points[8*k+7] = 0
+    let points[8*k+8] = edge + 1.6e-9
+    let points[8*k+9] = vsup
+    let k = k + 1
+  end
+  alter @vfb[pwl] = points
+
+  let stop_time = first_edge + count*period
+  echo "tdc: pass $&pass, simulating $&count conversions"
+  tran 10p $&stop_time 0 1n
+
+  * Decode each conversion after the warm-up
+  * The code is sampled 100 ps before done, as a register would take it, and again 2 ns after.
+  let code = (v(q0) gt half) + (v(q1) gt half) + (v(q2) gt half) + (v(q3) gt half)
+  let code = code + (v(q4) gt half) + (v(q5) gt half) + (v(q6) gt half) + (v(q7) gt half)
+  let code = code + (v(q8) gt half) + (v(q9) gt half) + (v(q10) gt half) + (v(q11) gt half)
+  let code = code + (v(q12) gt half) + (v(q13) gt half) + (v(q14) gt half) + (v(q15) gt half)
+  let sign_bit = v(sign) gt half
+  let armed = (v(done) gt half) + (v(xtdc.start16) gt half)
+  let k = 1
+  while k < count
+    let window = first_edge + k*period - 1e-9
+    meas tran ref_edge when v(ref)=$&half rise=1 td=$&window > /dev/null
+    meas tran fb_edge when v(fb)=$&half rise=1 td=$&window > /dev/null
+    meas tran done_edge when v(done)=$&half rise=1 td=$&window > /dev/null
+    let sample_time = done_edge - 100e-12
+    let hold_time = done_edge + 2e-9
+    let rearm_time = first_edge + (k+1)*period - 0.5e-9
+    meas tran code_sample find code at=$&sample_time > /dev/null
+    meas tran code_hold find code at=$&hold_time > /dev/null
+    meas tran sign_sample find sign_bit at=$&sample_time > /dev/null
+    meas tran sign_hold find sign_bit at=$&hold_time > /dev/null
+    meas tran still_high find armed at=$&rearm_time > /dev/null
+    let positions[stored] = (fb_edge - ref_edge)*1e12
+    let levels[stored] = (2*sign_sample - 1)*(code_sample + 0.5)
+    let signs[stored] = sign_sample
+    let delays[stored] = (done_edge - ref_edge)*1e12
+    if fb_edge > ref_edge
+      let delays[stored] = (done_edge - fb_edge)*1e12
+    end
+    let unstable[stored] = (code_sample ne code_hold) + (sign_sample ne sign_hold) gt 0
+    let late[stored] = still_high gt 0
+    let stored = stored + 1
+    let k = k + 1
+    if k % 20 eq 0
+      echo "tdc: decoded $&k of $&count"
+    end
+  end
+  meas tran supply_current avg i(vdut) from=$&first_edge to=$&stop_time > /dev/null
+  let energy = energy + supply_current*(stop_time - first_edge)
+  let duration = duration + stop_time - first_edge
+
+  * Fit the measured intervals against the planned ones on the grid
+  * The bench drivers and the PFD inputs shift the intervals by a picosecond or so, and the
+  * midpoints of the second pass are aimed through this fit.
+  if pass eq 1
+    let x = vector(count - 1)*0
+    let y = vector(count - 1)*0
+    let k = 1
+    while k < count
+      let x[k-1] = planned[k]
+      let y[k-1] = positions[k-1]*1e-12
+      let k = k + 1
+    end
+    let gain = mean((x - mean(x))*(y - mean(y)))/mean((x - mean(x))*(x - mean(x)))
+    let drift = mean(y) - gain*mean(x)
+  end
+
+  * Bracket every transition of the decoded level, from -16.5 through zero to +16.5
+  let j = 0
+  while j < 33
+    let boundary = j - 16
+    let lower[j] = -1e6
+    let upper[j] = 1e6
+    let k = 0
+    while k < stored
+      if levels[k] < boundary
+        if positions[k] > lower[j]
+          let lower[j] = positions[k]
+        end
+      end
+      if levels[k] > boundary
+        if positions[k] < upper[j]
+          let upper[j] = positions[k]
+        end
+      end
+      let k = k + 1
+    end
+    let j = j + 1
+  end
+
+  let pass = pass + 1
+end
+
+* Take the code widths between the transitions
+let transitions = (lower + upper)/2
 let j = 0
-while j < fine_points
-  let intervals[3+j] = (j - (fine_points - 1)/2)*fine_step
+while j < 33
+  if upper[j] - lower[j] > 2*expected*1e12
+    echo "tdc: transition $&j is not bracketed"
+  end
   let j = j + 1
 end
-let intervals[count-2] = 24*expected
-let intervals[count-1] = 26*expected
-
-* Place the feedback edges
-let points = vector(8*count + 2)*0
-let points[1] = vsup
-let k = 0
-while k < count
-  let edge = first_edge + k*period + intervals[k]
-  let points[8*k+2] = edge
-  let points[8*k+3] = vsup
-  let points[8*k+4] = edge + 50e-12
-  let points[8*k+5] = 0
-  let points[8*k+6] = edge + 1.55e-9
-  let points[8*k+7] = 0
-  let points[8*k+8] = edge + 1.6e-9
-  let points[8*k+9] = vsup
-  let k = k + 1
-end
-alter @vfb[pwl] = points
-
-let stop_time = first_edge + count*period
-echo "tdc: simulating $&count conversions"
-tran 10p $&stop_time 0 1n
-
-* Decode each conversion
-* The code is sampled 100 ps before done, as a register would take it, and again 2 ns after.
-let code = (v(q0) gt half) + (v(q1) gt half) + (v(q2) gt half) + (v(q3) gt half)
-let code = code + (v(q4) gt half) + (v(q5) gt half) + (v(q6) gt half) + (v(q7) gt half)
-let code = code + (v(q8) gt half) + (v(q9) gt half) + (v(q10) gt half) + (v(q11) gt half)
-let code = code + (v(q12) gt half) + (v(q13) gt half) + (v(q14) gt half) + (v(q15) gt half)
-let sign_bit = v(sign) gt half
-let armed = (v(done) gt half) + (v(xtdc.start16) gt half)
-
-let measured = vector(count)*0
-let codes = vector(count)*0
-let signs = vector(count)*0
-let delays = vector(count)*0
-let unstable = vector(count)*0
-let late = vector(count)*0
-let k = 0
-while k < count
-  let window = first_edge + k*period - 1e-9
-  meas tran ref_edge when v(ref)=$&half rise=1 td=$&window > /dev/null
-  meas tran fb_edge when v(fb)=$&half rise=1 td=$&window > /dev/null
-  meas tran done_edge when v(done)=$&half rise=1 td=$&window > /dev/null
-  let sample_time = done_edge - 100e-12
-  let hold_time = done_edge + 2e-9
-  let rearm_time = first_edge + (k+1)*period - 0.5e-9
-  meas tran code_sample find code at=$&sample_time > /dev/null
-  meas tran code_hold find code at=$&hold_time > /dev/null
-  meas tran sign_sample find sign_bit at=$&sample_time > /dev/null
-  meas tran sign_hold find sign_bit at=$&hold_time > /dev/null
-  meas tran still_high find armed at=$&rearm_time > /dev/null
-  let measured[k] = (fb_edge - ref_edge)*1e12
-  let codes[k] = code_sample
-  let signs[k] = sign_sample
-  let delays[k] = (done_edge - ref_edge)*1e12
-  if fb_edge > ref_edge
-    let delays[k] = (done_edge - fb_edge)*1e12
-  end
-  let unstable[k] = (code_sample ne code_hold) + (sign_sample ne sign_hold) gt 0
-  let late[k] = still_high gt 0
-  let k = k + 1
-  if k % 20 eq 0
-    echo "tdc: decoded $&k of $&count"
-  end
-end
-
-* Drop the warm-up conversion and split the fine points by sign
-let used = vector(count) gt 0
-let fine = used*(abs(measured) lt 22.5*expected*1e12)
-let positive = fine*(measured gt 0)
-let negative = fine*(measured lt 0)
-let spacing = fine_step*1e12
-let first_positive = vecmin(measured + 1e6*(1 - positive))
-let first_negative = vecmin(-measured + 1e6*(1 - negative))
-
-* Locate the thresholds by code density, with the sign boundary as zero
-let sign_low = fine*(signs lt 0.5)
-let boundary = vecmin(measured + 1e6*(1 - fine)) - spacing/2 + spacing*mean(sign_low)*length(sign_low)
-let upper = vector(17)*0
-let lower = vector(17)*0
-let m = 1
-while m < 17
-  let below_positive = positive*(codes lt m)
-  let below_negative = negative*(codes lt m)
-  let upper[m] = first_positive - spacing/2 + spacing*mean(below_positive)*length(below_positive)
-  let lower[m] = first_negative - spacing/2 + spacing*mean(below_negative)*length(below_negative)
-  let m = m + 1
-end
-
-* Take the code widths from the sign boundary out to the 16th threshold on each side
 let widths = vector(32)*0
-let widths[0] = upper[1] - boundary
-let widths[16] = lower[1] + boundary
-let m = 2
-while m < 17
-  let widths[m-1] = upper[m] - upper[m-1]
-  let widths[m+15] = lower[m] - lower[m-1]
-  let m = m + 1
+let j = 0
+while j < 32
+  let widths[j] = transitions[j+1] - transitions[j]
+  let j = j + 1
 end
+let resolution = vecmax(upper - lower)
+echo "tdc: $&stored conversions, widest bracket $&resolution ps"
 
 let step_ps = vecmax(widths)
 let step_min_ps = vecmin(widths)
-let step_mean_ps = (upper[16] + lower[16])/32
-let offset_ps = upper[1] - lower[1]
-let range_ps = upper[16]
-if lower[16] < upper[16]
-  let range_ps = lower[16]
+let step_mean_ps = (transitions[32] - transitions[0])/32
+let offset_ps = transitions[17] + transitions[15]
+let range_ps = transitions[32]
+if -transitions[0] < range_ps
+  let range_ps = -transitions[0]
 end
-let wrong = used*((measured gt step_mean_ps)*(1 - signs) + (measured lt -step_mean_ps)*signs)
+let valid = vector(capacity)*0
+let k = 0
+while k < stored
+  let valid[k] = 1
+  let k = k + 1
+end
+let wrong = valid*((positions gt step_mean_ps)*(1 - signs) + (positions lt -step_mean_ps)*signs)
 let sign_errors = mean(wrong)*length(wrong)
-let done_delay_ps = vecmax(used*delays)
-let late_codes = mean(used*unstable)*length(unstable)
-let rearm_errors = mean(used*late)*length(late)
-
-meas tran supply_current avg i(vdut) from=$&first_edge to=$&stop_time > /dev/null
-let power_mw = -supply_current*vsup*1e3
+let done_delay_ps = vecmax(valid*delays)
+let late_codes = mean(valid*unstable)*length(valid)
+let rearm_errors = mean(valid*late)*length(valid)
+let power_mw = -energy/duration*vsup*1e3
 
 echo "step_ps = $&step_ps"
 echo "step_mean_ps = $&step_mean_ps"

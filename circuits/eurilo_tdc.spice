@@ -15,13 +15,12 @@ cw_out out vss 1f
 .ends eurilo_tdc_stop_stage
 
 * Delay one start-line step
-* At 0.69 of the stop-stage width the mean step is 8.0 ps at tt, 10.6 ps at ss and 7.2 ps at ff
-* (tdc bench).
+* At 0.67 of the stop-stage width the step is 7.9 ps at tt, 10.7 ps at ss and 7.0 ps at ff.
 .subckt eurilo_tdc_start_stage in out vdd vss
-xn1 middle in vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15 ad=0.3219 as=0.3219 pd=2.8 ps=2.8
-xp1 middle in vdd vdd sky130_fd_pr__pfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
-xn2 out middle vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15 ad=0.3219 as=0.3219 pd=2.8 ps=2.8
-xp2 out middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xn1 middle in vss vss sky130_fd_pr__nfet_01v8 w=1.072 l=0.15 ad=0.3109 as=0.3109 pd=2.724 ps=2.724
+xp1 middle in vdd vdd sky130_fd_pr__pfet_01v8 w=2.144 l=0.15 ad=0.6218 as=0.6218 pd=4.868 ps=4.868
+xn2 out middle vss vss sky130_fd_pr__nfet_01v8 w=1.072 l=0.15 ad=0.3109 as=0.3109 pd=2.724 ps=2.724
+xp2 out middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.144 l=0.15 ad=0.6218 as=0.6218 pd=4.868 ps=4.868
 * wire estimates
 cw_middle middle vss 0.5f
 cw_out out vss 1f
@@ -54,28 +53,25 @@ cw_stop stop_grant_b vss 0.5f
 .ends eurilo_tdc_arbiter
 
 * Sharpen an input and delay a copy for the steering gates
-* The six-inverter delay gives the steering selects time to settle before the late edge arrives.
-* Everything after the sharp tap belongs to one input only, so it is three times as wide as the
-* delay needs, which held the up-to-dn path mismatch near 2 ps (five samples).
+* The delay lets the steering selects settle before the earlier edge reaches its gate. Its first
+* two inverters are long (0.3 um) to add delay without more stages, and the last two are short so
+* the steering gates see sharp edges. The mismatch of this path no longer moves the sign boundary,
+* because the sign is taken after it.
 .subckt eurilo_tdc_input in sharp late vdd vss
 xn_in in_b in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_in in_b in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_sharp sharp in_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_sharp sharp in_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn_main main in_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp_main main in_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn_d0 d0 main vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xp_d0 d0 main vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xn_d1 d1 d0 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xp_d1 d1 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xn_main main in_b vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xp_main main in_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xn_d0 d0 main vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_d0 d0 main vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_d1 d1 d0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_d1 d1 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn_d2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xp_d2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xn_d3 d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xp_d3 d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xn_d4 d4 d3 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xp_d4 d4 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xn_d5 late d4 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xp_d5 late d4 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xn_d3 late d2 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xp_d3 late d2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 * wire estimates
 cw_sharp sharp vss 1f
 cw_late late vss 1f
@@ -105,9 +101,7 @@ xp_b4 out select_a upper_b vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.18 as=0
 xup_input up up_sharp up_late vdd vss eurilo_tdc_input
 xdn_input dn dn_sharp dn_late vdd vss eurilo_tdc_input
 
-* Decide which input rose first
-* These devices are wider than the tap mutexes because the sign also steers the edges and must
-* settle inside the select margin.
+* Decide which input rose first, for the steering gates only
 xup_grant_p1 up_grant_b up_sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xup_grant_p2 up_grant_b dn_grant_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xup_grant_n1 up_grant_b dn_grant_b up_grant_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
@@ -118,21 +112,36 @@ xdn_grant_n1 dn_grant_b up_grant_b dn_grant_x vss sky130_fd_pr__nfet_01v8 w=1 l=
 xdn_grant_n2 dn_grant_x dn_sharp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
 
 * Drive the steering selects
-xup_first_n up_first up_grant_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xup_first_p up_first up_grant_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdn_first_n dn_first dn_grant_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn_first_p dn_first dn_grant_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Each select drives the gates of both steering gates (about 10 fF). At 0.42/0.84 um these
+* inverters left the select rising as the earlier edge reached its gate, which compressed the
+* interval by up to 12 ps and let their mismatch shift the line zero.
+xup_first_n up_first up_grant_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup_first_p up_first up_grant_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn_first_n dn_first dn_grant_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn_first_p dn_first dn_grant_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Decide the sign on the delayed edges
+* This mutex sees the edges after the per-input paths, as the lines do, so the mismatch of those
+* paths moves the sign boundary and the line zero together.
+xup_sign_p1 up_sign_b up_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup_sign_p2 up_sign_b dn_sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup_sign_n1 up_sign_b dn_sign_b up_sign_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
+xup_sign_n2 up_sign_x up_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
+xdn_sign_p1 dn_sign_b dn_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn_sign_p2 dn_sign_b up_sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdn_sign_n1 dn_sign_b up_sign_b dn_sign_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
+xdn_sign_n2 dn_sign_x dn_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.15 pd=2.3 ps=2.3
 
 * Latch the sign
 * Minimum devices are enough here, as in the tap latches, because each output drives one register.
-xsign_p1 sign up_grant_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsign_p1 sign up_sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsign_p2 sign sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsign_n1 sign sign_b sign_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
-xsign_n2 sign_x up_grant_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
-xsignb_p1 sign_b dn_grant_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsign_n2 sign_x up_sign_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
+xsignb_p1 sign_b dn_sign_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsignb_p2 sign_b sign vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsignb_n1 sign_b sign signb_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
-xsignb_n2 signb_x dn_grant_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
+xsignb_n2 signb_x dn_sign_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.063 pd=1.14 ps=1.14
 
 * Steer the earlier edge into the start line and the later one into the stop line
 xstart_steer up_late up_first dn_late dn_first start_b vdd vss eurilo_tdc_steer
@@ -214,6 +223,8 @@ xdone stop19 vss vss vdd vdd done sky130_fd_sc_hd__buf_2
 * wire estimates
 cw_up_grant up_grant_b vss 0.5f
 cw_dn_grant dn_grant_b vss 0.5f
+cw_up_sign up_sign_b vss 0.5f
+cw_dn_sign dn_sign_b vss 0.5f
 cw_up_first up_first vss 1f
 cw_dn_first dn_first vss 1f
 cw_start_b start_b vss 1f
