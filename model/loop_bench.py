@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor loop bench
-
-Run by signoff as the command bench loop, once for each corner.  Every analog
-block is the transistor cell that signoff passes in $SIGNOFF_NETLIST, and the
-loop logic is the RTL through d_cosim.  The bench measures the few gains it
-needs, presets the codes, and runs the whole loop from a phase error.
-"""
+"""Transistor loop bench"""
 
 import math
 import os
@@ -36,12 +30,36 @@ ZETA = 1.0
 # starting guesses for the preset search, refined by measurement
 COARSE_GUESS = {"tt": 12, "ss": 9, "ff": 15}
 
+# Settling of the DCO and its bias from the operating point, with the bias
+# enabled from the start as in every deck here. Every DCO frequency is read
+# after it, and the loop's logic is held in reset until it has passed. A DCO
+# that still drifts by more than DRIFT_LIMIT over the window before it stops
+# the bench.
+DCO_SETTLE = 50e-9
+DRIFT_LIMIT = 50e3
+
+# frequency window, about 30 DCO cycles
+FREQUENCY_WINDOW = 10e-9
+
+# One time step limit for every run with the DCO, so the preset and the fine
+# gain are read with the same integration error as the loop runs them.
+MAX_STEP = 6.5e-12
+
+# KLU cuts the factor and solve time of the loop deck by about three quarters
+OPTIONS = ".options klu\n"
+
+# fine codes of the gain runs
+FINE_POINTS = (64, 192)
+
+# ngspice processes run at once by the gain runs, one thread each
+PARALLEL_RUNS = 3
+
 # settling run at tt, ten-cycle runs elsewhere
 SETTLE_CORNERS = ("tt",)
 STEP_SETTLE = 45e-12
 STEP_SHORT = 40e-12
-SETTLE_CYCLES = 35
-SHORT_CYCLES = 12
+SETTLE_CYCLES = 32
+SHORT_CYCLES = 10
 
 # fb periods from a ratio command to the period that it sets
 RATIO_LAG = 0
@@ -77,28 +95,60 @@ class Corner:
 
 # ngspice runs
 
+class Run:
+    def __init__(self, corner, name, body):
+        self.name = name
+        self.log = corner.folder / (name + ".log")
+        deck = corner.folder / (name + ".sp")
+        deck.write_text("Eurilo loop bench %s\n.include %s\n.include %s\n%s%s\n.end\n"
+                        % (name, corner.header, corner.netlist, OPTIONS, body))
+        print("running %s" % deck.name, flush=True)
+        self.handle = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=corner.folder,
+                                        stdout=self.handle, stderr=subprocess.STDOUT)
+
+    def finish(self, status, usage, cpu):
+        """Book the CPU of the reaped process and return its log, or fail."""
+        self.handle.close()
+        code = os.waitstatus_to_exitcode(status)
+        self.process.returncode = code
+        cpu[self.name] = usage.ru_utime + usage.ru_stime
+        text = self.log.read_text(errors="replace")
+        errors = [line for line in text.splitlines()
+                  if re.match(r"\s*(Error|ERROR)\b", line) or "fatal" in line.lower()]
+        if code != 0 or errors:
+            raise BenchError("ngspice failed in %s (exit %d): %s; see %s"
+                             % (self.name, code, "; ".join(errors[:3]), self.log))
+        print("  %s took %.1f s of CPU" % (self.name, cpu[self.name]), flush=True)
+        return text
+
+
+def run_batch(corner, jobs, cpu, width=PARALLEL_RUNS):
+    """Run (name, body) decks, at most width at once, and return their logs by name."""
+    pending = list(jobs)
+    running = {}
+    texts = {}
+    try:
+        while pending or running:
+            while pending and len(running) < width:
+                name, body = pending.pop(0)
+                run = Run(corner, name, body)
+                running[run.process.pid] = run
+            pid, status, usage = os.wait4(-1, 0)
+            run = running.pop(pid, None)
+            if run is not None:
+                texts[run.name] = run.finish(status, usage, cpu)
+    finally:
+        for run in running.values():
+            run.process.kill()
+            run.process.wait()
+            run.handle.close()
+    return texts
+
+
 def run_ngspice(corner, name, body, cpu):
-    """Write a deck, run ngspice in batch mode and return its log text."""
-    deck = corner.folder / (name + ".sp")
-    log = corner.folder / (name + ".log")
-    deck.write_text("Eurilo loop bench %s\n.include %s\n.include %s\n%s\n.end\n"
-                    % (name, corner.header, corner.netlist, body))
-    print("running %s" % deck.name, flush=True)
-    before = os.times()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=corner.folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    after = os.times()
-    cpu[name] = (after.children_user + after.children_system
-                 - before.children_user - before.children_system)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines()
-              if re.match(r"\s*(Error|ERROR)\b", line) or "fatal" in line.lower()]
-    if result.returncode != 0 or errors:
-        raise BenchError("ngspice failed in %s (exit %d): %s; see %s"
-                         % (name, result.returncode, "; ".join(errors[:3]), log))
-    print("  %s took %.1f s of CPU" % (name, cpu[name]), flush=True)
-    return text
+    """Run one deck and return its log text."""
+    return run_batch(corner, [(name, body)], cpu)[name]
 
 
 def read_values(text, names, context):
@@ -167,9 +217,12 @@ def oscillator_core(coarse_pins, fine_pins):
 
 # Gain runs
 
-def measure_dtc_step(corner, cpu):
-    """Mean DTC step from alternate cycles at code 0 and code 127."""
-    cycles = 6
+DTC_CYCLES = 6
+
+
+def dtc_job(corner):
+    """Alternate reference cycles at code 0 and code 127."""
+    cycles = DTC_CYCLES
     edges = [2e-9 + k * T_REF for k in range(cycles)]
     body = supplies() + reference_source(edges) + reference_buffer()
     # code 127 on odd cycles, switched on the falling reference edge
@@ -193,7 +246,12 @@ def measure_dtc_step(corner, cpu):
     body += (".tran 5p %.3e 0 50p\n.control\nset num_threads=1\nrun\n%s\n" % (edges[-1] + 4e-9, "\n".join(measures))
              + "".join('echo "delay_%d = $&d%d"\n' % (k, k) for k in range(1, cycles))
              + ".endc\n")
-    text = run_ngspice(corner, "gain_dtc", body, cpu)
+    return "gain_dtc", body
+
+
+def dtc_result(text):
+    """Mean DTC step and the delay at code 0."""
+    cycles = DTC_CYCLES
     delays = read_values(text, ["delay_%d" % k for k in range(1, cycles)], "gain_dtc")
     long_delays = [delays["delay_%d" % k] for k in range(1, cycles) if k % 2]
     short_delays = [delays["delay_%d" % k] for k in range(2, cycles) if not k % 2]
@@ -203,66 +261,12 @@ def measure_dtc_step(corner, cpu):
     return step, float(np.mean(short_delays))
 
 
-def measure_dco(corner, coarse, fines, cpu):
-    """DCO frequency at one coarse code and several fine codes."""
-    body = supplies() + "vss_d vss_d 0 0\n"
-    body += oscillator_core(COARSE_BITS, FINE_BITS)
-    body += "xmmd vdda 0 clk_div 0 0 0 0 0 fb_free eurilo_mmd\n"
-    for index, bit in enumerate(COARSE_BITS):
-        level = (coarse >> (4 - index)) & 1
-        body += "v%s s%s 0 %s\n" % (bit, bit, "{vdd}" if level else "0")
-        body += logic_buffer("d" + bit, "s" + bit, bit)
-    for bit in FINE_BITS:
-        body += "v%s s%s 0 0\n" % (bit, bit)
-        body += logic_buffer("d" + bit, "s" + bit, bit)
-    lines = [".tran 2p 12n 0 5p", ".control", "set num_threads=1"]
-    for run, fine in enumerate(fines):
-        for index, bit in enumerate(FINE_BITS):
-            level = (fine >> (7 - index)) & 1
-            lines.append("alter v%s dc = %s" % (bit, corner.vdd if level else 0))
-        lines.append("run")
-        lines.append("meas tran tstart when v(ta)=v(tb) rise=10")
-        lines.append("meas tran tstop when v(ta)=v(tb) rise=30")
-        lines.append("let f%d = 20 / (tstop - tstart)" % run)
-        lines.append('echo "freq_%d = $&f%d"' % (run, run))
-        lines.append("destroy all")
-    lines.append(".endc")
-    body += "\n".join(lines) + "\n"
-    text = run_ngspice(corner, "gain_dco_c%d" % coarse, body, cpu)
-    values = read_values(text, ["freq_%d" % k for k in range(len(fines))], "gain_dco")
-    return [values["freq_%d" % k] for k in range(len(fines))]
+TDC_INTERVALS = [30e-12, 90e-12, -30e-12, -90e-12, 60e-12, -60e-12]
 
 
-def find_preset(corner, target, cpu):
-    """Coarse and fine codes that put the DCO at the target frequency."""
-    coarse = COARSE_GUESS.get(corner.name, 16)
-    candidates = []
-    for _ in range(4):
-        low_fine, high_fine = 64, 192
-        f_low, f_high = measure_dco(corner, coarse, [low_fine, high_fine], cpu)
-        slope = (f_high - f_low) / (high_fine - low_fine)
-        if slope >= 0:
-            raise BenchError("fine code does not lower the DCO frequency (%.3g Hz/code)" % slope)
-        fine = low_fine + (target - f_low) / slope
-        print("  coarse %d: %.5f and %.5f GHz at fine 64 and 192, fine for target %.1f"
-              % (coarse, f_low / 1e9, f_high / 1e9, fine), flush=True)
-        candidates.append((abs(fine - 128), coarse, fine, -slope))
-        if 56 <= fine <= 200:
-            break
-        # a higher coarse code adds capacitance and lowers the band
-        step = 1 if fine > 128 else -1
-        if any(c == coarse + step for _, c, _, _ in candidates) or not 0 <= coarse + step <= 31:
-            break
-        coarse += step
-    _, coarse, fine, gain = min(candidates)
-    if not 8 <= fine <= 247:
-        raise BenchError("no coarse band places %.4f GHz inside the fine range" % (target / 1e9))
-    return coarse, int(round(fine)), gain
-
-
-def measure_tdc_step(corner, cpu):
-    """Mean TDC step from conversions at known intervals of both signs."""
-    intervals = [30e-12, 90e-12, -30e-12, -90e-12, 60e-12, -60e-12]
+def tdc_job(corner):
+    """Conversions at known intervals of both signs."""
+    intervals = TDC_INTERVALS
     start = 2e-9
     body = supplies() + "vss_d vss_d 0 0\n"
     ref_points = ["0 0"]
@@ -296,32 +300,152 @@ def measure_tdc_step(corner, cpu):
         body += "meas tran sign%d find v(sign) at=$&when%d\n" % (k, k)
         body += 'echo "count_%d = $&count%d"\necho "sign_%d = $&sign%d"\n' % (k, k, k, k)
     body += ".endc\n"
-    text = run_ngspice(corner, "gain_tdc", body, cpu)
+    return "gain_tdc", body
+
+
+def tdc_result(text, vdd):
+    """Mean TDC step from the counts and signs at the known intervals."""
+    intervals = TDC_INTERVALS
     names = ["count_%d" % k for k in range(len(intervals))] + ["sign_%d" % k for k in range(len(intervals))]
     values = read_values(text, names, "gain_tdc")
-    counts = np.array([round(values["count_%d" % k]) for k in range(len(intervals))])
-    magnitudes = np.abs(np.array(intervals))
-    slope, _ = np.polyfit(magnitudes, counts, 1)
+    counts = [values["count_%d" % k] for k in range(len(intervals))]
+    signs = [values["sign_%d" % k] > vdd / 2 for k in range(len(intervals))]
+    return fit_tdc_step(intervals, counts, signs)
+
+
+def fit_tdc_step(intervals, counts, signs):
+    """TDC step from thermometer counts at known intervals, positive when fb is late."""
+    intervals = np.asarray(intervals, dtype=float)
+    counts = np.round(np.asarray(counts, dtype=float))
+    signs = np.asarray(signs, dtype=bool)
+    if not intervals.size == counts.size == signs.size or intervals.size < 2:
+        raise BenchError("TDC intervals, counts and signs differ in number")
+    wrong = np.nonzero(signs != (intervals > 0))[0]
+    if wrong.size:
+        raise BenchError("TDC sign is wrong at %s ps"
+                         % ", ".join("%.0f" % (intervals[k] * 1e12) for k in wrong))
+    slope, _ = np.polyfit(np.abs(intervals), counts, 1)
     if slope <= 0:
         raise BenchError("TDC count does not grow with the interval")
     return 1.0 / slope
 
 
-# Loop run
+def dco_job(corner, coarse, fine):
+    """The DCO from the operating point at one coarse and fine code, with the logic held in reset.
 
-def loop_body(corner, presets, edges, stop):
+    The codes reach the DCO and MMD through the loop deck's own bridges and
+    inverters, so the DCO starts up, and fb is timed, exactly as in the loop.
+    """
+    presets = dict(nint=NINT, nfrac=NFRAC, dtcgain=0, alpha=0, beta=0, fine=fine, coarse=coarse,
+                   cancel=0, reset_cycles=100000)
+    body, _ = loop_body(corner, presets, [], DCO_SETTLE + FREQUENCY_WINDOW, parts="oscillator")
+    name = "gain_dco_c%d_f%d" % (coarse, fine)
+    return name, body.replace("write loop.raw", "write %s.raw" % name)
+
+
+def dco_result(corner, name):
+    """Frequency after settling, its drift from the window before, and the fb edges."""
+    waves = waveform.read_raw(corner.folder / (name + ".raw"))
+    time_axis = waveform.signal(waves, "time")
+    swing = waveform.signal(waves, "v(ta)") - waveform.signal(waves, "v(tb)")
+    early = waveform.frequency(time_axis, swing, DCO_SETTLE - FREQUENCY_WINDOW, DCO_SETTLE)
+    frequency = waveform.frequency(time_axis, swing, DCO_SETTLE, DCO_SETTLE + FREQUENCY_WINDOW)
+    check_settled(name, early, frequency)
+    fb = waveform.signal(waves, "v(fb)")
+    return dict(frequency=frequency, drift=frequency - early, fb=edges_of(corner, waves, "v(fb)"),
+                fb_high_at_start=bool(fb[0] > corner.vdd / 2))
+
+
+def check_settled(name, early, late):
+    if abs(late - early) > DRIFT_LIMIT:
+        raise BenchError("%s: the DCO moved %.0f kHz between the %.0f ns windows before and after "
+                         "%.0f ns, so it has not settled" % (name, (late - early) / 1e3,
+                                                              FREQUENCY_WINDOW * 1e9, DCO_SETTLE * 1e9))
+
+
+def dco_fine_slope(frequencies, fines):
+    slope = (frequencies[1] - frequencies[0]) / (fines[1] - fines[0])
+    if slope >= 0:
+        raise BenchError("fine code does not lower the DCO frequency (%.3g Hz/code)" % slope)
+    return slope
+
+
+def closest_to_middle(candidates):
+    """The candidate (distance from mid-scale first) whose fine code is nearest mid-scale."""
+    if not candidates:
+        raise BenchError("no coarse band was measured")
+    return min(candidates, key=lambda candidate: candidate[0])
+
+
+def dco_jobs(corner, coarse):
+    return [dco_job(corner, coarse, fine) for fine in FINE_POINTS]
+
+
+def find_preset(corner, target, cpu, first=None):
+    """Coarse and fine codes that put the DCO at the target frequency.
+
+    first holds the runs at the starting guess when the caller has already
+    made them beside the other gain runs.
+    """
+    coarse = COARSE_GUESS.get(corner.name, 16)
+    candidates = []
+    for _ in range(4):
+        if first is not None:
+            runs, first = first, None
+        else:
+            jobs = dco_jobs(corner, coarse)
+            run_batch(corner, jobs, cpu)
+            runs = [dco_result(corner, name) for name, _ in jobs]
+        frequencies = [run["frequency"] for run in runs]
+        slope = dco_fine_slope(frequencies, FINE_POINTS)
+        fine = FINE_POINTS[0] + (target - frequencies[0]) / slope
+        print("  coarse %d: %.5f and %.5f GHz at fine %d and %d (drift %.0f and %.0f kHz over "
+              "the last %.0f ns), fine for target %.1f"
+              % (coarse, frequencies[0] / 1e9, frequencies[1] / 1e9, FINE_POINTS[0], FINE_POINTS[1],
+                 runs[0]["drift"] / 1e3, runs[1]["drift"] / 1e3, FREQUENCY_WINDOW * 1e9, fine),
+              flush=True)
+        candidates.append((abs(fine - 128), coarse, fine, -slope, runs))
+        if 56 <= fine <= 200:
+            break
+        # a higher coarse code adds capacitance and lowers the band
+        step = 1 if fine > 128 else -1
+        if any(c[1] == coarse + step for c in candidates) or not 0 <= coarse + step <= 31:
+            break
+        coarse += step
+    _, coarse, fine, gain, runs = closest_to_middle(candidates)
+    if not 8 <= fine <= 247:
+        raise BenchError("no coarse band places %.4f GHz inside the fine range" % (target / 1e9))
+    return coarse, int(round(fine)), gain, runs
+
+
+LOOP_PARTS = ("loop", "placement", "oscillator")
+
+# reference edges of the placement run, two of them ahead of the first conversion used
+PLACE_EDGES = 7
+
+
+def loop_body(corner, presets, edges, stop, parts="loop"):
+    """The loop deck, or a part of it for the placement run (no TDC) or the DCO runs (no reference, DTC or TDC)."""
+    if parts not in LOOP_PARTS:
+        raise BenchError("unknown loop deck %s" % parts)
     body = supplies() + "vss_d vss_d 0 0\n"
-    body += reference_source(edges) + reference_buffer()
     pins = {bit: "a" + bit for bit in FINE_BITS + COARSE_BITS + CODE_BITS + RATIO_BITS + ["sync"]}
     body += oscillator_core([pins[b] for b in COARSE_BITS], [pins[b] for b in FINE_BITS])
     body += "xmmd vdda 0 clk_div %s %s fb eurilo_mmd\n" % (" ".join(pins[b] for b in RATIO_BITS),
                                                         pins["sync"])
-    body += "xdtc vdda 0 ref_clk %s dtc_out eurilo_dtc\n" % " ".join(pins[b] for b in CODE_BITS)
-    body += "xpfd vdda 0 dtc_out fb up dn eurilo_pfd\n"
-    body += "xtdc vdda 0 up dn %s sign done eurilo_tdc\n" % " ".join(Q_BITS)
+    if parts == "oscillator":
+        # the PFD stays as the load of fb
+        body += "xpfd vdda 0 vss_d fb up dn eurilo_pfd\n"
+    else:
+        body += reference_source(edges) + reference_buffer()
+        body += "xdtc vdda 0 ref_clk %s dtc_out eurilo_dtc\n" % " ".join(pins[b] for b in CODE_BITS)
+        body += "xpfd vdda 0 dtc_out fb up dn eurilo_pfd\n"
+    tdc_nodes = ["done", "sign"] + Q_BITS
+    if parts == "loop":
+        body += "xtdc vdda 0 up dn %s sign done eurilo_tdc\n" % " ".join(Q_BITS)
 
-    # logic through d_cosim, with kit buffers as its output drivers
-    inputs = ["ref_clk", "fb", "done", "sign"] + Q_BITS
+    # logic through d_cosim, with kit inverters as its output drivers
+    inputs = ["ref_clk", "fb"] + tdc_nodes
     outputs = RATIO_BITS + CODE_BITS + FINE_BITS + COARSE_BITS + ["sync"]
     body += ".model logic_adc adc_bridge(in_low=%.4f in_high=%.4f rise_delay=2p fall_delay=2p)\n" % (
         corner.vdd / 2, corner.vdd / 2)
@@ -329,7 +453,11 @@ def loop_body(corner, presets, edges, stop):
     arguments = " ".join('"+%s=%d"' % item for item in presets.items())
     body += ('.model logic d_cosim simulation="%s" delay=20p irreversible=1 sim_args=[%s]\n'
              % (COSIM, arguments))
-    body += "aadc [%s] [%s] logic_adc\n" % (" ".join(inputs), " ".join("d_" + n for n in inputs))
+    # Tie the logic inputs of the blocks left out low. alpha and beta are zero
+    # in those runs, so no code reaches the DCO.
+    present = ["fb"] + ([] if parts == "oscillator" else ["ref_clk"]) + (tdc_nodes if parts == "loop" else [])
+    logic_in = [node if node in present else "vss_d" for node in inputs]
+    body += "aadc [%s] [%s] logic_adc\n" % (" ".join(logic_in), " ".join("d_" + n for n in inputs))
     body += "alogic [%s] [%s] logic\n" % (" ".join("d_" + n for n in inputs),
                                           " ".join("d_" + n for n in outputs))
     body += "adac [%s] [%s] logic_dac\n" % (" ".join("d_" + n for n in outputs),
@@ -338,22 +466,24 @@ def loop_body(corner, presets, edges, stop):
     for name in outputs:
         body += logic_inverter("o" + name, "l_" + name, pins[name])
 
-    saved = ["v(ref_clk)", "v(dtc_out)", "v(fb)", "v(clk_div)", "v(done)", "v(sign)",
-             "i(vdda)"] + ["v(%s)" % bit for bit in Q_BITS] \
-        + ["v(%s)" % pins[b] for b in FINE_BITS + RATIO_BITS]
+    if parts == "oscillator":
+        saved = ["v(ta)", "v(tb)", "v(fb)"]
+    else:
+        saved = ["v(dtc_out)", "v(fb)", "v(clk_div)", "i(vdda)"]
+        if parts == "loop":
+            saved += ["v(%s)" % node for node in tdc_nodes]
+        saved += ["v(%s)" % pins[b] for b in FINE_BITS + RATIO_BITS]
     body += ".save %s\n" % " ".join(saved)
-    body += ".tran 2p %.4e 0 6.5p\n" % stop
+    body += ".tran 2p %.4e 0 %.4g\n" % (stop, MAX_STEP)
     body += ".control\nset num_threads=1\nrun\nwrite loop.raw %s\n.endc\n" % " ".join(saved)
     return body, pins
 
 
-def run_loop(corner, name, presets, edges, stop, cpu):
-    body, pins = loop_body(corner, presets, edges, stop)
+def run_loop(corner, name, presets, edges, stop, cpu, parts="loop"):
+    body, pins = loop_body(corner, presets, edges, stop, parts)
+    body = body.replace("write loop.raw", "write %s.raw" % name)
     run_ngspice(corner, name, body, cpu)
-    raw = corner.folder / "loop.raw"
-    target = corner.folder / (name + ".raw")
-    raw.replace(target)
-    return waveform.read_raw(target), pins
+    return waveform.read_raw(corner.folder / (name + ".raw")), pins
 
 
 # Measurements of a loop run
@@ -444,6 +574,18 @@ def sign_errors(result, presets, tdc_step, k_fine_sign):
     return wrong, checked
 
 
+def code_misses(result, tdc_step):
+    """Conversions whose TDC code is more than one count or the sign away from the analog error."""
+    errors = result["errors"]
+    codes = result["codes"]
+    expected = np.floor(np.abs(errors) / tdc_step)
+    count = (np.abs(codes) - 1) // 2
+    wrong_count = np.abs(count - np.minimum(expected, 16)) > 1
+    wrong_sign = (np.abs(errors) > tdc_step) & (np.sign(codes) != np.sign(errors))
+    misses = (wrong_count | wrong_sign) & result["has_done"]
+    return int(np.count_nonzero(misses)), int(np.count_nonzero(result["has_done"]))
+
+
 def locked_run(result, tdc_step):
     """Cycles at the end whose code is within one count and whose error is within two steps."""
     flags = (np.abs(result["codes"]) <= 3) & (np.abs(result["errors"]) <= 2 * tdc_step) \
@@ -452,38 +594,106 @@ def locked_run(result, tdc_step):
     return waveform.trailing_run(flags), flags
 
 
-def place_reference(corner, presets, dtc_delay0, dtc_step, step, cpu):
+def hold_cycles(settle, fb_period):
+    """fb edges for which the logic is held in reset, so that its first conversion follows the settling."""
+    if not settle >= 0 or not fb_period > 0:
+        raise BenchError("settling time %.3g s or fb period %.3g s is not usable" % (settle, fb_period))
+    return int(math.ceil(settle / fb_period)) + 3
+
+
+def first_loop_edge(hold, fb_high_at_start):
+    """Index among the rising crossings of fb of the edge whose conversion the loop applies first.
+
+    The logic counts a rising edge at time zero when fb starts high, so it
+    leaves reset one crossing early then. The conversion paired with the edge
+    at which it leaves reset is the first one registered.
+    """
+    index = hold - 1 - int(bool(fb_high_at_start))
+    if index < 2:
+        raise BenchError("a hold of %d fb edges leaves no conversion ahead of the first one used" % hold)
+    return index
+
+
+def predict_fb(fb_edges, index, scale, period):
+    """Time of fb edge index when the DCO runs scale times slower than in the run that gave fb_edges.
+
+    Edges past the run's last one are extended at period, which is the fb period at the new frequency.
+    """
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.size < 2 or np.any(np.diff(fb_edges) <= 0):
+        raise BenchError("fb edges from the DCO run are too few or out of order")
+    if not 0.5 < scale < 2 or not period > 0:
+        raise BenchError("fb scale %.4g or period %.4g s is not plausible" % (scale, period))
+    if index < fb_edges.size:
+        return float(fb_edges[index] * scale)
+    return float(fb_edges[-1] * scale + (index - fb_edges.size + 1) * period)
+
+
+def reference_edges(anchor, lead, count, ahead=2):
+    """Reference edges that put the DTC output lead ahead of fb, from ahead cycles before the anchor."""
+    return [anchor - lead + (k - ahead) * T_REF for k in range(count)]
+
+
+def reference_shifts(errors, wanted, settled=2e-12):
+    """Shift of each reference edge, from the first conversion that the loop applies, for the wanted error.
+
+    The error is fb minus the DTC output, so a later reference lowers it. The
+    DTC code is 0 while the logic is in reset and only follows the modulator
+    from the third conversion after it, so the first errors differ. Every later
+    edge takes the last shift, so the last two errors must agree.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise BenchError("too few open-loop errors to place the reference")
+    if abs(errors[-1] - errors[-2]) > settled:
+        raise BenchError("open-loop errors %s ps have not settled"
+                         % " ".join("%.1f" % (e * 1e12) for e in errors))
+    return errors - wanted
+
+
+def shifted_edges(first, count, shifts, ahead=2):
+    """Reference edges a period apart from first, each moved by the shift of its conversion."""
+    last = len(shifts) - 1
+    return [first + k * T_REF + shifts[min(max(k - ahead, 0), last)] for k in range(count)]
+
+
+def open_loop_errors(corner, waves, after):
+    """fb edges after a time and their errors against the DTC output, positive when fb is late."""
+    ref_edges = edges_of(corner, waves, "v(dtc_out)")
+    fb_edges = edges_of(corner, waves, "v(fb)")
+    fb_edges = fb_edges[fb_edges > after]
+    if fb_edges.size < 2 or ref_edges.size < 2:
+        raise BenchError("too few fb (%d) or reference (%d) edges after %.1f ns"
+                         % (fb_edges.size, ref_edges.size, after * 1e9))
+    fb_edges, errors, unpaired = waveform.pair_errors(ref_edges, fb_edges, T_REF / 2)
+    if unpaired or fb_edges.size < 2:
+        raise BenchError("%d fb edges have no reference edge within half a cycle" % unpaired)
+    return fb_edges, errors
+
+
+def place_reference(corner, presets, dco_run, scale, dtc_delay0, dtc_step, step, cpu):
     """Reference edges that put the first closed-loop conversion at the wanted error.
 
-    The fb edges do not depend on the reference while the loop filter is off, so a
-    first run held in reset times fb, and a second run with alpha and beta at zero
-    measures the open-loop error on a reference whose falling edges stay clear of fb.
+    The fb edges do not depend on the reference while the logic is held in reset,
+    so the DCO run at the chosen coarse code, scaled to the preset frequency,
+    times fb. A run of the loop with alpha and beta at zero and no TDC then
+    measures the open-loop error, and the reference is shifted by the difference.
     """
-    reset = presets["reset_cycles"]
-
-    # fb timing while the logic is held in reset
-    held = dict(presets, alpha=0, beta=0, reset_cycles=1000)
-    waves, _ = run_loop(corner, "place_fb", held, [], 2.5 * T_REF, cpu)
-    fb_edges = edges_of(corner, waves, "v(fb)")
-    if fb_edges.size < 2:
-        raise BenchError("only %d fb edges in the first 25 ns" % fb_edges.size)
-    period = fb_edges[-1] - fb_edges[-2]
-    if abs(period - NINT / (RATIO * F_REF)) > 0.05 * T_REF:
-        raise BenchError("fb period of %.3f ns in reset, %.3f ns expected"
-                         % (period * 1e9, NINT / RATIO * T_REF * 1e9))
-    anchor = fb_edges[0] + reset * period
-    lead = dtc_delay0 + 64 * dtc_step
-    edges = [anchor - lead + (k - 1) * T_REF for k in range(4)]
-    if edges[0] < 1e-9:
-        edges = edges[1:]
+    first = first_loop_edge(presets["reset_cycles"], dco_run["fb_high_at_start"])
+    period = NINT / (RATIO * F_REF) * scale
+    anchor = predict_fb(dco_run["fb"], first, scale, period)
+    edges = reference_edges(anchor, dtc_delay0 + 64 * dtc_step, PLACE_EDGES)
 
     # phase error of the open loop on that reference
     open_loop = dict(presets, alpha=0, beta=0)
-    waves, pins = run_loop(corner, "place_ref", open_loop, edges, edges[-1] + 4e-9, cpu)
-    result = conversions(corner, waves, pins, anchor - T_REF / 2, least=2)
-    print("  open-loop errors %s ps" % " ".join("%.1f" % (e * 1e12) for e in result["errors"]))
-    shift = result["errors"][0] - step
-    return edges[0] + shift, float(result["fb"][0])
+    waves, _ = run_loop(corner, "place_ref", open_loop, edges, edges[-1] + 4e-9, cpu, parts="placement")
+    fb_edges, errors = open_loop_errors(corner, waves, anchor - T_REF / 2)
+    if abs(fb_edges[0] - anchor) > 1e-9:
+        raise BenchError("fb edge %d at %.3f ns, %.3f ns predicted from the DCO run"
+                         % (first, fb_edges[0] * 1e9, anchor * 1e9))
+    print("  fb edge %d at %.4f ns, predicted %.4f ns" % (first, fb_edges[0] * 1e9, anchor * 1e9))
+    print("  open-loop errors %s ps" % " ".join("%.1f" % (e * 1e12) for e in errors), flush=True)
+    return edges[0], reference_shifts(errors[:PLACE_EDGES - 2], step), float(fb_edges[0])
 
 
 def main():
@@ -496,10 +706,13 @@ def main():
         target = RATIO * F_REF
         t_dco = 1.0 / target
 
-        # gains
-        dtc_step, dtc_delay0 = measure_dtc_step(corner, cpu)
-        tdc_step = measure_tdc_step(corner, cpu)
-        coarse, fine, k_fine = find_preset(corner, target, cpu)
+        # gain runs side by side, the DCO at its starting guess
+        guess = dco_jobs(corner, COARSE_GUESS.get(corner.name, 16))
+        texts = run_batch(corner, guess + [tdc_job(corner), dtc_job(corner)], cpu)
+        dtc_step, dtc_delay0 = dtc_result(texts["gain_dtc"])
+        tdc_step = tdc_result(texts["gain_tdc"], corner.vdd)
+        first = [dco_result(corner, name) for name, _ in guess]
+        coarse, fine, k_fine, dco_runs = find_preset(corner, target, cpu, first)
         alpha, beta = coefficients.coefficients(F_REF, tdc_step, k_fine, RATIO, BANDWIDTH, ZETA)
         alpha_word, beta_word = coefficients.quantize(alpha, beta)
         gain_word = int(round(256 * t_dco / dtc_step))
@@ -508,15 +721,21 @@ def main():
         print("k_fine_khz = %.3f" % (k_fine / 1e3))
         print("alpha = %.4f\nbeta = %.5f\ndtc_gain_word = %d\ncoarse_preset = %d\nfine_preset = %d"
               % (alpha, beta, gain_word, coarse, fine), flush=True)
+        # hold the logic in reset until the DCO has settled
+        nearest = int(abs(fine - FINE_POINTS[1]) < abs(fine - FINE_POINTS[0]))
+        dco_run = dco_runs[nearest]
+        f_preset = dco_run["frequency"] - k_fine * (fine - FINE_POINTS[nearest])
+        hold = hold_cycles(DCO_SETTLE, NINT / f_preset)
         presets = dict(nint=NINT, nfrac=NFRAC, dtcgain=gain_word, alpha=alpha_word,
-                       beta=beta_word, fine=fine, coarse=coarse, cancel=1, reset_cycles=2)
+                       beta=beta_word, fine=fine, coarse=coarse, cancel=1, reset_cycles=hold)
 
         # reference placed for the wanted initial error
         settle = corner.name in SETTLE_CORNERS
         step = STEP_SETTLE if settle else STEP_SHORT
         cycles = SETTLE_CYCLES if settle else SHORT_CYCLES
-        first, start = place_reference(corner, presets, dtc_delay0, dtc_step, step, cpu)
-        edges = [first + k * T_REF for k in range(cycles + 1)]
+        first, shifts, start = place_reference(corner, presets, dco_run, dco_run["frequency"] / f_preset,
+                                               dtc_delay0, dtc_step, step, cpu)
+        edges = shifted_edges(first, cycles + 2, shifts)
 
         # closed loop
         waves, pins = run_loop(corner, "loop", presets, edges, edges[-1] + 2e-9, cpu)
@@ -528,6 +747,9 @@ def main():
         wrong_ratio, periods = ratio_errors(result)
         wrong_sign, checked = sign_errors(result, presets, tdc_step, -1.0)
         locked, flags = locked_run(result, tdc_step)
+        misses, converted = code_misses(result, tdc_step)
+        print("  %d of %d TDC codes disagree with the analog error by more than one count or in sign"
+              % (misses, converted))
         print("initial_error_ps = %.2f" % (result["errors"][0] * 1e12))
         print("ratio_errors = %d" % wrong_ratio)
         print("ratio_periods_checked = %d" % periods)

@@ -101,6 +101,16 @@ def crossings(time, values, level, rising=True):
     return t0 + share * (t1 - t0)
 
 
+def frequency(time, values, start, stop, level=0.0):
+    """Mean frequency from the rising crossings of level within [start, stop]."""
+    edges = crossings(time, values, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise WaveformError("%d rising crossings between %.4g s and %.4g s, at least 3 needed"
+                            % (edges.size, start, stop))
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
 def pair_errors(reference, feedback, window):
     """For every feedback edge, the time by which it trails the nearest reference edge.
 
