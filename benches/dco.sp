@@ -35,27 +35,28 @@ xdf1 set_f1 0 0 vdd_logic vdd_logic fine1 sky130_fd_sc_hd__buf_2
 xdf0 set_f0 0 0 vdd_logic vdd_logic fine0 sky130_fd_sc_hd__buf_2
 
 * code sources, set from the control loop
-ven set_en 0 {vdd}
-vc4 set_c4 0 0
-vc3 set_c3 0 0
-vc2 set_c2 0 0
-vc1 set_c1 0 0
-vc0 set_c0 0 0
-vf7 set_f7 0 0
-vf6 set_f6 0 0
-vf5 set_f5 0 0
-vf4 set_f4 0 0
-vf3 set_f3 0 0
-vf2 set_f2 0 0
-vf1 set_f1 0 0
-vf0 set_f0 0 0
+ven set_en 0 pwl(0 {vdd} 1 {vdd})
+vc4 set_c4 0 pwl(0 0 1 0)
+vc3 set_c3 0 pwl(0 0 1 0)
+vc2 set_c2 0 pwl(0 0 1 0)
+vc1 set_c1 0 pwl(0 0 1 0)
+vc0 set_c0 0 pwl(0 0 1 0)
+vf7 set_f7 0 pwl(0 0 1 0)
+vf6 set_f6 0 pwl(0 0 1 0)
+vf5 set_f5 0 pwl(0 0 1 0)
+vf4 set_f4 0 pwl(0 0 1 0)
+vf3 set_f3 0 pwl(0 0 1 0)
+vf2 set_f2 0 pwl(0 0 1 0)
+vf1 set_f1 0 pwl(0 0 1 0)
+vf0 set_f0 0 pwl(0 0 1 0)
 
 * kick the tank with a differential current pulse
 * A kick through .ic also moves the common mode, which charges the coarse switch nodes and the
 * tail gate filter, and these take tens of ns to settle. The offset this leaves differs from run
 * to run by up to 40 kHz, more than a third of a fine step. A current pulse between ta and tb
-* leaves the operating point alone.
-ikick ta tb pulse(0 30m 10p 20p 20p 60p 1)
+* leaves the operating point alone. Its 15 mA leaves the swing below its final value in every
+* band, so a tank that can sustain itself grows during the timed periods.
+ikick ta tb pwl(0 0 10p 0 30p 15m 90p 15m 110p 0)
 
 .csparam supply={vdd}
 .options method=trap
@@ -66,11 +67,15 @@ ikick ta tb pulse(0 30m 10p 20p 20p 60p 1)
 * timing: 6 ps steps give at least 50 a cycle up to 3.3 GHz
 * Trapezoidal integration at this step reads every frequency about 0.1% low (3 MHz), nearly the
 * same share for every code, so it cancels in steps and overlaps but not in f_min and f_max.
-* The first 1.2 ns after the kick are skipped, then 5 periods are timed. Each run stops soon after
-* its last crossing, from a guess 5% below the frequency of the run before.
+* The first 1.2 ns after the kick are skipped, then 3 periods are timed at the band edges and 5 in
+* the middle band, whose fine steps are a hundred times smaller. The swing still grows while it is
+* timed, so codes are only compared when they were timed over the same periods. Each run stops soon
+* after its last crossing, from a guess 5% below the frequency of the run before.
+* The tail gate is then still recovering from the start of oscillation (about 8 ns), which reads
+* every code a few MHz low but nearly equally for neighbouring codes. The band runs therefore give
+* only differences (overlaps and steps), and f_min and f_max come from two longer settled runs.
 let step = 6e-12
 let settle = 1.2e-9
-let periods = 5
 let guess = vector(2)*0 + 2.5e9
 
 * results
@@ -81,6 +86,8 @@ let f_fine255 = vector(32)*0
 compose fine_codes values 1 63 64 127 128 254
 let f_mid = vector(8)*0
 let amp_min = vector(2)*0 + 10
+let swing_keep = 0.99
+let growth_min = vector(2)*0 + 10
 let amp_mid = vector(2)*0
 let power_mid = vector(2)*0
 let bias_power = vector(2)*0
@@ -132,22 +139,30 @@ while run < runs
   let bit = 0
   while bit < 5
     let level = supply*(floor(coarse/2^bit) - 2*floor(coarse/2^(bit+1)))
-    alter vc$&bit dc=level
+    alter vc$&bit pwl = [ 0 $&level 1 $&level ]
     let bit = bit + 1
   end
   let bit = 0
   while bit < 8
     let level = supply*(floor(fine/2^bit) - 2*floor(fine/2^(bit+1)))
-    alter vf$&bit dc=level
+    alter vf$&bit pwl = [ 0 $&level 1 $&level ]
     let bit = bit + 1
   end
 
   * run and time the zero crossings of the difference
+  let periods = 5
+  if run < 64
+    if coarse <> mid_coarse
+      let periods = 3
+    end
+  end
   let stop = settle + (periods + 1.5)/guess[0]
   tran $&step $&stop 0 $&step
   let vdiff = v(ta) - v(tb)
   let last = periods + 1
   meas tran cross_first when vdiff=0 rise=1 td=$&settle
+  meas tran cross_second when vdiff=0 rise=2 td=$&settle
+  meas tran cross_before when vdiff=0 rise=$&periods td=$&settle
   meas tran cross_last when vdiff=0 rise=$&last td=$&settle
   meas tran vdiff_max max vdiff from=$&settle
   meas tran vdiff_min min vdiff from=$&settle
@@ -156,9 +171,19 @@ while run < runs
   if amp < amp_min[0]
     let amp_min[0] = amp
   end
+
+  * compare the swing of the first and last timed periods
+  meas tran first_max max vdiff from=$&cross_first to=$&cross_second
+  meas tran first_min min vdiff from=$&cross_first to=$&cross_second
+  meas tran last_max max vdiff from=$&cross_before to=$&cross_last
+  meas tran last_min min vdiff from=$&cross_before to=$&cross_last
+  let growth = (last_max - last_min)/(first_max - first_min)
+  if growth < growth_min[0]
+    let growth_min[0] = growth
+  end
   let guess[0] = 0.95*freq
   let freq_ghz = freq/1e9
-  echo "run $&run: coarse $&coarse fine $&fine, $&freq_ghz GHz, $&amp V peak"
+  echo "run $&run: coarse $&coarse fine $&fine, $&freq_ghz GHz, $&amp V peak, swing ratio $&growth"
 
   * keep the figures of this run
   if run < 64
@@ -186,6 +211,57 @@ while run < runs
 
   destroy all
   let run = run + 1
+end
+
+* settled band extremes
+* Each extreme is started from its operating point with the same kick and run for 36 ns, so the
+* tail gate has recovered from the start of oscillation for about three of its 8 ns time constants.
+* The mean of the last 30 periods gives f_min and f_max. The swing over those periods must be at
+* least 99% of the swing 1.2 ns after the kick, which shows that the lowest band keeps oscillating.
+* The 1% allows for a band that the kick already left at its final swing (coarse 0 at ss and -40 C
+* ends 0.07% lower as its tail gate recovers), while a ring that is dying decays by tens of percent
+* in a few ns.
+let settled_stop = 36e-9
+let f_settled = vector(2)*0
+let settled_ok = vector(2)*0
+let settled_ratio = vector(2)*0
+compose extreme_coarse values 31 0
+compose extreme_fine values 255 0
+let extreme = 0
+while extreme < 2
+  let coarse = extreme_coarse[extreme]
+  let fine = extreme_fine[extreme]
+  let bit = 0
+  while bit < 5
+    let level = supply*(floor(coarse/2^bit) - 2*floor(coarse/2^(bit+1)))
+    alter vc$&bit pwl = [ 0 $&level 1 $&level ]
+    let bit = bit + 1
+  end
+  let bit = 0
+  while bit < 8
+    let level = supply*(floor(fine/2^bit) - 2*floor(fine/2^(bit+1)))
+    alter vf$&bit pwl = [ 0 $&level 1 $&level ]
+    let bit = bit + 1
+  end
+  tran $&step $&settled_stop 0 $&step
+  let vdiff = v(ta) - v(tb)
+  let tail = settled_stop - 12.5e-9
+  let early_end = settle + 1e-9
+  let span_final = 0
+  meas tran span_final trig vdiff val=0 rise=1 td=$&tail targ vdiff val=0 rise=31 td=$&tail
+  meas tran swing_early max vdiff from=$&settle to=$&early_end
+  meas tran swing_late max vdiff from=$&tail to=$&settled_stop
+  if span_final > 0
+    let f_settled[extreme] = 30/span_final
+  end
+  if swing_late >= swing_keep*swing_early
+    let settled_ok[extreme] = 1
+  end
+  let settled_ratio[extreme] = swing_late/swing_early
+  let f_ghz = f_settled[extreme]/1e9
+  echo "settled: coarse $&coarse fine $&fine, $&f_ghz GHz, peak $&swing_early V early and $&swing_late V late"
+  destroy all
+  let extreme = extreme + 1
 end
 
 * band edges, overlap of each adjacent pair, and the coarsest fine step of the bands in use
@@ -243,24 +319,23 @@ end
 
 * report
 * A tank that stopped would still give crossings from its decaying ring, so the band figures
-* are only printed when every run kept a real swing.
+* are only printed when every run kept at least 99% of its swing from the first timed period to
+* the last.
 let amplitude_min_v = amp_min[0]
 let amplitude_v = amp_mid[0]
 let power_mw = power_mid[0]
 let bias_power_mw = bias_power[0]
-if amplitude_min_v < 0.3
-  echo "a run lost its oscillation, least swing $&amplitude_min_v V: band figures not printed"
+let swing_growth_min = growth_min[0]
+echo "swing_growth_min = $&swing_growth_min"
+if swing_growth_min < swing_keep
+  echo "a run lost swing, least ratio of last to first period $&swing_growth_min: band figures not printed"
 else
-  let f_min_ghz = f_fine255[31]/1e9
-  let f_max_ghz = f_fine0[0]/1e9
   let coarse_step_mhz = step_max/1e6
   let fine_range_mhz = range_min/1e6
   let fine_step_khz = fine_mean/1e3
   let fine_step_max_khz = fine_max/1e3
   let fine_step_top_khz = lsb_top/1e3
   let target_found_ghz = f_target[0]/1e9
-  echo "f_min_ghz = $&f_min_ghz"
-  echo "f_max_ghz = $&f_max_ghz"
   echo "band_overlap_pct = $&overlap_min"
   echo "coarse_step_mhz = $&coarse_step_mhz"
   echo "fine_range_mhz = $&fine_range_mhz"
@@ -272,6 +347,32 @@ else
   echo "target_coarse = $&target_coarse"
   echo "target_fine = $&target_fine"
   echo "target_ghz = $&target_found_ghz"
+end
+
+* settled band extremes, and how far the band runs read from them
+let settled_swing_low = settled_ratio[0]
+let settled_swing_high = settled_ratio[1]
+echo "settled_swing_low = $&settled_swing_low"
+echo "settled_swing_high = $&settled_swing_high"
+if settled_ok[0] = 1
+  if f_settled[0] > 0
+    let f_min_ghz = f_settled[0]/1e9
+    let start_offset_bottom_khz = (f_fine255[31] - f_settled[0])/1e3
+    echo "f_min_ghz = $&f_min_ghz"
+    echo "start_offset_bottom_khz = $&start_offset_bottom_khz"
+  end
+else
+  echo "the lowest band lost swing in its settled run: f_min not printed"
+end
+if settled_ok[1] = 1
+  if f_settled[1] > 0
+    let f_max_ghz = f_settled[1]/1e9
+    let start_offset_top_khz = (f_fine0[0] - f_settled[1])/1e3
+    echo "f_max_ghz = $&f_max_ghz"
+    echo "start_offset_top_khz = $&start_offset_top_khz"
+  end
+else
+  echo "the highest band lost swing in its settled run: f_max not printed"
 end
 echo "power_mw = $&power_mw"
 echo "bias_power_mw = $&bias_power_mw"

@@ -138,3 +138,85 @@ Second review
      - Add monitor done and error bits, clear them and MONCOUNT at start, time the handshake out in the ref_clk domain.
      - Logic bench case with the prescaler clock stopped.
      - open (monitor not built)
+
+Review of the first loop
+------------------------
+
+The first whole loop was simulated on transistors and its netlists, benches and results were read as at a design review, with one more run of the DCO alone for 400 ns. The plan was revised and read once more, which gave RV-1 to RV-5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - FL-1
+     - At tt the loop corrected its first error and then drifted to -79 ps while the fine code rose from 143 to 182. The DCO alone at coarse 12 and fine 155 gained 4.6 MHz between 10 and 400 ns, because its tail gate sat behind a 47 kOhm filter and recovered from start-up with a 200 ns time constant.
+     - serious
+     - The tail gate is the diode node itself with its MIM beside it (about 8 ns), the coarse switch nodes are pulled up through about 3 ns per bit and held down by NMOS switches, and the fine-line drivers are sized per unit as intended (m= on a subcircuit was ignored by the simulator). Every bench and the loop read the DCO after it has settled.
+     - dco bench settling figures (settle_coarse_ns, settle_fine_ns, settle_powerup_ns) at every corner; rows lock_typical, loop_ratio, loop_sign and power at tt.
+     - run here, see the README for the figures and runs
+   * - FL-2
+     - The buffer stalled at ss and -40 C, and its operating point failed at ff, after which the loop deck took over 2000 s of CPU for 25 ns.
+     - serious
+     - The tank is AC-coupled through MIMs into an NMOS CML pair whose gates are biased from a divider of kit resistors. The cross-coupled latch is gone, and the clk_div branch has a raised threshold, so clk_div rests low at the operating point and the MMD starts from one state.
+     - Row buffer_slow_cold; buf bench at every corner; loop_ratio and loop_sign at ff.
+     - run here, see the README
+   * - FL-3
+     - The landed CI took 109 of the 120 minutes after which a run is stopped. Most of the loop's cost was the DTC, PFD, TDC and logic glue evaluated at the DCO's 6.5 ps step.
+     - serious
+     - KLU in every loop deck, the gain runs as parallel processes, the DCO gain runs reused for the placement, and a placement run without the TDC. The tdc bench brackets each threshold in two passes, and the DCO settling runs have their own bench.
+     - CI time and each bench's CPU in the README.
+     - run here; the TDC device count, half of the loop cost, is unchanged
+   * - FL-4
+     - TDC mismatch sample 3 at tt read 21.33 ps against 20, with the sign boundary past the first threshold. The slow corner with mismatch had never been run.
+     - moderate
+     - The steering selects are faster (they settle 80 to 117 ps ahead of the earlier data edge), and the sign comes from its own mutex on the delayed edges, so it moves with the delay lines.
+     - Row tdc_step_mismatch; five samples at ss recorded outside CI.
+     - tt row met; five samples at ss recorded outside CI, sample 3 misses (22.56 ps)
+   * - FL-5
+     - A band-search decision over 32 cycles right after a coarse change reads the settling drift (4.5 MHz is a third of a band) and can pick the wrong band.
+     - serious
+     - The DCO settles within 30 ns of a code change (FL-1), and the search window opens after the settling time.
+     - Logic bench band-edge cases with the model's measured settling.
+     - open (band search and model not built); the dco bench settling figures exist
+   * - FL-6
+     - The loop bench's own measurements had no tests, so a swapped sign or a factor of 2 would pass unseen.
+     - moderate
+     - Known-answer tests.
+     - pytest tests of conversions, ratio_errors, sign_errors, locked_run, the step fits and the placement arithmetic, with known answers, swapped signs, factors of 2 and garbled inputs.
+     - run here
+   * - RV-1
+     - A 400-cycle relock timeout is shorter than fine acquisition from one band at ss, so band search reruns into the same band and a cold start never locks.
+     - serious
+     - Band search reruns only when acquisition stops making progress, with a 2000-cycle backstop counted from the return to the wanted fraction.
+     - Logic bench and model cold start from one band off at ss and at NFRAC 0 with the backstop active.
+     - open (logic not built)
+   * - RV-2
+     - At an integer fraction the residue is constant, so the TDC gain rises 4.5 to 6.8 times at ss and the bandwidth reaches 7 to 11 MHz.
+     - serious
+     - A high-pass shaped pseudo-random dither of one TDC step peak to peak on the DTC code at every fraction.
+     - Row bandwidth at 29.000, 30.000, 1 to 8 LSB and a wideband fraction, with seeded reference jitter.
+     - open (dither and model not built)
+   * - RV-3
+     - Locked at 29.999 at ss, a 5% supply move changes the DTC gain by 3% and in-lock calibration barely moves, because the loop follows the slow residue.
+     - serious
+     - In lock the calibration correlates the residue with a reconstructed phase error (TDC code plus the phase the loop absorbed).
+     - Model spur runs at 29.999, 30.0005 and NFRAC 8 with supply and temperature moved after lock.
+     - open (calibration not built)
+   * - RV-4
+     - Bias filters at a few MHz (time constants of 32 to 53 ns) leave 5.5 to 8 MHz of error 30 ns after a one-band step.
+     - serious
+     - No slow pole where a code change reaches. The tail bias does not move with the codes, and power-up settling is measured and waited for.
+     - dco bench time to 50 kHz after the largest coarse step, a fine step and power-up, at every corner and both temperature ends.
+     - run here, see the README
+   * - RV-5
+     - An S-shaped INL of 1.2 ps peak leaves 0.47 ps in phase with the gain error, so the spur is -39.6 dBc although the peak INL meets its target.
+     - moderate
+     - Budget the INL fundamental left after a gain fit, in phase at most 0.3 ps and in quadrature at most 0.5 ps.
+     - dtc bench prints both parts at every corner; spur row with the extracted INL.
+     - open (dtc bench figures and spur row not built)

@@ -12,3 +12,5 @@ With 226 fixed-capacitor fingers on each side, ss transistors at -40 °C and 1.7
 | ff, 125 °C, 1.71 V, res and cap high | 2.603 | 3.043 | 51.4 | 138 |
 
 The margins left are 16 MHz at the bottom and 23 MHz at the top. The bench reads every frequency about 3 MHz low (trapezoidal integration at 6 ps), so the true margin at the bottom is nearer 13 MHz. The overlap at ss and -40 °C is the thinnest figure, because the fine units also lose capacitance when cold and slow (a mean fine step of 89 kHz there against 109 kHz at ss) while the MIM coarse step stays high. Note that a larger input capacitance of the buffer moves the whole range down and eats into the top margin.
+
+The PMOS pair has since become low-threshold with longer gates (see dco-cold-start.md), and the fixed capacitance went from 234 to 213 fingers a side to keep coarse 0, fine 0 at tt where it was. The table above is from the earlier circuit. The crossings with passives against transistors were not run again.
