@@ -418,14 +418,21 @@ def find_preset(corner, target, cpu, first=None):
     return coarse, int(round(fine)), gain, runs
 
 
-LOOP_PARTS = ("loop", "placement", "oscillator")
+LOOP_PARTS = ("loop", "oscillator")
 
 # reference edges of the placement run, two of them ahead of the first conversion used
 PLACE_EDGES = 7
 
+# The MMD's first count after the operating point depends on how the DCO
+# starts in each deck, so the DCO run can time fb a few ns off (2.7 ns at ss).
+# The placement run is therefore the whole loop deck, whose fb edges the loop
+# run repeats until its first correction, and its measured errors set the
+# reference. The prediction only has to pick the right fb edge.
+FB_PREDICTION_LIMIT = 0.4 * T_REF
+
 
 def loop_body(corner, presets, edges, stop, parts="loop"):
-    """The loop deck, or a part of it for the placement run (no TDC) or the DCO runs (no reference, DTC or TDC)."""
+    """The loop deck, or the part of it for the DCO runs (no reference, DTC or TDC)."""
     if parts not in LOOP_PARTS:
         raise BenchError("unknown loop deck %s" % parts)
     body = supplies() + "vss_d vss_d 0 0\n"
@@ -676,8 +683,9 @@ def place_reference(corner, presets, dco_run, scale, dtc_delay0, dtc_step, step,
 
     The fb edges do not depend on the reference while the logic is held in reset,
     so the DCO run at the chosen coarse code, scaled to the preset frequency,
-    times fb. A run of the loop with alpha and beta at zero and no TDC then
-    measures the open-loop error, and the reference is shifted by the difference.
+    picks the fb edge. A run of the whole loop deck with alpha and beta at zero
+    then measures the open-loop error, and the reference is shifted by the
+    difference.
     """
     first = first_loop_edge(presets["reset_cycles"], dco_run["fb_high_at_start"])
     period = NINT / (RATIO * F_REF) * scale
@@ -686,9 +694,9 @@ def place_reference(corner, presets, dco_run, scale, dtc_delay0, dtc_step, step,
 
     # phase error of the open loop on that reference
     open_loop = dict(presets, alpha=0, beta=0)
-    waves, _ = run_loop(corner, "place_ref", open_loop, edges, edges[-1] + 4e-9, cpu, parts="placement")
+    waves, _ = run_loop(corner, "place_ref", open_loop, edges, edges[-1] + 4e-9, cpu)
     fb_edges, errors = open_loop_errors(corner, waves, anchor - T_REF / 2)
-    if abs(fb_edges[0] - anchor) > 1e-9:
+    if abs(fb_edges[0] - anchor) > FB_PREDICTION_LIMIT:
         raise BenchError("fb edge %d at %.3f ns, %.3f ns predicted from the DCO run"
                          % (first, fb_edges[0] * 1e9, anchor * 1e9))
     print("  fb edge %d at %.4f ns, predicted %.4f ns" % (first, fb_edges[0] * 1e9, anchor * 1e9))

@@ -27,7 +27,7 @@ The TDC bench needs `chgtol=1e-16` to place its tap edges within 0.5 ps. In the 
 
 ## Bench time at tt
 
-The gain runs (the DTC step, the TDC step and the DCO at two fine codes) now run as parallel ngspice processes, at most three at once with one thread each. The DCO is read 50 ns after the operating point (see loop-settled-start.md), so a DCO gain run lasts 60 ns. The old first placement run (fb timing held in reset) is replaced by the fb edges of the DCO gain run nearest the preset, scaled to the preset frequency. The second placement run leaves the TDC out, because alpha and beta are zero there and the logic's TDC inputs are tied low.
+The gain runs (the DTC step, the TDC step and the DCO at two fine codes) now run as parallel ngspice processes, at most three at once with one thread each. The DCO is read 50 ns after the operating point (see loop-settled-start.md), so a DCO gain run lasts 60 ns. The old first placement run (fb timing held in reset) is replaced by the fb edges of the DCO gain run nearest the preset, scaled to the preset frequency. The placement run is the whole loop deck with alpha and beta at zero, because only the same deck repeats the loop's fb edges (see loop-placement-ss.md). Until that change it left the TDC out, which is the run in the table below.
 
 The settling run at tt holds the logic in reset for the DCO's settling time and then runs 32 reference cycles. The ten-cycle runs at ss and ff run 10 cycles after the same hold.
 
