@@ -430,6 +430,9 @@ PLACE_EDGES = 7
 # reference. The prediction only has to pick the right fb edge.
 FB_PREDICTION_LIMIT = 0.4 * T_REF
 
+# agreement of the last two open-loop errors, in DTC steps
+SETTLED_DTC_STEPS = 1.5
+
 
 def loop_body(corner, presets, edges, stop, parts="loop"):
     """The loop deck, or the part of it for the DCO runs (no reference, DTC or TDC)."""
@@ -701,7 +704,10 @@ def place_reference(corner, presets, dco_run, scale, dtc_delay0, dtc_step, step,
                          % (first, fb_edges[0] * 1e9, anchor * 1e9))
     print("  fb edge %d at %.4f ns, predicted %.4f ns" % (first, fb_edges[0] * 1e9, anchor * 1e9))
     print("  open-loop errors %s ps" % " ".join("%.1f" % (e * 1e12) for e in errors), flush=True)
-    return edges[0], reference_shifts(errors[:PLACE_EDGES - 2], step), float(fb_edges[0])
+    # The error feedback of the DTC code moves each conversion by up to one
+    # DTC step (9 ps at ss), so the last two errors agree only to that.
+    shifts = reference_shifts(errors[:PLACE_EDGES - 2], step, settled=SETTLED_DTC_STEPS * dtc_step)
+    return edges[0], shifts, float(fb_edges[0])
 
 
 def main():

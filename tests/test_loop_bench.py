@@ -238,6 +238,11 @@ def test_reference_shifts_give_the_wanted_error_at_every_conversion():
         lb.reference_shifts(np.array([280.6e-12, 154.5e-12, -312.6e-12]), 45e-12)
     with pytest.raises(lb.BenchError):
         lb.reference_shifts(np.array([45e-12]), 45e-12)
+    # two errors one DTC step of 9.1 ps apart pass only with a tolerance of 1.5 steps
+    dithered = np.array([-2156.5e-12, -2282.4e-12, -2746.5e-12, -2753.4e-12, -2751.4e-12])
+    assert np.allclose(lb.reference_shifts(dithered, 40e-12, settled=13.65e-12), dithered - 40e-12)
+    with pytest.raises(lb.BenchError):
+        lb.reference_shifts(dithered[:4], 40e-12, settled=2e-12)
     with pytest.raises(lb.BenchError):
         lb.reference_shifts(np.array([45e-12, np.nan]), 45e-12)
 
