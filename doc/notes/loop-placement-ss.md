@@ -5,3 +5,5 @@ The first whole `.ci/run` after the settled-start changes (clean clone of commit
 The loop run repeats the fb edges of its placement run exactly until the logic applies its first correction, but only if both are the same deck. The placement run was the loop deck without the TDC, so it could have differed from the loop run in the same way. The placement run is now the whole loop deck with alpha and beta at zero, and the DCO run's prediction only has to pick the right fb edge, within 0.4 of a reference period. The open-loop errors of the placement run then set the reference edges, as before.
 
 This adds the TDC to the placement run, about 104 ns at roughly 6 s of CPU a ns instead of 2.9.
+
+The first run of the whole-deck placement at ss (`signoff sim signoff/eurilo.toml loop --corner ss -j 1`, commit 4d3ec4b) then stopped on its own check that the last two open-loop errors agree within 2 ps. They read -2746.5, -2753.4 and -2751.4 ps. The DTC step is 9.1 ps at ss, and the first-order error feedback of the DTC code moves each conversion by up to one step, so 2 ps was tighter than the DTC can hold. The check now allows 1.5 DTC steps, and the first closed-loop error is therefore placed within about one DTC step of the wanted one.
