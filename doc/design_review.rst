@@ -158,20 +158,20 @@ The first whole loop was simulated on transistors and its netlists, benches and 
      - At tt the loop corrected its first error and then drifted to -79 ps while the fine code rose from 143 to 182. The DCO alone at coarse 12 and fine 155 gained 4.6 MHz between 10 and 400 ns, because its tail gate sat behind a 47 kOhm filter and recovered from start-up with a 200 ns time constant.
      - serious
      - The tail gate is the diode node itself with its MIM beside it (about 8 ns), the coarse switch nodes are pulled up through about 3 ns per bit and held down by NMOS switches, and the fine-line drivers are sized per unit as intended (m= on a subcircuit was ignored by the simulator). Every bench and the loop read the DCO after it has settled.
-     - dco bench settling figures (settle_coarse_ns, settle_fine_ns, settle_powerup_ns) at every corner; rows lock_typical, loop_ratio, loop_sign and power at tt.
-     - run here, see the README for the figures and runs
+     - dco_settle bench (coarse_ns, fine_ns, powerup_ns) with its rows at every corner, both temperature ends and the crossings; rows lock_typical, loop_ratio, loop_sign and power at tt.
+     - settling rows met in CI; the tt loop rows are open, because the loop bench stops at its placement check (README, whole loop)
    * - FL-2
      - The buffer stalled at ss and -40 C, and its operating point failed at ff, after which the loop deck took over 2000 s of CPU for 25 ns.
      - serious
      - The tank is AC-coupled through MIMs into an NMOS CML pair whose gates are biased from a divider of kit resistors. The cross-coupled latch is gone, and the clk_div branch has a raised threshold, so clk_div rests low at the operating point and the MMD starts from one state.
      - Row buffer_slow_cold; buf bench at every corner; loop_ratio and loop_sign at ff.
-     - run here, see the README
+     - buffer_slow_cold and the buf bench met in CI; the whole loop deck's operating point still fails at ff on buffer node an, so loop_ratio and loop_sign at ff are open
    * - FL-3
      - The landed CI took 109 of the 120 minutes after which a run is stopped. Most of the loop's cost was the DTC, PFD, TDC and logic glue evaluated at the DCO's 6.5 ps step.
      - serious
      - KLU in every loop deck, the gain runs as parallel processes, the DCO gain runs reused for the placement, and a placement run without the TDC. The tdc bench brackets each threshold in two passes, and the DCO settling runs have their own bench.
      - CI time and each bench's CPU in the README.
-     - run here; the TDC device count, half of the loop cost, is unchanged
+     - run here; a whole run is expected at about 52 minutes but was not timed on the final commit, the TDC device count (half of the loop cost) is unchanged, and the ss loop takes 34 minutes against 20
    * - FL-4
      - TDC mismatch sample 3 at tt read 21.33 ps against 20, with the sign boundary past the first threshold. The slow corner with mismatch had never been run.
      - moderate
@@ -212,8 +212,8 @@ The first whole loop was simulated on transistors and its netlists, benches and 
      - Bias filters at a few MHz (time constants of 32 to 53 ns) leave 5.5 to 8 MHz of error 30 ns after a one-band step.
      - serious
      - No slow pole where a code change reaches. The tail bias does not move with the codes, and power-up settling is measured and waited for.
-     - dco bench time to 50 kHz after the largest coarse step, a fine step and power-up, at every corner and both temperature ends.
-     - run here, see the README
+     - dco_settle bench time to 50 kHz after the largest coarse step, a fine step and power-up, at every corner and both temperature ends.
+     - rows met in CI at tt, ss, ff, tt at -40 and 125 C and both crossings
    * - RV-5
      - An S-shaped INL of 1.2 ps peak leaves 0.47 ps in phase with the gain error, so the spur is -39.6 dBc although the peak INL meets its target.
      - moderate
