@@ -45,7 +45,8 @@ $(LOOP_SO): $(RTL_SOURCES) model/cosim/eurilo_loop_cosim.sv $(SHIM)
 	rm -rf $(COSIM_DIR)/loop_obj
 	$(VERILATE_SO) --prefix Vloop --Mdir $(COSIM_DIR)/loop_obj -o ../$(notdir $@) \
 		-CFLAGS "-DVL_MODEL=Vloop -DIN_WIDTH=20 -DOUT_WIDTH=25" \
-		--top-module eurilo_loop_cosim $^ > $(COSIM_DIR)/loop_build.log
+		-y rtl --top-module eurilo_loop_cosim model/cosim/eurilo_loop_cosim.sv $(SHIM) \
+		> $(COSIM_DIR)/loop_build.log
 	@echo "built $@"
 
 $(BLOCKS_SO): $(BEHAV_SOURCES) $(SHIM)

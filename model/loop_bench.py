@@ -38,6 +38,11 @@ COARSE_GUESS = {"tt": 12, "ss": 9, "ff": 15}
 DCO_SETTLE = 50e-9
 DRIFT_LIMIT = 50e3
 
+# The logic holds the MMD in restart until a first reference edge at this
+# time, which every deck with the logic carries, so fb starts from the same
+# divider state whatever else the deck holds.
+SYNC_RELEASE = 5e-9
+
 # frequency window, about 30 DCO cycles
 FREQUENCY_WINDOW = 10e-9
 
@@ -423,12 +428,13 @@ LOOP_PARTS = ("loop", "oscillator")
 # reference edges of the placement run, two of them ahead of the first conversion used
 PLACE_EDGES = 7
 
-# The MMD's first count after the operating point depends on how the DCO
-# starts in each deck, so the DCO run can time fb a few ns off (2.7 ns at ss).
-# The placement run is therefore the whole loop deck, whose fb edges the loop
-# run repeats until its first correction, and its measured errors set the
-# reference. The prediction only has to pick the right fb edge.
-FB_PREDICTION_LIMIT = 0.4 * T_REF
+# The placement run is the whole loop deck, whose fb edges the loop run
+# repeats until its first correction, and its measured errors set the
+# reference. The DCO run predicts its fb edge to within a DCO period or so,
+# because both decks restart the MMD on the same reference edge. A larger
+# miss means the decks differ, and the reference would then meet the code
+# pipeline a cycle off.
+FB_PREDICTION_LIMIT = 0.1 * T_REF
 
 # agreement of the last two open-loop errors, in DTC steps
 SETTLED_DTC_STEPS = 1.5
@@ -438,16 +444,18 @@ def loop_body(corner, presets, edges, stop, parts="loop"):
     """The loop deck, or the part of it for the DCO runs (no reference, DTC or TDC)."""
     if parts not in LOOP_PARTS:
         raise BenchError("unknown loop deck %s" % parts)
+    if edges and edges[0] < SYNC_RELEASE + T_REF:
+        raise BenchError("reference edge at %.3f ns falls within the restart cycle" % (edges[0] * 1e9))
     body = supplies() + "vss_d vss_d 0 0\n"
     pins = {bit: "a" + bit for bit in FINE_BITS + COARSE_BITS + CODE_BITS + RATIO_BITS + ["sync"]}
     body += oscillator_core([pins[b] for b in COARSE_BITS], [pins[b] for b in FINE_BITS])
     body += "xmmd vdda 0 clk_div %s %s fb eurilo_mmd\n" % (" ".join(pins[b] for b in RATIO_BITS),
                                                         pins["sync"])
+    body += reference_source([SYNC_RELEASE] + list(edges)) + reference_buffer()
     if parts == "oscillator":
         # the PFD stays as the load of fb
         body += "xpfd vdda 0 vss_d fb up dn eurilo_pfd\n"
     else:
-        body += reference_source(edges) + reference_buffer()
         body += "xdtc vdda 0 ref_clk %s dtc_out eurilo_dtc\n" % " ".join(pins[b] for b in CODE_BITS)
         body += "xpfd vdda 0 dtc_out fb up dn eurilo_pfd\n"
     tdc_nodes = ["done", "sign"] + Q_BITS
@@ -465,7 +473,7 @@ def loop_body(corner, presets, edges, stop, parts="loop"):
              % (COSIM, arguments))
     # Tie the logic inputs of the blocks left out low. alpha and beta are zero
     # in those runs, so no code reaches the DCO.
-    present = ["fb"] + ([] if parts == "oscillator" else ["ref_clk"]) + (tdc_nodes if parts == "loop" else [])
+    present = ["fb", "ref_clk"] + (tdc_nodes if parts == "loop" else [])
     logic_in = [node if node in present else "vss_d" for node in inputs]
     body += "aadc [%s] [%s] logic_adc\n" % (" ".join(logic_in), " ".join("d_" + n for n in inputs))
     body += "alogic [%s] [%s] logic\n" % (" ".join("d_" + n for n in inputs),
@@ -477,9 +485,9 @@ def loop_body(corner, presets, edges, stop, parts="loop"):
         body += logic_inverter("o" + name, "l_" + name, pins[name])
 
     if parts == "oscillator":
-        saved = ["v(ta)", "v(tb)", "v(fb)"]
+        saved = ["v(ta)", "v(tb)", "v(fb)", "v(%s)" % pins["sync"]]
     else:
-        saved = ["v(dtc_out)", "v(fb)", "v(clk_div)", "i(vdda)"]
+        saved = ["v(dtc_out)", "v(fb)", "v(clk_div)", "i(vdda)", "v(%s)" % pins["sync"]]
         if parts == "loop":
             saved += ["v(%s)" % node for node in tdc_nodes]
         saved += ["v(%s)" % pins[b] for b in FINE_BITS + RATIO_BITS]
@@ -698,6 +706,10 @@ def place_reference(corner, presets, dco_run, scale, dtc_delay0, dtc_step, step,
     # phase error of the open loop on that reference
     open_loop = dict(presets, alpha=0, beta=0)
     waves, _ = run_loop(corner, "place_ref", open_loop, edges, edges[-1] + 4e-9, cpu)
+    fb_high = waveform.signal(waves, "v(fb)")[0] > corner.vdd / 2
+    if fb_high != dco_run["fb_high_at_start"]:
+        raise BenchError("fb starts %s in the placement run and %s in the DCO run"
+                         % ("high" if fb_high else "low", "high" if dco_run["fb_high_at_start"] else "low"))
     fb_edges, errors = open_loop_errors(corner, waves, anchor - T_REF / 2)
     if abs(fb_edges[0] - anchor) > FB_PREDICTION_LIMIT:
         raise BenchError("fb edge %d at %.3f ns, %.3f ns predicted from the DCO run"
@@ -739,7 +751,7 @@ def main():
         nearest = int(abs(fine - FINE_POINTS[1]) < abs(fine - FINE_POINTS[0]))
         dco_run = dco_runs[nearest]
         f_preset = dco_run["frequency"] - k_fine * (fine - FINE_POINTS[nearest])
-        hold = hold_cycles(DCO_SETTLE, NINT / f_preset)
+        hold = hold_cycles(DCO_SETTLE - SYNC_RELEASE, NINT / f_preset)
         presets = dict(nint=NINT, nfrac=NFRAC, dtcgain=gain_word, alpha=alpha_word,
                        beta=beta_word, fine=fine, coarse=coarse, cancel=1, reset_cycles=hold)
 

@@ -401,3 +401,21 @@ def test_closest_band_in_either_order():
     assert lb.closest_to_middle([far, near])[4] == "near"
     with pytest.raises(lb.BenchError):
         lb.closest_to_middle([])
+
+
+def test_every_deck_carries_the_restart_edge():
+    presets = dict(nint=29, nfrac=24248, dtcgain=0, alpha=0, beta=0, fine=128, coarse=12,
+                   cancel=0, reset_cycles=9)
+    first = lb.SYNC_RELEASE + 2 * lb.T_REF
+    for parts, edges in (("oscillator", []), ("loop", [first])):
+        body, _ = lb.loop_body(CORNER, presets, edges, 30e-9, parts)
+        source = next(line for line in body.splitlines() if line.startswith("vrefsrc"))
+        assert "%.6e" % lb.SYNC_RELEASE in source
+        assert "aadc [vss_d fb " not in body
+
+
+def test_reference_edge_inside_the_restart_cycle_fails():
+    presets = dict(nint=29, nfrac=24248, dtcgain=0, alpha=0, beta=0, fine=128, coarse=12,
+                   cancel=0, reset_cycles=9)
+    with pytest.raises(lb.BenchError):
+        lb.loop_body(CORNER, presets, [lb.SYNC_RELEASE + 0.5 * lb.T_REF], 30e-9, "loop")

@@ -32,6 +32,7 @@ module eurilo_loop_cosim (
     int          reset_cycles;
     int          fb_count;
     logic        reset;
+    logic        sync_hold;
 
     assign {ref_clk, fb, done, sign, q} = in_bits;
 
@@ -57,6 +58,7 @@ module eurilo_loop_cosim (
         if (!$value$plusargs("reset_cycles=%d", reset_cycles))
             reset_cycles = 2;
         fb_count = 0;
+        sync_hold = 1'b1;
         $display("eurilo_loop_cosim: nint=%0d nfrac=%0d dtcgain=%0d alpha=%0d beta=%0d fine=%0d coarse=%0d cancel=%0d",
                  nint, nfrac, dtc_gain, alpha, beta, fine_preset, coarse_preset, cancel);
     end
@@ -67,6 +69,12 @@ module eurilo_loop_cosim (
             fb_count <= fb_count + 1;
 
     assign reset = fb_count < reset_cycles;
+
+    // Hold the MMD in restart until the first reference edge. Its state after
+    // the operating point then never depends on the rest of the deck, so fb
+    // keeps the same phase in every deck that shares the DCO and that edge.
+    always_ff @(posedge ref_clk)
+        sync_hold <= 1'b0;
 
     eurilo_loop loop (
         .clk           (fb),
@@ -89,13 +97,12 @@ module eurilo_loop_cosim (
     );
 
     // Present the presets until the first fb edges have loaded them, so the
-    // DCO and the MMD start on them at time zero. The MMD sync stays low
-    // because nothing restarts the divider yet.
+    // DCO and the MMD start on them at time zero
     always_comb begin
         if (reset)
-            out_bits = {4'(nint - 16), 7'd0, 8'(fine_preset), 5'(coarse_preset), 1'b0};
+            out_bits = {4'(nint - 16), 7'd0, 8'(fine_preset), 5'(coarse_preset), sync_hold};
         else
-            out_bits = {p, code, fine, coarse, 1'b0};
+            out_bits = {p, code, fine, coarse, sync_hold};
     end
 
 endmodule
