@@ -55,7 +55,7 @@ $(BLOCKS_SO): $(BEHAV_SOURCES) $(SHIM)
 	rm -rf $(COSIM_DIR)/blocks_obj
 	$(VERILATE_SO) --prefix Vblocks --timing --no-sched-zero-delay \
 		--Mdir $(COSIM_DIR)/blocks_obj -o ../$(notdir $@) \
-		-CFLAGS "-DVL_MODEL=Vblocks -DWITH_TIMING -DIN_WIDTH=13 -DOUT_WIDTH=20" \
+		-CFLAGS "-DVL_MODEL=Vblocks -DWITH_TIMING -DIN_WIDTH=13 -DOUT_WIDTH=21" \
 		--top-module eurilo_blocks_behav $^ > $(COSIM_DIR)/blocks_build.log
 	@echo "built $@"
 

@@ -43,7 +43,7 @@ aon_clock [on_outp] [on_dco_clk] clock_adc
 aon_blocks [on_dco_clk on_p3 on_p2 on_p1 on_p0 on_code6 on_code5 on_code4
 + on_code3 on_code2 on_code1 on_code0 on_sync]
 + [on_ref_clk on_fb on_done on_sign on_q15 on_q14 on_q13 on_q12 on_q11 on_q10
-+ on_q9 on_q8 on_q7 on_q6 on_q5 on_q4 on_q3 on_q2 on_q1 on_q0] on_blocks
++ on_q9 on_q8 on_q7 on_q6 on_q5 on_q4 on_q3 on_q2 on_q1 on_q0 on_dtc_out] on_blocks
 aon_logic [on_ref_clk on_fb on_done on_sign on_q15 on_q14 on_q13 on_q12
 + on_q11 on_q10 on_q9 on_q8 on_q7 on_q6 on_q5 on_q4 on_q3 on_q2 on_q1 on_q0]
 + [on_p3 on_p2 on_p1 on_p0 on_code6 on_code5 on_code4 on_code3 on_code2
@@ -78,7 +78,7 @@ aoff_blocks [off_dco_clk off_p3 off_p2 off_p1 off_p0 off_code6 off_code5
 + off_code4 off_code3 off_code2 off_code1 off_code0 off_sync]
 + [off_ref_clk off_fb off_done off_sign off_q15 off_q14 off_q13 off_q12
 + off_q11 off_q10 off_q9 off_q8 off_q7 off_q6 off_q5 off_q4 off_q3 off_q2
-+ off_q1 off_q0] off_blocks
++ off_q1 off_q0 off_dtc_out] off_blocks
 aoff_logic [off_ref_clk off_fb off_done off_sign off_q15 off_q14 off_q13
 + off_q12 off_q11 off_q10 off_q9 off_q8 off_q7 off_q6 off_q5 off_q4 off_q3
 + off_q2 off_q1 off_q0]

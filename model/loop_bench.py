@@ -222,34 +222,42 @@ def oscillator_core(coarse_pins, fine_pins):
 
 # Gain runs
 
+# Codes of the DTC gain run: alternate 0 and 127 for the step, then a sparse
+# table for the behavioural DTC's INL shape
+DTC_CODES = [0, 127, 0, 127, 0, 127] + list(range(8, 127, 8))
 DTC_CYCLES = 6
 
 
+def code_level(code, bit):
+    return (code >> (len(CODE_BITS) - 1 - CODE_BITS.index(bit))) & 1
+
+
 def dtc_job(corner):
-    """Alternate reference cycles at code 0 and code 127."""
-    cycles = DTC_CYCLES
-    edges = [2e-9 + k * T_REF for k in range(cycles)]
+    """One reference cycle for each code of DTC_CODES."""
+    codes = DTC_CODES
+    edges = [2e-9 + k * T_REF for k in range(len(codes))]
     body = supplies() + reference_source(edges) + reference_buffer()
-    # code 127 on odd cycles, switched on the falling reference edge
+    # each code switched on the falling reference edge before its cycle
     for bit in CODE_BITS:
-        points = ["0 0"]
-        for k in range(cycles):
-            level = "{vdd}" if k % 2 else "0"
-            t_switch = edges[k] - T_REF / 2 if k else 0.0
-            if k:
-                points.append("%.6e %s" % (t_switch, "0" if level != "0" else "{vdd}"))
-                points.append("%.6e %s" % (t_switch + 50e-12, level))
+        points = ["0 %s" % ("{vdd}" if code_level(codes[0], bit) else "0")]
+        for k in range(1, len(codes)):
+            before, after = code_level(codes[k - 1], bit), code_level(codes[k], bit)
+            if before == after:
+                continue
+            t_switch = edges[k] - T_REF / 2
+            points.append("%.6e %s" % (t_switch, "{vdd}" if before else "0"))
+            points.append("%.6e %s" % (t_switch + 50e-12, "{vdd}" if after else "0"))
         body += "v%s s%s 0 pwl(%s)\n" % (bit, bit, " ".join(points))
         body += logic_buffer("d" + bit, "s" + bit, bit)
     body += "vss_d vss_d 0 0\n"
     body += "xdtc vdda 0 ref_clk %s dtc_out eurilo_dtc\n" % " ".join(CODE_BITS)
     body += "xload dtc_out vdda vdda 0 0 vdda vdda load_q sky130_fd_sc_hd__dfrtp_1\n"
     measures = []
-    for k in range(1, cycles):
+    for k in range(1, len(codes)):
         measures.append("meas tran d%d trig v(ref_clk) val=%.4f rise=%d targ v(dtc_out) val=%.4f rise=%d"
                         % (k, corner.vdd / 2, k + 1, corner.vdd / 2, k + 1))
     body += (".tran 5p %.3e 0 50p\n.control\nset num_threads=1\nrun\n%s\n" % (edges[-1] + 4e-9, "\n".join(measures))
-             + "".join('echo "delay_%d = $&d%d"\n' % (k, k) for k in range(1, cycles))
+             + "".join('echo "delay_%d = $&d%d"\n' % (k, k) for k in range(1, len(codes)))
              + ".endc\n")
     return "gain_dtc", body
 
@@ -264,6 +272,22 @@ def dtc_result(text):
     if not 1e-12 < step < 20e-12:
         raise BenchError("DTC step of %.3g s is not plausible" % step)
     return step, float(np.mean(short_delays))
+
+
+def dtc_table(text):
+    """Delay above code 0 of every code, interpolated between the measured ones."""
+    names = ["delay_%d" % k for k in range(1, len(DTC_CODES))]
+    delays = read_values(text, names, "gain_dtc")
+    by_code = {}
+    for k in range(1, len(DTC_CODES)):
+        by_code.setdefault(DTC_CODES[k], []).append(delays["delay_%d" % k])
+    codes = sorted(by_code)
+    if codes[0] != 0 or codes[-1] != 127:
+        raise BenchError("the DTC table needs codes 0 and 127")
+    measured = np.array([np.mean(by_code[code]) for code in codes])
+    if np.any(np.diff(measured) <= 0):
+        raise BenchError("DTC delay does not grow with the code")
+    return np.interp(np.arange(128), codes, measured) - measured[0]
 
 
 TDC_INTERVALS = [30e-12, 90e-12, -30e-12, -90e-12, 60e-12, -60e-12]
@@ -425,8 +449,12 @@ def find_preset(corner, target, cpu, first=None):
 
 LOOP_PARTS = ("loop", "oscillator")
 
-# reference edges of the placement run, two of them ahead of the first conversion used
+# Reference edges of the placement run, AHEAD of them before the first
+# conversion used. The PFD holds dn from the fb edges of the reset hold, so
+# it pairs the first reference edge with a stale fb edge and needs the
+# second one, within its reset time of fb, to come back in step.
 PLACE_EDGES = 7
+AHEAD = 2
 
 # The placement run is the whole loop deck, whose fb edges the loop run
 # repeats until its first correction, and its measured errors set the
@@ -502,6 +530,115 @@ def run_loop(corner, name, presets, edges, stop, cpu, parts="loop"):
     body = body.replace("write loop.raw", "write %s.raw" % name)
     run_ngspice(corner, name, body, cpu)
     return waveform.read_raw(corner.folder / (name + ".raw")), pins
+
+
+# Behavioural loop: the model's ngspice engine
+
+BEHAV_BLOCKS = ROOT / "build" / "cosim" / "eurilo_blocks_behav.so"
+DCO_OSDI = ROOT / "build" / "osdi" / "eurilo_dco_behav.osdi"
+
+# behavioural PFD reset path and TDC done delay (ps); the logic reads the
+# conversion at the next fb edge, so neither moves the loop
+BEHAV_PFD_RESET = 150.0
+BEHAV_TDC_DONE = 2000.0
+
+
+def behav_body(corner, fit, presets, edges, stop, name):
+    """The loop deck with a Verilog-A DCO and behavioural dividers, DTC, PFD and TDC around the same logic.
+
+    fit holds the gains of this corner: the DCO frequency at the preset codes
+    and its fine gain, the DTC delay at code 0 and its delay table, the TDC step.
+    Node names follow the transistor deck, so the same measurements read it.
+    """
+    pins = {bit: "a" + bit for bit in FINE_BITS + COARSE_BITS + CODE_BITS + RATIO_BITS + ["sync"]}
+    reference = [SYNC_RELEASE] + list(edges)
+    if any(later <= earlier for earlier, later in zip(reference, reference[1:])):
+        raise BenchError("behavioural reference edges out of order")
+    (corner.folder / (name + "_ref.txt")).write_text("".join("%.4f\n" % (t * 1e12) for t in reference))
+    (corner.folder / (name + "_dtc.txt")).write_text("".join("%.4f\n" % (d * 1e12) for d in fit["dtc_table"]))
+
+    # the DCO's frequency falls by k_fine a fine code and holds at the preset
+    f_top = fit["frequency"] + fit["k_fine"] * presets["fine"]
+    body = (".model dco_model eurilo_dco_behav f_top=%.6e k_coarse=0 k_fine=%.6e vdd=%.4f\n"
+            % (f_top, fit["k_fine"], corner.vdd))
+    body += ".model clock_adc adc_bridge(in_low=%.4f in_high=%.4f rise_delay=2p fall_delay=2p)\n" % (
+        corner.vdd / 2, corner.vdd / 2)
+    body += ".model probe_dac dac_bridge(out_low=0 out_high=%.4f t_rise=10p t_fall=10p)\n" % corner.vdd
+    blocks_args = {"ref_period": T_REF * 1e12, "ref_file": name + "_ref.txt",
+                   "dtc_offset": fit["dtc_delay0"] * 1e12, "dtc_lsb": fit["dtc_step"] * 1e12,
+                   "dtc_table": name + "_dtc.txt", "tdc_step": fit["tdc_step"] * 1e12,
+                   "tdc_done": BEHAV_TDC_DONE, "pfd_reset": BEHAV_PFD_RESET}
+    # ngspice reads name=word as a parameter, so file names follow a colon
+    body += ('.model blocks d_cosim simulation="%s" delay=20p irreversible=1 sim_args=[%s]\n'
+             % (BEHAV_BLOCKS, " ".join('"+%s:%s"' % item if isinstance(item[1], str) else '"+%s=%.4f"' % item
+                                      for item in blocks_args.items())))
+    arguments = " ".join('"+%s=%d"' % item for item in presets.items())
+    body += ('.model logic d_cosim simulation="%s" delay=20p irreversible=2 sim_args=[%s]\n'
+             % (COSIM, arguments))
+
+    # DCO and its clock into the dividers
+    code_pins = [pins[b] for b in COARSE_BITS + FINE_BITS]
+    body += "acodes [%s] [%s] probe_dac\n" % (" ".join("d_" + b for b in COARSE_BITS + FINE_BITS),
+                                              " ".join(code_pins))
+    body += "ndco clk_div clk_divb %s dco_model\n" % " ".join(code_pins)
+    body += "aclock [clk_div] [d_dco_clk] clock_adc\n"
+
+    # dividers, DTC, PFD and TDC, then the logic
+    to_blocks = ["d_dco_clk"] + ["d_" + b for b in RATIO_BITS + CODE_BITS + ["sync"]]
+    from_blocks = ["d_ref_clk", "d_fb", "d_done", "d_sign"] + ["d_" + b for b in Q_BITS] + ["d_dtc_out"]
+    body += "ablocks [%s] [%s] blocks\n" % (" ".join(to_blocks), " ".join(from_blocks))
+    outputs = RATIO_BITS + CODE_BITS + FINE_BITS + COARSE_BITS + ["sync"]
+    body += "alogic [%s] [%s] logic\n" % (" ".join(from_blocks[:-1]), " ".join("d_" + b for b in outputs))
+
+    # analog copies for the measurements
+    probed = ["dtc_out", "fb", "done", "sign"] + Q_BITS
+    body += "aprobe [%s] [%s] probe_dac\n" % (" ".join("d_" + n for n in probed + RATIO_BITS),
+                                              " ".join(probed + [pins[b] for b in RATIO_BITS]))
+    saved = ["v(%s)" % n for n in ["clk_div"] + probed] + ["v(%s)" % pins[b] for b in FINE_BITS + RATIO_BITS]
+    body += ".control\nset num_threads=1\npre_osdi %s\nsave %s\ntran 2p %.4e 0 20p uic\nwrite %s.raw %s\n.endc\n" % (
+        DCO_OSDI, " ".join(saved), stop, name, " ".join(saved))
+    return body, pins
+
+
+def run_behav(corner, name, fit, presets, edges, stop, cpu):
+    body, pins = behav_body(corner, fit, presets, edges, stop, name)
+    run_ngspice(corner, name, body, cpu)
+    return waveform.read_raw(corner.folder / (name + ".raw")), pins
+
+
+def behav_response(corner, fit, presets, step, count, cpu):
+    """Phase errors of the behavioural loop from the same presets and initial error.
+
+    A first run with only the restart edge times fb. A second run with alpha
+    and beta at zero measures the open-loop errors on a reference placed on
+    the fb edge of the first conversion, and the closed-loop run takes the
+    reference shifted by them, as the transistor runs do.
+    """
+    open_loop = dict(presets, alpha=0, beta=0)
+    first = first_loop_edge(presets["reset_cycles"], False)
+    stop = SYNC_RELEASE + (first + 3) * T_REF * 1.2
+    waves, _ = run_behav(corner, "behav_fb", fit, open_loop, [], stop, cpu)
+    fb_edges = edges_of(corner, waves, "v(fb)")
+    if waveform.signal(waves, "v(fb)")[0] > corner.vdd / 2 or fb_edges.size <= first:
+        raise BenchError("the behavioural fb run gave %d edges, %d needed" % (fb_edges.size, first + 1))
+    anchor = float(fb_edges[first])
+    edges = reference_edges(anchor, fit["dtc_delay0"] + 64 * fit["dtc_step"], PLACE_EDGES)
+    waves, _ = run_behav(corner, "behav_place", fit, open_loop, edges, edges[-1] + 4e-9, cpu)
+    placed, errors = open_loop_errors(corner, waves, anchor - (AHEAD + 0.5) * T_REF, PLACE_EDGES)
+    shifts = reference_shifts(errors, step, settled=SETTLED_DTC_STEPS * fit["dtc_step"])
+    edges = shifted_edges(edges[0], count + AHEAD, shifts, ahead=0)
+    waves, pins = run_behav(corner, "behav_loop", fit, presets, edges, edges[-1] + 2e-9, cpu)
+    return conversions(corner, waves, pins, placed[AHEAD] - T_REF / 2)
+
+
+def step_error(transistor, model, step):
+    """Largest difference of two phase-error responses, as a share of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    count = min(transistor.size, model.size)
+    if count < 4 or not step:
+        raise BenchError("too few conversions (%d) to compare the responses" % count)
+    return float(np.max(np.abs(transistor[:count] - model[:count])) / abs(step))
 
 
 # Measurements of a loop run
@@ -657,8 +794,9 @@ def reference_shifts(errors, wanted, settled=2e-12):
 
     The error is fb minus the DTC output, so a later reference lowers it. The
     DTC code is 0 while the logic is in reset and only follows the modulator
-    from the third conversion after it, so the first errors differ. Every later
-    edge takes the last shift, so the last two errors must agree.
+    from the third conversion after it, so the first errors differ, and each
+    of those edges takes its own shift. Every later edge takes the last
+    shift, so the last two errors must agree.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.size < 2 or not np.all(np.isfinite(errors)):
@@ -675,8 +813,11 @@ def shifted_edges(first, count, shifts, ahead=2):
     return [first + k * T_REF + shifts[min(max(k - ahead, 0), last)] for k in range(count)]
 
 
-def open_loop_errors(corner, waves, after):
-    """fb edges after a time and their errors against the DTC output, positive when fb is late."""
+def open_loop_errors(corner, waves, after, count=None):
+    """fb edges after a time and their errors against the DTC output, positive when fb is late.
+
+    With count, exactly that many edges must be found.
+    """
     ref_edges = edges_of(corner, waves, "v(dtc_out)")
     fb_edges = edges_of(corner, waves, "v(fb)")
     fb_edges = fb_edges[fb_edges > after]
@@ -686,6 +827,8 @@ def open_loop_errors(corner, waves, after):
     fb_edges, errors, unpaired = waveform.pair_errors(ref_edges, fb_edges, T_REF / 2)
     if unpaired or fb_edges.size < 2:
         raise BenchError("%d fb edges have no reference edge within half a cycle" % unpaired)
+    if count is not None and fb_edges.size != count:
+        raise BenchError("%d fb edges paired after %.1f ns, %d expected" % (fb_edges.size, after * 1e9, count))
     return fb_edges, errors
 
 
@@ -710,16 +853,16 @@ def place_reference(corner, presets, dco_run, scale, dtc_delay0, dtc_step, step,
     if fb_high != dco_run["fb_high_at_start"]:
         raise BenchError("fb starts %s in the placement run and %s in the DCO run"
                          % ("high" if fb_high else "low", "high" if dco_run["fb_high_at_start"] else "low"))
-    fb_edges, errors = open_loop_errors(corner, waves, anchor - T_REF / 2)
-    if abs(fb_edges[0] - anchor) > FB_PREDICTION_LIMIT:
+    fb_edges, errors = open_loop_errors(corner, waves, anchor - (AHEAD + 0.5) * T_REF, PLACE_EDGES)
+    if abs(fb_edges[AHEAD] - anchor) > FB_PREDICTION_LIMIT:
         raise BenchError("fb edge %d at %.3f ns, %.3f ns predicted from the DCO run"
-                         % (first, fb_edges[0] * 1e9, anchor * 1e9))
-    print("  fb edge %d at %.4f ns, predicted %.4f ns" % (first, fb_edges[0] * 1e9, anchor * 1e9))
+                         % (first, fb_edges[AHEAD] * 1e9, anchor * 1e9))
+    print("  fb edge %d at %.4f ns, predicted %.4f ns" % (first, fb_edges[AHEAD] * 1e9, anchor * 1e9))
     print("  open-loop errors %s ps" % " ".join("%.1f" % (e * 1e12) for e in errors), flush=True)
     # The error feedback of the DTC code moves each conversion by up to one
     # DTC step (9 ps at ss), so the last two errors agree only to that.
-    shifts = reference_shifts(errors[:PLACE_EDGES - 2], step, settled=SETTLED_DTC_STEPS * dtc_step)
-    return edges[0], shifts, float(fb_edges[0])
+    shifts = reference_shifts(errors, step, settled=SETTLED_DTC_STEPS * dtc_step)
+    return edges[0], shifts, float(fb_edges[AHEAD])
 
 
 def main():
@@ -761,7 +904,13 @@ def main():
         cycles = SETTLE_CYCLES if settle else SHORT_CYCLES
         first, shifts, start = place_reference(corner, presets, dco_run, dco_run["frequency"] / f_preset,
                                                dtc_delay0, dtc_step, step, cpu)
-        edges = shifted_edges(first, cycles + 2, shifts)
+        edges = shifted_edges(first, cycles + AHEAD, shifts, ahead=0)
+
+        # behavioural loop at this corner's gains, from the same presets and error
+        fit = dict(frequency=f_preset, k_fine=k_fine, dtc_delay0=dtc_delay0, dtc_step=dtc_step,
+                   dtc_table=dtc_table(texts["gain_dtc"]), tdc_step=tdc_step)
+        model = behav_response(corner, fit, presets, step, cycles, cpu)
+        print("  model errors %s ps" % " ".join("%.0f" % (e * 1e12) for e in model["errors"]), flush=True)
 
         # closed loop
         waves, pins = run_loop(corner, "loop", presets, edges, edges[-1] + 2e-9, cpu)
@@ -770,6 +919,7 @@ def main():
         print("  codes %s" % " ".join("%d" % c for c in result["codes"]))
         print("  fine %s" % " ".join("%d" % f for f in result["fine"]))
 
+        print("step_error_pct = %.2f" % (100 * step_error(result["errors"], model["errors"], step)))
         wrong_ratio, periods = ratio_errors(result)
         wrong_sign, checked = sign_errors(result, presets, tdc_step, -1.0)
         locked, flags = locked_run(result, tdc_step)

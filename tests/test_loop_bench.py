@@ -419,3 +419,66 @@ def test_reference_edge_inside_the_restart_cycle_fails():
                    cancel=0, reset_cycles=9)
     with pytest.raises(lb.BenchError):
         lb.loop_body(CORNER, presets, [lb.SYNC_RELEASE + 0.5 * lb.T_REF], 30e-9, "loop")
+
+
+def dtc_text(delay_of):
+    return "".join("delay_%d = %.6e\n" % (k, delay_of(code)) for k, code in enumerate(lb.DTC_CODES) if k)
+
+
+def test_dtc_table_known_answer_and_interpolation():
+    bow = lambda code: 0.4e-12 * 4 * (code / 127) * (1 - code / 127)
+    table = lb.dtc_table(dtc_text(lambda code: 1e-9 + 5.5e-12 * code + bow(code)))
+    assert table.size == 128 and table[0] == 0
+    assert table[127] == pytest.approx(127 * 5.5e-12, rel=1e-6)
+    for code in (8, 64, 120):
+        assert table[code] == pytest.approx(5.5e-12 * code + bow(code), abs=2e-15)
+    assert table[4] == pytest.approx((table[0] + table[8]) / 2, abs=2e-15)
+
+
+def test_dtc_table_fails_on_a_falling_delay_or_a_missing_code():
+    with pytest.raises(lb.BenchError):
+        lb.dtc_table(dtc_text(lambda code: 1e-9 + 5.5e-12 * code - (60e-12 if code == 64 else 0)))
+    with pytest.raises(lb.BenchError):
+        lb.dtc_table(dtc_text(lambda code: 1e-9 + 5.5e-12 * code).replace("delay_3 =", "delay_x ="))
+
+
+def test_step_error_known_answer_and_the_worst_of_either_sign():
+    step = 45e-12
+    transistor = np.array([45, 30, 18, 9, 4, 1]) * 1e-12
+    assert lb.step_error(transistor, transistor, step) == 0
+    model = transistor + np.array([0, 2, -9, 3, 0, 0]) * 1e-12
+    assert lb.step_error(transistor, model, step) == pytest.approx(0.2)
+    assert lb.step_error(model, transistor, step) == pytest.approx(0.2)
+    assert lb.step_error(transistor, 2 * transistor, step) == pytest.approx(1.0)
+    assert lb.step_error(transistor, model[:5], step) == pytest.approx(0.2)
+
+
+def test_step_error_fails_on_too_few_conversions_or_no_step():
+    with pytest.raises(lb.BenchError):
+        lb.step_error([45e-12, 30e-12, 18e-12], [45e-12, 30e-12, 18e-12], 45e-12)
+    with pytest.raises(lb.BenchError):
+        lb.step_error(np.ones(8), np.ones(8), 0.0)
+
+
+def test_open_loop_errors_wrong_count_fails():
+    waves = loop_waves([-61.6e-12, -61.3e-12, -60.9e-12], [7, 7, 7], [False] * 3, [29] * 3, [195] * 3)
+    assert lb.open_loop_errors(CORNER, waves, 0.0, 3)[0].size == 3
+    with pytest.raises(lb.BenchError):
+        lb.open_loop_errors(CORNER, waves, 0.0, 4)
+
+
+def test_behavioural_deck_carries_the_restart_edge_and_the_gains(tmp_path):
+    corner = types.SimpleNamespace(vdd=VDD, name="tt", folder=tmp_path)
+    fit = dict(frequency=2.937e9, k_fine=113e3, dtc_delay0=1.07e-9, dtc_step=5.5e-12,
+               dtc_table=np.arange(128) * 5.5e-12, tdc_step=8.6e-12)
+    presets = dict(nint=29, nfrac=24248, dtcgain=15878, alpha=575, beta=466, fine=173, coarse=12,
+                   cancel=1, reset_cycles=9)
+    body, _ = lb.behav_body(corner, fit, presets, [60e-9, 70e-9], 80e-9, "run")
+    edges = [float(line) for line in (tmp_path / "run_ref.txt").read_text().split()]
+    assert edges == pytest.approx([lb.SYNC_RELEASE * 1e12, 60e3, 70e3])
+    table = [float(line) for line in (tmp_path / "run_dtc.txt").read_text().split()]
+    assert len(table) == 128 and table[127] == pytest.approx(127 * 5.5)
+    assert "f_top=%.6e" % (2.937e9 + 173 * 113e3) in body
+    assert '"+dtc_lsb=5.5000"' in body and '"+ref_file:run_ref.txt"' in body
+    with pytest.raises(lb.BenchError):
+        lb.behav_body(corner, fit, presets, [70e-9, 60e-9], 80e-9, "run")

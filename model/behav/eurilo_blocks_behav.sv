@@ -4,12 +4,12 @@
 
 module eurilo_blocks_behav (
     input  logic [12:0] in_bits,
-    output logic [19:0] out_bits
+    output logic [20:0] out_bits
 );
 
     // The d_cosim vectors run MSB first:
     //   in_bits  = {dco_clk, p3 .. p0, code6 .. code0, sync}
-    //   out_bits = {ref_clk, fb, done, sign, q15 .. q0}
+    //   out_bits = {ref_clk, fb, done, sign, q15 .. q0, dtc_out}
 
     logic        dco_clk;
     logic [3:0]  p;
@@ -33,6 +33,10 @@ module eurilo_blocks_behav (
     real tdc_step;
     real tdc_done;
     real mmd_delay;
+    string ref_file;
+    int  ref_handle;
+    real ref_edge;
+    real ref_now;
 
     assign {dco_clk, p, code, sync} = in_bits;
 
@@ -61,12 +65,30 @@ module eurilo_blocks_behav (
                  ref_start, dtc_lsb, dtc_inl, tdc_step, tdc_done);
 
         ref_clk = 1'b0;
-        #(ref_start);
-        forever begin
-            ref_clk = 1'b1;
-            #(ref_period / 2.0);
-            ref_clk = 1'b0;
-            #(ref_period / 2.0);
+        if ($value$plusargs("ref_file:%s", ref_file)) begin
+            // Rise at each listed time (ps) and fall half a period later
+            ref_handle = $fopen(ref_file, "r");
+            if (ref_handle == 0)
+                $fatal(1, "eurilo_blocks_behav: cannot open %s", ref_file);
+            ref_now = 0.0;
+            while ($fscanf(ref_handle, "%f", ref_edge) == 1) begin
+                if (ref_edge < ref_now)
+                    $fatal(1, "eurilo_blocks_behav: reference edge %f ps out of order", ref_edge);
+                #(ref_edge - ref_now);
+                ref_clk = 1'b1;
+                #(ref_period / 2.0);
+                ref_clk = 1'b0;
+                ref_now = ref_edge + ref_period / 2.0;
+            end
+            $fclose(ref_handle);
+        end else begin
+            #(ref_start);
+            forever begin
+                ref_clk = 1'b1;
+                #(ref_period / 2.0);
+                ref_clk = 1'b0;
+                #(ref_period / 2.0);
+            end
         end
     end
 
@@ -105,6 +127,6 @@ module eurilo_blocks_behav (
         .done       (done)
     );
 
-    assign out_bits = {ref_clk, fb, done, sign, q};
+    assign out_bits = {ref_clk, fb, done, sign, q, dtc_out};
 
 endmodule
