@@ -20,6 +20,7 @@ SHIM          := model/cosim/eurilo_cosim_shim.cpp
 
 LOOP_SO   := $(COSIM_DIR)/eurilo_loop_cosim.so
 BLOCKS_SO := $(COSIM_DIR)/eurilo_blocks_behav.so
+OSC_SO    := $(COSIM_DIR)/eurilo_osc_behav.so
 DCO_OSDI  := $(OSDI_DIR)/eurilo_dco_behav.osdi
 
 # Build a shared library for d_cosim: the "executable" is linked with -shared.
@@ -35,7 +36,7 @@ VERILATE_SO = $(VERILATOR) --cc --exe --build -j $(JOBS) \
 
 all: cosim osdi
 
-cosim: $(LOOP_SO) $(BLOCKS_SO)
+cosim: $(LOOP_SO) $(BLOCKS_SO) $(OSC_SO)
 
 osdi: $(DCO_OSDI)
 
@@ -56,7 +57,17 @@ $(BLOCKS_SO): $(BEHAV_SOURCES) $(SHIM)
 	$(VERILATE_SO) --prefix Vblocks --timing --no-sched-zero-delay \
 		--Mdir $(COSIM_DIR)/blocks_obj -o ../$(notdir $@) \
 		-CFLAGS "-DVL_MODEL=Vblocks -DWITH_TIMING -DIN_WIDTH=13 -DOUT_WIDTH=21" \
-		--top-module eurilo_blocks_behav $^ > $(COSIM_DIR)/blocks_build.log
+		--top-module eurilo_blocks_behav $(filter-out %/eurilo_osc_behav.sv,$^) > $(COSIM_DIR)/blocks_build.log
+	@echo "built $@"
+
+$(OSC_SO): model/behav/eurilo_osc_behav.sv $(SHIM)
+	@echo "building $@"
+	@mkdir -p $(COSIM_DIR)
+	rm -rf $(COSIM_DIR)/osc_obj
+	$(VERILATE_SO) --prefix Vosc --timing --no-sched-zero-delay \
+		--Mdir $(COSIM_DIR)/osc_obj -o ../$(notdir $@) \
+		-CFLAGS "-DVL_MODEL=Vosc -DWITH_TIMING -DIN_WIDTH=18 -DOUT_WIDTH=1" \
+		--top-module eurilo_osc_behav $^ > $(COSIM_DIR)/osc_build.log
 	@echo "built $@"
 
 $(DCO_OSDI): model/va/eurilo_dco_behav.va

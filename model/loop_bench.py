@@ -50,6 +50,10 @@ FREQUENCY_WINDOW = 10e-9
 # gain are read with the same integration error as the loop runs them.
 MAX_STEP = 6.5e-12
 
+# time step limit of the settling deck, as in the tdc bench, because no DCO
+# runs there
+SETTLE_MAX_STEP = 20e-12
+
 # KLU cuts the factor and solve time of the loop deck by about three quarters
 OPTIONS = ".options klu\n"
 
@@ -447,7 +451,8 @@ def find_preset(corner, target, cpu, first=None):
     return coarse, int(round(fine)), gain, runs
 
 
-LOOP_PARTS = ("loop", "oscillator")
+LOOP_PARTS = ("loop", "oscillator", "settle")
+OSC_BEHAV = ROOT / "build" / "cosim" / "eurilo_osc_behav.so"
 
 # Reference edges of the placement run, AHEAD of them before the first
 # conversion used. The PFD holds dn from the fb edges of the reset hold, so
@@ -468,17 +473,35 @@ FB_PREDICTION_LIMIT = 0.1 * T_REF
 SETTLED_DTC_STEPS = 1.5
 
 
-def loop_body(corner, presets, edges, stop, parts="loop"):
-    """The loop deck, or the part of it for the DCO runs (no reference, DTC or TDC)."""
+def osc_block(corner, osc):
+    """The DCO, buffer and MMD as one behavioural block, its fb through two kit inverters."""
+    arguments = " ".join('"+%s=%.6e"' % item for item in osc.items())
+    inputs = RATIO_BITS + COARSE_BITS + FINE_BITS + ["sync"]
+    return (".model osc_dac dac_bridge(out_low=0 out_high=%.4f t_rise=30p t_fall=30p)\n" % corner.vdd
+            + '.model osc d_cosim simulation="%s" delay=20p irreversible=2 sim_args=[%s]\n'
+            % (OSC_BEHAV, arguments)
+            + "aosc [%s] [d_fb_osc] osc\n" % " ".join("d_" + b for b in inputs)
+            + "afb [d_fb_osc] [fb_osc] osc_dac\n"
+            + "xfb1 fb_osc vss_d vss_d vddd vddd fbb sky130_fd_sc_hd__inv_2\n"
+            + "xfb2 fbb vss_d vss_d vddd vddd fb sky130_fd_sc_hd__inv_4\n")
+
+
+def loop_body(corner, presets, edges, stop, parts="loop", osc=None):
+    """The loop deck, the part of it for the DCO runs (no DTC or TDC), or the
+    settling deck, whose DCO, buffer and MMD are one behavioural block (osc
+    holds its fit)."""
     if parts not in LOOP_PARTS:
         raise BenchError("unknown loop deck %s" % parts)
     if edges and edges[0] < SYNC_RELEASE + T_REF:
         raise BenchError("reference edge at %.3f ns falls within the restart cycle" % (edges[0] * 1e9))
     body = supplies() + "vss_d vss_d 0 0\n"
     pins = {bit: "a" + bit for bit in FINE_BITS + COARSE_BITS + CODE_BITS + RATIO_BITS + ["sync"]}
-    body += oscillator_core([pins[b] for b in COARSE_BITS], [pins[b] for b in FINE_BITS])
-    body += "xmmd vdda 0 clk_div %s %s fb eurilo_mmd\n" % (" ".join(pins[b] for b in RATIO_BITS),
-                                                        pins["sync"])
+    if parts == "settle":
+        body += osc_block(corner, osc)
+    else:
+        body += oscillator_core([pins[b] for b in COARSE_BITS], [pins[b] for b in FINE_BITS])
+        body += "xmmd vdda 0 clk_div %s %s fb eurilo_mmd\n" % (" ".join(pins[b] for b in RATIO_BITS),
+                                                            pins["sync"])
     body += reference_source([SYNC_RELEASE] + list(edges)) + reference_buffer()
     if parts == "oscillator":
         # the PFD stays as the load of fb
@@ -487,7 +510,7 @@ def loop_body(corner, presets, edges, stop, parts="loop"):
         body += "xdtc vdda 0 ref_clk %s dtc_out eurilo_dtc\n" % " ".join(pins[b] for b in CODE_BITS)
         body += "xpfd vdda 0 dtc_out fb up dn eurilo_pfd\n"
     tdc_nodes = ["done", "sign"] + Q_BITS
-    if parts == "loop":
+    if parts != "oscillator":
         body += "xtdc vdda 0 up dn %s sign done eurilo_tdc\n" % " ".join(Q_BITS)
 
     # logic through d_cosim, with kit inverters as its output drivers
@@ -501,7 +524,7 @@ def loop_body(corner, presets, edges, stop, parts="loop"):
              % (COSIM, arguments))
     # Tie the logic inputs of the blocks left out low. alpha and beta are zero
     # in those runs, so no code reaches the DCO.
-    present = ["fb", "ref_clk"] + (tdc_nodes if parts == "loop" else [])
+    present = ["fb", "ref_clk"] + (tdc_nodes if parts != "oscillator" else [])
     logic_in = [node if node in present else "vss_d" for node in inputs]
     body += "aadc [%s] [%s] logic_adc\n" % (" ".join(logic_in), " ".join("d_" + n for n in inputs))
     body += "alogic [%s] [%s] logic\n" % (" ".join("d_" + n for n in inputs),
@@ -515,18 +538,18 @@ def loop_body(corner, presets, edges, stop, parts="loop"):
     if parts == "oscillator":
         saved = ["v(ta)", "v(tb)", "v(fb)", "v(%s)" % pins["sync"]]
     else:
-        saved = ["v(dtc_out)", "v(fb)", "v(clk_div)", "i(vdda)", "v(%s)" % pins["sync"]]
-        if parts == "loop":
-            saved += ["v(%s)" % node for node in tdc_nodes]
+        saved = ["v(dtc_out)", "v(fb)", "i(vdda)", "v(%s)" % pins["sync"]]
+        saved += [] if parts == "settle" else ["v(clk_div)"]
+        saved += ["v(%s)" % node for node in tdc_nodes]
         saved += ["v(%s)" % pins[b] for b in FINE_BITS + RATIO_BITS]
     body += ".save %s\n" % " ".join(saved)
-    body += ".tran 2p %.4e 0 %.4g\n" % (stop, MAX_STEP)
+    body += ".tran 2p %.4e 0 %.4g\n" % (stop, SETTLE_MAX_STEP if parts == "settle" else MAX_STEP)
     body += ".control\nset num_threads=1\nrun\nwrite loop.raw %s\n.endc\n" % " ".join(saved)
     return body, pins
 
 
-def run_loop(corner, name, presets, edges, stop, cpu, parts="loop"):
-    body, pins = loop_body(corner, presets, edges, stop, parts)
+def run_loop(corner, name, presets, edges, stop, cpu, parts="loop", osc=None):
+    body, pins = loop_body(corner, presets, edges, stop, parts, osc)
     body = body.replace("write loop.raw", "write %s.raw" % name)
     run_ngspice(corner, name, body, cpu)
     return waveform.read_raw(corner.folder / (name + ".raw")), pins
@@ -654,7 +677,7 @@ def conversions(corner, waves, pins, after, least=4):
     half = corner.vdd / 2
     ref_edges = edges_of(corner, waves, "v(dtc_out)")
     fb_edges = edges_of(corner, waves, "v(fb)")
-    clock_edges = edges_of(corner, waves, "v(clk_div)")
+    clock_edges = edges_of(corner, waves, "v(clk_div)") if "v(clk_div)" in waves else None
     done_edges = edges_of(corner, waves, "v(done)")
     fb_edges = fb_edges[fb_edges > after]
     if fb_edges.size < least or ref_edges.size < least:
@@ -681,7 +704,7 @@ def conversions(corner, waves, pins, after, least=4):
         codes[index] = (2 * int(count) + 1) * (1 if sign else -1)
 
     # DCO periods in each fb period, and the ratio commanded just after its start
-    periods = waveform.edges_between(clock_edges, fb_edges[:-1], fb_edges[1:])
+    periods = None if clock_edges is None else waveform.edges_between(clock_edges, fb_edges[:-1], fb_edges[1:])
     commanded = waveform.bus_value(waves, fb_edges[:-1] + 2e-9,
                                    ["v(%s)" % pins[b] for b in RATIO_BITS], half) + 16
 
@@ -832,30 +855,29 @@ def open_loop_errors(corner, waves, after, count=None):
     return fb_edges, errors
 
 
-def place_reference(corner, presets, dco_run, scale, dtc_delay0, dtc_step, step, cpu):
+def place_reference(corner, presets, anchor, fb_high_at_start, dtc_delay0, dtc_step, step, cpu,
+                    parts="loop", osc=None):
     """Reference edges that put the first closed-loop conversion at the wanted error.
 
-    The fb edges do not depend on the reference while the logic is held in reset,
-    so the DCO run at the chosen coarse code, scaled to the preset frequency,
-    picks the fb edge. A run of the whole loop deck with alpha and beta at zero
-    then measures the open-loop error, and the reference is shifted by the
-    difference.
+    The fb edges do not depend on the reference while the logic is held in
+    reset, so anchor, the predicted time of the fb edge of the first
+    conversion, picks the fb edge. A run of the deck with alpha and beta at
+    zero then measures the open-loop error, and the reference is shifted by
+    the difference.
     """
-    first = first_loop_edge(presets["reset_cycles"], dco_run["fb_high_at_start"])
-    period = NINT / (RATIO * F_REF) * scale
-    anchor = predict_fb(dco_run["fb"], first, scale, period)
+    first = first_loop_edge(presets["reset_cycles"], fb_high_at_start)
     edges = reference_edges(anchor, dtc_delay0 + 64 * dtc_step, PLACE_EDGES)
 
     # phase error of the open loop on that reference
     open_loop = dict(presets, alpha=0, beta=0)
-    waves, _ = run_loop(corner, "place_ref", open_loop, edges, edges[-1] + 4e-9, cpu)
+    waves, _ = run_loop(corner, "place_ref", open_loop, edges, edges[-1] + 4e-9, cpu, parts, osc)
     fb_high = waveform.signal(waves, "v(fb)")[0] > corner.vdd / 2
-    if fb_high != dco_run["fb_high_at_start"]:
-        raise BenchError("fb starts %s in the placement run and %s in the DCO run"
-                         % ("high" if fb_high else "low", "high" if dco_run["fb_high_at_start"] else "low"))
+    if fb_high != fb_high_at_start:
+        raise BenchError("fb starts %s in the placement run, %s predicted"
+                         % ("high" if fb_high else "low", "high" if fb_high_at_start else "low"))
     fb_edges, errors = open_loop_errors(corner, waves, anchor - (AHEAD + 0.5) * T_REF, PLACE_EDGES)
     if abs(fb_edges[AHEAD] - anchor) > FB_PREDICTION_LIMIT:
-        raise BenchError("fb edge %d at %.3f ns, %.3f ns predicted from the DCO run"
+        raise BenchError("fb edge %d at %.3f ns, %.3f ns predicted"
                          % (first, fb_edges[AHEAD] * 1e9, anchor * 1e9))
     print("  fb edge %d at %.4f ns, predicted %.4f ns" % (first, fb_edges[AHEAD] * 1e9, anchor * 1e9))
     print("  open-loop errors %s ps" % " ".join("%.1f" % (e * 1e12) for e in errors), flush=True)
@@ -865,86 +887,154 @@ def place_reference(corner, presets, dco_run, scale, dtc_delay0, dtc_step, step,
     return edges[0], shifts, float(fb_edges[AHEAD])
 
 
-def main():
+# fb delay of the behavioural dividers through their bridge and inverters,
+# only to predict the fb edge within the placement check
+OSC_FB_DELAY = 0.2e-9
+
+# fb edges held in reset in the settling deck, whose behavioural DCO needs
+# no settling wait
+SETTLE_HOLD = 5
+
+# initial error of the settling run, in TDC steps, and its length
+SETTLE_STEP_TDC = 5.25
+SETTLE_RUN_CYCLES = 36
+
+
+def gain_runs(corner, cpu):
+    """DTC, TDC and DCO gains of this corner, the preset codes and the loop coefficients."""
+    target = RATIO * F_REF
+    guess = dco_jobs(corner, COARSE_GUESS.get(corner.name, 16))
+    texts = run_batch(corner, guess + [tdc_job(corner), dtc_job(corner)], cpu)
+    dtc_step, dtc_delay0 = dtc_result(texts["gain_dtc"])
+    tdc_step = tdc_result(texts["gain_tdc"], corner.vdd)
+    first = [dco_result(corner, name) for name, _ in guess]
+    coarse, fine, k_fine, dco_runs = find_preset(corner, target, cpu, first)
+    alpha, beta = coefficients.coefficients(F_REF, tdc_step, k_fine, RATIO, BANDWIDTH, ZETA)
+    alpha_word, beta_word = coefficients.quantize(alpha, beta)
+    gain_word = int(round(256 / (target * dtc_step)))
+    print("dtc_step_ps = %.4f" % (dtc_step * 1e12))
+    print("tdc_step_ps = %.4f" % (tdc_step * 1e12))
+    print("k_fine_khz = %.3f" % (k_fine / 1e3))
+    print("alpha = %.4f\nbeta = %.5f\ndtc_gain_word = %d\ncoarse_preset = %d\nfine_preset = %d"
+          % (alpha, beta, gain_word, coarse, fine), flush=True)
+    nearest = int(abs(fine - FINE_POINTS[1]) < abs(fine - FINE_POINTS[0]))
+    dco_run = dco_runs[nearest]
+    return dict(dtc_step=dtc_step, dtc_delay0=dtc_delay0, dtc_table=dtc_table(texts["gain_dtc"]),
+                tdc_step=tdc_step, k_fine=k_fine, coarse=coarse, fine=fine, dco_run=dco_run,
+                f_preset=dco_run["frequency"] - k_fine * (fine - FINE_POINTS[nearest]),
+                words=dict(nint=NINT, nfrac=NFRAC, dtcgain=gain_word, alpha=alpha_word,
+                           beta=beta_word, fine=fine, coarse=coarse, cancel=1))
+
+
+def print_response(result, prefix=""):
+    print("  %serrors %s ps" % (prefix, " ".join("%.0f" % (e * 1e12) for e in result["errors"])))
+    print("  %scodes %s" % (prefix, " ".join("%d" % c for c in result["codes"])))
+    print("  %sfine %s" % (prefix, " ".join("%d" % f for f in result["fine"])), flush=True)
+
+
+def print_lock(result, tdc_step):
+    """Cycles held in lock at the end, and the rms code and error over them."""
+    locked, flags = locked_run(result, tdc_step)
+    misses, converted = code_misses(result, tdc_step)
+    print("  %d of %d TDC codes disagree with the analog error by more than one count or in sign"
+          % (misses, converted))
+    print("initial_error_ps = %.2f" % (result["errors"][0] * 1e12))
+    in_lock = slice(len(flags) - locked, len(flags)) if locked else slice(-10, None)
+    print("tdc_rms_halfsteps = %.3f" % np.sqrt(np.mean(result["codes"][in_lock] ** 2.0)))
+    print("phase_rms_ps = %.3f" % (np.sqrt(np.mean(result["errors"][in_lock] ** 2.0)) * 1e12))
+    return locked
+
+
+def transistor_loop(corner, gains, cpu):
+    """The whole transistor loop from a phase step, and the behavioural loop beside it."""
+    f_preset = gains["f_preset"]
+    dco_run = gains["dco_run"]
+    # hold the logic in reset until the DCO has settled
+    hold = hold_cycles(DCO_SETTLE - SYNC_RELEASE, NINT / f_preset)
+    presets = dict(gains["words"], reset_cycles=hold)
+
+    # reference placed for the wanted initial error
+    settle = corner.name in SETTLE_CORNERS
+    step = STEP_SETTLE if settle else STEP_SHORT
+    cycles = SETTLE_CYCLES if settle else SHORT_CYCLES
+    scale = dco_run["frequency"] / f_preset
+    first = first_loop_edge(hold, dco_run["fb_high_at_start"])
+    anchor = predict_fb(dco_run["fb"], first, scale, NINT / (RATIO * F_REF) * scale)
+    first, shifts, start = place_reference(corner, presets, anchor, dco_run["fb_high_at_start"],
+                                           gains["dtc_delay0"], gains["dtc_step"], step, cpu)
+    edges = shifted_edges(first, cycles + AHEAD, shifts, ahead=0)
+
+    # behavioural loop at this corner's gains, from the same presets and error
+    fit = dict(frequency=f_preset, k_fine=gains["k_fine"], dtc_delay0=gains["dtc_delay0"],
+               dtc_step=gains["dtc_step"], dtc_table=gains["dtc_table"], tdc_step=gains["tdc_step"])
+    model = behav_response(corner, fit, presets, step, cycles, cpu)
+    print_response(model, "model ")
+
+    # closed loop
+    waves, pins = run_loop(corner, "loop", presets, edges, edges[-1] + 2e-9, cpu)
+    result = conversions(corner, waves, pins, start - T_REF / 2)
+    print_response(result)
+
+    print("step_error_pct = %.2f" % (100 * step_error(result["errors"], model["errors"], step)))
+    wrong_ratio, periods = ratio_errors(result)
+    wrong_sign, checked = sign_errors(result, presets, gains["tdc_step"], -1.0)
+    locked = print_lock(result, gains["tdc_step"])
+    print("ratio_errors = %d" % wrong_ratio)
+    print("ratio_periods_checked = %d" % periods)
+    print("sign_errors = %d" % wrong_sign)
+    print("sign_cycles_checked = %d" % checked)
+    if checked == 0:
+        raise BenchError("no conversion was beyond two TDC steps, so no sign was checked")
+    if settle:
+        print("locked_cycles = %d" % locked)
+
+    # power of the analog supply over the last cycles
+    time_axis = waveform.signal(waves, "time")
+    window = min(20, cycles - 2) * T_REF
+    power = waveform.mean_power(time_axis, waveform.signal(waves, "i(vdda)"), corner.vdd,
+                                time_axis[-1] - window, time_axis[-1])
+    print("power_mw = %.3f" % (power * 1e3))
+
+
+def settling_loop(corner, gains, cpu):
+    """The DTC, PFD and TDC on transistors around the behavioural DCO and dividers, from a phase step."""
+    osc = dict(frequency=gains["f_preset"], fine_preset=gains["fine"], coarse_preset=gains["coarse"],
+               fine_gain=gains["k_fine"], coarse_gain=0.0, fine_tau=0.0, mmd_delay=60.0)
+    presets = dict(gains["words"], reset_cycles=SETTLE_HOLD)
+    step = SETTLE_STEP_TDC * gains["tdc_step"]
+
+    # the behavioural fb starts low and counts NINT periods from the restart
+    first = first_loop_edge(SETTLE_HOLD, False)
+    anchor = SYNC_RELEASE + OSC_FB_DELAY + (first + 1) * NINT / gains["f_preset"]
+    first, shifts, start = place_reference(corner, presets, anchor, False, gains["dtc_delay0"],
+                                           gains["dtc_step"], step, cpu, "settle", osc)
+    edges = shifted_edges(first, SETTLE_RUN_CYCLES + AHEAD, shifts, ahead=0)
+
+    waves, pins = run_loop(corner, "settle", presets, edges, edges[-1] + 2e-9, cpu, "settle", osc)
+    result = conversions(corner, waves, pins, start - T_REF / 2)
+    print_response(result)
+    wrong_sign, checked = sign_errors(result, presets, gains["tdc_step"], -1.0)
+    locked = print_lock(result, gains["tdc_step"])
+    print("sign_errors = %d" % wrong_sign)
+    print("sign_cycles_checked = %d" % checked)
+    print("locked_cycles = %d" % locked)
+
+
+def main(argv):
     started = time.time()
     cpu = {}
     try:
+        if argv not in ([], ["--settle"]):
+            raise BenchError("usage: loop_bench.py [--settle]")
         corner = Corner()
-        if not COSIM.is_file():
-            raise BenchError("%s is missing; run make cosim" % COSIM)
-        target = RATIO * F_REF
-        t_dco = 1.0 / target
-
-        # gain runs side by side, the DCO at its starting guess
-        guess = dco_jobs(corner, COARSE_GUESS.get(corner.name, 16))
-        texts = run_batch(corner, guess + [tdc_job(corner), dtc_job(corner)], cpu)
-        dtc_step, dtc_delay0 = dtc_result(texts["gain_dtc"])
-        tdc_step = tdc_result(texts["gain_tdc"], corner.vdd)
-        first = [dco_result(corner, name) for name, _ in guess]
-        coarse, fine, k_fine, dco_runs = find_preset(corner, target, cpu, first)
-        alpha, beta = coefficients.coefficients(F_REF, tdc_step, k_fine, RATIO, BANDWIDTH, ZETA)
-        alpha_word, beta_word = coefficients.quantize(alpha, beta)
-        gain_word = int(round(256 * t_dco / dtc_step))
-        print("dtc_step_ps = %.4f" % (dtc_step * 1e12))
-        print("tdc_step_ps = %.4f" % (tdc_step * 1e12))
-        print("k_fine_khz = %.3f" % (k_fine / 1e3))
-        print("alpha = %.4f\nbeta = %.5f\ndtc_gain_word = %d\ncoarse_preset = %d\nfine_preset = %d"
-              % (alpha, beta, gain_word, coarse, fine), flush=True)
-        # hold the logic in reset until the DCO has settled
-        nearest = int(abs(fine - FINE_POINTS[1]) < abs(fine - FINE_POINTS[0]))
-        dco_run = dco_runs[nearest]
-        f_preset = dco_run["frequency"] - k_fine * (fine - FINE_POINTS[nearest])
-        hold = hold_cycles(DCO_SETTLE - SYNC_RELEASE, NINT / f_preset)
-        presets = dict(nint=NINT, nfrac=NFRAC, dtcgain=gain_word, alpha=alpha_word,
-                       beta=beta_word, fine=fine, coarse=coarse, cancel=1, reset_cycles=hold)
-
-        # reference placed for the wanted initial error
-        settle = corner.name in SETTLE_CORNERS
-        step = STEP_SETTLE if settle else STEP_SHORT
-        cycles = SETTLE_CYCLES if settle else SHORT_CYCLES
-        first, shifts, start = place_reference(corner, presets, dco_run, dco_run["frequency"] / f_preset,
-                                               dtc_delay0, dtc_step, step, cpu)
-        edges = shifted_edges(first, cycles + AHEAD, shifts, ahead=0)
-
-        # behavioural loop at this corner's gains, from the same presets and error
-        fit = dict(frequency=f_preset, k_fine=k_fine, dtc_delay0=dtc_delay0, dtc_step=dtc_step,
-                   dtc_table=dtc_table(texts["gain_dtc"]), tdc_step=tdc_step)
-        model = behav_response(corner, fit, presets, step, cycles, cpu)
-        print("  model errors %s ps" % " ".join("%.0f" % (e * 1e12) for e in model["errors"]), flush=True)
-
-        # closed loop
-        waves, pins = run_loop(corner, "loop", presets, edges, edges[-1] + 2e-9, cpu)
-        result = conversions(corner, waves, pins, start - T_REF / 2)
-        print("  errors %s ps" % " ".join("%.0f" % (e * 1e12) for e in result["errors"]))
-        print("  codes %s" % " ".join("%d" % c for c in result["codes"]))
-        print("  fine %s" % " ".join("%d" % f for f in result["fine"]))
-
-        print("step_error_pct = %.2f" % (100 * step_error(result["errors"], model["errors"], step)))
-        wrong_ratio, periods = ratio_errors(result)
-        wrong_sign, checked = sign_errors(result, presets, tdc_step, -1.0)
-        locked, flags = locked_run(result, tdc_step)
-        misses, converted = code_misses(result, tdc_step)
-        print("  %d of %d TDC codes disagree with the analog error by more than one count or in sign"
-              % (misses, converted))
-        print("initial_error_ps = %.2f" % (result["errors"][0] * 1e12))
-        print("ratio_errors = %d" % wrong_ratio)
-        print("ratio_periods_checked = %d" % periods)
-        print("sign_errors = %d" % wrong_sign)
-        print("sign_cycles_checked = %d" % checked)
-        if checked == 0:
-            raise BenchError("no conversion was beyond two TDC steps, so no sign was checked")
-        if settle:
-            print("locked_cycles = %d" % locked)
-        in_lock = slice(len(flags) - locked, len(flags)) if locked else slice(-10, None)
-        print("tdc_rms_halfsteps = %.3f" % np.sqrt(np.mean(result["codes"][in_lock] ** 2.0)))
-        print("phase_rms_ps = %.3f" % (np.sqrt(np.mean(result["errors"][in_lock] ** 2.0)) * 1e12))
-
-        # power of the analog supply over the last cycles
-        time_axis = waveform.signal(waves, "time")
-        window = min(20, cycles - 2) * T_REF
-        power = waveform.mean_power(time_axis, waveform.signal(waves, "i(vdda)"), corner.vdd,
-                                    time_axis[-1] - window, time_axis[-1])
-        print("power_mw = %.3f" % (power * 1e3))
+        for library in (COSIM, BEHAV_BLOCKS, OSC_BEHAV, DCO_OSDI):
+            if not library.is_file():
+                raise BenchError("%s is missing; run make cosim osdi" % library)
+        gains = gain_runs(corner, cpu)
+        if argv:
+            settling_loop(corner, gains, cpu)
+        else:
+            transistor_loop(corner, gains, cpu)
         return 0
     except (BenchError, waveform.WaveformError) as error:
         print("loop bench failed: %s" % error, file=sys.stderr)
@@ -955,4 +1045,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

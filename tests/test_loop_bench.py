@@ -482,3 +482,16 @@ def test_behavioural_deck_carries_the_restart_edge_and_the_gains(tmp_path):
     assert '"+dtc_lsb=5.5000"' in body and '"+ref_file:run_ref.txt"' in body
     with pytest.raises(lb.BenchError):
         lb.behav_body(corner, fit, presets, [70e-9, 60e-9], 80e-9, "run")
+
+
+def test_settling_deck_replaces_the_oscillator_and_keeps_the_tdc():
+    presets = dict(nint=29, nfrac=24248, dtcgain=15878, alpha=575, beta=233, fine=173, coarse=12,
+                   cancel=1, reset_cycles=5)
+    osc = dict(frequency=2.937e9, fine_preset=173, coarse_preset=12, fine_gain=113e3, coarse_gain=0.0,
+               fine_tau=0.0, mmd_delay=60.0)
+    body, _ = lb.loop_body(CORNER, presets, [lb.SYNC_RELEASE + 2 * lb.T_REF], 80e-9, "settle", osc)
+    assert "eurilo_dco" not in body and "eurilo_mmd" not in body and "eurilo_buf" not in body
+    assert "eurilo_tdc" in body and "eurilo_dtc" in body and "eurilo_pfd" in body
+    assert '"+frequency=2.937000e+09"' in body and "%.4g" % lb.SETTLE_MAX_STEP in body
+    whole, _ = lb.loop_body(CORNER, presets, [lb.SYNC_RELEASE + 2 * lb.T_REF], 80e-9, "loop")
+    assert "eurilo_osc_behav" not in whole and "%.4g\n" % lb.MAX_STEP in whole
