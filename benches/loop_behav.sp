@@ -9,6 +9,7 @@ Eurilo behavioural loop at 29.37 with and without DTC cancellation
 *   ALPHA 408 = 1.593 in Q4.8, BETA 165 = 0.0403 in Q0.12
 *   coarse 17 and fine 128 give 2.9360 GHz, 1.0 MHz under the target
 *   ref_start puts the first closed-loop conversion about 10 TDC steps out
+*   restart=0 leaves the MMD free from time zero, as ref_start assumes
 
 * Each d_cosim instance needs its own irreversible value. Two instances with
 * the same value make ngspice 45 crash while it sets up the run. The d_cosim
@@ -29,7 +30,7 @@ Eurilo behavioural loop at 29.37 with and without DTC cancellation
 + "+tdc_step=8.0" "+tdc_done=700"]
 .model on_logic d_cosim simulation="build/cosim/eurilo_loop_cosim.so" delay=20p
 + irreversible=2 sim_args=["+nint=29" "+nfrac=24248" "+dtcgain=17433"
-+ "+alpha=408" "+beta=165" "+fine=128" "+coarse=17" "+cancel=1"]
++ "+alpha=408" "+beta=165" "+fine=128" "+coarse=17" "+cancel=1" "+restart=0"]
 
 aon_dac [on_fine7 on_fine6 on_fine5 on_fine4 on_fine3 on_fine2 on_fine1
 + on_fine0 on_coarse4 on_coarse3 on_coarse2 on_coarse1 on_coarse0]
@@ -62,7 +63,7 @@ aon_probe [on_sign on_q15 on_q14 on_q13 on_q12 on_q11 on_q10 on_q9 on_q8
 + "+tdc_step=8.0" "+tdc_done=700"]
 .model off_logic d_cosim simulation="build/cosim/eurilo_loop_cosim.so" delay=20p
 + irreversible=4 sim_args=["+nint=29" "+nfrac=24248" "+dtcgain=17433"
-+ "+alpha=408" "+beta=165" "+fine=128" "+coarse=17" "+cancel=0"]
++ "+alpha=408" "+beta=165" "+fine=128" "+coarse=17" "+cancel=0" "+restart=0"]
 
 aoff_dac [off_fine7 off_fine6 off_fine5 off_fine4 off_fine3 off_fine2
 + off_fine1 off_fine0 off_coarse4 off_coarse3 off_coarse2 off_coarse1

@@ -30,6 +30,7 @@ module eurilo_loop_cosim (
     int          coarse_preset;
     int          cancel;
     int          reset_cycles;
+    int          restart;
     int          fb_count;
     logic        reset;
     logic        sync_hold;
@@ -57,8 +58,10 @@ module eurilo_loop_cosim (
             cancel = 1;
         if (!$value$plusargs("reset_cycles=%d", reset_cycles))
             reset_cycles = 2;
+        if (!$value$plusargs("restart=%d", restart))
+            restart = 1;
         fb_count = 0;
-        sync_hold = 1'b1;
+        sync_hold = restart != 0;
         $display("eurilo_loop_cosim: nint=%0d nfrac=%0d dtcgain=%0d alpha=%0d beta=%0d fine=%0d coarse=%0d cancel=%0d",
                  nint, nfrac, dtc_gain, alpha, beta, fine_preset, coarse_preset, cancel);
     end
@@ -70,9 +73,10 @@ module eurilo_loop_cosim (
 
     assign reset = fb_count < reset_cycles;
 
-    // Hold the MMD in restart until the first reference edge. Its state after
-    // the operating point then never depends on the rest of the deck, so fb
-    // keeps the same phase in every deck that shares the DCO and that edge.
+    // Hold the MMD in restart until the first reference edge, unless restart
+    // is 0. Its state after the operating point then never depends on the
+    // rest of the deck, so fb keeps the same phase in every deck that shares
+    // the DCO and that edge.
     always_ff @(posedge ref_clk)
         sync_hold <= 1'b0;
 
