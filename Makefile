@@ -108,3 +108,27 @@ tables:
 
 clean:
 	rm -rf $(COSIM_DIR) $(OSDI_DIR) $(LOOP_DIR)
+
+# Event-driven loop: the Verilated logic with real-number block models
+EVENT_DIR     := $(BUILD)/event
+EVENT_HEADERS := $(wildcard model/event/*.h)
+EVENT_MAIN    := model/event/eurilo_event.cpp model/event/loop.cpp model/event/blocks.cpp model/event/case_file.cpp
+EVENT_PROBE   := model/event/probe.cpp model/event/loop.cpp model/event/blocks.cpp model/event/case_file.cpp
+
+.PHONY: event
+
+event: $(EVENT_DIR)/eurilo_event $(EVENT_DIR)/eurilo_probe
+
+$(EVENT_DIR)/eurilo_event: $(RTL_SOURCES) $(EVENT_MAIN) $(EVENT_HEADERS)
+	@echo "building $@"
+	@mkdir -p $(EVENT_DIR)
+	rm -rf $(EVENT_DIR)/obj
+	$(VERILATOR) --cc --exe --build -j $(JOBS) -Wno-fatal --x-initial unique --prefix Vlogic --top-module eurilo_logic \
+		-CFLAGS "-O2 -I$(abspath model/event)" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+		--Mdir $(EVENT_DIR)/obj -o ../eurilo_event $(RTL_SOURCES) $(abspath $(EVENT_MAIN)) \
+		> $(EVENT_DIR)/build.log 2>&1 || { tail -40 $(EVENT_DIR)/build.log; exit 1; }
+	@echo "built $@"
+
+$(EVENT_DIR)/eurilo_probe: $(EVENT_PROBE) $(EVENT_HEADERS)
+	@mkdir -p $(EVENT_DIR)
+	$(CXX) -O2 -std=c++17 -Wall -Wextra -o $@ $(EVENT_PROBE)

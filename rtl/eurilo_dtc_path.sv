@@ -1,12 +1,14 @@
 // DTC code path
 
 module eurilo_dtc_path (
-    input  logic        clk,
-    input  logic        ref_clk,
-    input  logic        reset,
-    input  logic [15:0] gain,
-    input  logic [15:0] residue,
-    output logic [6:0]  code
+    input  logic               clk,
+    input  logic               ref_clk,
+    input  logic               rst_n,
+    input  logic               reset,
+    input  logic [15:0]        gain,
+    input  logic [15:0]        residue,
+    input  logic signed [11:0] dither,
+    output logic [6:0]         code
 );
 
     /* verilator lint_off UNUSEDSIGNAL */
@@ -25,8 +27,8 @@ module eurilo_dtc_path (
     assign product = gain * residue;
     assign target  = $signed({2'b00, product[31:8]});
 
-    // Add the last rounding error
-    assign shaped = target + 26'(error);
+    // Add the dither (Q4.8 steps) and the last rounding error
+    assign shaped = target + (26'(dither) <<< 8) + 26'(error);
 
     // Round to the nearest step
     assign biased     = unsigned'(shaped + 26'sd32768);
@@ -34,11 +36,16 @@ module eurilo_dtc_path (
     assign error_next = $signed({1'b0, biased[15:0]}) - 17'sd32768;
 
     // Clamp to the DTC range
-    assign code_next = (rounded > 10'd127) ? 7'd127 : rounded[6:0];
+    assign code_next = biased[25]          ? 7'd0
+                     : (rounded > 10'd127) ? 7'd127
+                     :                       rounded[6:0];
 
     // Compute one fb cycle ahead
-    always_ff @(posedge clk) begin
-        if (reset) begin
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_early <= '0;
+            error      <= '0;
+        end else if (reset) begin
             code_early <= '0;
             error      <= '0;
         end else begin

@@ -24,12 +24,17 @@ module eurilo_loop (
     logic signed [6:0] error;
     logic              valid;
     logic [7:0]        fine_next;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [20:0]       integral;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     eurilo_modulator modulator (
         .clk     (clk),
+        .rst_n   (1'b1),
         .reset   (reset),
         .nint    (nint),
         .nfrac   (nfrac),
+        .shift   (17'sd0),
         .p       (p),
         .residue (residue)
     );
@@ -37,14 +42,17 @@ module eurilo_loop (
     eurilo_dtc_path dtc_path (
         .clk     (clk),
         .ref_clk (ref_clk),
+        .rst_n   (1'b1),
         .reset   (reset),
         .gain    (dtc_gain),
         .residue (residue),
+        .dither  (12'sd0),
         .code    (code)
     );
 
     eurilo_tdc_capture tdc_capture (
         .clk   (clk),
+        .rst_n (1'b1),
         .reset (reset),
         .done  (done),
         .sign  (sign),
@@ -55,13 +63,15 @@ module eurilo_loop (
 
     eurilo_loop_filter loop_filter (
         .clk       (clk),
+        .rst_n     (1'b1),
         .reset     (reset),
         .preset    (fine_preset),
         .alpha     (alpha),
         .beta      (beta),
         .error     (error),
         .valid     (valid),
-        .fine_next (fine_next)
+        .fine_next (fine_next),
+        .integral  (integral)
     );
 
     eurilo_dco_ctrl dco_ctrl (

@@ -2,13 +2,15 @@
 
 module eurilo_loop_filter (
     input  logic              clk,
+    input  logic              rst_n,
     input  logic              reset,
     input  logic [7:0]        preset,
     input  logic [11:0]       alpha,
     input  logic [11:0]       beta,
     input  logic signed [6:0] error,
     input  logic              valid,
-    output logic [7:0]        fine_next
+    output logic [7:0]        fine_next,
+    output logic [20:0]       integral
 );
 
     // The integrator holds the fine code in Q8.13. The error is in half TDC
@@ -51,9 +53,13 @@ module eurilo_loop_filter (
             fine_next = fine_low;
     end
 
+    assign integral = integrator;
+
     // Integrate with saturation
-    always_ff @(posedge clk) begin
-        if (reset)
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            integrator <= {8'd128, 13'd0};
+        else if (reset)
             integrator <= {preset, 13'd0};
         else if (integrator_next < 0)
             integrator <= '0;

@@ -2,6 +2,7 @@
 
 module eurilo_tdc_capture (
     input  logic              clk,
+    input  logic              rst_n,
     input  logic              reset,
     input  logic              done,
     input  logic              sign,
@@ -21,8 +22,12 @@ module eurilo_tdc_capture (
     // directly at its next edge, because done always follows fb by a fixed
     // part of the reference cycle. The reset comes from the fb domain for
     // the same reason.
-    always_ff @(posedge done) begin
-        if (reset) begin
+    always_ff @(posedge done or negedge rst_n) begin
+        if (!rst_n) begin
+            q_held    <= '0;
+            sign_held <= 1'b0;
+            toggle    <= 1'b0;
+        end else if (reset) begin
             q_held    <= '0;
             sign_held <= 1'b0;
             toggle    <= 1'b0;
@@ -34,8 +39,10 @@ module eurilo_tdc_capture (
     end
 
     // Flag a new conversion
-    always_ff @(posedge clk) begin
-        if (reset)
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            toggle_seen <= 1'b0;
+        else if (reset)
             toggle_seen <= 1'b0;
         else
             toggle_seen <= toggle;

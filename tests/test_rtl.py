@@ -1,9 +1,11 @@
 """Loop logic testbenches."""
 
+import importlib.util
 import pathlib
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -11,6 +13,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL_DIR = ROOT / "rtl"
 BENCH_DIR = ROOT / "tests" / "rtl"
 BUG_DIR = BENCH_DIR / "bugs"
+RESET_SCRIPT = ROOT / "benches" / "logic_reset.py"
+
+_spec = importlib.util.spec_from_file_location("logic_reset", RESET_SCRIPT)
+logic_reset = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(logic_reset)
 
 # Testbench, the RTL files it needs, and every check it must report
 BENCHES = {
@@ -33,7 +40,7 @@ BENCHES = {
     "tb_loop_filter": (
         ["eurilo_loop_filter.sv", "eurilo_dco_ctrl.sv"],
         ["reset_presets", "proportional_step", "proportional_holds", "late_reference_raises_fine",
-         "integral_ramp", "alpha_first_step", "beta_slope", "invalid_holds", "saturate_low",
+         "integral_ramp", "integral_output", "alpha_first_step", "beta_slope", "invalid_holds", "saturate_low",
          "recover_low", "saturate_high", "recover_high", "coarse_held"],
     ),
     "tb_loop": (
@@ -41,6 +48,70 @@ BENCHES = {
         ["reset_presets", "first_code", "latency_one_cycle", "late_fb_lowers_fine", "coarse_held",
          "code_follows_residue"],
     ),
+    "tb_sequencer": (
+        ["eurilo_sequencer.sv"],
+        ["reset_off", "fresh_commit_on_enable", "power_wait", "first_search"]
+        + [f"search_{check}_{label}" for label in ("12_4", "12_6", "15_55", "16_45", "0_3", "above_range",
+                                                    "30_8", "31_4", "below_range")
+           for check in ("band", "steps")]
+        + ["no_answer_retries", "lock", "lock_held", "loss_saturation", "disarmed_in_search", "relock",
+           "loss_no_edges", "loss_rail", "stall_retry_1", "stall_retry_2", "acquisition_failed", "backstop",
+           "disable"],
+    ),
+    "tb_code_monitor": (
+        ["eurilo_code_monitor.sv"],
+        ["lock_after_64", "lock_restarts_on_saturation", "lock_mean_at_limit", "lock_mean_over_limit",
+         "lock_never_with_offset", "lock_cleared", "saturation_four", "saturation_alarm_held", "rail_both_ends",
+         "settled_after_32", "progress_no_stall", "stall_four_windows", "stall_cleared", "stall_rail_512",
+         "no_conversion_ignored"],
+    ),
+    "tb_calibration": (
+        ["eurilo_calibration.sv", "eurilo_divider.sv"],
+        ["hold_uses_reset_word", "fast_step_size", "fast_converges", "scale_ratio", "track_step_size",
+         "track_follows", "no_update_still_residue", "track_fail_restores", "startup_fail_restores_reset",
+         "startup_fail_low", "shift_in", "ratio_scaled", "shift_returned", "shift_down", "shift_timeout_fails",
+         "disabled_keeps_word"],
+    ),
+    "tb_handshake": (
+        ["eurilo_handshake.sv", "eurilo_sync_bit.sv"],
+        ["reset_value", "busy_while_stopped", "resume_whole", "held_stable_while_busy"]
+        + [f"{check}_{speed}" for speed in ("near", "slow", "fast")
+           for check in ("never_mixed", "new_words", "latency")],
+    ),
+    "tb_divider": (
+        ["eurilo_divider.sv"],
+        ["small", "scale_known", "divide_by_one", "divide_by_zero_saturates", "quotient_zero", "random_quotients"],
+    ),
+    "tb_dither": (
+        ["eurilo_dither.sv"],
+        ["mean_zero", "peak_to_peak", "high_pass", "never_negative", "largest_amplitude", "disabled_zero"],
+    ),
+    "tb_registers": (
+        ["eurilo_registers.sv"],
+        ["reset_values", "reset_outputs", "field_widths", "read_only_ignored", "restart_pulse", "commit_pulse",
+         "reset_again"],
+    ),
+    "tb_logic_loop": (
+        sorted(path.name for path in RTL_DIR.glob("*.sv")),
+        ["cold_start_lock", "band", "word_calibrated", "lost_when_fb_stops", "relocked", "fine_readback_whole"],
+    ),
+}
+
+# The closed loop again at other corners and fractions: testbench, plusargs
+# and checks. The block models of an ss-like and an ff-like corner start the
+# calibration about 40% away from the right word.
+LOOP_CHECKS = ["cold_start_lock", "band", "word_calibrated", "fine_readback_whole"]
+LOOP_ARGS = ["+stop_fb_at=-1", "+cycles=2500"]
+VARIANTS = {
+    "tb_logic_loop_ss": ("tb_logic_loop", LOOP_ARGS + ["+dtc_step=0.00914", "+tdc_step=0.0125",
+                                                       "+band_step=0.0146", "+f_top=3.098"], LOOP_CHECKS),
+    "tb_logic_loop_ff": ("tb_logic_loop", LOOP_ARGS + ["+dtc_step=0.00336", "+tdc_step=0.0068",
+                                                       "+band_step=0.0109", "+f_top=3.111"], LOOP_CHECKS),
+    "tb_logic_loop_30_0005": ("tb_logic_loop", LOOP_ARGS + ["+nint=30", "+nfrac=33"], LOOP_CHECKS),
+    "tb_logic_loop_29_999": ("tb_logic_loop", LOOP_ARGS + ["+nint=29", "+nfrac=65470"], LOOP_CHECKS),
+    "tb_logic_loop_band_edge": ("tb_logic_loop", LOOP_ARGS + ["+nfrac=30337"], LOOP_CHECKS),
+    "tb_logic_loop_28_8": ("tb_logic_loop", LOOP_ARGS + ["+nint=28", "+nfrac=52429"], LOOP_CHECKS),
+    "tb_logic_loop_29_5": ("tb_logic_loop", ["+stop_fb_at=-1", "+cycles=6000", "+nfrac=32768"], LOOP_CHECKS),
 }
 
 # Planted bugs: patch, testbench, and a check that must catch it
@@ -51,6 +122,9 @@ PLANTED_BUGS = [
     ("dtc_rising_edge", "tb_dtc_path", "falling_edge_only"),
     ("dtc_no_error_feedback", "tb_dtc_path", "error_feedback_fraction"),
     ("modulator_residue_uncomplemented", "tb_modulator", "residue_alignment nint=29 nfrac=24248"),
+    ("band_search_sign_swapped", "tb_sequencer", "search_band_12_4"),
+    ("calibration_sign_swapped", "tb_calibration", "fast_converges"),
+    ("handshake_ignores_busy", "tb_handshake", "held_stable_while_busy"),
 ]
 
 LINE = re.compile(
@@ -91,9 +165,11 @@ def parse_bench_output(text):
     return passed, failed
 
 
-def run_bench(name, rtl_dir, work_dir):
+def run_bench(name, rtl_dir, work_dir, plusargs=()):
     """Compile and run a testbench with Icarus and return its parsed result."""
     sources, _ = BENCHES[name]
+    if name == "tb_logic_loop":
+        sources = sorted(path.name for path in rtl_dir.glob("*.sv"))
     image = work_dir / f"{name}.vvp"
     print(f"compiling {name} against {rtl_dir}")
     subprocess.run(
@@ -101,8 +177,9 @@ def run_bench(name, rtl_dir, work_dir):
         + [str(rtl_dir / source) for source in sources],
         check=True, capture_output=True, text=True,
     )
-    print(f"running {name}")
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    print(f"running {name} {' '.join(plusargs)}")
+    result = subprocess.run(["vvp", "-n", str(image)] + list(plusargs), capture_output=True, text=True,
+                            timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stderr == "", f"simulator wrote to stderr: {result.stderr}"
     return parse_bench_output(result.stdout)
@@ -116,6 +193,15 @@ def test_bench_passes(name, tmp_path):
     assert sorted(passed) == sorted(BENCHES[name][1])
 
 
+@pytest.mark.parametrize("variant", sorted(VARIANTS))
+def test_loop_variant_passes(variant, tmp_path):
+    name, plusargs, checks = VARIANTS[variant]
+    passed, failed = run_bench(name, RTL_DIR, tmp_path, plusargs)
+    print(f"{variant}: {len(passed)} passed, {len(failed)} failed")
+    assert failed == []
+    assert sorted(passed) == sorted(checks)
+
+
 @pytest.mark.parametrize("bug, name, check", PLANTED_BUGS)
 def test_planted_bug_is_caught(bug, name, check, tmp_path):
     copy = tmp_path / "design"
@@ -127,13 +213,66 @@ def test_planted_bug_is_caught(bug, name, check, tmp_path):
     assert check in failed
 
 
-def test_rtl_lint():
+@pytest.mark.parametrize("top", ["eurilo_loop", "eurilo_logic"])
+def test_rtl_lint(top):
     result = subprocess.run(
-        ["verilator", "--lint-only", "-Wall", "--top-module", "eurilo_loop"]
+        ["verilator", "--lint-only", "-Wall", "--top-module", top]
         + [str(path) for path in sorted(RTL_DIR.glob("*.sv"))],
         capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stderr
+
+
+def run_reset_test(rtl_dir):
+    """Run benches/logic_reset.py on an RTL folder and return its figure."""
+    result = subprocess.run([sys.executable, str(RESET_SCRIPT), "--rtl-dir", str(rtl_dir)],
+                            capture_output=True, text=True, timeout=300)
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    last = result.stdout.splitlines()[-1]
+    match = re.fullmatch(r"reset_unknowns = (\d+)", last)
+    assert match is not None, f"last line {last!r}"
+    return int(match[1])
+
+
+def test_reset_leaves_no_unknowns():
+    assert run_reset_test(RTL_DIR) == 0
+
+
+def test_reset_test_catches_missing_reset(tmp_path):
+    copy = tmp_path / "design"
+    shutil.copytree(RTL_DIR, copy / "rtl")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(BUG_DIR / "fine_reset_removed.patch")], cwd=copy, check=True)
+    assert run_reset_test(copy / "rtl") == 8
+
+
+def test_reset_test_fails_without_sources(tmp_path):
+    result = subprocess.run([sys.executable, str(RESET_SCRIPT), "--rtl-dir", str(tmp_path)],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "reset_unknowns" not in result.stdout
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("INFO a\nCHECKPOINT first unknowns=0\nSUMMARY unknowns=0\n", None),
+    ("UNKNOWN first fine 8\nCHECKPOINT first unknowns=8\nCHECKPOINT second unknowns=0\nSUMMARY unknowns=8\n", None),
+    ("CHECKPOINT first unknowns=0\n", "no summary"),
+    ("", "no summary"),
+    ("SUMMARY unknowns=0\n", "no checkpoint"),
+    ("CHECKPOINT first unknowns=3\nSUMMARY unknowns=3\n", "lists 0"),
+    ("CHECKPOINT first unknowns=0\nSUMMARY unknowns=2\n", "disagrees"),
+    ("CHECKPOINT first unknowns=0\nCHECKPOINT first unknowns=0\nSUMMARY unknowns=0\n", "twice"),
+    ("CHECKPOINT first unknowns=0\nWARNING: odd\nSUMMARY unknowns=0\n", "not understood"),
+    ("CHECKPOINT first unknowns=x\nSUMMARY unknowns=0\n", "not understood"),
+    ("CHECKPOINT first unknowns=0\nSUMMARY unknowns=0\nINFO late\n", "after the summary"),
+])
+def test_reset_parser(text, reason):
+    if reason is None:
+        total, checkpoints = logic_reset.parse_reset_output(text)
+        assert total == sum(checkpoints.values())
+    else:
+        with pytest.raises(logic_reset.ResetOutputError, match=reason):
+            logic_reset.parse_reset_output(text)
 
 
 @pytest.mark.parametrize("text, reason", [

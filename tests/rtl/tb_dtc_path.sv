@@ -21,9 +21,11 @@ module tb_dtc_path;
     eurilo_dtc_path dut (
         .clk     (clk),
         .ref_clk (ref_clk),
+        .rst_n   (1'b1),
         .reset   (reset),
         .gain    (gain),
         .residue (residue),
+        .dither  (12'sd0),
         .code    (code)
     );
 

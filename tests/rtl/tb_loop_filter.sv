@@ -19,16 +19,19 @@ module tb_loop_filter;
 
     // Reference model state: integrator in 1/8192 fine codes
     longint model_integrator;
+    logic [20:0] integral;
 
     eurilo_loop_filter filter (
         .clk       (clk),
+        .rst_n     (1'b1),
         .reset     (reset),
         .preset    (fine_preset),
         .alpha     (alpha),
         .beta      (beta),
         .error     (error),
         .valid     (valid),
-        .fine_next (fine_next)
+        .fine_next (fine_next),
+        .integral  (integral)
     );
 
     eurilo_dco_ctrl dco_ctrl (
@@ -110,11 +113,13 @@ module tb_loop_filter;
         mismatches = 0;
         for (int k = 1; k <= 100; k++) begin
             apply(10, 1'b1, got, expected);
-            if (got != expected)
+            if (got != expected || longint'(integral) != model_integrator)
                 mismatches++;
         end
         check("integral_ramp", mismatches == 0 && got == 108,
               $sformatf("%0d mismatches, fine %0d after 100 cycles (expected 108)", mismatches, got));
+        check("integral_output", longint'(integral) == 128 * 8192 - 100 * 165 * 10,
+              $sformatf("integral %0d, expected %0d", integral, 128 * 8192 - 100 * 165 * 10));
 
         // Both paths with unequal gains: the first step shows alpha and the
         // slope shows beta

@@ -14,9 +14,11 @@ module tb_modulator;
 
     eurilo_modulator dut (
         .clk     (clk),
+        .rst_n   (1'b1),
         .reset   (reset),
         .nint    (nint),
         .nfrac   (nfrac),
+        .shift   (17'sd0),
         .p       (p),
         .residue (residue)
     );

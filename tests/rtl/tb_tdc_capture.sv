@@ -15,6 +15,7 @@ module tb_tdc_capture;
 
     eurilo_tdc_capture dut (
         .clk   (clk),
+        .rst_n (1'b1),
         .reset (reset),
         .done  (done),
         .sign  (sign),

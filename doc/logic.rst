@@ -1,0 +1,435 @@
+Loop logic
+==========
+
+The loop logic of Eurilo is the SystemVerilog module ``eurilo_logic`` in ``rtl/``. It starts the PLL from cold, finds the coarse band, acquires lock with the fine code, calibrates the DTC gain word, watches the lock and gives the PHY's test controller a register port. It runs in three clock domains: ``ref_clk`` for the sequencer, band search decisions, lock and loss-of-lock decisions and the registers, ``fb`` for the modulator, DTC code path, loop filter, band-search phase tracker and calibration, and ``done`` for the TDC capture registers. The fb-domain datapath is the same one that the transistor loop bench runs through ``eurilo_loop``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 70
+
+   * - Port
+     - Width
+     - Direction
+     - Meaning
+   * - ref_clk
+     - 1
+     - in
+     - 100 MHz reference
+   * - fb
+     - 1
+     - in
+     - retimed MMD output, clock of the fb domain
+   * - rst_n
+     - 1
+     - in
+     - asynchronous reset, active low, synchronized inside each domain
+   * - done, sign, q
+     - 1, 1, 16
+     - in
+     - TDC strobe, sign (1 when the reference led) and thermometer code
+   * - reg_write, reg_addr, reg_wdata
+     - 1, 5, 16
+     - in
+     - register port, ``ref_clk`` domain, one write per cycle
+   * - reg_rdata
+     - 16
+     - out
+     - combinational read of ``reg_addr``
+   * - bias_en
+     - 1
+     - out
+     - bias and DCO enable
+   * - prescaler_en
+     - 1
+     - out
+     - monitor prescaler enable, held low until the monitor is built
+   * - sync
+     - 1
+     - out
+     - MMD restart, active high, changed only on rising ``ref_clk``
+   * - p
+     - 4
+     - out
+     - MMD ratio − 16
+   * - code
+     - 7
+     - out
+     - DTC code, changed only on falling ``ref_clk``
+   * - fine, coarse
+     - 8, 5
+     - out
+     - DCO codes (a set bit lowers the frequency)
+   * - locked
+     - 1
+     - out
+     - lock indication, also STATUS bit 4
+
+Start-up sequence
+-----------------
+
+After reset the logic is off: ``bias_en`` is low, ``sync`` is high, the coarse code is 16 and the fine code 128. You write NINT, NFRAC and any other setting you want to change, and then set ENABLE in CTRL. Setting ENABLE commits every loop setting to the fb domain and starts the sequence below. Writes are ignored for the first two ``ref_clk`` edges after ``rst_n`` rises, because the register block waits for its reset synchronizer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - State
+     - STATE
+     - What happens
+   * - POWERUP
+     - 1
+     - ``bias_en`` rises with coarse 16 and fine 128 and the MMD held in ``sync``. The state lasts PUWAIT reference cycles (200 ns with the reset value), which covers the 88 to 130 ns power-up settling that the dco_settle bench measures.
+   * - SEARCH
+     - 2
+     - Six steps of band search (below). The modulator and the DTC run at the reset gain word DTCGAIN, so fb averages (NINT + NFRAC/65536) × 100 MHz. The fine code stays at 128.
+   * - ACQUIRE
+     - 3
+     - The loop filter runs from fine 128 until 32 conversions in a row are free of saturation.
+   * - CALIBRATE
+     - 4
+     - Start-up gain calibration with the fast step, then α and β are scaled once.
+   * - DETECT
+     - 5
+     - Lock detection over 64 conversions.
+   * - LOCKED
+     - 6
+     - ``locked`` is high, the loss-of-lock detector is armed and the calibration tracks with the small step.
+   * - FAILED
+     - 7
+     - Three band searches ended without lock. The MMD is held in ``sync`` until you write RESTART or clear and set ENABLE.
+
+In the closed-loop testbench with typical block models, lock was declared about 10.4 µs after ENABLE at NFRAC 0.5, including 2.6 µs of calibration. With models of the slow and fast corners and the reset word 40% off, it took 16 and 18.5 µs, of which the calibration took about 7.7 and 10.2 µs.
+
+Band search
+~~~~~~~~~~~
+
+Band search is a five-step binary search on the coarse code from 16 down to single bits, followed by a sixth step. Each step sets the trial code with ``sync`` high for SETTLE reference cycles (50 ns, against 30 ns of code-change settling), releases ``sync`` on a rising ``ref_clk`` edge, lets the fb domain pull the phase in for 56 cycles and then measures the phase drift over a 32-cycle window. A drift towards an early fb edge means the DCO runs fast, so the bit is kept, because a higher coarse code lowers the frequency. The sixth step measures the neighbour of the final code that the fifth step did not measure and keeps the band with the smaller drift, which is the band nearer the target. A step takes about 100 reference cycles, so the search takes about 6 µs.
+
+One coarse band moves the phase by only about 1.3 ns over 32 cycles, well beyond the TDC's ±128 ps, so the drift is measured by a phase tracker in the fb domain. While the MMD runs during a step, the tracker adds a phase shift to the modulator's accumulator every cycle against the TDC code, so the fb edge follows the DTC edge, and the drift is the sum of the shifts over the window plus the change of the TDC code between its ends. The shift moves every later fb edge by shift/65536 DCO periods, so the ratio may briefly be NINT − 1 to NINT + 2. After the restart, the PFD can pair the first fb edges with the reference edge before them and read nearly a whole reference period late, so the tracker starts with a slew of one DCO period a cycle and halves it each time the saturated error changes sign, down to 1/8 of a period. Inside the window the slew is at most 1/8 of a period, about one band of drift, so larger drifts read as saturated but keep their sign.
+
+If the fb domain does not return a drift within 32 cycles of the window, or a settings commit is still in flight 120 cycles after the release, the try counts as failed.
+
+Acquisition, calibration and lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Acquisition runs the proportional-integral filter at α and β (after any earlier scaling). Its progress is judged on windows of 128 conversions. A window makes progress when its saturated codes are fewer than in the window before, or none saturate. Four windows in a row without progress, or the fine code at 0 or 255 for 512 cycles, is a stall and restarts band search. A single window is not enough, because a pull-in from one band away at the fast corner saturates every conversion for over 256 cycles. A backstop of 2000 reference cycles counts in ACQUIRE and DETECT. It starts when band search ends and starts again when the loop returns to the wanted fraction after calibration. Calibration does not count against it.
+
+The gain word is kept with 12 fractional bits inside the calibration and used with 8 (GAIN). The sign-LMS update is
+
+.. code-block:: text
+
+   word = word + step      when sign(error) and (residue >= 1/2) agree
+   word = word - step      otherwise
+
+where the error is the TDC code read at this fb edge and the residue is the one that set the DTC code for that conversion, two fb edges earlier. A late fb edge at a high residue means the DTC delayed the reference too little, so the word grows. The word is updated only on cycles whose residue differs from the cycle before, so a constant residue never moves it.
+
+Start-up calibration uses the step CALSTEP/4096 DTC steps (1/16 step). It counts updates in windows of 256. A window whose ups and downs differ by at most 16 has converged: the word becomes the mean word of that window, and that value is stored as the last converged word. Calibration then scales α and β by DTCGAIN/GAIN in Q2.10 (saturating at 3.999), because the DTC and TDC steps track over corners, and goes to DETECT.
+
+In lock the calibration keeps running with a step 16 times smaller, after a wait of 1024 cycles in which the averages below settle. It then correlates the residue with a rebuilt phase error, the TDC code plus the phase that the loop has absorbed. The absorbed phase is the running sum of the fine code's deviation from its mean times FINEGAIN, the phase in half TDC steps that one fine code moves the fb edge in one reference cycle. Near an integer the loop follows the slow residue, so the TDC alone sees almost none of the gain error and would even drift the wrong way. Three filters keep the rebuilt error free of slow offsets, which would otherwise swing the word by a whole half period of residue updates: the sum leaks with a 512-cycle time constant, the mean is a 4096-cycle average that starts from the loop filter's integrator, and a 128-cycle average is taken off before the sign. The sign then carries the step of the uncorrected error at each wrap of the residue. When the integrator moves more than 2 codes from the mean, as after a step of the DCO frequency, the averages start again from the integrator and the 1024-cycle wait is repeated.
+
+Near an integer the tracking is slow: in the noise-free closed-loop testbench the word at 29.001 went from 1.2% to 0.7% below the right value in 300 µs, while at 29.5 a 3% change of the DTC step was followed within 0.25% in 50 µs. At NFRAC exactly 0.5 the residue takes only two values, and the word can settle up to about 1% off (see the note on gain tracking in lock).
+
+Lock is declared after 64 conversions in a row with no saturated code (count 16) and a sum within ±128 half steps, a mean within ±1 TDC step. This holds whatever the gain word is.
+
+Near an integer
+~~~~~~~~~~~~~~~
+
+When NFRAC is within 1/16 of an integer (below 4096 or above 61440), start-up calibration runs 1/16 further in (NFRAC + 4096 or NFRAC − 4096), where the residue moves quickly. It waits for 128 conversions in a row free of saturation after the switch (at most 2048 cycles), calibrates, multiplies the word by the ratio of the two DCO periods, N_cal/N_wanted, and returns to the wanted fraction before DETECT. STATUS bit 7 (CALSHIFT) shows that this happened.
+
+Loss of lock
+~~~~~~~~~~~~
+
+In LOCKED the detector drops lock and restarts band search on any of these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Condition
+     - LOSS code
+   * - four saturated TDC codes in a row
+     - 1
+   * - fine code at 0 or 255
+     - 2
+   * - no fb edge for 8 reference cycles
+     - 3
+
+The fb-domain alarms are held for at least 7 fb cycles so that the reference domain always sees them. The fb edge watchdog runs in the reference domain, because while ``sync`` is high or the DCO is stopped there is no fb clock. The detector is disarmed whenever band search starts and armed at each lock, so a retune or a failed first acquisition never restarts it in a loop. A loss of lock starts a new acquisition with TRIES at 1. A stall, the backstop or a failed band-search step starts another band search and increases TRIES, and after the third STATE goes to FAILED and ACQFAIL is set.
+
+Calibration failure
+~~~~~~~~~~~~~~~~~~~
+
+The word must stay between 16.0 and 127.0 DTC steps a DCO period, because above 127 the 7-bit code cannot span one period. When an update reaches either end, calibration fails: the last converged word, or DTCGAIN if none converged since ENABLE, is restored, CALFAIL is set and tracking stops. Start-up calibration also fails when 32 windows pass without converging or the loop does not settle at the shifted fraction. The sequence still goes on to lock detection with the restored word. CALFAIL is cleared when the next start-up calibration begins.
+
+Dither
+~~~~~~
+
+A pseudo-random dither is added to the DTC target ahead of the first-order error feedback at every fraction. It is the first difference of uniform values from a 32-bit LFSR, so it is high-pass shaped, and its peak-to-peak value is DITHER DTC steps. The reset value of 1.5 steps is one TDC step at the typical corner (8.57 ps over 5.49 ps). The dither is lifted by half its amplitude, a constant phase that the loop absorbs, so it never clamps the code at zero.
+
+Clock domains
+-------------
+
+Each domain has its own reset synchronizer that asserts at once and releases on its second clock edge, so the fb domain is in its reset state before the DCO runs. Single-bit levels cross through two flip-flops. Multi-bit words cross only by a request-acknowledge handshake whose held word never changes while a request is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 52
+
+   * - Crossing
+     - Direction
+     - Method
+   * - loop settings (104 bits)
+     - ref_clk to fb
+     - handshake on COMMIT, ENABLE or RESTART
+   * - band-search drift (24 bits)
+     - fb to ref_clk
+     - handshake at the end of each window
+   * - FINE, GAIN, ALPHAUSED, BETAUSED (48 bits)
+     - fb to ref_clk
+     - handshake, reloaded as soon as the previous one completes
+   * - sequencer levels (7)
+     - ref_clk to fb
+     - two flip-flops each
+   * - fb-domain flags (9)
+     - fb to ref_clk
+     - two flip-flops each
+   * - DTC code
+     - fb to falling ref_clk
+     - retimed with no logic in the path
+   * - TDC code
+     - done to fb
+     - read at the next fb edge with a toggle flag
+
+Register table
+--------------
+
+Every register is 16 bits and sits in the ``ref_clk`` domain. Reserved bits and addresses read 0, and writes to read-only addresses are ignored. The loop settings (NINT, NFRAC, DTCGAIN, ALPHA, BETA, DITHER, CALSTEP, FINEGAIN and CTRL bits 2 to 4) are shadow registers. They take effect together on one fb edge after a write of 1 to COMMIT, or when ENABLE or RESTART starts the sequence, so NINT and NFRAC never land on different edges. A commit waits for fb edges, so one made while the DCO is stopped completes when fb runs again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 8 10 62
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - CTRL
+     - RW
+     - 0x001C
+     - [0] ENABLE, 0 turns the bias off and holds the MMD. [1] RESTART, write 1 to restart from POWERUP (reads 0). [2] CALEN, gain calibration. [3] TRACKEN, calibration in lock. [4] DITHEREN, DTC dither.
+   * - 0x01
+     - NINT
+     - RW
+     - 29
+     - [4:0] integer ratio, held to 28 to 30 by the modulator
+   * - 0x02
+     - NFRAC
+     - RW
+     - 0x8000
+     - [15:0] fraction, Q0.16
+   * - 0x03
+     - COMMIT
+     - W, R
+     - 0
+     - write [0] = 1 to commit the loop settings. Reads [0] = 1 while a commit is in flight.
+   * - 0x04
+     - DTCGAIN
+     - RW
+     - 0x3E00
+     - reset gain word, DTC steps per DCO period, Q8.8 (62.0, for 5.49 ps at 2.95 GHz). Used in band search, as the start of calibration, as the reference of the α-β scaling and when a failed calibration has no converged word.
+   * - 0x05
+     - ALPHA
+     - RW
+     - 577
+     - [11:0] α in fine codes per TDC step, Q4.8 (2.255, closed form at the typical corner: 8.57 ps TDC step, 113.5 kHz a fine code, N = 29.5, 2 MHz)
+   * - 0x06
+     - BETA
+     - RW
+     - 234
+     - [11:0] β, Q0.12 (0.0571)
+   * - 0x07
+     - DITHER
+     - RW
+     - 24
+     - [6:0] dither peak to peak, DTC steps, Q3.4 (1.5)
+   * - 0x08
+     - CALSTEP
+     - RW
+     - 0x0100
+     - start-up calibration step in 1/4096 DTC steps (1/16). The step in lock is CALSTEP/16.
+   * - 0x09
+     - FINEGAIN
+     - RW
+     - 5884
+     - phase that one fine code moves the fb edge in one reference cycle, half TDC steps, Q0.16 (0.0898 for 113.5 kHz, 2.95 GHz and 8.57 ps)
+   * - 0x0A
+     - PUWAIT
+     - RW
+     - 20
+     - power-up wait, reference cycles
+   * - 0x0B
+     - SETTLE
+     - RW
+     - 5
+     - [7:0] wait after each coarse change with the MMD held, reference cycles
+   * - 0x0C
+     - STATUS
+     - R
+     - 0x0400
+     - see below
+   * - 0x0D
+     - COARSE
+     - R
+     - 16
+     - [4:0] coarse code in use
+   * - 0x0E
+     - FINE
+     - R
+     - 128
+     - [7:0] fine code
+   * - 0x0F
+     - GAIN
+     - R
+     - 0x3E00
+     - gain word in use, Q8.8
+   * - 0x10
+     - ALPHAUSED
+     - R
+     - 577
+     - [11:0] α after scaling
+   * - 0x11
+     - BETAUSED
+     - R
+     - 234
+     - [11:0] β after scaling
+   * - 0x12 to 0x17
+     - 
+     - 
+     - 0
+     - reserved
+   * - 0x18 to 0x1F
+     - 
+     - 
+     - 0
+     - reserved for the frequency monitor
+
+FINE, GAIN, ALPHAUSED and BETAUSED are copied from the fb domain by handshake every few cycles, so a read always returns one whole sample. They stop changing while fb is stopped.
+
+.. list-table:: STATUS fields
+   :header-rows: 1
+   :widths: 10 14 76
+
+   * - Bits
+     - Name
+     - Meaning
+   * - [3:0]
+     - STATE
+     - 0 OFF, 1 POWERUP, 2 SEARCH, 3 ACQUIRE, 4 CALIBRATE, 5 DETECT, 6 LOCKED, 7 FAILED
+   * - [4]
+     - LOCKED
+     - same as the ``locked`` port
+   * - [5]
+     - CALFAIL
+     - the last calibration reached an end of its range or did not converge, and the word was restored
+   * - [6]
+     - ACQFAIL
+     - three band searches ended without lock
+   * - [7]
+     - CALSHIFT
+     - the last start-up calibration ran 1/16 further from the integer
+   * - [9:8]
+     - LOSS
+     - cause of the last loss of lock, 0 none (see the loss-of-lock table)
+   * - [11:10]
+     - TRIES
+     - band searches in the current acquisition, 1 to 3
+   * - [12]
+     - COMMIT
+     - a settings commit is in flight
+   * - [15:13]
+     - 
+     - 0
+
+Using the registers
+-------------------
+
+For a cold start you write NINT and NFRAC, then CTRL = 0x001D, and wait for STATUS[4]. To retune while locked you write NINT and NFRAC and then COMMIT = 1. A step the fine code can follow, such as 29.99 to 30.01, keeps lock. A step beyond the fine range drives the fine code to an end, which drops lock and reruns band search. A commit made during acquisition takes effect at once, and the progress checks restart band search if the new target is out of reach. Inside the fb domain NINT reaches the modulator one fb edge after NFRAC, because a carry sets the ratio one period after the fraction that made it, so a retune across an integer never adds the new base to an old carry. Changes to DTCGAIN, ALPHA, BETA or the enables also need a commit, or they wait for the next ENABLE or RESTART.
+
+Source files
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - File
+     - Clock
+     - Contents
+   * - ``eurilo_logic.sv``
+     - all
+     - top, resets, crossings, settings commit, STATUS
+   * - ``eurilo_registers.sv``
+     - ref_clk
+     - register table and read multiplexer
+   * - ``eurilo_sequencer.sv``
+     - ref_clk
+     - start-up sequence, band search decisions, lock and loss of lock, tries, backstop, fb edge watchdog
+   * - ``eurilo_fb_logic.sv``
+     - fb
+     - fb-domain top: modulator, dither, DTC path, TDC capture, tracker, filter, fine register, monitor, calibration
+   * - ``eurilo_band_tracker.sv``
+     - fb
+     - phase tracker and drift over the band-search window
+   * - ``eurilo_code_monitor.sv``
+     - fb
+     - acquisition end, progress and stall, lock window, saturation and rail alarms
+   * - ``eurilo_calibration.sv``
+     - fb
+     - sign-LMS gain calibration, near-integer shift, α-β scale
+   * - ``eurilo_dither.sv``
+     - fb
+     - high-pass shaped dither
+   * - ``eurilo_divider.sv``
+     - fb
+     - serial divider for the period ratio and the α-β scale
+   * - ``eurilo_handshake.sv``, ``eurilo_sync_bit.sv``, ``eurilo_reset_sync.sv``
+     - both
+     - word handshake, two-flop synchronizer, reset synchronizer
+   * - ``eurilo_modulator.sv``, ``eurilo_dtc_path.sv``, ``eurilo_tdc_capture.sv``, ``eurilo_loop_filter.sv``
+     - fb
+     - the datapath shared with ``eurilo_loop``. Their asynchronous resets, the modulator's phase shift and the DTC dither are tied off in ``eurilo_loop``, whose outputs are unchanged.
+
+Verification
+------------
+
+You run the testbenches with ``python3 -m pytest -v tests/test_rtl.py``. Each testbench in ``tests/rtl/`` prints one ``PASS`` or ``FAIL`` line a check and a ``SUMMARY`` line, as for the loop datapath. The suite also lints ``eurilo_loop`` and ``eurilo_logic`` with Verilator ``-Wall`` and runs the reset test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Testbench
+     - Checks
+   * - tb_sequencer
+     - power-up wait, band search on made-up drift sequences at nine targets (band edges, both ends and beyond the range), one release a step with the SETTLE hold, 56-cycle pull-in and 32-cycle window, a missing drift as a failed try, lock, loss on saturation, rail and stopped edges (8 to 12 cycles), alarms ignored during band search, stall retries, ACQFAIL after three, the 2000-cycle backstop
+   * - tb_code_monitor
+     - lock exactly at the 64th code, restart on a saturated code, the ±1 step mean limit from both sides, four saturated codes and not three, alarm hold time, rail at 0 and 255, acquisition end after 32 codes, the progress rule, the 512-cycle rail stall
+   * - tb_calibration
+     - the word stays at DTCGAIN in band search, fast steps of CALSTEP/4096, convergence from 62 to 50 within 1.5%, the α-β scale against a divided answer, steps of CALSTEP/65536 in lock, tracking within 0.5%, no update with a still residue, restore of the last converged word and of DTCGAIN at either end, the near-integer shift both ways, the period ratio against an exact answer, failure when the shifted loop never settles, calibration off
+   * - tb_handshake
+     - never a mixed word and no word twice with the destination near, slower and faster than the source, bounded latency, a stopped destination, the held word never changing with a request open
+   * - tb_divider, tb_dither, tb_registers
+     - known quotients and 300 random ones, dither mean, range, lag-one correlation of −1/2 and no negative word, reset values of every address, field widths, read-only addresses, RESTART and COMMIT pulses
+   * - tb_logic_loop
+     - the whole ``eurilo_logic`` closed around real-number models of the DCO (with first-order settling), MMD with ``sync``, DTC, PFD with held edges and TDC, at 29.37: lock within 2000 cycles, the nearest band, the word within 1%, FINE read over the register port every cycle always equal to a recent fine code, lock lost within 14 cycles when fb stops and relocked. It also runs at ss-like and ff-like models with the reset word 40% off, at 29.5, 30.0005, 29.999, 28.8 and 0.2 band from a band edge. 29.001 is not among them, because its word is still 1.2% off 4700 cycles after lock.
+
+The planted bugs ``band_search_sign_swapped``, ``calibration_sign_swapped``, ``handshake_ignores_busy`` and ``fine_reset_removed`` must each be caught by a named check or by the reset test.
+
+The reset test is ``benches/logic_reset.py``. It compiles ``rtl/*.sv`` with ``tests/rtl/tb_logic_reset.sv`` in Icarus, holds the reset with the reference running and no fb edge, releases it, and counts the output bits and the bits of ``reg_rdata`` at all 32 addresses that are X or Z. It does this again with fb running, after a second reset with fb running and after fb stops. It prints ``reset_unknowns = N`` last and exits non-zero if the compile, the run or the parsing fails. It prints ``reset_unknowns = 0`` on this release.
+
+The closed-loop testbench uses ideal block models with no jitter, INL or DCO noise, so its figures show the logic works, not the loop's performance. The event-driven model and the logic bench test the same RTL at the fitted corners.

@@ -1,0 +1,262 @@
+// Gain calibration testbench
+
+`timescale 1ns / 1ps
+
+module tb_calibration;
+
+    logic              clk = 1'b0;
+    logic              rst_n;
+    logic              hold = 1'b1;
+    logic              calibrate = 1'b0;
+    logic              lock = 1'b0;
+    logic              fresh = 1'b0;
+    logic              enable = 1'b1;
+    logic              track_enable = 1'b1;
+    logic [15:0]       reset_word = 16'h3E00;
+    logic [15:0]       step = 16'h0100;
+    logic [15:0]       fine_gain = 16'd0;
+    logic [4:0]        nint = 5'd29;
+    logic [15:0]       nfrac = 16'h8000;
+    logic signed [6:0] error = 7'sd1;
+    logic              valid = 1'b0;
+    logic [15:0]       residue = '0;
+    logic [7:0]        fine = 8'd128;
+    logic [20:0]       integral = {8'd128, 13'd0};
+    logic [15:0]       gain;
+    logic [15:0]       nfrac_used;
+    logic [11:0]       scale;
+    logic              done;
+    logic              calibration_failed;
+    logic              shifted;
+
+    eurilo_calibration dut (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .hold         (hold),
+        .calibrate    (calibrate),
+        .lock         (lock),
+        .fresh        (fresh),
+        .enable       (enable),
+        .track_enable (track_enable),
+        .reset_word   (reset_word),
+        .step         (step),
+        .fine_gain    (fine_gain),
+        .nint         (nint),
+        .nfrac        (nfrac),
+        .error        (error),
+        .valid        (valid),
+        .residue      (residue),
+        .fine         (fine),
+        .integral     (integral),
+        .gain         (gain),
+        .nfrac_used   (nfrac_used),
+        .scale        (scale),
+        .done         (done),
+        .failed       (calibration_failed),
+        .shifted      (shifted)
+    );
+
+    `include "check.svh"
+
+    // Synthetic loop: the residue follows the fraction in use, and the TDC
+    // sign is the correlation a gain error leaves (late when the word is
+    // too small and the residue high), two cycles after the residue, with
+    // a seeded noise. A saturated code can be forced.
+    real         true_word = 62.0;
+    logic [15:0] accumulator = '0;
+    logic [15:0] residue_delay1 = '0;
+    logic [15:0] residue_delay2 = '0;
+    logic [31:0] lfsr = 32'h5EED_1234;
+    logic        force_saturated = 1'b0;
+    logic        frozen_residue = 1'b0;
+
+    int          updates = 0;
+    int          wrong_steps = 0;
+    int          expected_step = 0;
+    logic [19:0] word_before;
+
+    function automatic real noise();
+        lfsr = {lfsr[30:0], lfsr[31] ^ lfsr[21] ^ lfsr[1] ^ lfsr[0]};
+        return (real'(lfsr[15:0]) / 65536.0 - 0.5) * 0.02;
+    endfunction
+
+    task automatic cycle();
+        real value;
+        value = (true_word - real'(dut.word) / 4096.0) / true_word * (real'(residue_delay2) / 65536.0 - 0.5) + noise();
+        error = force_saturated ? 7'sd33 : (value > 0.0 ? 7'sd1 : -7'sd1);
+        valid = 1'b1;
+        word_before = dut.word;
+        #1 clk = 1'b1;
+        #1 clk = 1'b0;
+        if (dut.word != word_before) begin
+            updates++;
+            if (expected_step != 0 && dut.word - word_before != 20'(expected_step)
+                && word_before - dut.word != 20'(expected_step))
+                wrong_steps++;
+        end
+        residue_delay2 = residue_delay1;
+        residue_delay1 = residue;
+        if (!frozen_residue)
+            accumulator = accumulator + nfrac_used;
+        residue = ~accumulator;
+        #1;
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count)
+            cycle();
+    endtask
+
+    task automatic start_calibration();
+        hold = 1'b1;
+        calibrate = 1'b0;
+        lock = 1'b0;
+        cycles(3);
+        hold = 1'b0;
+        cycles(3);
+        calibrate = 1'b1;
+    endtask
+
+    task automatic wait_done(input int limit);
+        for (int k = 0; k < limit && !done; k++)
+            cycle();
+    endtask
+
+    task automatic fresh_start();
+        fresh = 1'b1;
+        cycle();
+        fresh = 1'b0;
+    endtask
+
+    initial begin
+        real  got;
+        int   scale_expected;
+        logic [19:0] word_calibrated;
+        longint ratio_expected;
+
+        rst_n = 1'b0;
+        #1 rst_n = 1'b1;
+        fresh_start();
+
+        // Band search uses the reset word
+        check("hold_uses_reset_word", gain == 16'h3E00, $sformatf("gain %h", gain));
+
+        // Fast steps of CALSTEP on every update, from 62 down to 50
+        $display("INFO start-up calibration");
+        nfrac = 16'h5E35;
+        true_word = 50.0;
+        start_calibration();
+        expected_step = 256;
+        updates = 0;
+        cycles(100);
+        check("fast_step_size", wrong_steps == 0 && updates > 80,
+              $sformatf("%0d updates, %0d not of 256/4096 steps", updates, wrong_steps));
+        wait_done(6000);
+        expected_step = 0;
+        got = real'(gain) / 256.0;
+        check("fast_converges", done && !calibration_failed && got > 49.25 && got < 50.75,
+              $sformatf("done %b failed %b word %0.3f, expected 50 within 1.5%%", done, calibration_failed, got));
+        word_calibrated = dut.word;
+
+        // Scale for alpha and beta: reset word over calibrated word, Q2.10
+        scale_expected = int'(real'(16'h3E00) * 1024.0 / real'(gain));
+        check("scale_ratio", int'(scale) >= scale_expected - 1 && int'(scale) <= scale_expected + 1,
+              $sformatf("scale %0d, expected %0d", scale, scale_expected));
+
+        // In lock the step is 16 times smaller
+        $display("INFO tracking in lock");
+        lock = 1'b1;
+        cycles(3);
+        expected_step = 16;
+        wrong_steps = 0;
+        updates = 0;
+        true_word = 52.0;
+        cycles(3000);
+        got = real'(gain) / 256.0;
+        check("track_step_size", wrong_steps == 0 && updates > 100,
+              $sformatf("%0d updates, %0d not of 16/4096 steps", updates, wrong_steps));
+        check("track_follows", got > 51.74 && got < 52.26 && dut.state == dut.TRACK,
+              $sformatf("word %0.3f, expected 52 within 0.5%% (state %0d)", got, dut.state));
+
+        // No update while the residue stands still
+        frozen_residue = 1'b1;
+        cycles(3);
+        updates = 0;
+        cycles(500);
+        check("no_update_still_residue", updates == 0, $sformatf("%0d updates with a constant residue", updates));
+        frozen_residue = 1'b0;
+
+        // Tracking into the top end fails and restores the last converged word
+        $display("INFO failure in lock");
+        true_word = 200.0;
+        expected_step = 0;
+        for (int k = 0; k < 60000 && !calibration_failed; k++)
+            cycle();
+        cycles(100);
+        got = real'(gain) / 256.0;
+        check("track_fail_restores", calibration_failed && got > 51.0 && got < 53.0 && dut.state == dut.DONE,
+              $sformatf("failed %b word %0.3f state %0d", calibration_failed, got, dut.state));
+
+        // Start-up into the top end with no converged word restores the reset word
+        $display("INFO failure at start-up");
+        fresh_start();
+        true_word = 150.0;
+        start_calibration();
+        wait_done(20000);
+        check("startup_fail_restores_reset", done && calibration_failed && gain == 16'h3E00,
+              $sformatf("done %b failed %b gain %h", done, calibration_failed, gain));
+
+        // And into the bottom end
+        true_word = 10.0;
+        start_calibration();
+        wait_done(20000);
+        check("startup_fail_low", done && calibration_failed && gain == 16'h3E00,
+              $sformatf("done %b failed %b gain %h", done, calibration_failed, gain));
+
+        // Near an integer: calibrate 1/16 further in, then scale the word by
+        // the ratio of the two periods and return
+        $display("INFO near an integer");
+        fresh_start();
+        lock = 1'b0;
+        nfrac = 16'd100;
+        true_word = 58.0;
+        start_calibration();
+        cycles(5);
+        check("shift_in", nfrac_used == 16'd4196 && shifted, $sformatf("fraction in use %0d", nfrac_used));
+        for (int k = 0; k < 6000 && dut.state != dut.RATIO; k++)
+            cycle();
+        word_calibrated = dut.word;
+        ratio_expected = longint'(word_calibrated) + (longint'(word_calibrated) * 4096) / (29 * 65536 + 100);
+        wait_done(200);
+        check("ratio_scaled", done && !calibration_failed && longint'(dut.word) == ratio_expected,
+              $sformatf("word %0d, expected %0d from %0d", dut.word, ratio_expected, word_calibrated));
+        check("shift_returned", nfrac_used == 16'd100, $sformatf("fraction in use %0d", nfrac_used));
+
+        nfrac = 16'd65000;
+        start_calibration();
+        cycles(5);
+        check("shift_down", nfrac_used == 16'd60904, $sformatf("fraction in use %0d", nfrac_used));
+
+        // Saturated codes at the shifted fraction never settle: fail
+        force_saturated = 1'b1;
+        wait_done(3000);
+        force_saturated = 1'b0;
+        check("shift_timeout_fails", done && calibration_failed && nfrac_used == 16'd65000,
+              $sformatf("done %b failed %b fraction %0d", done, calibration_failed, nfrac_used));
+
+        // Calibration off keeps the word
+        fresh_start();
+        nfrac = 16'h8000;
+        enable = 1'b0;
+        true_word = 40.0;
+        start_calibration();
+        wait_done(200);
+        cycles(200);
+        check("disabled_keeps_word", done && !calibration_failed && gain == 16'h3E00 && scale == 12'd1024,
+              $sformatf("gain %h scale %0d", gain, scale));
+
+        $display("SUMMARY passed=%0d failed=%0d", passed, failed);
+        $finish(0);
+    end
+
+endmodule
