@@ -35,7 +35,7 @@ COARSE_GUESS = {"tt": 12, "ss": 9, "ff": 15}
 # after it, and the loop's logic is held in reset until it has passed. A DCO
 # that still drifts by more than DRIFT_LIMIT over the window before it stops
 # the bench.
-DCO_SETTLE = 50e-9
+DCO_SETTLE = 40e-9
 DRIFT_LIMIT = 50e3
 
 # The logic holds the MMD in restart until a first reference edge at this
