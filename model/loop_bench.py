@@ -512,6 +512,10 @@ def loop_body(corner, presets, edges, stop, parts="loop", osc=None):
     tdc_nodes = ["done", "sign"] + Q_BITS
     if parts != "oscillator":
         body += "xtdc vdda 0 up dn %s sign done eurilo_tdc\n" % " ".join(Q_BITS)
+        # Hold the PFD in reset and the TDC latches cleared while the operating
+        # point is solved. With ref_clk and fb static neither has one DC state,
+        # and at ff the gmin stepping ended on their metastable branch.
+        body += ".ic v(xpfd.reset_b)=0 %s\n" % " ".join("v(%s)=0" % node for node in ["sign"] + Q_BITS)
 
     # logic through d_cosim, with kit inverters as its output drivers
     inputs = ["ref_clk", "fb"] + tdc_nodes

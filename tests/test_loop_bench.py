@@ -495,3 +495,16 @@ def test_settling_deck_replaces_the_oscillator_and_keeps_the_tdc():
     assert '"+frequency=2.937000e+09"' in body and "%.4g" % lb.SETTLE_MAX_STEP in body
     whole, _ = lb.loop_body(CORNER, presets, [lb.SYNC_RELEASE + 2 * lb.T_REF], 80e-9, "loop")
     assert "eurilo_osc_behav" not in whole and "%.4g\n" % lb.MAX_STEP in whole
+
+
+def test_decks_with_the_tdc_start_the_pfd_in_reset():
+    presets = dict(nint=29, nfrac=24248, dtcgain=15878, alpha=575, beta=233, fine=173, coarse=12,
+                   cancel=1, reset_cycles=5)
+    osc = dict(frequency=2.937e9, fine_preset=173, coarse_preset=12, fine_gain=113e3, coarse_gain=0.0,
+               fine_tau=0.0, mmd_delay=60.0)
+    edges = [lb.SYNC_RELEASE + 2 * lb.T_REF]
+    for parts in ("loop", "settle"):
+        body, _ = lb.loop_body(CORNER, presets, edges, 80e-9, parts, osc)
+        assert ".ic v(xpfd.reset_b)=0 v(sign)=0 v(q15)=0" in body
+    body, _ = lb.loop_body(CORNER, presets, [], 80e-9, "oscillator")
+    assert "xpfd.reset_b" not in body
