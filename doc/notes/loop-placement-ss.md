@@ -8,8 +8,10 @@ This adds the TDC to the placement run, about 104 ns at roughly 6 s of CPU a ns 
 
 The first run of the whole-deck placement at ss (`signoff sim signoff/eurilo.toml loop --corner ss -j 1`, commit 4d3ec4b) then stopped on its own check that the last two open-loop errors agree within 2 ps. They read -2746.5, -2753.4 and -2751.4 ps. The DTC step is 9.1 ps at ss, and the first-order error feedback of the DTC code moves each conversion by up to one step, so 2 ps was tighter than the DTC can hold. The check now allows 1.5 DTC steps, and the first closed-loop error is therefore placed within about one DTC step of the wanted one.
 
-## Open at tt
+## Fixed at tt
 
 The same change broke the typical corner. In the CI run on commit 383c1a6, the whole-deck placement run at tt found fb edge 7 at 81.241 ns where the DCO run predicted 76.800 ns. The nearest fb edges of the whole deck (71.367 and 81.241 ns) are 5.4 and 4.4 ns from the prediction, so the bench stopped on its 4 ns check and the lock, ratio, sign and power rows at tt gave no value. The CI run before it (commit a865cdb) shows the same offset from the other side: its placement run, without the TDC, agreed with the prediction, but the loop run with the TDC had its fb edges about 4.5 ns from the reference, so no conversion could be paired. The fb phase after the operating point is therefore not the same in decks that differ by the TDC, and no prediction from another deck can be trusted to pick the right fb edge.
 
-The fix that follows from this is to anchor on the whole deck itself: when the placement run finds the fb edge more than 0.5 ns from the prediction, move the reference to the measured edge and repeat the placement run once, because only a run of the same deck from the same operating point repeats the loop's fb edges. That costs one more placement run, about 11 minutes of CPU, and it has not been built or run yet. A restart of the MMD by sync at a fixed time from the logic would remove the dependence at its cause.
+The fix is at the cause. The logic's co-simulation wrapper now holds the MMD's sync high from the first time step until the first rising reference edge (d_cosim outputs still read zero while the operating point is solved), and every deck that carries the logic, the DCO gain runs included, has one reference edge at 5 ns for that. The divider therefore starts from its restart state on the same edge in every deck, whatever the operating point of the rest. A deck of the DCO run and a deck of the whole loop, both run for 30 ns at tt, put their first fb edges at 13.825 and 23.700 ns to the picosecond, and the tt loop bench on commit 8b03ed5 found fb edge 6 at 73.069 ns against 73.054 ns predicted. The prediction check is now 1 ns. The behavioural demonstration deck passes restart=0, because its reference timing assumes a divider that runs from time zero.
+
+A second fault showed once the reference was placed. The reference edges ahead of the first conversion used had all taken the shift of that conversion, but the DTC code is 0 during reset, so their open-loop errors differed from it by up to the whole code range. With an error larger than the PFD's reset time, the first reference edge pairs with an fb edge held over from the reset hold, and the PFD stays one cycle out of step until an fb edge falls inside its reset. In the behavioural loop this cost the first conversion. Each reference edge of the placement run now takes its own measured shift, so every edge ahead of the first conversion is placed at the wanted error too, and the second one brings the PFD back in step.
