@@ -60,7 +60,7 @@ $(BLOCKS_SO): $(BEHAV_SOURCES) $(SHIM)
 		--top-module eurilo_blocks_behav $(filter-out %/eurilo_osc_behav.sv,$^) > $(COSIM_DIR)/blocks_build.log
 	@echo "built $@"
 
-$(OSC_SO): model/behav/eurilo_osc_behav.sv $(SHIM)
+$(OSC_SO): model/behav/eurilo_osc_behav.sv model/behav/eurilo_mmd_behav.sv $(SHIM)
 	@echo "building $@"
 	@mkdir -p $(COSIM_DIR)
 	rm -rf $(COSIM_DIR)/osc_obj

@@ -28,8 +28,7 @@ module eurilo_osc_behav (
     real target;
     real period;
 
-    int count;
-    int ratio;
+    logic dco_clk;
 
     assign {p, coarse, fine, sync} = in_bits;
     assign out_bits = fb;
@@ -54,9 +53,7 @@ module eurilo_osc_behav (
         $display("eurilo_osc_behav: frequency=%0.1f fine_preset=%0.0f fine_gain=%0.1f fine_tau=%0.1f",
                  frequency_preset, fine_preset, fine_gain, fine_tau);
 
-        count = 0;
-        ratio = 31;
-        fb = 1'b0;
+        dco_clk = 1'b0;
         frequency = frequency_preset;
     end
 
@@ -70,26 +67,18 @@ module eurilo_osc_behav (
             frequency = target + (frequency - target) * $exp(-period / fine_tau);
         else
             frequency = target;
-        #(period);
-
-        // Count the edge. The ratio is read eight edges into the output
-        // period, so bits changed just after an fb edge set the next one.
-        if (sync) begin
-            count = 0;
-            fb <= #(mmd_delay) 1'b0;
-        end else begin
-            if (count == 8)
-                ratio = 16 + int'(p);
-
-            if (count == ratio - 1) begin
-                count = 0;
-                fb <= #(mmd_delay) 1'b1;
-            end else begin
-                count = count + 1;
-                if (count == ratio / 2)
-                    fb <= #(mmd_delay) 1'b0;
-            end
-        end
+        #(period / 2.0);
+        dco_clk = 1'b1;
+        #(period / 2.0);
+        dco_clk = 1'b0;
     end
+
+    eurilo_mmd_behav mmd (
+        .clk   (dco_clk),
+        .p     (p),
+        .sync  (sync),
+        .delay (mmd_delay),
+        .fb    (fb)
+    );
 
 endmodule
