@@ -117,6 +117,10 @@ Case read_case(const std::string& path, const std::map<std::string, int>& regist
                 throw std::runtime_error(where + ": ref_modulation = AMPLITUDE_PS FREQUENCY_HZ");
             run.modulation_ps = parse_number(parts[0], where);
             run.modulation_hz = parse_number(parts[1], where);
+        } else if (key == "cycle_trace" || key == "phase_trace") {
+            if (value != "on" && value != "off")
+                throw std::runtime_error(where + ": " + key + " = on or off");
+            (key == "cycle_trace" ? run.cycle_trace : run.phase_trace) = value == "on";
         } else if (key == "dtc_full_scale_ps") {
             run.dtc_full_scale_ps = parse_number(value, where);
         } else if (key == "tdc_step_ps") {

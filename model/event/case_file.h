@@ -41,6 +41,8 @@ struct Case {
     int reset_cycles = 4;
     double modulation_ps = 0.0;
     double modulation_hz = 0.0;
+    bool cycle_trace = true;
+    bool phase_trace = false;
 
     // Overrides of the fit
     double dtc_full_scale_ps = 0.0;

@@ -113,17 +113,32 @@ int run(int argc, char** argv) {
     loop.reference.modulation_s = run.modulation_ps * 1e-12;
     loop.reference.modulation_hz = run.modulation_hz;
 
-    std::string trace_path = out_dir + "/" + run.name + ".csv";
-    std::FILE* trace = std::fopen(trace_path.c_str(), "w");
-    if (trace == nullptr)
-        throw std::runtime_error("cannot write " + trace_path);
+    std::FILE* trace = nullptr;
+    if (run.cycle_trace) {
+        std::string trace_path = out_dir + "/" + run.name + ".csv";
+        trace = std::fopen(trace_path.c_str(), "w");
+        if (trace == nullptr)
+            throw std::runtime_error("cannot write " + trace_path);
+        std::fprintf(trace, "cycle,time_s,phase_error_ps,tdc_code,code,fine,coarse,p,sync,locked,"
+                            "status,gain,fine_read,dco_hz\n");
+    }
     std::string events_path = out_dir + "/" + run.name + ".events";
     std::FILE* events = std::fopen(events_path.c_str(), "w");
     if (events == nullptr)
         throw std::runtime_error("cannot write " + events_path);
 
-    std::fprintf(trace, "cycle,time_s,phase_error_ps,tdc_code,code,fine,coarse,p,sync,locked,"
-                        "status,gain,fine_read,dco_hz\n");
+    // The DCO phase is sampled at each reference rising edge and written with
+    // the row of the cycle that the edge starts, so it is taken before any
+    // code change or move at that edge
+    std::FILE* phase = nullptr;
+    if (run.phase_trace) {
+        std::string phase_path = out_dir + "/" + run.name + ".phase";
+        phase = std::fopen(phase_path.c_str(), "w");
+        if (phase == nullptr)
+            throw std::runtime_error("cannot write " + phase_path);
+        std::fprintf(phase, "cycle,ref_offset_ps,dco_cycles,status,gain\n");
+    }
+    double rise_phase = 0.0;
 
     // Counters for the summary
     long first_locked = -1;
@@ -162,13 +177,20 @@ int run(int argc, char** argv) {
             last_status = status;
             last_gain = gain;
 
-            if (ended.conversions > 0)
-                std::fprintf(trace, "%ld,%.12e,%.4f,%d,", ended.cycle, ended.ref_time,
-                             ended.conversion.interval_s * 1e12, ended.conversion.decoded);
-            else
-                std::fprintf(trace, "%ld,%.12e,,,", ended.cycle, ended.ref_time);
-            std::fprintf(trace, "%d,%d,%d,%d,%d,%d,%u,%u,%u,%.1f\n", ended.code, pins.fine, pins.coarse,
-                         pins.p, pins.sync, pins.locked, status, gain, fine_read, loop.dco.frequency(time));
+            if (trace != nullptr) {
+                if (ended.conversions > 0)
+                    std::fprintf(trace, "%ld,%.12e,%.4f,%d,", ended.cycle, ended.ref_time,
+                                 ended.conversion.interval_s * 1e12, ended.conversion.decoded);
+                else
+                    std::fprintf(trace, "%ld,%.12e,,,", ended.cycle, ended.ref_time);
+                std::fprintf(trace, "%d,%d,%d,%d,%d,%d,%u,%u,%u,%.1f\n", ended.code, pins.fine, pins.coarse,
+                             pins.p, pins.sync, pins.locked, status, gain, fine_read, loop.dco.frequency(time));
+            }
+
+            if (phase != nullptr) {
+                double offset = ended.ref_time - (ended.cycle + 1) * settings.period_s;
+                std::fprintf(phase, "%ld,%.6f,%.9f,%u,%u\n", ended.cycle, offset * 1e12, rise_phase, status, gain);
+            }
 
             if (ended.conversions > 0 && ended.conversion.count == 16)
                 saturated++;
@@ -183,6 +205,8 @@ int run(int argc, char** argv) {
             was_locked = pins.locked;
             was_sync = pins.sync;
         }
+
+        rise_phase = loop.dco.phase(time);
 
         // Move parameters at the start of the cycle
         for (size_t index = 0; index < run.moves.size(); index++) {
@@ -218,7 +242,10 @@ int run(int argc, char** argv) {
     };
 
     loop.run(run.cycles);
-    std::fclose(trace);
+    if (trace != nullptr)
+        std::fclose(trace);
+    if (phase != nullptr && std::fclose(phase) != 0)
+        throw std::runtime_error("cannot finish the phase trace of " + run.name);
     double cpu_s = static_cast<double>(std::clock() - cpu_start) / CLOCKS_PER_SEC;
 
     std::fclose(events);
@@ -229,6 +256,8 @@ int run(int argc, char** argv) {
     if (!summary)
         throw std::runtime_error("cannot write " + summary_path);
     const Pins& pins = logic.pins;
+    uint16_t alpha_used = logic.read(register_map().at("ALPHAUSED"), loop.now);
+    uint16_t beta_used = logic.read(register_map().at("BETAUSED"), loop.now);
     summary << "case = " << run.name << "\n"
             << "corner = " << fit.corner << "\n"
             << "seed = " << run.seed << "\n"
@@ -243,6 +272,8 @@ int run(int argc, char** argv) {
             << "final_coarse = " << int(pins.coarse) << "\n"
             << "final_status = " << last_status << "\n"
             << "final_gain = " << last_gain << "\n"
+            << "final_alpha_used = " << alpha_used << "\n"
+            << "final_beta_used = " << beta_used << "\n"
             << "final_dco_hz = " << loop.dco.frequency(loop.now) << "\n"
             << "unfired = " << unfired << "\n";
     for (int state = 0; state < 8; state++)
