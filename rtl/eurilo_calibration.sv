@@ -29,15 +29,18 @@ module eurilo_calibration (
 
     // The word is Q8.12 DTC steps per DCO period. It must stay inside
     // 16.0 to 127.0, because above 127 the code cannot span one period.
-    localparam logic [19:0] WORD_MIN       = 20'd16 << 12;
-    localparam logic [19:0] WORD_MAX       = 20'd127 << 12;
-    localparam logic [15:0] NEAR_INTEGER   = 16'd4096;
-    localparam int          WINDOW_UPDATES = 256;
-    localparam int          CONVERGED_NET  = 16;
-    localparam int          FAST_WINDOWS   = 32;
-    localparam int          SHIFT_CODES    = 128;
-    localparam int          SHIFT_TIMEOUT  = 2048;
-    localparam logic [11:0] SCALE_ONE      = 12'd1024;
+    localparam logic [19:0]        WORD_MIN       = 20'd16 << 12;
+    localparam logic [19:0]        WORD_MAX       = 20'd127 << 12;
+    localparam logic [15:0]        NEAR_INTEGER   = 16'd4096;
+    localparam logic [15:0]        HALF           = 16'h8000;
+    localparam int                 WINDOW_UPDATES = 256;
+    localparam int                 CONVERGED_NET  = 16;
+    localparam int                 FAST_WINDOWS   = 32;
+    localparam int                 SHIFT_CODES    = 128;
+    localparam int                 SHIFT_TIMEOUT  = 2048;
+    localparam logic [11:0]        SCALE_ONE      = 12'd1024;
+    localparam logic signed [20:0] SETTLED_MOVE   = 21'sd256;
+    localparam logic signed [21:0] HALF_DRIFT     = 22'sd65536;
 
     typedef enum logic [3:0] {
         IDLE, SHIFT, FAST, FAIL, RATIO, RATIO_WAIT, RETURN, SCALE, SCALE_WAIT, DONE, TRACK
@@ -51,6 +54,7 @@ module eurilo_calibration (
     logic [19:0]        start_word;
     logic [15:0]        word_rounded;
     logic               near;
+    logic               near_half;
     logic               shifting;
     logic [15:0]        shifted_value;
     logic               jumped;
@@ -79,9 +83,19 @@ module eurilo_calibration (
     logic [19:0]        window_mean;
     logic signed [9:0]  net;
     logic signed [9:0]  net_next;
+    logic               quiet_window;
     logic [5:0]         window_count;
     logic [11:0]        wait_count;
     logic [7:0]         quiet_count;
+
+    // Average after a shifted start-up
+    logic               averaging;
+    logic [1:0]         average_length;
+    logic [1:0]         average_length_next;
+    logic [2:0]         average_left;
+    logic [29:0]        average_sum;
+    logic [29:0]        average_total;
+    logic [19:0]        average_mean;
 
     // Phase absorbed by the loop in lock
     logic [23:0]        fine_mean;
@@ -97,6 +111,26 @@ module eurilo_calibration (
     logic signed [32:0] error_centred;
     logic signed [25:0] contribution;
 
+    // Correlation in lock
+    logic [15:0]        residue_pair;
+    logic [15:0]        regressor;
+    logic [22:0]        regressor_mean;
+    logic signed [16:0] regressor_deviation;
+    logic signed [10:0] regressor_sample;
+    logic signed [9:0]  error_sample;
+    logic [20:0]        integral_start;
+    logic signed [21:0] integral_drift;
+    logic               half_hold;
+    logic               track_sampled;
+    logic               track_multiplied;
+    logic signed [9:0]  track_error;
+    logic signed [10:0] track_deviation;
+    logic signed [20:0] track_product;
+    logic [31:0]        track_sum;
+    logic [11:0]        track_low;
+    logic [19:0]        window_start;
+    logic signed [20:0] window_move;
+
     // Divider for the period ratio and the alpha-beta scale
     logic               divide_start;
     logic [31:0]        dividend;
@@ -106,7 +140,8 @@ module eurilo_calibration (
 
     assign start_word   = memory_valid ? memory : {reset_word, 4'd0};
     assign word_rounded = 16'((word + 20'd8) >> 4);
-    assign near         = nfrac < NEAR_INTEGER || nfrac > 16'(17'h10000 - 17'(NEAR_INTEGER));
+    assign near_half    = nfrac > HALF - NEAR_INTEGER && nfrac < HALF + NEAR_INTEGER;
+    assign near         = nfrac < NEAR_INTEGER || nfrac > 16'(17'h10000 - 17'(NEAR_INTEGER)) || near_half;
     assign saturated    = error == 7'sd33 || error == -7'sd33;
 
     // Band search runs at the reset word
@@ -145,12 +180,38 @@ module eurilo_calibration (
     assign absorbed_next = absorbed_sum > 34'sh0_4000_0000  ? 32'sh4000_0000
                          : absorbed_sum < -34'sh0_4000_0000 ? -32'sh4000_0000
                          :                                    absorbed_sum[31:0];
-    assign error_rebuilt     = 33'($signed({error, 16'd0})) + 33'(absorbed_next);
+    assign error_rebuilt = 33'($signed({error, 16'd0})) + 33'(absorbed_next);
 
-    // The sum still carries a slowly wandering offset, because the mean is
-    // never exact. Remove it with a 1024-cycle average, or its sign would
-    // hide the correlation.
+    // Take off a 128-cycle average of the rebuilt error
     assign error_centred = error_rebuilt - rebuilt_mean;
+
+    // Rebuilt error in half TDC steps, Q4.5, rounded and held within 16
+    assign error_sample = error_centred > 33'sd1047552  ? 10'sd511
+                        : error_centred < -33'sd1047552 ? -10'sd511
+                        :                                 10'((error_centred + 33'sd1024) >>> 11);
+
+    // The regressor is the residue less its own 128-cycle average, so a
+    // slow drift or offset of the rebuilt error never correlates with it.
+    // The two-cycle average leaves out the part at half the reference
+    // rate. Near one half each of the two residue classes sees its own
+    // fixed lattice of DTC steps, and the TDC, a sign detector in lock,
+    // reads the difference of their skews as a gain error. At exactly one
+    // half that part is all there is, so the residue is used as it is.
+    assign residue_pair        = 16'(({1'b0, residue_delay2} + {1'b0, residue_delay3}) >> 1);
+    assign regressor           = nfrac == HALF ? residue_delay2 : residue_pair;
+    assign regressor_deviation = $signed({1'b0, regressor}) - $signed({1'b0, regressor_mean[22:7]});
+    assign regressor_sample    = 11'((regressor_deviation + 17'sd32) >>> 6);
+
+    // Hold the start-up word at exactly one half until the DCO has moved by
+    // more than 8 fine codes since lock. The lattice leaves the word there
+    // uncertain by up to 2%, while the shifted start-up is within a few
+    // tenths, so only a supply or temperature change is worth following.
+    assign integral_drift = $signed({1'b0, integral}) - $signed({1'b0, integral_start});
+    assign half_hold      = nfrac == HALF && integral_drift <= HALF_DRIFT && integral_drift >= -HALF_DRIFT;
+
+    // Step in lock: 1/256 DTC step for each half TDC step of rebuilt error
+    // and each DCO period of regressor deviation, kept in Q8.24
+    assign track_sum = {word, track_low} + (32'(track_product) <<< 1);
 
     // The mean settles faster for the first 1024 cycles in lock, while the
     // word is left alone
@@ -178,24 +239,58 @@ module eurilo_calibration (
             update = valid && moved;
             up     = (error > 0) == residue_high;
         end else if (state == TRACK) begin
-            update = valid && moved && error_centred != 0 && !jumped && track_wait == '0;
-            up     = (error_centred > 0) == residue_high;
+            update = track_multiplied;
         end
     end
 
-    assign step_used = state == TRACK ? {8'd0, step[15:4]} : {4'd0, step};
-    assign word_next = up ? word + step_used : word - step_used;
-    assign at_end    = word_next >= WORD_MAX || word_next <= WORD_MIN;
-    assign net_next  = up ? net + 10'sd1 : net - 10'sd1;
+    assign step_used    = {4'd0, step};
+    assign word_next    = state == TRACK ? track_sum[31:12]
+                        : up             ? word + step_used
+                        :                  word - step_used;
+    assign at_end       = word_next >= WORD_MAX || word_next <= WORD_MIN;
+    assign net_next     = up ? net + 10'sd1 : net - 10'sd1;
+    assign quiet_window = net_next <= 10'(CONVERGED_NET) && net_next >= -10'(CONVERGED_NET);
 
     // The word wanders by a few steps around its best value, so a converged
     // window gives its mean rather than its last value
     assign word_sum_next = word_sum + {8'd0, word_next};
     assign window_mean   = word_sum_next[27:8];
 
-    // Fraction 1/16 further from the integer
-    assign shift_up     = nfrac < 16'h8000;
+    // After a shifted start-up nothing refines the word in lock at exactly
+    // one half or a few LSB from an integer, so the windows after the first
+    // converged one are averaged too. The wander grows as the word falls, so
+    // 1, 2 or 4 windows are taken above 56, above 40 and below.
+    assign average_length_next = word >= 20'd56 << 12 ? 2'd0
+                               : word >= 20'd40 << 12 ? 2'd1
+                               :                        2'd2;
+    assign average_total       = average_sum + {2'd0, word_sum_next};
+    assign average_mean        = 20'(average_total >> (5'd8 + {3'd0, average_length}));
+
+    // Distance the word has moved over a tracking window
+    assign window_move = $signed({1'b0, word_next}) - $signed({1'b0, window_start});
+
+    // Fraction 1/16 further from the integer or from one half
+    assign shift_up     = near_half ? nfrac >= HALF : nfrac < HALF;
     assign frac_shifted = shift_up ? nfrac + NEAR_INTEGER : nfrac - NEAR_INTEGER;
+
+    // Sample, then multiply, so the word moves two fb edges after the
+    // conversion and no path holds more than the multiplier
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            track_sampled    <= 1'b0;
+            track_multiplied <= 1'b0;
+            track_error      <= '0;
+            track_deviation  <= '0;
+            track_product    <= '0;
+        end else begin
+            track_sampled    <= state == TRACK && calibrate && !hold && valid && !jumped
+                             && track_wait == '0 && !half_hold;
+            track_multiplied <= track_sampled && state == TRACK;
+            track_error      <= error_sample;
+            track_deviation  <= regressor_sample;
+            track_product    <= 21'(track_error) * 21'(track_deviation);
+        end
+    end
 
     // Divider inputs by state
     always_comb begin
@@ -225,26 +320,34 @@ module eurilo_calibration (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= IDLE;
-            word         <= {16'h3E00, 4'd0};
-            memory       <= '0;
-            memory_valid <= 1'b0;
-            shifting      <= 1'b0;
-            shifted_value <= 16'h8000;
-            scale        <= SCALE_ONE;
-            done         <= 1'b0;
-            failed       <= 1'b0;
-            shifted      <= 1'b0;
-            update_count <= '0;
-            net          <= '0;
-            word_sum     <= '0;
-            window_count <= '0;
-            wait_count   <= '0;
-            quiet_count  <= '0;
-            fine_mean    <= {8'd128, 16'd0};
-            absorbed     <= '0;
-            rebuilt_mean <= '0;
-            track_wait   <= '0;
+            state          <= IDLE;
+            word           <= {16'h3E00, 4'd0};
+            memory         <= '0;
+            memory_valid   <= 1'b0;
+            shifting       <= 1'b0;
+            shifted_value  <= 16'h8000;
+            scale          <= SCALE_ONE;
+            done           <= 1'b0;
+            failed         <= 1'b0;
+            shifted        <= 1'b0;
+            update_count   <= '0;
+            net            <= '0;
+            word_sum       <= '0;
+            window_count   <= '0;
+            wait_count     <= '0;
+            quiet_count    <= '0;
+            averaging      <= 1'b0;
+            average_length <= '0;
+            average_left   <= '0;
+            average_sum    <= '0;
+            fine_mean      <= {8'd128, 16'd0};
+            absorbed       <= '0;
+            rebuilt_mean   <= '0;
+            regressor_mean <= '0;
+            integral_start <= '0;
+            track_wait     <= '0;
+            track_low      <= '0;
+            window_start   <= '0;
         end else if (fresh) begin
             state        <= IDLE;
             word         <= {reset_word, 4'd0};
@@ -263,7 +366,7 @@ module eurilo_calibration (
         end else begin
             case (state)
 
-                // Start at the wanted fraction, or 1/16 further in
+                // Start at the wanted fraction, or 1/16 further out
                 IDLE: begin
                     update_count <= '0;
                     net          <= '0;
@@ -271,6 +374,7 @@ module eurilo_calibration (
                     window_count <= '0;
                     wait_count   <= '0;
                     quiet_count  <= '0;
+                    averaging    <= 1'b0;
                     shifted      <= 1'b0;
                     if (!enable) begin
                         state <= SCALE;
@@ -311,14 +415,25 @@ module eurilo_calibration (
                             net          <= '0;
                             word_sum     <= '0;
                             window_count <= window_count + 1'b1;
-                            if (net_next <= 10'(CONVERGED_NET) && net_next >= -10'(CONVERGED_NET)) begin
+                            if (averaging) begin
+                                average_sum  <= average_total;
+                                average_left <= average_left - 1'b1;
+                                if (average_left == 3'd1) begin
+                                    word         <= average_mean;
+                                    memory       <= average_mean;
+                                    memory_valid <= 1'b1;
+                                    state        <= RATIO;
+                                end
+                            end else if (quiet_window && shifted) begin
+                                averaging      <= 1'b1;
+                                average_length <= average_length_next;
+                                average_left   <= 3'd1 << average_length_next;
+                                average_sum    <= '0;
+                            end else if (quiet_window) begin
                                 word         <= window_mean;
                                 memory       <= window_mean;
                                 memory_valid <= 1'b1;
-                                if (shifted)
-                                    state <= RATIO;
-                                else
-                                    state <= SCALE;
+                                state        <= SCALE;
                             end else if (window_count == 6'(FAST_WINDOWS - 1)) begin
                                 state <= FAIL;
                             end
@@ -369,52 +484,60 @@ module eurilo_calibration (
                     end
                 end
 
-                // Track in lock with a step 16 times smaller
+                // Start tracking at lock
                 DONE: begin
                     done <= 1'b1;
                     if (lock && enable && track_enable && !failed) begin
-                        fine_mean    <= {integral, 3'd0};
-                        absorbed     <= '0;
-                        rebuilt_mean <= '0;
-                        track_wait   <= '1;
-                        update_count <= '0;
-                        net          <= '0;
-                        word_sum     <= '0;
-                        state        <= TRACK;
+                        fine_mean      <= {integral, 3'd0};
+                        absorbed       <= '0;
+                        rebuilt_mean   <= '0;
+                        regressor_mean <= {regressor, 7'd0};
+                        integral_start <= integral;
+                        track_wait     <= '1;
+                        track_low      <= '0;
+                        update_count   <= '0;
+                        word_sum       <= '0;
+                        window_start   <= word;
+                        state          <= TRACK;
                     end
                 end
 
+                // Track in lock. A window of 256 updates in which the word
+                // moved by less than 1/16 step is stored as converged.
                 TRACK: begin
                     if (jumped) begin
-                        fine_mean    <= {integral, 3'd0};
-                        absorbed     <= '0;
-                        rebuilt_mean <= '0;
-                        track_wait   <= '1;
+                        fine_mean      <= {integral, 3'd0};
+                        absorbed       <= '0;
+                        rebuilt_mean   <= '0;
+                        regressor_mean <= {regressor, 7'd0};
+                        track_wait     <= '1;
                     end else begin
                         if (track_wait != '0)
                             track_wait <= track_wait - 1'b1;
                         fine_mean <= fine_mean + 24'(($signed({1'b0, fine, 16'd0}) - $signed({1'b0, fine_mean})) >>> mean_shift);
                         absorbed  <= absorbed_next;
-                        if (valid)
-                            rebuilt_mean <= rebuilt_mean + (error_centred >>> 7);
+                        if (valid) begin
+                            rebuilt_mean   <= rebuilt_mean + (error_centred >>> 7);
+                            regressor_mean <= regressor_mean + 23'(regressor_deviation);
+                        end
                     end
                     if (!lock || !track_enable) begin
                         state <= DONE;
                     end else if (update) begin
-                        word <= word_next;
+                        word      <= word_next;
+                        track_low <= track_sum[11:0];
                         if (at_end) begin
                             state <= FAIL;
                         end else if (update_count == 8'(WINDOW_UPDATES - 1)) begin
                             update_count <= '0;
-                            net          <= '0;
                             word_sum     <= '0;
-                            if (net_next <= 10'(CONVERGED_NET) && net_next >= -10'(CONVERGED_NET)) begin
+                            window_start <= word_next;
+                            if (window_move <= SETTLED_MOVE && window_move >= -SETTLED_MOVE) begin
                                 memory       <= window_mean;
                                 memory_valid <= 1'b1;
                             end
                         end else begin
                             update_count <= update_count + 1'b1;
-                            net          <= net_next;
                             word_sum     <= word_sum_next;
                         end
                     end

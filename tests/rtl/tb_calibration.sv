@@ -68,11 +68,13 @@ module tb_calibration;
     logic [15:0] residue_delay2 = '0;
     logic [31:0] lfsr = 32'h5EED_1234;
     logic        force_saturated = 1'b0;
+    logic        wide_codes = 1'b0;
     logic        frozen_residue = 1'b0;
 
     int          updates = 0;
     int          wrong_steps = 0;
     int          expected_step = 0;
+    int          largest_step = 0;
     logic [19:0] word_before;
 
     function automatic real noise();
@@ -83,7 +85,9 @@ module tb_calibration;
     task automatic cycle();
         real value;
         value = (true_word - real'(dut.word) / 4096.0) / true_word * (real'(residue_delay2) / 65536.0 - 0.5) + noise();
-        error = force_saturated ? 7'sd33 : (value > 0.0 ? 7'sd1 : -7'sd1);
+        error = force_saturated ? 7'sd33
+              : wide_codes      ? (value > 0.0 ? 7'sd31 : -7'sd31)
+              :                   (value > 0.0 ? 7'sd1 : -7'sd1);
         valid = 1'b1;
         word_before = dut.word;
         #1 clk = 1'b1;
@@ -93,6 +97,10 @@ module tb_calibration;
             if (expected_step != 0 && dut.word - word_before != 20'(expected_step)
                 && word_before - dut.word != 20'(expected_step))
                 wrong_steps++;
+            if (int'(dut.word) - int'(word_before) > largest_step)
+                largest_step = int'(dut.word) - int'(word_before);
+            if (int'(word_before) - int'(dut.word) > largest_step)
+                largest_step = int'(word_before) - int'(dut.word);
         end
         residue_delay2 = residue_delay1;
         residue_delay1 = residue;
@@ -132,6 +140,7 @@ module tb_calibration;
         real  got;
         int   scale_expected;
         logic [19:0] word_calibrated;
+        logic [19:0] word_held;
         longint ratio_expected;
 
         rst_n = 1'b0;
@@ -163,35 +172,40 @@ module tb_calibration;
         check("scale_ratio", int'(scale) >= scale_expected - 1 && int'(scale) <= scale_expected + 1,
               $sformatf("scale %0d, expected %0d", scale, scale_expected));
 
-        // In lock the step is 16 times smaller
+        // In lock each step is 1/256 of the rebuilt error (here the TDC's
+        // half step less its mean) times the residue deviation, so never
+        // above 1/128 step. Nothing moves in the first 1024 cycles.
         $display("INFO tracking in lock");
         lock = 1'b1;
         cycles(3);
-        expected_step = 16;
-        wrong_steps = 0;
         updates = 0;
+        largest_step = 0;
         true_word = 52.0;
-        cycles(3000);
+        cycles(1000);
+        check("track_waits", updates == 0, $sformatf("%0d updates in the first 1000 cycles", updates));
+        cycles(12000);
         got = real'(gain) / 256.0;
-        check("track_step_size", wrong_steps == 0 && updates > 100,
-              $sformatf("%0d updates, %0d not of 16/4096 steps", updates, wrong_steps));
+        check("track_step_bounded", largest_step <= 32 && updates > 1000,
+              $sformatf("%0d updates, largest %0d/4096 steps", updates, largest_step));
         check("track_follows", got > 51.74 && got < 52.26 && dut.state == dut.TRACK,
               $sformatf("word %0.3f, expected 52 within 0.5%% (state %0d)", got, dut.state));
 
-        // No update while the residue stands still
+        // No update once the mean of a still residue has caught up
         frozen_residue = 1'b1;
-        cycles(3);
+        cycles(2000);
         updates = 0;
         cycles(500);
         check("no_update_still_residue", updates == 0, $sformatf("%0d updates with a constant residue", updates));
         frozen_residue = 1'b0;
 
-        // Tracking into the top end fails and restores the last converged word
+        // Tracking into the top end fails and restores the last converged
+        // word. Codes of 31 half steps get there sooner.
         $display("INFO failure in lock");
         true_word = 200.0;
-        expected_step = 0;
-        for (int k = 0; k < 60000 && !calibration_failed; k++)
+        wide_codes = 1'b1;
+        for (int k = 0; k < 100000 && !calibration_failed; k++)
             cycle();
+        wide_codes = 1'b0;
         cycles(100);
         got = real'(gain) / 256.0;
         check("track_fail_restores", calibration_failed && got > 51.0 && got < 53.0 && dut.state == dut.DONE,
@@ -243,6 +257,52 @@ module tb_calibration;
         force_saturated = 1'b0;
         check("shift_timeout_fails", done && calibration_failed && nfrac_used == 16'd65000,
               $sformatf("done %b failed %b fraction %0d", done, calibration_failed, nfrac_used));
+
+        // Near one half: calibrate 1/16 further out, average the window
+        // after the first converged one, scale and return
+        $display("INFO near one half");
+        fresh_start();
+        nfrac = 16'h8000;
+        true_word = 61.0;
+        start_calibration();
+        cycles(5);
+        check("shift_half_up", nfrac_used == 16'h9000 && shifted, $sformatf("fraction in use %h", nfrac_used));
+        updates = 0;
+        for (int k = 0; k < 6000 && dut.state != dut.RATIO; k++)
+            cycle();
+        check("shift_averages", updates >= 512, $sformatf("%0d updates before the ratio", updates));
+        word_calibrated = dut.word;
+        ratio_expected = longint'(word_calibrated) + (longint'(word_calibrated) * 4096) / (29 * 65536 + 32768);
+        wait_done(200);
+        check("ratio_scaled_half", done && !calibration_failed && longint'(dut.word) == ratio_expected,
+              $sformatf("word %0d, expected %0d from %0d", dut.word, ratio_expected, word_calibrated));
+        check("shift_half_returned", nfrac_used == 16'h8000, $sformatf("fraction in use %h", nfrac_used));
+
+        // At exactly one half the word holds in lock until the DCO moves by
+        // more than 8 fine codes, and then tracks
+        $display("INFO exactly one half in lock");
+        true_word = 63.0;
+        lock = 1'b1;
+        updates = 0;
+        cycles(3000);
+        check("half_holds", updates == 0 && dut.state == dut.TRACK,
+              $sformatf("%0d updates (state %0d)", updates, dut.state));
+        word_held = dut.word;
+        fine = 8'd137;
+        integral = {8'd137, 13'd0};
+        updates = 0;
+        cycles(6000);
+        got = real'(gain) / 256.0;
+        check("half_tracks_after_drift", updates > 1000 && got > real'(word_held) / 4096.0 + 0.5,
+              $sformatf("%0d updates, word %0.3f from %0.3f", updates, got, real'(word_held) / 4096.0));
+        lock = 1'b0;
+        fine = 8'd128;
+        integral = {8'd128, 13'd0};
+
+        nfrac = 16'h7800;
+        start_calibration();
+        cycles(5);
+        check("shift_half_down", nfrac_used == 16'h6800, $sformatf("fraction in use %h", nfrac_used));
 
         // Calibration off keeps the word
         fresh_start();
