@@ -21,49 +21,49 @@ First review
      - serious
      - The modulator and the DTC run during band search, so fb averages (NINT + NFRAC) x 100 MHz.
      - Model cold start at 28.8, 29.5 and 30.2 at every corner; logic bench case at fraction 0.5.
-     - open (band search and model not built)
+     - logic bench cold starts at 28.8, 29.5 and 30.2 lock at tt; the model bench's cold start at 28.8, 29.5, 30.2 and both band edges runs at every corner (row cold_start)
    * - DR-2
      - Lock required before calibration never comes when the reset gain word is 35 to 47% off at ss or ff.
      - serious
      - Calibration starts after fine acquisition. Lock is declared on the mean code over 64 cycles, which does not depend on the gain word.
      - Model cold start from the reset word at ss and ff; logic bench case with the gain word 50% off.
-     - open (logic not built)
+     - logic bench cases gain_off_ss and gain_off_ff run here and pass
    * - DR-3
      - The binary band search can end a whole coarse step from the target, and a sum of codes hides the band error.
      - serious
      - Each step restarts the MMD in step with ref_clk and decides on the phase change over 32 cycles. A sixth step keeps the nearer band.
      - Logic bench cases with the target at a band edge; model cold start at band-edge fractions.
-     - open (logic not built). The MMD's sync input restarts the divider (mmd bench).
+     - logic bench case cold_band_edge and the model bench's band-edge cold starts run here
    * - DR-4
      - Band search in the fb domain can't time the MMD sync to the reference, and lock stays set if fb stops.
      - serious
      - Band search, sync, the fb edge count and loss of lock move to the ref_clk domain.
      - Logic bench case with fb stopped.
-     - open (logic not built)
+     - logic bench case fb_stopped runs here and passes; the logic fault (detector left armed) is caught by the relock cases
    * - DR-5
      - Near an integer the residue-to-error correlation collapses, so calibration never converges, and a failed calibration kept a railed word.
      - serious
      - Dither during calibration, restore the last converged word on failure. The second review (case 4) shows the dither itself fails, see below.
      - Model spur row at 29.001, 29.999 and 30.0005; logic bench case where calibration can't succeed.
-     - open (calibration not built)
+     - logic bench cases calibration_fails, near_29p999 and near_30p0005 pass; the model spur row runs at 29.001, 29.999 and 30.0005 and misses near an integer (signoff/pending)
    * - DR-6
      - round(gain x residue) gives a slow sawtooth one DTC step high, -31 dBc at ss (NFRAC 13117). The planned 800 ps full scale at ss was low.
      - serious
      - The gain word keeps 8 fractional bits and the code goes through first-order error feedback. Full scale at ss about 1.05 ns.
      - RTL test of the DTC code path (mean error of the error feedback); dtc bench at ss; model spur sweep including NFRAC 13117.
-     - RTL test and dtc bench run here; spur sweep open (model not built)
+     - RTL test and dtc bench run here; the model bench's spur sweep includes NFRAC 13117
    * - DR-7
      - The spur budget counted INL and gain error separately and left out peaking, giving -36.5 dBc at 3.02 GHz.
      - serious
      - One joint allocation: INL peak 1.2 ps and gain error 0.4%.
      - dtc bench prints the INL; model spur row with the measured INL.
-     - dtc bench run here; spur row open
+     - dtc bench and the model spur row with the fitted INL run here; the spur row misses for another cause (signoff/pending)
    * - DR-8
      - In lock the residual is inside one TDC step, so the TDC gain is not 1/step and a large-step bench would not see the real bandwidth.
      - serious
      - The model uses the TDC's measured thresholds, the bandwidth is measured small-signal in lock, the TDC step is about 8 ps at tt.
      - tdc bench (step and mean step at every corner); the loop bench starts 45 ps from lock, more than 4 TDC codes; model bandwidth row.
-     - tdc bench and loop bench run here; bandwidth row open
+     - tdc bench, loop bench and model bandwidth row run here; the model finds the TDC gain near zero about twice the design value, so the bandwidth row misses (signoff/pending)
    * - DR-9
      - The DTC code was computed and used within half a reference cycle, too slow at the slow library.
      - serious
@@ -75,7 +75,7 @@ First review
      - moderate
      - The loop bench measures only the gains it needs and starts from preset codes. Long runs go to the event-driven model.
      - The loop bench prints cpu_seconds, and its cost is recorded in the notes on the loop's CPU time.
-     - run here; the settling runs at ss and ff wait for the settle bench
+     - run here; the settle bench runs the settling run at every corner
    * - DR-11
      - With no strobe, a TDC code read at fb plus clock insertion mixes stages of two conversions.
      - moderate
@@ -87,13 +87,13 @@ First review
      - moderate
      - Multi-bit words cross by handshake, NINT and NFRAC are committed together on one fb edge.
      - Logic bench retune from 29.99 to 30.01; FINE read in lock is never mixed.
-     - open (register block not built). The loop RTL keeps every word in the fb domain.
+     - logic bench case retune_29p99_30p01 runs here and passes (no unlocked cycle, no mixed FINE read)
    * - DR-13
      - The TDC range is +-128 ps at ff and acquisition saturates it for hundreds of cycles, so a saturation rule active then reruns band search forever.
      - moderate
      - Loss of lock by saturation is armed only after lock. The range is stated per corner.
      - Model cold start at ff with one band of error; tdc bench prints the range.
-     - tdc bench run here; cold start open
+     - logic bench case saturated_ff runs here and passes; the tdc bench prints the range
 
 Second review
 -------------
@@ -113,25 +113,25 @@ Second review
      - serious
      - The TDC is decoded as sign x (count + 1/2), so there is no dead zone. Quantization jitter is to be taken from the event-driven run including NFRAC 0.
      - RTL test of the decode (count 0 gives +-1 half step); model jitter at NFRAC 0.
-     - decode run here; jitter at NFRAC 0 open (model not built)
+     - decode run here; jitter at NFRAC 0 open (noise budget not built)
    * - R2-2
      - After a retune from 28.8 to 30.2, band search ends with saturated codes while the detector is armed, so it restarts forever; during the first acquisition it is never armed and lock never comes.
      - serious
      - Disarm the detector whenever band search starts and arm it at each lock. Restart band search when lock is not reached in a set time.
      - Logic bench retune case; model cold start after a retune.
-     - open (logic not built)
+     - logic bench cases retune_locked and retune_acquiring run here and pass
    * - R2-3
      - Calibrated once, the DTC gain drifts about 3% when the supply falls from 1.80 to 1.75 V, a -30 dBc spur.
      - serious
      - Keep the sign-LMS running slowly in lock, without dither, holding the word while the residue is idle.
      - Model spur case with supply and temperature moved after calibration.
-     - open (calibration not built)
+     - logic bench cases drift_29p5 and drift_29p999 pass; the model spur row with the supply moved runs here and misses (signoff/pending)
    * - R2-4
      - At ff with NFRAC 1, accumulator dither either clips the DTC or becomes a real phase error larger than the TDC range, so calibration takes it for gain error.
      - serious
      - Drop the dither. Near an integer, calibrate about 1/16 away within the fine range, scale the word by the ratio of DCO periods and return.
      - Logic bench and model calibration at NFRAC 1 at ff.
-     - open (calibration not built)
+     - logic bench near-integer cases run here; near_29p001 misses on its calibrated word (signoff/pending)
    * - R2-5
      - A stopped prescaler leaves the last healthy MONCOUNT readable, and STATUS has no done or error bit.
      - moderate
@@ -159,19 +159,19 @@ The first whole loop was simulated on transistors and its netlists, benches and 
      - serious
      - The tail gate is the diode node itself with its MIM beside it (about 8 ns), the coarse switch nodes are pulled up through about 3 ns per bit and held down by NMOS switches, and the fine-line drivers are sized per unit as intended (m= on a subcircuit was ignored by the simulator). Every bench and the loop read the DCO after it has settled.
      - dco_settle bench (coarse_ns, fine_ns, powerup_ns) with its rows at every corner, both temperature ends and the crossings; rows lock_typical, loop_ratio, loop_sign and power at tt.
-     - settling rows met in CI; the tt loop rows are open, because the loop bench stops at its placement check (README, whole loop)
+     - settling rows met in CI; the tt loop holds 22 cycles in lock (rows lock_typical, loop_ratio, loop_sign and power met in the loop bench run at tt)
    * - FL-2
      - The buffer stalled at ss and -40 C, and its operating point failed at ff, after which the loop deck took over 2000 s of CPU for 25 ns.
      - serious
      - The tank is AC-coupled through MIMs into an NMOS CML pair whose gates are biased from a divider of kit resistors. The cross-coupled latch is gone, and the clk_div branch has a raised threshold, so clk_div rests low at the operating point and the MMD starts from one state.
      - Row buffer_slow_cold; buf bench at every corner; loop_ratio and loop_sign at ff.
-     - buffer_slow_cold and the buf bench met in CI; the whole loop deck's operating point still fails at ff on buffer node an, so loop_ratio and loop_sign at ff are open
+     - buffer_slow_cold and the buf bench met in CI; the whole deck's operating point failed on the PFD and TDC latches, not the buffer (loop notes on the ff operating point), and now converges at ff with the PFD started in reset
    * - FL-3
      - The landed CI took 109 of the 120 minutes after which a run is stopped. Most of the loop's cost was the DTC, PFD, TDC and logic glue evaluated at the DCO's 6.5 ps step.
      - serious
      - KLU in every loop deck, the gain runs as parallel processes, the DCO gain runs reused for the placement, and a placement run without the TDC. The tdc bench brackets each threshold in two passes, and the DCO settling runs have their own bench.
      - CI time and each bench's CPU in the README.
-     - run here; a whole run is expected at about 52 minutes but was not timed on the final commit, the TDC device count (half of the loop cost) is unchanged, and the ss loop takes 34 minutes against 20
+     - run here; the CI time and each bench's CPU are in the README. The ss and ff loop runs take about 32 minutes against 20, and the TDC device count is unchanged
    * - FL-4
      - TDC mismatch sample 3 at tt read 21.33 ps against 20, with the sign boundary past the first threshold. The slow corner with mismatch had never been run.
      - moderate
@@ -183,7 +183,7 @@ The first whole loop was simulated on transistors and its netlists, benches and 
      - serious
      - The DCO settles within 30 ns of a code change (FL-1), and the search window opens after the settling time.
      - Logic bench band-edge cases with the model's measured settling.
-     - open (band search and model not built); the dco bench settling figures exist
+     - logic bench band-edge case with the DCO settling fitted from the dco_settle bench runs here and passes
    * - FL-6
      - The loop bench's own measurements had no tests, so a swapped sign or a factor of 2 would pass unseen.
      - moderate
@@ -195,19 +195,19 @@ The first whole loop was simulated on transistors and its netlists, benches and 
      - serious
      - Band search reruns only when acquisition stops making progress, with a 2000-cycle backstop counted from the return to the wanted fraction.
      - Logic bench and model cold start from one band off at ss and at NFRAC 0 with the backstop active.
-     - open (logic not built)
+     - logic bench cases backstop_ss and backstop_ss_nfrac0 run here and pass
    * - RV-2
      - At an integer fraction the residue is constant, so the TDC gain rises 4.5 to 6.8 times at ss and the bandwidth reaches 7 to 11 MHz.
      - serious
      - A high-pass shaped pseudo-random dither of one TDC step peak to peak on the DTC code at every fraction.
      - Row bandwidth at 29.000, 30.000, 1 to 8 LSB and a wideband fraction, with seeded reference jitter.
-     - open (dither and model not built)
+     - dither built and tested (tb_dither); the bandwidth row at 29.000 and 30.000 runs here and misses (signoff/pending)
    * - RV-3
      - Locked at 29.999 at ss, a 5% supply move changes the DTC gain by 3% and in-lock calibration barely moves, because the loop follows the slow residue.
      - serious
      - In lock the calibration correlates the residue with a reconstructed phase error (TDC code plus the phase the loop absorbed).
      - Model spur runs at 29.999, 30.0005 and NFRAC 8 with supply and temperature moved after lock.
-     - open (calibration not built)
+     - logic bench case drift_29p999 passes; the model spur runs with the supply moved run here
    * - RV-4
      - Bias filters at a few MHz (time constants of 32 to 53 ns) leave 5.5 to 8 MHz of error 30 ns after a one-band step.
      - serious
@@ -219,4 +219,4 @@ The first whole loop was simulated on transistors and its netlists, benches and 
      - moderate
      - Budget the INL fundamental left after a gain fit, in phase at most 0.3 ps and in quadrature at most 0.5 ps.
      - dtc bench prints both parts at every corner; spur row with the extracted INL.
-     - open (dtc bench figures and spur row not built)
+     - dtc bench prints both parts at every corner (project rows dtc_inl_fundamental_inphase and _quadrature); the spur row uses the fitted INL

@@ -43,4 +43,19 @@ The run `signoff sim signoff/eurilo.toml loop --corner tt -j 1 --out /tmp/loop_r
 
 The loop run cost 6.05 s of CPU a simulated nanosecond, against 8.7 s before KLU. The gain runs of the DCO cost about 3.1 s a nanosecond, more than the bias-to-MMD deck alone, because they carry the logic, its bridges and inverters and the PFD to start up exactly as the loop does.
 
-At ss and ff the bench has not been run since these changes.
+## Bench time with the MMD restart and the behavioural comparison
+
+The DCO is now read 40 ns after the operating point, where it has settled to within about 10 kHz, so a DCO gain run lasts 50 ns and the logic is held for 7 fb edges. Each deck restarts the MMD on one reference edge at 5 ns (see loop-placement-ss.md), and the behavioural loop of the comparison runs three short decks of a few seconds each. The runs below are `signoff sim signoff/eurilo.toml loop --corner CORNER` on clean clones (tt on commit 8b81bae, ss on commit 18551bd, ff on commit e31c922), with other runs sharing the machine.
+
+| Run | tt CPU (s) | ss CPU (s) | ff CPU (s) |
+|---|---|---|---|
+| gain_dco (two, side by side) | 147.0, 147.3 | 150.5, 152.5 | 141.5, 139.8 |
+| gain_tdc | 94.0 | 82.2 | 93.6 |
+| gain_dtc | 11.8 | 13.3 | 10.6 |
+| place_ref, whole deck | 569.8 | 617.3 | 619.3 |
+| behavioural loop, three decks | 10.3 | 10.6 | 5.4 |
+| loop | 1937 (32 cycles) | 894 (10 cycles) | 921 (10 cycles) |
+| whole bench | 2917 (2716 s wall) | 1921 (1823 s wall) | 1932 (1697 s wall) |
+
+The tt run stays under the bench's 85-minute limit, but the ss and ff runs take about 32 minutes against the 20 that the plan allows. The placement run and the loop run each simulate the reset hold again from the operating point, because ngspice cannot continue a transient from a saved state, and the TDC still costs about half of every nanosecond.
+
