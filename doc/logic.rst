@@ -96,12 +96,12 @@ After reset the logic is off: ``bias_en`` is low, ``sync`` is high, the coarse c
      - Lock detection over 64 conversions.
    * - LOCKED
      - 6
-     - ``locked`` is high, the loss-of-lock detector is armed and the calibration tracks with the small step.
+     - ``locked`` is high, the loss-of-lock detector is armed and the calibration keeps tracking the gain word.
    * - FAILED
      - 7
      - Three band searches ended without lock. The MMD is held in ``sync`` until you write RESTART or clear and set ENABLE.
 
-In the closed-loop testbench with typical block models, lock was declared about 10.4 µs after ENABLE at NFRAC 0.5, including 2.6 µs of calibration. With models of the slow and fast corners and the reset word 40% off, it took 16 and 18.5 µs, of which the calibration took about 7.7 and 10.2 µs.
+In the closed-loop testbench with typical block models, lock was declared about 15.7 µs after ENABLE at NFRAC 0.5, including 7.6 µs of calibration. With models of the slow and fast corners and the reset word 40% off, it took 29 and 24 µs, of which the calibration took about 20.6 and 15.4 µs. Calibration is long at 0.5 because it runs 1/16 away from one half and averages its word there (see Near an integer or one half).
 
 Band search
 ~~~~~~~~~~~
@@ -117,7 +117,7 @@ Acquisition, calibration and lock
 
 Acquisition runs the proportional-integral filter at α and β (after any earlier scaling). Its progress is judged on windows of 128 conversions. A window makes progress when its saturated codes are fewer than in the window before, or none saturate. Four windows in a row without progress, or the fine code at 0 or 255 for 512 cycles, is a stall and restarts band search. A single window is not enough, because a pull-in from one band away at the fast corner saturates every conversion for over 256 cycles. A backstop of 2000 reference cycles counts in ACQUIRE and DETECT. It starts when band search ends and starts again when the loop returns to the wanted fraction after calibration. Calibration does not count against it.
 
-The gain word is kept with 12 fractional bits inside the calibration and used with 8 (GAIN). The sign-LMS update is
+The gain word is kept with 12 fractional bits inside the calibration and used with 8 (GAIN). Start-up calibration is a sign-LMS loop:
 
 .. code-block:: text
 
@@ -126,18 +126,26 @@ The gain word is kept with 12 fractional bits inside the calibration and used wi
 
 where the error is the TDC code read at this fb edge and the residue is the one that set the DTC code for that conversion, two fb edges earlier. A late fb edge at a high residue means the DTC delayed the reference too little, so the word grows. The word is updated only on cycles whose residue differs from the cycle before, so a constant residue never moves it.
 
-Start-up calibration uses the step CALSTEP/4096 DTC steps (1/16 step). It counts updates in windows of 256. A window whose ups and downs differ by at most 16 has converged: the word becomes the mean word of that window, and that value is stored as the last converged word. Calibration then scales α and β by DTCGAIN/GAIN in Q2.10 (saturating at 3.999), because the DTC and TDC steps track over corners, and goes to DETECT.
+The step is CALSTEP/4096 DTC steps (1/16 step). Updates are counted in windows of 256. A window whose ups and downs differ by at most 16 has converged: the word becomes the mean word of that window, and that value is stored as the last converged word. After a shifted start-up (see Near an integer or one half) the word is instead the mean of the windows that follow the first converged one: one window when the word is above 56 steps, two above 40 and four below, because the word wanders more where a DTC step is a larger part of the period. Calibration then scales α and β by DTCGAIN/GAIN in Q2.10 (saturating at 3.999), because the DTC and TDC steps track over corners, and goes to DETECT.
 
-In lock the calibration keeps running with a step 16 times smaller, after a wait of 1024 cycles in which the averages below settle. It then correlates the residue with a rebuilt phase error, the TDC code plus the phase that the loop has absorbed. The absorbed phase is the running sum of the fine code's deviation from its mean times FINEGAIN, the phase in half TDC steps that one fine code moves the fb edge in one reference cycle. Near an integer the loop follows the slow residue, so the TDC alone sees almost none of the gain error and would even drift the wrong way. Three filters keep the rebuilt error free of slow offsets, which would otherwise swing the word by a whole half period of residue updates: the sum leaks with a 512-cycle time constant, the mean is a 4096-cycle average that starts from the loop filter's integrator, and a 128-cycle average is taken off before the sign. The sign then carries the step of the uncorrected error at each wrap of the residue. When the integrator moves more than 2 codes from the mean, as after a step of the DCO frequency, the averages start again from the integrator and the 1024-cycle wait is repeated.
+In lock the calibration correlates a rebuilt phase error with the residue, after a wait of 1024 cycles in which the averages below settle. The rebuilt error is the TDC code plus the phase that the loop has absorbed, which is the running sum of the fine code's deviation from its mean times FINEGAIN (the phase in half TDC steps that one fine code moves the fb edge in one reference cycle). Near an integer the loop follows the slow residue, so the TDC alone sees almost none of the gain error. The sum leaks with a 512-cycle time constant, the mean is a 4096-cycle average that starts from the loop filter's integrator, and a 128-cycle average is taken off the rebuilt error. The update is linear in both factors:
 
-Near an integer the tracking is slow: in the noise-free closed-loop testbench the word at 29.001 went from 1.2% to 0.7% below the right value in 300 µs, while at 29.5 a 3% change of the DTC step was followed within 0.25% in 50 µs. At NFRAC exactly 0.5 the residue takes only two values, and the word can settle up to about 1% off (see the note on gain tracking in lock).
+.. code-block:: text
+
+   word = word + error × (residue − residue mean) / 256
+
+with the error in half TDC steps (held within ±16) and the residue in DCO periods, whatever CALSTEP is. The residue mean is a 128-cycle average like the one taken off the error, so a slow offset or drift of the rebuilt error never correlates with the residue, and near an integer only the cycles after each wrap of the residue move the word. The residue used here is the average of two cycles, which leaves out its part at half the reference rate. Near one half each of the two residue classes sees its own fixed lattice of DTC steps, and the TDC, a sign detector within its first step, would read the different skews of the two lattices as a gain error of up to 2%. In lock the word keeps 12 more fractional bits and moves two fb edges after its conversion. When the integrator moves more than 2 codes from the mean, as after a step of the DCO frequency, the averages start again from the integrator and the 1024-cycle wait is repeated. A window of 256 updates in which the word moved by less than 1/16 step is stored as the last converged word.
+
+At NFRAC exactly 0.5 the two-cycle average is constant and the residue itself is used. Its lattice leaves the word uncertain by up to 2% there, while the start-up calibration is within a few tenths of a percent, so the word is held until the integrator has moved more than 8 fine codes from its value at lock, as a supply or temperature change does, and is tracked from then on.
+
+In the event-driven model the word settles 0.1 to 0.2% below the endpoint word (full scale over 127), which is where the DTC's INL puts the best straight line. After a 3% change of the DTC step it is back within 0.4% in 50 to 130 µs near an integer. A few LSB from an integer or from one half the residue wraps only every 8192 to 65536 cycles, so the word stays near its start-up value there and follows a supply change only slowly. The figures at every fraction of the spur list are in the note on the bias of the calibrated word.
 
 Lock is declared after 64 conversions in a row with no saturated code (count 16) and a sum within ±128 half steps, a mean within ±1 TDC step. This holds whatever the gain word is.
 
-Near an integer
-~~~~~~~~~~~~~~~
+Near an integer or one half
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When NFRAC is within 1/16 of an integer (below 4096 or above 61440), start-up calibration runs 1/16 further in (NFRAC + 4096 or NFRAC − 4096), where the residue moves quickly. It waits for 128 conversions in a row free of saturation after the switch (at most 2048 cycles), calibrates, multiplies the word by the ratio of the two DCO periods, N_cal/N_wanted, and returns to the wanted fraction before DETECT. STATUS bit 7 (CALSHIFT) shows that this happened.
+When NFRAC is within 1/16 of an integer (below 4096 or above 61440) or of one half (above 28672 and below 36864), start-up calibration runs 1/16 further away from it (NFRAC + 4096 or NFRAC − 4096). Near an integer the residue moves quickly there, and near one half it takes many values instead of two. Calibration waits for 128 conversions in a row free of saturation after the switch (at most 2048 cycles), calibrates, multiplies the word by the ratio of the two DCO periods, N_cal/N_wanted, and returns to the wanted fraction before DETECT. STATUS bit 7 (CALSHIFT) shows that this happened.
 
 Loss of lock
 ~~~~~~~~~~~~
@@ -261,7 +269,7 @@ Every register is 16 bits and sits in the ``ref_clk`` domain. Reserved bits and 
      - CALSTEP
      - RW
      - 0x0100
-     - start-up calibration step in 1/4096 DTC steps (1/16). The step in lock is CALSTEP/16.
+     - start-up calibration step in 1/4096 DTC steps (1/16). It does not set the step in lock.
    * - 0x09
      - FINEGAIN
      - RW
@@ -341,7 +349,7 @@ FINE, GAIN, ALPHAUSED and BETAUSED are copied from the fb domain by handshake ev
      - three band searches ended without lock
    * - [7]
      - CALSHIFT
-     - the last start-up calibration ran 1/16 further from the integer
+     - the last start-up calibration ran 1/16 further from the integer or from one half
    * - [9:8]
      - LOSS
      - cause of the last loss of lock, 0 none (see the loss-of-lock table)
@@ -390,7 +398,7 @@ Source files
      - acquisition end, progress and stall, lock window, saturation and rail alarms
    * - ``eurilo_calibration.sv``
      - fb
-     - sign-LMS gain calibration, near-integer shift, α-β scale
+     - gain calibration at start-up and in lock, shift near an integer or one half, α-β scale
    * - ``eurilo_dither.sv``
      - fb
      - high-pass shaped dither
@@ -420,7 +428,7 @@ You run the testbenches with ``python3 -m pytest -v tests/test_rtl.py``. Each te
    * - tb_code_monitor
      - lock exactly at the 64th code, restart on a saturated code, the ±1 step mean limit from both sides, four saturated codes and not three, alarm hold time, rail at 0 and 255, acquisition end after 32 codes, the progress rule, the 512-cycle rail stall
    * - tb_calibration
-     - the word stays at DTCGAIN in band search, fast steps of CALSTEP/4096, convergence from 62 to 50 within 1.5%, the α-β scale against a divided answer, steps of CALSTEP/65536 in lock, tracking within 0.5%, no update with a still residue, restore of the last converged word and of DTCGAIN at either end, the near-integer shift both ways, the period ratio against an exact answer, failure when the shifted loop never settles, calibration off
+     - the word stays at DTCGAIN in band search, fast steps of CALSTEP/4096, convergence from 62 to 50 within 1.5%, the α-β scale against a divided answer, no update in the first 1000 cycles of lock, steps in lock of at most 1/128 step, tracking within 0.5%, no update once a still residue's mean has caught up, restore of the last converged word and of DTCGAIN at either end, the shift near an integer and near one half both ways, at least 512 updates before the ratio after a shift, the period ratio against an exact answer at both, the word held at exactly one half and tracked once the DCO has moved 9 codes, failure when the shifted loop never settles, calibration off
    * - tb_handshake
      - never a mixed word and no word twice with the destination near, slower and faster than the source, bounded latency, a stopped destination, the held word never changing with a request open
    * - tb_divider, tb_dither, tb_registers

@@ -16,8 +16,12 @@ In the event-driven model the word walked by 2 to 3% after lock at 28.8 and 30.2
 
 ## Start-up stop point
 
-The fast start-up step wanders by about ±1% around the best word, and the first stop rule (at most 32 more ups than downs in 256 updates) stopped anywhere in that range, 3% off once at 30.0005 together with the swings above. The rule is now 16 in 256, and the word at the stop is the mean of that window. In the closed-loop testbench the words read about 1000 cycles after lock were then within 0.1% of the right word at 29.999 and 30.0005 and within 0.9% at 28.8, 29.001, 29.4, 29.5, 30.2 and the slow and fast models. A second stage at a quarter of the step was tried and dropped, because it added about 250 cycles and did not make the word better.
+The fast start-up step wanders by about ±1% around the best word, and the first stop rule (at most 32 more ups than downs in 256 updates) stopped anywhere in that range, 3% off once at 30.0005 together with the swings above. The rule is now 16 in 256, and the word at the stop is the mean of that window. In the closed-loop testbench the words read about 1000 cycles after lock were then within 0.1% of the right word at 29.999 and 30.0005 and within 0.9% at 28.8, 29.001, 29.4, 29.5, 30.2 and the slow and fast models. A second stage at a quarter of the step was tried and dropped, because it added about 250 cycles and did not make the word better. After a shifted start-up the windows that follow the first quiet one are now averaged too (see the note on the bias of the calibrated word).
 
 ## Exactly half
 
-At NFRAC 0x8000 the residue takes only two values, and which two depends on where the band-search tracker left the accumulator. A sign-based update settles where the median errors of the two residue classes are equal, and the DTC's dither and shaped rounding do not give the two classes the same distribution. In the noise-free closed-loop testbench the word settled 1.2% low after a relock and stayed there, although it settled within 0.1% after the first lock. The logic bench's cold start at 29.5, with 0.5 ps of reference jitter, read −0.1 to −0.4%. This is not fixed.
+At NFRAC 0x8000 the residue takes only two values, and which two depends on where the band-search tracker left the accumulator. A sign-based update settles where the median errors of the two residue classes are equal, and the DTC's dither and shaped rounding do not give the two classes the same distribution. In the noise-free closed-loop testbench the word settled 1.2% low after a relock and stayed there, although it settled within 0.1% after the first lock. The logic bench's cold start at 29.5, with 0.5 ps of reference jitter, read −0.1 to −0.4%. Start-up now runs 1/16 away from one half, and in lock the word is held at exactly one half until the DCO has moved (see the note on the bias of the calibrated word).
+
+## Sign against a square wave
+
+All the filtering above went into the sign of the rebuilt error, which was compared with the sign of residue − 1/2. Near an integer that is a slow square wave, and the sign left out the absorbed phase, so the word still walked at ff and with the measured TDC thresholds. Tracking is now a linear correlation with the residue less its own 128-cycle average, as the note on the bias of the calibrated word describes. The filters of the absorbed phase and the 1024-cycle wait are unchanged.

@@ -11,4 +11,4 @@ At NFRAC exactly 0.5 the residue takes only two values, and the sign-based updat
 
 The start state of the logic also moves both results. With every flip-flop starting at 0 (which skips the fb domain's asynchronous reset, see the note on the event-driven loop model) cold_29p5 read +0.06% and near_29p001 −0.81%.
 
-Neither is fixed. The spur budget allows a gain error of 0.4%, so both would show in the spur row of the model.
+Both are fixed in the calibration RTL (see the note on the calibration bias): the in-lock update is now linear against a high-passed residue, and start-up runs 1/16 away from one half. The bench on commit 759a931 reads −0.02% for cold_29p5 and −0.34% for near_29p001, and every case passes.

@@ -39,14 +39,14 @@ Every case runs with 0.5 ps rms of reference jitter and its own seed. The result
 | Case | Fit | What it does | Result |
 |---|---|---|---|
 | cold_28p8 | tt | cold start at 28.8 | PASS, lock 13.29 µs, band 17, word −0.41% |
-| cold_29p5 | tt | cold start at 29.5 | MISS, word −1.11% (lock 10.60 µs, band 11) |
+| cold_29p5 | tt | cold start at 29.5 | PASS since commit 759a931, word −0.02% (lock 15.80 µs, band 11); MISS before it, −1.11% |
 | cold_30p2 | tt | cold start at 30.2 | PASS, lock 12.78 µs, band 6, word +0.38% |
 | cold_band_edge | tt | target on the top edge of band 12 | PASS, lock 10.29 µs, band 11 (fine 109) |
 | gain_off_ss | ss | reset word 50% high | PASS, word +0.50% |
 | gain_off_ff | ff | reset word 50% low | PASS, word −0.01% |
 | fb_stopped | tt | DCO halted for 40 cycles in lock | PASS, lock lost after 11 cycles on LOSS 3, locked again 10.06 µs after the restart |
 | calibration_fails | tt | DTC full scale 300 ps, short of the 339 ps period | PASS, CALFAIL, word back at 62.00 |
-| near_29p001 | tt | fraction 29.001 | MISS, word −1.31% |
+| near_29p001 | tt | fraction 29.001 | PASS since commit 759a931, word −0.34%; MISS before it, −1.31% |
 | near_29p999 | tt | fraction 29.999 | PASS, CALSHIFT, word −0.18% |
 | near_30p0005 | tt | fraction 30.0005 | PASS, CALSHIFT, word −0.34% |
 | retune_29p99_30p01 | tt | commit of 30.01 in lock at 29.99 | PASS, no unlocked cycle, no mixed FINE read in 5336 |
@@ -58,8 +58,8 @@ Every case runs with 0.5 ps rms of reference jitter and its own seed. The result
 | backstop_ss | ss | DCO 6 MHz faster as acquisition starts, target at fine 234 | PASS, one band search, 200 saturated codes |
 | backstop_ss_nfrac0 | ss | the same at 29.000 with the DCO 14 MHz faster | PASS, one band search, 183 saturated codes |
 
-The bench reports `failures = 2`. The two misses are described in the note on the calibrated word about 1% off. Earlier failures that the cases found and that the logic now passes are in the notes on band search after an MMD restart, on the gain word walking in lock and on the retune from 29.99 to 30.01.
+The bench reported `failures = 2` until the calibration was mended (note on the calibrated word about 1% off), and reports `failures = 0` on commit 759a931. Earlier failures that the cases found and that the logic now passes are in the notes on band search after an MMD restart, on the gain word walking in lock and on the retune from 29.99 to 30.01.
 
 ## Planted bug
 
-`tests/faults/lock_armed_in_band_search.patch` arms the loss-of-lock detector at the first lock and leaves it armed through later band searches. Applied to a copy of the project, the bench reports `failures = 4` against 2 without it. fb_stopped and retune_locked miss, because the saturated codes of each band search's pull-in restart the search and the loop never locks again.
+`tests/faults/lock_armed_in_band_search.patch` arms the loss-of-lock detector at the first lock and leaves it armed through later band searches. Applied to a copy of the project, the bench reported `failures = 4` against 2 without it, before the calibration was mended. fb_stopped and retune_locked miss, because the saturated codes of each band search's pull-in restart the search and the loop never locks again.

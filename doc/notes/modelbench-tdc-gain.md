@@ -35,3 +35,7 @@ None is made here, because the remedies belong to the TDC and the logic:
 - Set α and β from the TDC gain measured in lock, as the Frequency plan section of the architecture asks, or widen the dither so that the TDC gain near zero comes back to its design value. A DITHER of 48 (3 steps) with uniform thresholds brought 29.000 down to 3.3 MHz but moved 29.5 up to 3.9 MHz in single runs, so the dither alone is not a fix.
 
 The model bench's bandwidth and spur rows are the test. The figures above come from the hand runs of the bench at tt, ss and ff and from single runs of the event-driven model with the altered fits.
+
+## Walk mended in the calibration
+
+The calibration now correlates the rebuilt error linearly with the residue less its own 128-cycle average (note on the calibration bias), so an offset in the error no longer walks the word. A hand run of the model bench at tt on that RTL, with the measured tt fit, read a worst spur of −40.35 dBc (8 LSB after the supply move) against −18.3 dBc before, and the bandwidth row still reads 7.98 MHz, because the doubled TDC gain near zero remains.
