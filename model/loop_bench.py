@@ -294,11 +294,7 @@ def dtc_table(text):
     return np.interp(np.arange(128), codes, measured) - measured[0]
 
 
-# The first STEP_INTERVALS set the step. The rest, spread over the first
-# thresholds, add to the threshold offset of the behavioural TDC.
-TDC_INTERVALS = [30e-12, 90e-12, -30e-12, -90e-12, 60e-12, -60e-12,
-                 12e-12, -12e-12, 21e-12, -21e-12, 44e-12, -44e-12, 53e-12, -53e-12, 76e-12, -76e-12]
-STEP_INTERVALS = 6
+TDC_INTERVALS = [30e-12, 90e-12, -30e-12, -90e-12, 60e-12, -60e-12]
 
 
 def tdc_job(corner):
@@ -341,33 +337,13 @@ def tdc_job(corner):
 
 
 def tdc_result(text, vdd):
-    """Mean TDC step and threshold offset from the counts and signs at the known intervals."""
+    """Mean TDC step from the counts and signs at the known intervals."""
     intervals = TDC_INTERVALS
     names = ["count_%d" % k for k in range(len(intervals))] + ["sign_%d" % k for k in range(len(intervals))]
     values = read_values(text, names, "gain_tdc")
     counts = [values["count_%d" % k] for k in range(len(intervals))]
     signs = [values["sign_%d" % k] > vdd / 2 for k in range(len(intervals))]
-    step = fit_tdc_step(intervals[:STEP_INTERVALS], counts[:STEP_INTERVALS], signs[:STEP_INTERVALS])
-    # check the signs of the rest too
-    fit_tdc_step(intervals, counts, signs)
-    return step, fit_tdc_offset(intervals, counts, step)
-
-
-def fit_tdc_offset(intervals, counts, step):
-    """Offset c, in steps, of a TDC whose count is floor(|interval| / step + c).
-
-    Over intervals spread evenly across the steps the mean of
-    count + 1/2 - |interval| / step is c. A uniform TDC has c = 0, one
-    whose first threshold sits at half a step has c = 1/2.
-    """
-    intervals = np.abs(np.asarray(intervals, dtype=float))
-    counts = np.round(np.asarray(counts, dtype=float))
-    if intervals.size != counts.size or intervals.size < 4 or not step > 0:
-        raise BenchError("too few TDC counts or no step to fit the threshold offset")
-    offset = float(np.mean(counts + 0.5 - intervals / step))
-    if not -0.5 < offset < 1.0:
-        raise BenchError("TDC threshold offset of %.2f steps is not plausible" % offset)
-    return offset
+    return fit_tdc_step(intervals, counts, signs)
 
 
 def fit_tdc_step(intervals, counts, signs):
@@ -618,7 +594,6 @@ def behav_body(corner, fit, presets, edges, stop, name):
     blocks_args = {"ref_period": T_REF * 1e12, "ref_file": name + "_ref.txt",
                    "dtc_offset": fit["dtc_delay0"] * 1e12, "dtc_lsb": fit["dtc_step"] * 1e12,
                    "dtc_table": name + "_dtc.txt", "tdc_step": fit["tdc_step"] * 1e12,
-                   "tdc_offset": fit["tdc_offset"],
                    "tdc_done": BEHAV_TDC_DONE, "pfd_reset": BEHAV_PFD_RESET}
     # ngspice reads name=word as a parameter, so file names follow a colon
     body += ('.model blocks d_cosim simulation="%s" delay=20p irreversible=1 sim_args=[%s]\n'
@@ -935,7 +910,7 @@ def gain_runs(corner, cpu):
     guess = dco_jobs(corner, COARSE_GUESS.get(corner.name, 16))
     texts = run_batch(corner, guess + [tdc_job(corner), dtc_job(corner)], cpu)
     dtc_step, dtc_delay0 = dtc_result(texts["gain_dtc"])
-    tdc_step, tdc_offset = tdc_result(texts["gain_tdc"], corner.vdd)
+    tdc_step = tdc_result(texts["gain_tdc"], corner.vdd)
     first = [dco_result(corner, name) for name, _ in guess]
     coarse, fine, k_fine, dco_runs = find_preset(corner, target, cpu, first)
     alpha, beta = coefficients.coefficients(F_REF, tdc_step, k_fine, RATIO, BANDWIDTH, ZETA)
@@ -943,14 +918,13 @@ def gain_runs(corner, cpu):
     gain_word = int(round(256 / (target * dtc_step)))
     print("dtc_step_ps = %.4f" % (dtc_step * 1e12))
     print("tdc_step_ps = %.4f" % (tdc_step * 1e12))
-    print("tdc_offset_steps = %.3f" % tdc_offset)
     print("k_fine_khz = %.3f" % (k_fine / 1e3))
     print("alpha = %.4f\nbeta = %.5f\ndtc_gain_word = %d\ncoarse_preset = %d\nfine_preset = %d"
           % (alpha, beta, gain_word, coarse, fine), flush=True)
     nearest = int(abs(fine - FINE_POINTS[1]) < abs(fine - FINE_POINTS[0]))
     dco_run = dco_runs[nearest]
     return dict(dtc_step=dtc_step, dtc_delay0=dtc_delay0, dtc_table=dtc_table(texts["gain_dtc"]),
-                tdc_step=tdc_step, tdc_offset=tdc_offset, k_fine=k_fine, coarse=coarse, fine=fine, dco_run=dco_run,
+                tdc_step=tdc_step, k_fine=k_fine, coarse=coarse, fine=fine, dco_run=dco_run,
                 f_preset=dco_run["frequency"] - k_fine * (fine - FINE_POINTS[nearest]),
                 words=dict(nint=NINT, nfrac=NFRAC, dtcgain=gain_word, alpha=alpha_word,
                            beta=beta_word, fine=fine, coarse=coarse, cancel=1))
@@ -996,8 +970,7 @@ def transistor_loop(corner, gains, cpu):
 
     # behavioural loop at this corner's gains, from the same presets and error
     fit = dict(frequency=f_preset, k_fine=gains["k_fine"], dtc_delay0=gains["dtc_delay0"],
-               dtc_step=gains["dtc_step"], dtc_table=gains["dtc_table"], tdc_step=gains["tdc_step"],
-               tdc_offset=gains["tdc_offset"])
+               dtc_step=gains["dtc_step"], dtc_table=gains["dtc_table"], tdc_step=gains["tdc_step"])
     model = behav_response(corner, fit, presets, step, cycles, cpu)
     print_response(model, "model ")
 

@@ -470,7 +470,7 @@ def test_open_loop_errors_wrong_count_fails():
 def test_behavioural_deck_carries_the_restart_edge_and_the_gains(tmp_path):
     corner = types.SimpleNamespace(vdd=VDD, name="tt", folder=tmp_path)
     fit = dict(frequency=2.937e9, k_fine=113e3, dtc_delay0=1.07e-9, dtc_step=5.5e-12,
-               dtc_table=np.arange(128) * 5.5e-12, tdc_step=8.6e-12, tdc_offset=0.45)
+               dtc_table=np.arange(128) * 5.5e-12, tdc_step=8.6e-12)
     presets = dict(nint=29, nfrac=24248, dtcgain=15878, alpha=575, beta=466, fine=173, coarse=12,
                    cancel=1, reset_cycles=9)
     body, _ = lb.behav_body(corner, fit, presets, [60e-9, 70e-9], 80e-9, "run")
@@ -480,7 +480,6 @@ def test_behavioural_deck_carries_the_restart_edge_and_the_gains(tmp_path):
     assert len(table) == 128 and table[127] == pytest.approx(127 * 5.5)
     assert "f_top=%.6e" % (2.937e9 + 173 * 113e3) in body
     assert '"+dtc_lsb=5.5000"' in body and '"+ref_file:run_ref.txt"' in body
-    assert '"+tdc_offset=0.4500"' in body
     with pytest.raises(lb.BenchError):
         lb.behav_body(corner, fit, presets, [70e-9, 60e-9], 80e-9, "run")
 
@@ -509,39 +508,3 @@ def test_decks_with_the_tdc_start_the_pfd_in_reset():
         assert ".ic v(xpfd.reset_b)=0 v(sign)=0 v(q15)=0" in body
     body, _ = lb.loop_body(CORNER, presets, [], 80e-9, "oscillator")
     assert "xpfd.reset_b" not in body
-
-
-def tdc_counts(step, offset):
-    return [int(np.floor(abs(x) / step + offset)) for x in lb.TDC_INTERVALS]
-
-
-def test_tdc_offset_known_answer_for_a_uniform_and_a_half_step_tdc():
-    for step in (6.8e-12, 8.57e-12, 12.5e-12):
-        for offset in (0.0, 0.5):
-            found = lb.fit_tdc_offset(lb.TDC_INTERVALS, tdc_counts(step, offset), step)
-            assert found == pytest.approx(offset, abs=0.15)
-    half = lb.fit_tdc_offset(lb.TDC_INTERVALS, tdc_counts(8.57e-12, 0.5), 8.57e-12)
-    uniform = lb.fit_tdc_offset(lb.TDC_INTERVALS, tdc_counts(8.57e-12, 0.0), 8.57e-12)
-    assert half - uniform == pytest.approx(0.5, abs=0.15)
-
-
-def test_tdc_offset_fails_on_a_doubled_step_or_too_few_counts():
-    with pytest.raises(lb.BenchError):
-        lb.fit_tdc_offset(lb.TDC_INTERVALS, tdc_counts(8.57e-12, 0.0), 2 * 8.57e-12)
-    with pytest.raises(lb.BenchError):
-        lb.fit_tdc_offset(lb.TDC_INTERVALS[:3], tdc_counts(8.57e-12, 0.0)[:3], 8.57e-12)
-
-
-def test_tdc_result_reads_the_step_from_the_first_intervals_and_every_sign():
-    step = 8.57e-12
-    counts = tdc_counts(step, 0.5)
-    text = "".join("count_%d = %d\nsign_%d = %.2f\n" % (k, c, k, 1.8 if x > 0 else 0.0)
-                   for k, (c, x) in enumerate(zip(counts, lb.TDC_INTERVALS)))
-    found_step, found_offset = lb.tdc_result(text, 1.8)
-    assert found_step == pytest.approx(lb.fit_tdc_step(lb.TDC_INTERVALS[:6], counts[:6],
-                                                       [x > 0 for x in lb.TDC_INTERVALS[:6]]))
-    assert found_offset == pytest.approx(0.5, abs=0.15)
-    wrong = text.replace("sign_8 = 1.80", "sign_8 = 0.00")
-    assert wrong != text
-    with pytest.raises(lb.BenchError):
-        lb.tdc_result(wrong, 1.8)

@@ -31,7 +31,6 @@ module eurilo_blocks_behav (
     real dtc_inl;
     real pfd_reset;
     real tdc_step;
-    real tdc_offset;
     real tdc_done;
     real mmd_delay;
     string ref_file;
@@ -58,8 +57,6 @@ module eurilo_blocks_behav (
             pfd_reset = 150.0;
         if (!$value$plusargs("tdc_step=%f", tdc_step))
             tdc_step = 8.0;
-        if (!$value$plusargs("tdc_offset=%f", tdc_offset))
-            tdc_offset = 0.0;
         if (!$value$plusargs("tdc_done=%f", tdc_done))
             tdc_done = 700.0;
         if (!$value$plusargs("mmd_delay=%f", mmd_delay))
@@ -124,7 +121,6 @@ module eurilo_blocks_behav (
         .up         (up),
         .dn         (dn),
         .step       (tdc_step),
-        .offset     (tdc_offset),
         .done_delay (tdc_done),
         .q          (q),
         .sign       (sign),

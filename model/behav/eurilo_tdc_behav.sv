@@ -6,7 +6,6 @@ module eurilo_tdc_behav (
     input  logic        up,
     input  logic        dn,
     input  real         step,
-    input  real         offset,
     input  real         done_delay,
     output logic [15:0] q,
     output logic        sign,
@@ -40,7 +39,7 @@ module eurilo_tdc_behav (
 
         if (up && dn && !(up_last && dn_last)) begin
             interval = dn_time - up_time;
-            count = int'($floor((interval < 0.0 ? -interval : interval) / step + offset));
+            count = int'($floor((interval < 0.0 ? -interval : interval) / step));
             if (count > 16)
                 count = 16;
 

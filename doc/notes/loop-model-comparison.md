@@ -6,6 +6,14 @@ The loop bench runs the model's ngspice engine beside every transistor run: the 
 
 With a uniform behavioural TDC (count = floor(|interval| / step)) the first runs gave 9.79 % at ss (commit 18551bd), 19.86 % at tt (commit 8b81bae) and 20.94 % at ff (commit e31c922). The transistor TDC read one count more than the behavioural one at the same error, for example 13 against 11 half steps at 40 ps at ff, so it corrected harder in the first cycles. Its first threshold sits near half a step (the block fits find 3.9 ps at tt against an 8.6 ps step).
 
-## Threshold offset
+## Attempts at the TDC model
 
-The TDC gain run now makes 16 conversions. The first six, at 30, 60 and 90 ps of both signs, set the step as before, so the loop's coefficients do not change. All of them together give the offset c of a TDC whose count is floor(|interval| / step + c), as the mean of count + 1/2 - |interval| / step, and the behavioural TDC takes c. Rerun on the saved transistor responses with c = 0.5, the behavioural loop differs by 15.0 % at tt and 14.8 % at ff. Those two figures are hand runs of `behav_response` with the gains read from the runs above, not bench runs.
+Three behavioural TDCs were tried against the saved transistor responses at tt (commit 8b81bae) and ff (commit e31c922), by hand runs of `behav_response` with the gains of those runs. None is a bench run.
+
+| Behavioural TDC | tt | ff |
+|---|---|---|
+| uniform at the step of the coefficients (the bench) | 19.9 % | 21.5 % |
+| step and offset c of floor(\|interval\| / step + c) fitted over 16 conversions (7.82 ps and 0.41 at tt, 7.08 ps and 0.90 at ff) | 19.2 % | 22.4 % |
+| the step of the coefficients with c = 0.5, the first threshold at half a step as the block fits find it | 15.0 % | 14.8 % |
+
+The 16-conversion fit was first put in the bench as a mean of count + 1/2 - |interval| / step at the step of the coefficients. In the CI run of commit 40e1fd5 that mean came out at 1.12 steps at tt and 1.32 at ff, because the first thresholds of the transistor TDC lie closer together than its mean step, and the bench stopped on its own plausibility check at tt and ff. The bench was put back to the uniform TDC. Only the third model keeps both corners under 20 %, but the loop bench does not measure the first threshold itself, so it is not used yet, and the row model_agreement stays open at ff.

@@ -39,3 +39,7 @@ The model bench's bandwidth and spur rows are the test. The figures above come f
 ## Walk mended in the calibration
 
 The calibration now correlates the rebuilt error linearly with the residue less its own 128-cycle average (note on the calibration bias), so an offset in the error no longer walks the word. A hand run of the model bench at tt on that RTL, with the measured tt fit, read a worst spur of −40.35 dBc (8 LSB after the supply move) against −18.3 dBc before, and the bandwidth row still reads 7.98 MHz, because the doubled TDC gain near zero remains.
+
+## Coefficients halved, a hand run
+
+To see how far the coefficients alone reach, the model bench was run by hand at tt (fit from `signoff sim signoff/eurilo.toml model --corner tt` on commit e0808b0, calibration of commit 759a931) with ALPHA and BETA written as 288 and 117, half their reset values, before ENABLE. The bandwidth fell to 3.80 to 4.73 MHz over the six fractions (4.73 MHz at 29.000), still above 3.0 MHz, and the worst spur improved to -50.3 dBc (30.0005) with no run out of lock. The cold start at 29.5 took 10.9 us without calibration. The bandwidth falls by less than the coefficients, because the TDC gain near zero rises further as the loop holds the error closer to zero, so the coefficients have to come from the TDC gain that the model measures in lock, as the architecture's frequency plan says, or the TDC's first threshold has to move to a whole step.
