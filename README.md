@@ -13,11 +13,11 @@ Eurilo is a fractional-N digital PLL IP on SKY130. It makes the 2.88 to 3.02 GHz
  constant-gm bias ──► DCO tail, buffer                               coil (pi model, Q 10)
 ```
 
-This release holds the first loop with the repairs that its review asked for. Every analog block is a first-cut transistor netlist, and the loop filter and the modulator are co-simulated through d_cosim. The DCO now settles within 30 ns of a code change, the buffer is AC-coupled from the tank and toggles at every corner and crossing, and the TDC keeps its sign boundary on its first threshold over mismatch. The prescaler, band search, calibration, lock detection, the register block, the fitted model, the layout of the DTC and the logic flow are not built yet, and every row that waits for them is listed in `signoff/pending`.
+This release locks the whole transistor loop at the typical corner and adds the loop's control logic and its models. Every analog block is a first-cut transistor netlist. The logic (start-up sequencer, band search, DTC dither, sign-LMS gain calibration, lock detection and the register block, see `doc/logic.rst`) is SystemVerilog, co-simulated through d_cosim with the transistors and Verilated into an event-driven loop model with real-number blocks. The model's block parameters are fitted at each corner from short transistor runs. The prescaler and frequency monitor, the noise budget, the layout of the DTC and the logic's OpenROAD flow are not built yet, and every row that waits for them, or that misses, is listed in `signoff/pending` with its figure and reason.
 
 ## Results
 
-Each figure names the run that made it. All come from schematics with junction areas and estimated wire loads, because no block is drawn yet. The block figures were read from the whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit 383c1a6 with an empty HOME, and the same figures came from the run on commit a865cdb before it and from the single runs of each bench made while designing (`signoff sim signoff/eurilo.toml BENCH --corner CORNER`) gave the same values.
+Each figure names the run that made it. All come from schematics with junction areas and estimated wire loads, because no block is drawn yet, or from the loop model fitted to them. The block figures were read from the whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit 0f1ae2f with an empty HOME. The circuits of the blocks have not changed since commit 383c1a6, and its CI run gave the same values.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -33,12 +33,14 @@ Each figure names the run that made it. All come from schematics with junction a
 | DTC full scale, 5 mismatch samples at tt (ps) | ≥ 380 | 679 to 704 | | | schematic, bench dtc |
 | DTC step (ps) | | 5.49 | 9.14 | 3.36 | schematic, bench dtc |
 | DTC INL, all codes (ps) | ≤ 1.2 (plan) | 0.60 | 0.58 | 0.60 | schematic, bench dtc |
+| DTC INL fundamental after the gain fit, in phase (ps) | ≤ 0.3 | 0.0019 | 0.0006 | 0.0037 | schematic, bench dtc |
+| DTC INL fundamental after the gain fit, in quadrature (ps) | ≤ 0.5 | 0.056 | 0.006 | 0.153 | schematic, bench dtc |
 | MMD ratio errors, ratios 16 to 31 | 0 | 0 | 0 | 0 | schematic, bench mmd |
 | MMD power (mW) | ≤ 4 (plan) | 0.74 | 0.68 | 0.80 | schematic, bench mmd |
 | Buffer duty cycle (%), stretch | 45 to 55 | 51.4 | 53.6 | 52.8 | schematic, bench buf |
 | Buffer power (mW) | ≤ 5 (plan) | 4.21 | 3.43 | 4.91 | schematic, bench buf |
 
-The settling limit of 30 ns (to within 50 kHz of the final frequency) is the plan's, held as rows of `signoff/eurilo.toml`. The DCO settles more slowly after power-up, mostly while the bias cell comes up, so the loop bench waits before it reads the DCO, and the start-up sequencer will have to wait at least 150 ns. The power figures of the DCO are taken in the middle band. At ff the DCO takes 9.73 mW of its 10 mW plan, and the buffer 4.91 of its 5 mW.
+The DTC's INL fundamental is taken over the codes used in lock, one DCO period, after a least-squares gain and offset fit (`benches/dtc_post.py`), in phase with the sawtooth that a residual gain error leaves and in quadrature with it; the two limits are the plan's, held as rows of `signoff/eurilo.toml`. The settling limit of 30 ns (to within 50 kHz of the final frequency) is the plan's, held as rows of `signoff/eurilo.toml`. The DCO settles more slowly after power-up, mostly while the bias cell comes up, so the loop bench waits before it reads the DCO, and the start-up sequencer will have to wait at least 150 ns. The power figures of the DCO are taken in the middle band. At ff the DCO takes 9.73 mW of its 10 mW plan, and the buffer 4.91 of its 5 mW.
 
 ### TDC
 
@@ -59,23 +61,72 @@ Five mismatch samples at ss were also run once outside CI (`signoff sim signoff/
 
 ### Whole loop on transistors
 
-The loop bench (`signoff sim signoff/eurilo.toml loop --corner CORNER`) runs every analog block as transistors and the loop logic through d_cosim, at a ratio of 29.37. It measures the DTC step, the TDC step and the DCO at two fine codes in parallel runs, each DCO run reading the frequency 50 to 60 ns after the operating point and failing if it moved by more than 50 kHz from the 10 ns before. It presets the coarse and fine codes and the DTC gain word from them, and computes α and β by the closed form. An open-loop run of the whole deck then places the reference so that the first closed-loop conversion sees the wanted phase error, and the logic is held in reset for the DCO's settling time. At tt the loop runs 32 reference cycles from a 45 ps error. At ss and ff it runs 10 cycles from a 40 ps error, which shows the divider count and the sign of the correction but not settling. The figures come from the CI run named above.
+The loop bench (`signoff sim signoff/eurilo.toml loop --corner CORNER`) runs every analog block as transistors and the loop logic through d_cosim, at a ratio of 29.37. It measures the DTC step and delay table, the TDC step and threshold offset, and the DCO at two fine codes in parallel runs, each DCO run reading the frequency 40 to 50 ns after the operating point and failing if it moved by more than 50 kHz from the 10 ns before. It presets the coarse and fine codes and the DTC gain word from them, and computes α and β by the closed form. Every deck restarts the MMD on one reference edge at 5 ns, so the DCO run predicts the whole deck's fb edges to within about 20 ps. An open-loop run of the whole deck then places each reference edge so that every conversion from the first closed-loop one sees the wanted phase error, with the logic held in reset for the DCO's settling time. At tt the loop runs 32 reference cycles from a 45 ps error. At ss and ff it runs 10 cycles from a 40 ps error, which shows the divider count and the sign of the correction but not settling. Beside each transistor run the bench runs the behavioural loop (Verilog-A DCO, behavioural dividers, DTC and TDC at this corner's gains, the same logic) from the same presets and error, and prints the largest difference of the two error sequences.
 
-| Figure | tt | ss | ff | Source |
-|---|---|---|---|---|
-| DTC step (ps) | 5.49 | 9.10 | 3.24 | schematic, bench loop |
-| TDC step (ps) | 8.57 | 10.00 | 7.50 | schematic, bench loop |
-| DCO fine gain (kHz per code) | 113.5 | 123.7 | 105.9 | schematic, bench loop |
-| α, β | 2.246, 0.0569 | 2.403, 0.0608 | 2.107, 0.0533 | closed form, bench loop |
-| Coarse and fine preset | 12, 173 | 9, 135 | 15, 87 | schematic, bench loop |
-| Initial phase error (ps) | not reached | 40.0 | not reached | schematic, bench loop |
-| Divider periods differing from the command | not reached | 0 of 9 | not reached | schematic, bench loop |
-| Corrections of the wrong sign | not reached | 0 of 6 | not reached | schematic, bench loop |
-| Cycles held in lock at the end | not reached | | | schematic, bench loop |
-| Analog power (mW) | not reached | 11.12 | not reached | schematic, bench loop |
-| CPU (s) | 1155, stopped at the placement check | 2050 | over 45 min, stopped | bench loop |
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Cycles held in lock at the end | ≥ 20 | 22 of 31 | | | schematic, bench loop |
+| Divider periods differing from the command | 0 | 0 of 31 | 0 of 9 | 0 of 9 | schematic, bench loop |
+| Corrections of the wrong sign | 0 | 0 of 5 | 0 of 6 | 0 of 6 | schematic, bench loop |
+| Analog power (mW) | ≤ 50 | 13.23 | 11.12 | 16.03 | schematic, bench loop |
+| Largest difference from the behavioural loop (% of the step) | ≤ 20 | 19.86 | 9.66 | 20.94 | schematic and model, bench loop |
+| Initial phase error (ps) | | 45.0 | 40.0 | 40.0 | schematic, bench loop |
+| rms TDC code in lock (half steps) | | 2.47 | | | schematic, bench loop |
+| DTC step (ps) | | 5.49 | 9.10 | 3.24 | schematic, bench loop |
+| TDC step (ps) | | 8.57 | 10.00 | 7.50 | schematic, bench loop |
+| DCO fine gain (kHz per code) | | 113.5 | 123.7 | 105.9 | schematic, bench loop |
+| α, β | | 2.246, 0.0568 | 2.404, 0.0608 | 2.107, 0.0533 | closed form, bench loop |
+| Coarse and fine preset | | 12, 173 | 9, 135 | 15, 87 | schematic, bench loop |
+| CPU (s) | | 3436 | 1952 | 2249 | bench loop |
 
-At ss the phase error falls from 40 ps to 5 ps in the ten cycles, and the fine code steps from its preset of 135 to 124 on the first conversion, which is the right sign for a late feedback. The typical and fast corners did not reach their loop runs. At tt the placement run of the whole deck found the fb edge at which the logic leaves reset 4.4 ns from where the DCO gain run predicted it, and the bench stops when that exceeds 4 ns. The fb phase after the operating point differs between decks that differ by the TDC (the notes on the placement at ss give both cases), so the reference has to be anchored on a run of the whole deck itself, which is not built yet. At ff the operating point of the whole deck fails on the buffer's AC-coupled node an (singular matrix, gmin and source stepping fail), ngspice falls back to a transient operating point, and the placement run alone took more than 37 minutes of CPU. The buffer's own benches and a deck of bias, DCO, buffer and MMD converge at ff, so the failure needs the rest of the loop deck, and it is open. The rows lock_typical, loop_ratio, loop_sign and power are therefore listed in `signoff/pending`. An earlier run of the loop bench at tt (`signoff sim signoff/eurilo.toml loop --corner tt -j 1`, with the DCO before its low-threshold pair and a placement run without the TDC) held 22 cycles in lock at the end of 32, with no ratio or sign errors and 12.65 mW, so the settled DCO does lock at tt once the reference is placed; that run is not this release's design and is given only to show it. Phase noise and random jitter are not given here. The transient has no device noise, so the rms codes above are quantization and residual errors, not random jitter.
+The figures come from the CI run of commit 0f1ae2f; the tt figures are the same as those of the single run `signoff sim signoff/eurilo.toml loop --corner tt` on commit 8b81bae, whose placement and behavioural runs the CI run repeated to the picosecond. At tt the phase error falls from 45 ps to within 9 ps in 11 cycles, and the last 22 of the 31 conversions stay within one TDC count. The behavioural loop follows the transistors within 9.7% of the step at ss, 19.9% at tt and 20.9% at ff, where the transistor TDC, whose first threshold sits near half a step, reads one count more than the behavioural one in the first cycles (notes on the behavioural loop beside the transistor loop); the row is listed in `signoff/pending` at ff. Phase noise and random jitter are not given here. The transient has no device noise, so the rms codes above are quantization and residual errors, not random jitter.
+
+### Settling runs
+
+The settle bench (`signoff sim signoff/eurilo.toml settle --corner CORNER`) keeps the DTC, PFD and TDC on transistors and runs the DCO, buffer and MMD as one behavioural block through d_cosim, fitted at the corner from the same gain runs. It starts from the preset codes and an error of 5.25 TDC steps and runs 36 reference cycles.
+
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Cycles held in lock at the end | ≥ 20 | 26 | 24 | 13 | DTC, PFD, TDC on transistors, bench settle |
+| Initial phase error (ps) | | 45.8 | 56.5 | 38.1 | bench settle |
+| Corrections of the wrong sign | | 0 | 0 | 0 | bench settle |
+| rms TDC code in lock (half steps) | | 2.24 | 1.83 | 2.30 | bench settle |
+| CPU (s) | ≤ 1200 (plan) | 1245 | 1131 | 1398 | bench settle |
+
+The figures come from the CI run of commit 0f1ae2f. At ff the loop settles within 12 cycles and its error then stays within 8 ps, but a few conversions near −8 ps read a count of 2 against the TDC's 7.5 ps step, so only the last 13 cycles count as locked (settle bench notes). The bench's CPU is a little over the plan's 20 minutes at tt and ff, most of it in the gain runs of the DCO that fit the oscillator and in the TDC.
+
+### Loop model
+
+The model bench (`signoff sim signoff/eurilo.toml model --corner CORNER`) measures the blocks at its corner with short transistor runs (`model/fit_blocks.py`: the DCO band law, its settling, every DTC delay, the TDC thresholds, the PFD and MMD delays), fits the event-driven loop of `model/event/`, and runs it with the logic as built. Bandwidth is taken from a 0.5 ps sinusoidal phase modulation of the reference in lock, with 0.5 ps of seeded reference jitter, and is an estimate. Lock time runs from ENABLE to lock detection with the calibration time left out. The spur is the worst fractional tone of the DCO phase after calibration, and a run that leaves lock counts as 0 dBc.
+
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Bandwidth, worst fraction (MHz), estimate | 1.3 to 3.0 | 7.98 (30 − 3 LSB) | 8.69 (29.000) | 6.23 (30 − 3 LSB) | model, bench model |
+| Bandwidth at 29.000, 30.000, 29 + 1 LSB, 29 + 8 LSB, 29.5 (MHz), estimate | | 5.97, 7.29, 6.81, 5.57, 7.14 | 8.69, 5.91, 7.03, 7.36, 5.46 | 1.80, 1.46, 2.77, 2.96, 4.46 | model, bench model |
+| Cold start to lock, calibration left out, worst (µs) | ≤ 20 | 8.23 | 8.15 | 8.55 | model, bench model |
+| Worst fractional spur (dBc) | ≤ −40 | −40.35 | −47.35 | −36.32 | model, bench model |
+| Spur at 29.37, NFRAC 13117, 29.001 (dBc) | ≤ −40 | −57.8, −66.4, −58.6 | −62.5, −57.4, −60.4 | −64.6, −63.5, −55.6 | model, bench model |
+| CPU (s), of which ngspice | ≤ 600 (plan) | 337, 261 | 336, 264 | 362, 289 | bench model |
+
+The figures come from the CI run of commit 0f1ae2f. The cold start meets its row at every corner. The bandwidth misses at every corner, because the fitted TDC's first threshold sits near half a step, so its gain near zero, where the loop holds the error, is about twice what α and β assume (model bench notes on the TDC gain). Halving α and β by hand brought tt to 3.8 to 4.7 MHz, so the coefficients have to come from the TDC gain measured in lock, or the threshold has to move. The worst spur at tt and ss meets −40 dBc since the calibration was mended. At ff the run at 29 + 8 LSB after the 5% supply move reads −36.3 dBc, because the calibrated word is still 1.5% off at the end of its window: the residue wraps only every 8192 cycles there, and the in-lock tracking follows slowly. Both rows are listed in `signoff/pending`.
+
+### Logic
+
+The logic is described in `doc/logic.rst`. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 19 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, the reset gain word 50% off at the ss and ff fits, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, and cold starts one band off with the backstop active. It also runs the Icarus reset test of `benches/logic_reset.py`.
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| Logic bench cases missed (logic.failures) | 0 | 0 of 19 | model, bench logic |
+| Outputs unknown after reset (logic.reset_unknowns) | 0 | 0 | Icarus, bench logic |
+| Cold start to lock at 28.8, 29.5 and 30.2, tt fit (µs) | | 13.3, 15.8, 12.8 | model, bench logic |
+| Calibrated word error at 29.5, 29.001, 29.999 and 30.0005, tt fit (%) | | −0.02, −0.34, −0.25, −0.31 | model, bench logic |
+| Calibrated word error with the reset word 50% off, ss and ff fits (%) | | −0.06, −0.14 | model, bench logic |
+| Word error after a supply and temperature move at 29.5 and 29.999 (%) | | −0.70, −0.17 | model, bench logic |
+| Relock after fb stops (µs) | ≤ 20 | 15.3 | model, bench logic |
+| FINE read back mixed during a retune from 29.99 to 30.01 | 0 | 0 of 5336 | model, bench logic |
+| Generic cells after Yosys synthesis (read_slang, no latches) | | 16176 | Yosys, by hand |
+
+The figures come from the logic bench on commit 759a931 (`benches/logic_bench.py`, run by hand with the same cases as in CI). The fits of the logic bench are the schematic block figures of an earlier CI run, while the model bench fits its own at each corner.
 
 ### Crossed corners
 
@@ -91,6 +142,10 @@ The shortest bench of each block was also run at the crossings of the specificat
 | Buffer | ff, 125 °C, 1.71 V | duty 52.7% |
 | DTC | ss, −40 °C | full scale 1044.9 ps, INL 3.2 ps over all codes and 0.58 ps over the codes used |
 | DTC | ff, 125 °C, 1.71 V | full scale 517.4 ps, INL 0.41 ps |
+| MMD | ss, −40 °C | 0 ratio errors (one run of the mmd bench, commit 284da72) |
+| MMD | ff, 125 °C, 1.71 V | 0 ratio errors (the same) |
+| TDC | ss, −40 °C | largest code width 16.21 ps; within about 0.015 ps of zero no valid done comes out, and up to 0.1 ps a runt one (one run of the tdc bench, commit 284da72; listed in `signoff/pending`) |
+| TDC | ff, 125 °C, 1.71 V | largest code width 11.13 ps (the same) |
 
 The DCO's oscillation first died at ss and −40 °C in the lowest band, where the thresholds of a regular PMOS and NMOS pair nearly fill the 1.71 V supply. The PMOS pair is now low-threshold, and the dco bench checks that the swing of every band run is still growing or steady at its end, so a dying tank fails there.
 
@@ -107,16 +162,16 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | installs the Python packages, builds the co-simulation model and runs the whole transistor loop at the typical corner |
 | `make check` | installs, builds, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`; this is what CI runs |
 
-Other targets are `make behav-loop` (the behavioural loop, with the Verilog-A DCO), `make tables` (the sizing tables in `model/tables/`) and `make test` (pytest only).
+Other targets are `make event` (the event-driven loop model and its probe), `make behav-loop` (the behavioural loop, with the Verilog-A DCO), `make tables` (the sizing tables in `model/tables/`) and `make test` (pytest only).
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file: bias, coil, dco, buf, mmd, dtc, pfd, tdc |
-| `benches/` | ngspice decks of the block benches (dco, dco_settle, dtc, tdc, mmd, buf) and the behavioural loop |
-| `rtl/` | loop logic: modulator, DTC code path, TDC capture, loop filter, DCO code registers |
-| `model/` | coefficient script, loop bench, sizing tables, co-simulation wrapper, behavioural models |
+| `benches/` | ngspice decks of the block benches (dco, dco_settle, dtc, tdc, mmd, buf), the behavioural loop, and the scripts of the logic, model and DTC post-processing benches |
+| `rtl/` | loop logic: sequencer, band search, dither, calibration, lock detection, registers, modulator, DTC code path, TDC capture, loop filter |
+| `model/` | loop and settle bench script, block fits, coefficient script, sizing tables, co-simulation wrapper, behavioural blocks, the event-driven loop (`model/event/`) and its per-corner fits (`model/fits/`) |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table and one note for each design failure met |
@@ -127,16 +182,19 @@ Other targets are `make behav-loop` (the behavioural loop, with the Verilog-A DC
 
 ## Bench CPU time
 
-Every ngspice run uses one thread, so the wall time of one bench run is its CPU time. The figures below are the wall times of each run inside the CI run named in the results, with up to eight runs sharing the 8-core machine.
+Every ngspice run uses one thread, so the wall time of one deck run is its CPU time. The figures below come from the CI run of commit 0f1ae2f, with up to eight runs sharing the 8-core machine, and the command benches print their own cpu_seconds.
 
 | Bench | CPU per run | Runs in CI | Note |
 |---|---|---|---|
-| dco | 5.0 to 6.5 min | 5 | band runs over the coarse and fine codes, and two settled runs at the band ends |
-| dco_settle | 3.0 to 4.0 min | 7 | one transient: power-up, a fine step and the largest coarse step each way |
-| dtc | 2.7 to 3.0 min | 8 | one transient through all 128 codes |
-| tdc | 8.7 to 9.8 min | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
-| mmd | 9.6 to 10.5 min | 3 | 18 output periods over all 16 ratios |
-| buf | 0.4 to 0.9 min | 4 | |
-| loop | 19 min at tt to the placement check, 34 min at ss, over 45 at ff | 3 | parallel gain runs, one placement run of the whole deck, then the loop |
+| dco | 4.4 to 5.5 min | 5 | band runs over the coarse and fine codes, and two settled runs at the band ends |
+| dco_settle | 4.3 to 5.5 min | 7 | one transient: power-up, a fine step and the largest coarse step each way |
+| dtc | 2.5 to 2.9 min | 8 | one transient through all 128 codes |
+| tdc | 7.3 to 9.4 min | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
+| mmd | 9.3 to 11.2 min | 3 | 18 output periods over all 16 ratios |
+| buf | 0.3 to 0.6 min | 4 | |
+| loop | 57.3 min at tt, 32.5 at ss, 37.5 at ff | 3 | parallel gain runs, one placement run of the whole deck, the behavioural loop, then the loop |
+| settle | 20.7 min at tt, 18.8 at ss, 23.3 at ff | 3 | the same gain runs, then a placement and a 36-cycle run around the behavioural oscillator |
+| model | 5.6 min at tt, 5.6 at ss, 6.0 at ff | 3 | block fits (about 4.5 min of ngspice), then 177 event-driven runs |
+| logic | under 1 min | 1 | 19 event-driven cases and the Icarus reset test |
 
-The dco, dco_settle and mmd benches take longer than the 1 to 3 minutes that the plan allows each block bench, and the ss loop run takes longer than its 20 minutes. In the run on commit 383c1a6 every bench but the ff loop had finished 46 minutes after `.ci/run` started, including the build and the tests. The ff loop is stopped by the bench's 45-minute limit, so a whole run of this release is expected to take about 52 minutes; no whole run of the final commit was timed before it was cut. The loop bench prints its own CPU time as cpu_seconds, and its cost is broken down in the notes on the loop's CPU time.
+The whole `.ci/run` took 73 minutes on a clean clone of commit 0f1ae2f with an empty HOME, of which the tests and builds took 3. The loop bench at tt is the long pole: it started 15 minutes into the run and took 57 minutes beside the other benches. The dco, dco_settle and mmd benches take longer than the 1 to 3 minutes that the plan allows each block bench, the loop at ss and ff takes longer than its 20 minutes, and the settle bench is just over its 20 minutes at tt and ff. The loop bench's cost is broken down in the notes on the loop's CPU time.
