@@ -100,7 +100,7 @@ signoff: setup cosim osdi
 check: test signoff
 
 # Whole transistor loop at the typical corner
-loop: setup cosim
+loop: setup cosim osdi
 	signoff sim signoff/eurilo.toml loop --corner tt
 
 tables:
