@@ -962,8 +962,8 @@ def transistor_loop(corner, gains, cpu):
     step = STEP_SETTLE if settle else STEP_SHORT
     cycles = SETTLE_CYCLES if settle else SHORT_CYCLES
     scale = dco_run["frequency"] / f_preset
-    first = first_loop_edge(hold, dco_run["fb_high_at_start"])
-    anchor = predict_fb(dco_run["fb"], first, scale, NINT / (RATIO * F_REF) * scale)
+    index = first_loop_edge(hold, dco_run["fb_high_at_start"])
+    anchor = predict_fb(dco_run["fb"], index, scale, NINT / (RATIO * F_REF) * scale)
     first, shifts, start = place_reference(corner, presets, anchor, dco_run["fb_high_at_start"],
                                            gains["dtc_delay0"], gains["dtc_step"], step, cpu)
     edges = shifted_edges(first, cycles + AHEAD, shifts, ahead=0)
@@ -1003,13 +1003,13 @@ def transistor_loop(corner, gains, cpu):
 def settling_loop(corner, gains, cpu):
     """The DTC, PFD and TDC on transistors around the behavioural DCO and dividers, from a phase step."""
     osc = dict(frequency=gains["f_preset"], fine_preset=gains["fine"], coarse_preset=gains["coarse"],
-               fine_gain=gains["k_fine"], coarse_gain=0.0, fine_tau=0.0, mmd_delay=60.0)
+               fine_gain=gains["k_fine"], coarse_gain=0.0, mmd_delay=60.0)
     presets = dict(gains["words"], reset_cycles=SETTLE_HOLD)
     step = SETTLE_STEP_TDC * gains["tdc_step"]
 
     # the behavioural fb starts low and counts NINT periods from the restart
-    first = first_loop_edge(SETTLE_HOLD, False)
-    anchor = SYNC_RELEASE + OSC_FB_DELAY + (first + 1) * NINT / gains["f_preset"]
+    index = first_loop_edge(SETTLE_HOLD, False)
+    anchor = SYNC_RELEASE + OSC_FB_DELAY + (index + 1) * NINT / gains["f_preset"]
     first, shifts, start = place_reference(corner, presets, anchor, False, gains["dtc_delay0"],
                                            gains["dtc_step"], step, cpu, "settle", osc)
     edges = shifted_edges(first, SETTLE_RUN_CYCLES + AHEAD, shifts, ahead=0)

@@ -488,7 +488,7 @@ def test_settling_deck_replaces_the_oscillator_and_keeps_the_tdc():
     presets = dict(nint=29, nfrac=24248, dtcgain=15878, alpha=575, beta=233, fine=173, coarse=12,
                    cancel=1, reset_cycles=5)
     osc = dict(frequency=2.937e9, fine_preset=173, coarse_preset=12, fine_gain=113e3, coarse_gain=0.0,
-               fine_tau=0.0, mmd_delay=60.0)
+               mmd_delay=60.0)
     body, _ = lb.loop_body(CORNER, presets, [lb.SYNC_RELEASE + 2 * lb.T_REF], 80e-9, "settle", osc)
     assert "eurilo_dco" not in body and "eurilo_mmd" not in body and "eurilo_buf" not in body
     assert "eurilo_tdc" in body and "eurilo_dtc" in body and "eurilo_pfd" in body
@@ -501,7 +501,7 @@ def test_decks_with_the_tdc_start_the_pfd_in_reset():
     presets = dict(nint=29, nfrac=24248, dtcgain=15878, alpha=575, beta=233, fine=173, coarse=12,
                    cancel=1, reset_cycles=5)
     osc = dict(frequency=2.937e9, fine_preset=173, coarse_preset=12, fine_gain=113e3, coarse_gain=0.0,
-               fine_tau=0.0, mmd_delay=60.0)
+               mmd_delay=60.0)
     edges = [lb.SYNC_RELEASE + 2 * lb.T_REF]
     for parts in ("loop", "settle"):
         body, _ = lb.loop_body(CORNER, presets, edges, 80e-9, parts, osc)

@@ -22,10 +22,8 @@ module eurilo_osc_behav (
     real coarse_preset;
     real fine_gain;
     real coarse_gain;
-    real fine_tau;
     real mmd_delay;
     real frequency;
-    real target;
     real period;
 
     logic dco_clk;
@@ -46,27 +44,20 @@ module eurilo_osc_behav (
             fine_gain = 113.0e3;
         if (!$value$plusargs("coarse_gain=%f", coarse_gain))
             coarse_gain = 12.7e6;
-        if (!$value$plusargs("fine_tau=%f", fine_tau))
-            fine_tau = 0.0;
         if (!$value$plusargs("mmd_delay=%f", mmd_delay))
             mmd_delay = 60.0;
-        $display("eurilo_osc_behav: frequency=%0.1f fine_preset=%0.0f fine_gain=%0.1f fine_tau=%0.1f",
-                 frequency_preset, fine_preset, fine_gain, fine_tau);
+        $display("eurilo_osc_behav: frequency=%0.1f fine_preset=%0.0f fine_gain=%0.1f",
+                 frequency_preset, fine_preset, fine_gain);
 
         dco_clk = 1'b0;
-        frequency = frequency_preset;
     end
 
-    // Step the DCO one period at a time. Its frequency relaxes towards the
-    // codes' value with the fine settling time constant.
+    // Step the DCO one period at a time at the codes' frequency. The DCO's
+    // fine settling (under 9 ns) is left out.
     always begin
-        target = frequency_preset - fine_gain * (real'(fine) - fine_preset)
-                 - coarse_gain * (real'(coarse) - coarse_preset);
+        frequency = frequency_preset - fine_gain * (real'(fine) - fine_preset)
+                    - coarse_gain * (real'(coarse) - coarse_preset);
         period = 1.0e12 / frequency;
-        if (fine_tau > 0.0)
-            frequency = target + (frequency - target) * $exp(-period / fine_tau);
-        else
-            frequency = target;
         #(period / 2.0);
         dco_clk = 1'b1;
         #(period / 2.0);
