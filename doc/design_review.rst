@@ -45,7 +45,7 @@ First review
      - serious
      - Dither during calibration, restore the last converged word on failure. The second review (case 4) shows the dither itself fails, see below.
      - Model spur row at 29.001, 29.999 and 30.0005; logic bench case where calibration can't succeed.
-     - logic bench cases calibration_fails, near_29p999 and near_30p0005 pass; the model spur row runs at 29.001, 29.999 and 30.0005 and misses near an integer (signoff/pending)
+     - logic bench cases calibration_fails, near_29p001, near_29p999 and near_30p0005 pass; the model spur row runs at 29.001, 29.999 and 30.0005 at every corner (-55.6 dBc or better in the CI run of commit 0f1ae2f); the row misses at ff for another fraction (signoff/pending)
    * - DR-6
      - round(gain x residue) gives a slow sawtooth one DTC step high, -31 dBc at ss (NFRAC 13117). The planned 800 ps full scale at ss was low.
      - serious
@@ -131,7 +131,7 @@ Second review
      - serious
      - Drop the dither. Near an integer, calibrate about 1/16 away within the fine range, scale the word by the ratio of DCO periods and return.
      - Logic bench and model calibration at NFRAC 1 at ff.
-     - logic bench near-integer cases run here; near_29p001 misses on its calibrated word (signoff/pending)
+     - logic bench near-integer cases run here and pass; the model spurs at 1 to 8 LSB read -47.5 dBc or better at ff, and the spur row misses at ff only after the supply move (signoff/pending)
    * - R2-5
      - A stopped prescaler leaves the last healthy MONCOUNT readable, and STATUS has no done or error bit.
      - moderate
