@@ -32,7 +32,7 @@ VERILATE_SO = $(VERILATOR) --cc --exe --build -j $(JOBS) \
 	-CFLAGS "-I$(abspath $(NGSPICE_COSIM_INCLUDE))" \
 	-LDFLAGS "-shared -Wl,-Bsymbolic"
 
-.PHONY: all setup cosim osdi behav-loop test signoff check loop tables clean
+.PHONY: all setup cosim osdi behav-loop test signoff check loop tables lock-gain clean
 
 all: cosim osdi
 
@@ -105,6 +105,11 @@ loop: setup cosim osdi
 
 tables:
 	$(PYTHON) model/sizing.py
+
+# TDC gain in lock and the LOCKSCALE reset word (outside CI, about three
+# minutes on 6 cores); writes model/lock_gain.txt
+lock-gain: event
+	$(PYTHON) model/lock_gain.py
 
 clean:
 	rm -rf $(COSIM_DIR) $(OSDI_DIR) $(LOOP_DIR)

@@ -63,7 +63,7 @@ First review
      - serious
      - The model uses the TDC's measured thresholds, the bandwidth is measured small-signal in lock, the TDC step is about 8 ps at tt.
      - tdc bench (step and mean step at every corner); the loop bench starts 45 ps from lock, more than 4 TDC codes; model bandwidth row.
-     - tdc bench, loop bench and model bandwidth row run here; the model finds the TDC gain near zero about twice the design value, so the bandwidth row misses (signoff/pending)
+     - tdc bench, loop bench and model bandwidth row run here; the model measures the TDC gain in lock at about three times the nominal value (model/lock_gain.py), and the logic lowers α and β by LOCKSCALE in lock; the row is met at tt and ss and misses at ff (signoff/pending)
    * - DR-9
      - The DTC code was computed and used within half a reference cycle, too slow at the slow library.
      - serious
@@ -201,7 +201,7 @@ The first whole loop was simulated on transistors and its netlists, benches and 
      - serious
      - A high-pass shaped pseudo-random dither of one TDC step peak to peak on the DTC code at every fraction.
      - Row bandwidth at 29.000, 30.000, 1 to 8 LSB and a wideband fraction, with seeded reference jitter.
-     - dither built and tested (tb_dither); the bandwidth row at 29.000 and 30.000 runs here and misses (signoff/pending)
+     - dither built and tested (tb_dither); the bandwidth row at 29.000, 30.000, 1 and 8 LSB and 29.5 runs here with six seeds; with the lock scale it is met at tt and ss and misses at ff (signoff/pending)
    * - RV-3
      - Locked at 29.999 at ss, a 5% supply move changes the DTC gain by 3% and in-lock calibration barely moves, because the loop follows the slow residue.
      - serious

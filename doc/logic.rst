@@ -96,7 +96,7 @@ After reset the logic is off: ``bias_en`` is low, ``sync`` is high, the coarse c
      - Lock detection over 64 conversions.
    * - LOCKED
      - 6
-     - ``locked`` is high, the loss-of-lock detector is armed and the calibration keeps tracking the gain word.
+     - ``locked`` is high, the loss-of-lock detector is armed, the calibration keeps tracking the gain word, and α and β are also multiplied by LOCKSCALE (see Gain in lock).
    * - FAILED
      - 7
      - Three band searches ended without lock. The MMD is held in ``sync`` until you write RESTART or clear and set ENABLE.
@@ -189,7 +189,7 @@ Each domain has its own reset synchronizer that asserts at once and releases on 
    * - Crossing
      - Direction
      - Method
-   * - loop settings (104 bits)
+   * - loop settings (115 bits)
      - ref_clk to fb
      - handshake on COMMIT, ENABLE or RESTART
    * - band-search drift (24 bits)
@@ -315,7 +315,12 @@ Every register is 16 bits and sits in the ``ref_clk`` domain. Reserved bits and 
      - R
      - 234
      - [11:0] β after scaling
-   * - 0x12 to 0x17
+   * - 0x12
+     - LOCKSCALE
+     - RW
+     - 343
+     - [10:0] factor on α and β in LOCKED, Q1.10 (1/2.98): the inverse of the TDC gain near zero against its nominal one code a step, as the event-driven model measures it in lock at the typical corner. 1024 turns the change of gain at lock off.
+   * - 0x13 to 0x17
      - 
      - 
      - 0
@@ -325,6 +330,11 @@ Every register is 16 bits and sits in the ``ref_clk`` domain. Reserved bits and 
      - 
      - 0
      - reserved for the frequency monitor
+
+Gain in lock
+------------
+
+ALPHA and BETA are the closed form for 2 MHz at ζ = 1 with the TDC's nominal gain, one code a step, which is what large errors see during acquisition and calibration. In lock the error at the TDC stays within about a step. The DTC delays the reference in whole DTC steps (5.5 ps at the typical corner against an 8 ps TDC step), so the dither and the error feedback put the TDC input on zero and one DTC step either side, and near an integer most conversions sit within the reference jitter of the sign boundary. The TDC gain there is about three times its nominal value, which alone took the bandwidth in lock to 6 to 8 MHz in the model bench. On entry to LOCKED the logic therefore multiplies α and β by LOCKSCALE as well as by the calibration's scale, which is the closed form with the gain that the event-driven model measures in lock (``make lock-gain``, record in model/lock_gain.txt). Leaving LOCKED (loss of lock, RESTART) returns to the calibrated ALPHA and BETA, so acquisition keeps its speed. A conversion of four steps or more in LOCKED (a disturbance such as a supply step; the error in lock stays within about a step) also returns to them for the next 64 conversions, so the loop corrects it at the acquisition bandwidth instead of dropping lock; the logic bench's drift cases, a 3 MHz step of the DCO after lock, need this. ALPHAUSED and BETAUSED read the words in use.
 
 FINE, GAIN, ALPHAUSED and BETAUSED are copied from the fb domain by handshake every few cycles, so a read always returns one whole sample. They stop changing while fb is stopped.
 

@@ -12,6 +12,7 @@ module eurilo_fb_logic (
     input  logic [15:0]        reset_word,
     input  logic [11:0]        alpha,
     input  logic [11:0]        beta,
+    input  logic [10:0]        lock_scale,
     input  logic [6:0]         dither_amplitude,
     input  logic [15:0]        calibration_step,
     input  logic [15:0]        fine_gain,
@@ -56,6 +57,12 @@ module eurilo_fb_logic (
     logic [7:0]         fine_next;
     logic [20:0]        integral;
     logic [11:0]        scale;
+    logic [11:0]        factor;
+    logic               narrow;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [22:0]        lock_product;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [6:0]         wide_hold;
     /* verilator lint_off UNUSEDSIGNAL */
     logic [23:0]        alpha_product;
     logic [23:0]        beta_product;
@@ -127,9 +134,32 @@ module eurilo_fb_logic (
         .drift_ready (drift_ready)
     );
 
-    // Scale alpha and beta by the calibration (Q2.10)
-    assign alpha_product = 24'(alpha) * 24'(scale);
-    assign beta_product  = 24'(beta) * 24'(scale);
+    // Scale alpha and beta by the calibration (Q2.10), and in lock also by
+    // the lock scale (Q1.10). Large errors during acquisition see the TDC's
+    // nominal gain of one code a step, but in lock the error stays within a
+    // step, where the gain is about three times higher (model/lock_gain.py).
+    // A conversion of 4 steps or more in lock (32 ps at tt, against about
+    // one step in lock) is a disturbance such as a supply step: the filter
+    // then runs at the acquisition words for the next 64 conversions, so it
+    // is corrected at the acquisition bandwidth rather than drop lock.
+    localparam logic [6:0] WIDE_CONVERSIONS = 7'd64;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            wide_hold <= '0;
+        else if (!lock)
+            wide_hold <= '0;
+        else if (valid && (error > 7'sd7 || error < -7'sd7))
+            wide_hold <= WIDE_CONVERSIONS;
+        else if (valid && wide_hold != '0)
+            wide_hold <= wide_hold - 1'b1;
+    end
+
+    assign narrow        = lock && wide_hold == '0;
+    assign lock_product  = 23'(scale) * 23'(lock_scale);
+    assign factor        = !narrow ? scale : lock_product[22:22] != 1'b0 ? 12'd4095 : lock_product[21:10];
+    assign alpha_product = 24'(alpha) * 24'(factor);
+    assign beta_product  = 24'(beta) * 24'(factor);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -21,13 +21,14 @@ module eurilo_logic (
     output logic        locked
 );
 
-    localparam int SETTINGS_WIDTH  = 104;
+    localparam int SETTINGS_WIDTH  = 115;
     localparam int READBACK_WIDTH  = 48;
 
-    // Settings as they leave the reset: fresh flag, enables, FINEGAIN,
-    // CALSTEP, DITHER, BETA, ALPHA, DTCGAIN, NFRAC, NINT
+    // Settings as they leave the reset: LOCKSCALE, fresh flag, enables,
+    // FINEGAIN, CALSTEP, DITHER, BETA, ALPHA, DTCGAIN, NFRAC, NINT. The
+    // settings register takes the registers' values at the first commit.
     localparam logic [SETTINGS_WIDTH-1:0] SETTINGS_RESET =
-        {1'b0, 3'b111, 16'd5884, 16'h0100, 7'd24, 12'd234, 12'd577, 16'h3E00, 16'h8000, 5'd29};
+        {11'd343, 1'b0, 3'b111, 16'd5884, 16'h0100, 7'd24, 12'd234, 12'd577, 16'h3E00, 16'h8000, 5'd29};
     localparam logic [READBACK_WIDTH-1:0] READBACK_RESET = {8'd128, 16'h3E00, 12'd577, 12'd234};
 
     logic ref_rst_n;
@@ -49,6 +50,7 @@ module eurilo_logic (
     logic [15:0] fine_gain;
     logic [15:0] power_wait;
     logic [7:0]  settle_wait;
+    logic [10:0] lock_scale;
     logic        commit;
 
     // Settings commit
@@ -158,13 +160,14 @@ module eurilo_logic (
         .fine_gain          (fine_gain),
         .power_wait         (power_wait),
         .settle_wait        (settle_wait),
+        .lock_scale         (lock_scale),
         .commit             (commit)
     );
 
     // Queue a commit until the handshake is free, then send every setting
     // at once so NINT and NFRAC land on the same fb edge
     assign settings_load   = commit_pending && !settings_busy;
-    assign settings_source = {fresh_pending, dither_enable, track_enable, calibration_enable, fine_gain,
+    assign settings_source = {lock_scale, fresh_pending, dither_enable, track_enable, calibration_enable, fine_gain,
                               calibration_step, dither_amplitude, beta, alpha, reset_word, nfrac, nint};
 
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -257,6 +260,7 @@ module eurilo_logic (
         .reset_word          (settings[36:21]),
         .alpha               (settings[48:37]),
         .beta                (settings[60:49]),
+        .lock_scale          (settings[114:104]),
         .dither_amplitude    (settings[67:61]),
         .calibration_step    (settings[83:68]),
         .fine_gain           (settings[99:84]),

@@ -29,6 +29,7 @@ module eurilo_registers (
     output logic [15:0] fine_gain,
     output logic [15:0] power_wait,
     output logic [7:0]  settle_wait,
+    output logic [10:0] lock_scale,
     output logic        commit
 );
 
@@ -51,6 +52,13 @@ module eurilo_registers (
     localparam logic [4:0] GAIN       = 5'h0F;
     localparam logic [4:0] ALPHAUSED  = 5'h10;
     localparam logic [4:0] BETAUSED   = 5'h11;
+    localparam logic [4:0] LOCKSCALE  = 5'h12;
+
+    // Factor on alpha and beta in lock, Q1.10: the inverse of the TDC gain
+    // near zero against its nominal 1/step, as the model measures it in lock
+    // at the typical corner (model/lock_gain.py prints the word; the record
+    // of its run is model/lock_gain.txt)
+    localparam logic [10:0] LOCK_SCALE_RESET = 11'd343;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -69,6 +77,7 @@ module eurilo_registers (
             fine_gain          <= 16'd5884;
             power_wait         <= 16'd20;
             settle_wait        <= 8'd5;
+            lock_scale         <= LOCK_SCALE_RESET;
             commit             <= 1'b0;
         end else begin
             restart <= 1'b0;
@@ -93,6 +102,7 @@ module eurilo_registers (
                     FINEGAIN: fine_gain        <= write_data;
                     PUWAIT:   power_wait       <= write_data;
                     SETTLE:   settle_wait      <= write_data[7:0];
+                    LOCKSCALE: lock_scale      <= write_data[10:0];
                     default: ;
                 endcase
             end
@@ -119,6 +129,7 @@ module eurilo_registers (
             GAIN:      read_data = gain;
             ALPHAUSED: read_data = {4'd0, alpha_used};
             BETAUSED:  read_data = {4'd0, beta_used};
+            LOCKSCALE: read_data = {5'd0, lock_scale};
             default:   read_data = '0;
         endcase
     end

@@ -25,6 +25,7 @@ module tb_registers;
     logic [15:0] fine_gain;
     logic [15:0] power_wait;
     logic [7:0]  settle_wait;
+    logic [10:0] lock_scale;
     logic        commit;
 
     eurilo_registers dut (
@@ -56,6 +57,7 @@ module tb_registers;
         .fine_gain          (fine_gain),
         .power_wait         (power_wait),
         .settle_wait        (settle_wait),
+        .lock_scale         (lock_scale),
         .commit             (commit)
     );
 
@@ -110,6 +112,7 @@ module tb_registers;
         reset_table[5'h0F] = 16'h3D80;
         reset_table[5'h10] = 16'd600;
         reset_table[5'h11] = 16'd250;
+        reset_table[5'h12] = 16'd343;
 
         rst_n = 1'b0;
         #12 rst_n = 1'b1;
@@ -125,7 +128,7 @@ module tb_registers;
         check("reset_outputs", !enable && calibration_enable && track_enable && dither_enable && nint == 5'd29
               && nfrac == 16'h8000 && reset_word == 16'h3E00 && alpha == 12'd577 && beta == 12'd234
               && dither_amplitude == 7'd24 && calibration_step == 16'h0100 && fine_gain == 16'd5884
-              && power_wait == 16'd20 && settle_wait == 8'd5 && !commit && !restart, "an output differs from its reset value");
+              && power_wait == 16'd20 && settle_wait == 8'd5 && lock_scale == 11'd343 && !commit && !restart, "an output differs from its reset value");
 
         // Writable fields keep only their width
         write_register(5'h01, 16'hFFFF);
@@ -138,17 +141,20 @@ module tb_registers;
         write_register(5'h09, 16'd6000);
         write_register(5'h0A, 16'd30);
         write_register(5'h0B, 16'h01FF);
+        write_register(5'h12, 16'hFFFF);
         read_all();
         check("field_widths",
               readout[5'h01] == 16'h001F && readout[5'h02] == 16'h1234 && readout[5'h04] == 16'h4567
               && readout[5'h05] == 16'h0FFF && readout[5'h06] == 16'h00F0 && readout[5'h07] == 16'h007F
               && readout[5'h08] == 16'h0080 && readout[5'h09] == 16'd6000 && readout[5'h0A] == 16'd30
-              && readout[5'h0B] == 16'h00FF,
+              && readout[5'h0B] == 16'h00FF && readout[5'h12] == 16'h07FF,
               "a field read back wider or narrower than written");
 
         // Read-only and reserved addresses ignore writes
+        reset_table[5'h12] = 16'h07FF;
         for (int where = 12; where < 32; where++)
-            write_register(where, 16'h5A5A);
+            if (where != 5'h12)
+                write_register(where, 16'h5A5A);
         read_all();
         wrong = 0;
         for (int where = 12; where < 32; where++)

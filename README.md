@@ -87,13 +87,13 @@ The settle bench (`signoff sim signoff/eurilo.toml settle --corner CORNER`) keep
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Cycles held in lock at the end | ≥ 20 | 26 | 24 | 13 | DTC, PFD, TDC on transistors, bench settle |
+| Cycles held in lock at the end | ≥ 20 | 26 | 24 | 24 | DTC, PFD, TDC on transistors, bench settle |
 | Initial phase error (ps) | | 45.8 | 56.5 | 38.1 | bench settle |
 | Corrections of the wrong sign | | 0 | 0 | 0 | bench settle |
 | rms TDC code in lock (half steps) | | 2.24 | 1.83 | 2.30 | bench settle |
-| CPU (s) | ≤ 1200 (plan) | 1245 | 1131 | 1398 | bench settle |
+| CPU (s) | ≤ 1200 (plan) | 1245 | 1131 | 1561 | bench settle |
 
-The figures come from the CI run of commit 0f1ae2f. At ff the loop settles within 12 cycles and its error then stays within 8 ps, but a few conversions near −8 ps read a count of 2 against the TDC's 7.5 ps step, so only the last 13 cycles count as locked (settle bench notes). The bench's CPU is a little over the plan's 20 minutes at tt and ff, most of it in the gain runs of the DCO that fit the oscillator and in the TDC.
+The tt and ss figures come from the CI run of commit 0f1ae2f, the ff figures from `signoff sim signoff/eurilo.toml settle --corner ff` on commit 24f0c23, whose CI run read the same 24 cycles at ff where the run of 0f1ae2f had read 13. The row lock_corners is met at every corner. The bench's CPU is over the plan's 20 minutes at tt and ff (26 minutes at ff), most of it in the gain runs of the DCO that fit the oscillator and in the TDC.
 
 ### Loop model
 
@@ -101,14 +101,14 @@ The model bench (`signoff sim signoff/eurilo.toml model --corner CORNER`) measur
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Bandwidth, worst fraction (MHz), estimate | 1.3 to 3.0 | 7.98 (30 − 3 LSB) | 8.69 (29.000) | 6.23 (30 − 3 LSB) | model, bench model |
-| Bandwidth at 29.000, 30.000, 29 + 1 LSB, 29 + 8 LSB, 29.5 (MHz), estimate | | 5.97, 7.29, 6.81, 5.57, 7.14 | 8.69, 5.91, 7.03, 7.36, 5.46 | 1.80, 1.46, 2.77, 2.96, 4.46 | model, bench model |
+| Bandwidth, worst fraction (MHz), estimate | 1.3 to 3.0 | 2.95 (29.000) | 2.90 (30 − 3 LSB) | 0.56 (29.5) | model, bench model |
+| Bandwidth at 29.000, 30.000, 29 + 1 LSB, 29 + 8 LSB, 30 − 3 LSB, 29.5 (MHz), estimate | | 2.95, 1.91, 2.77, 1.40, 2.87, 2.68 | 2.14, 2.81, 2.44, 2.45, 2.90, 2.77 | 2.58, 0.63, 2.27, 2.04, 1.21, 0.56 | model, bench model |
 | Cold start to lock, calibration left out, worst (µs) | ≤ 20 | 8.23 | 8.15 | 8.55 | model, bench model |
-| Worst fractional spur (dBc) | ≤ −40 | −40.35 | −47.35 | −36.32 | model, bench model |
-| Spur at 29.37, NFRAC 13117, 29.001 (dBc) | ≤ −40 | −57.8, −66.4, −58.6 | −62.5, −57.4, −60.4 | −64.6, −63.5, −55.6 | model, bench model |
-| CPU (s), of which ngspice | ≤ 600 (plan) | 337, 261 | 336, 264 | 362, 289 | bench model |
+| Worst fractional spur (dBc) | ≤ −40 | −40.41 | −42.04 | −36.55 | model, bench model |
+| Spur at 29.001, NFRAC 13117, 29.37 (dBc) | ≤ −40 | −64.4, −60.9, −59.6 | −63.2, −54.2, −60.8 | −55.9, −65.1, −59.0 | model, bench model |
+| CPU (s), of which ngspice | ≤ 600 (plan) | 482, 310 | 481, 310 | 494, 327 | bench model |
 
-The figures come from the CI run of commit 0f1ae2f. The cold start meets its row at every corner. The bandwidth misses at every corner, because the fitted TDC's first threshold sits near half a step, so its gain near zero, where the loop holds the error, is about twice what α and β assume (model bench notes on the TDC gain). Halving α and β by hand brought tt to 3.8 to 4.7 MHz, so the coefficients have to come from the TDC gain measured in lock, or the threshold has to move. The worst spur at tt and ss meets −40 dBc since the calibration was mended. At ff the run at 29 + 8 LSB after the 5% supply move reads −36.3 dBc, because the calibrated word is still 1.5% off at the end of its window: the residue wraps only every 8192 cycles there, and the in-lock tracking follows slowly. Both rows are listed in `signoff/pending`.
+The figures come from `signoff sim signoff/eurilo.toml model --corner CORNER` at each corner on this release's RTL (LOCKSCALE 343); the CI run repeats them. Bandwidth is averaged over six seeds. In lock the TDC's input sits on whole DTC steps (5.5 ps at tt against an 8 ps TDC step), so half of the conversions fall within the reference jitter of the sign boundary and the TDC gain there is about three times its nominal value; with α and β from the closed form at the nominal gain the bandwidth read 6.2 to 8.7 MHz. The logic now multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock). That meets the row at tt and ss and keeps the cold start near 8 µs, because acquisition still runs at the nominal words. At ff the row misses at 29.5 and 30.000: the calibration scales α and β by the DTC's step, which falls to 0.61 of its tt value at ff while the TDC step falls only to 0.88. The worst spur meets −40 dBc at tt and ss; at ff the run at 29 + 8 LSB after the 5% supply move reads −36.55 dBc, because the calibrated word is still 1.49% off at the end of its window. Both rows are listed in `signoff/pending`.
 
 ### Logic
 
@@ -119,14 +119,14 @@ The logic is described in `doc/logic.rst`. The logic bench (`signoff sim signoff
 | Logic bench cases missed (logic.failures) | 0 | 0 of 19 | model, bench logic |
 | Outputs unknown after reset (logic.reset_unknowns) | 0 | 0 | Icarus, bench logic |
 | Cold start to lock at 28.8, 29.5 and 30.2, tt fit (µs) | | 13.3, 15.8, 12.8 | model, bench logic |
-| Calibrated word error at 29.5, 29.001, 29.999 and 30.0005, tt fit (%) | | −0.02, −0.34, −0.25, −0.31 | model, bench logic |
+| Calibrated word error at 29.5, 29.001, 29.999 and 30.0005, tt fit (%) | | −0.02, −0.36, −0.26, −0.28 | model, bench logic |
 | Calibrated word error with the reset word 50% off, ss and ff fits (%) | | −0.06, −0.14 | model, bench logic |
-| Word error after a supply and temperature move at 29.5 and 29.999 (%) | | −0.70, −0.17 | model, bench logic |
+| Word error after a supply and temperature move at 29.5 and 29.999 (%) | | −0.80, −0.16 | model, bench logic |
 | Relock after fb stops (µs) | ≤ 20 | 15.3 | model, bench logic |
 | FINE read back mixed during a retune from 29.99 to 30.01 | 0 | 0 of 5336 | model, bench logic |
 | Generic cells after Yosys synthesis (read_slang, no latches) | | 16176 | Yosys, by hand |
 
-The figures come from the logic bench on commit 759a931 (`benches/logic_bench.py`, run by hand with the same cases as in CI). The fits of the logic bench are the schematic block figures of an earlier CI run, while the model bench fits its own at each corner.
+The figures come from `signoff sim signoff/eurilo.toml logic` on this release's RTL. The fits of the logic bench are the schematic block figures of an earlier CI run, while the model bench fits its own at each corner.
 
 ### Crossed corners
 
@@ -162,7 +162,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | installs the Python packages, builds the co-simulation model and runs the whole transistor loop at the typical corner |
 | `make check` | installs, builds, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`; this is what CI runs |
 
-Other targets are `make event` (the event-driven loop model and its probe), `make behav-loop` (the behavioural loop, with the Verilog-A DCO), `make tables` (the sizing tables in `model/tables/`) and `make test` (pytest only).
+Other targets are `make event` (the event-driven loop model and its probe), `make lock-gain` (the TDC gain in lock and the LOCKSCALE word), `make behav-loop` (the behavioural loop, with the Verilog-A DCO), `make tables` (the sizing tables in `model/tables/`) and `make test` (pytest only).
 
 ## Layout
 
@@ -171,14 +171,14 @@ Other targets are `make event` (the event-driven loop model and its probe), `mak
 | `circuits/` | one subcircuit a file: bias, coil, dco, buf, mmd, dtc, pfd, tdc |
 | `benches/` | ngspice decks of the block benches (dco, dco_settle, dtc, tdc, mmd, buf), the behavioural loop, and the scripts of the logic, model and DTC post-processing benches |
 | `rtl/` | loop logic: sequencer, band search, dither, calibration, lock detection, registers, modulator, DTC code path, TDC capture, loop filter |
-| `model/` | loop and settle bench script, block fits, coefficient script, sizing tables, co-simulation wrapper, behavioural blocks, the event-driven loop (`model/event/`) and its per-corner fits (`model/fits/`) |
+| `model/` | loop and settle bench script, block fits, coefficient script, TDC gain in lock (`lock_gain.py` and its record), sizing tables, co-simulation wrapper, behavioural blocks, the event-driven loop (`model/event/`) and its per-corner fits (`model/fits/`) |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table and one note for each design failure met |
 
 ## Loop coefficients
 
-`model/coefficients.py` computes α and β from the closed form of Introduction to System Modeling and Verification of Digital Phase-Locked Loop (translated title), Section II.1, equations (7) to (9). For an 8 ps TDC step, 150 kHz per fine code, N = 29.5 and a 2 MHz bandwidth at ζ = 1 it gives α = 1.593 and β = 0.0403. The loop bench computes them again at each corner from the TDC step and fine gain that it measures.
+`model/coefficients.py` computes α and β from the closed form of Introduction to System Modeling and Verification of Digital Phase-Locked Loop (translated title), Section II.1, equations (7) to (9). For an 8 ps TDC step, 150 kHz per fine code, N = 29.5 and a 2 MHz bandwidth at ζ = 1 it gives α = 1.593 and β = 0.0403. The loop bench computes them again at each corner from the TDC step and fine gain that it measures. The logic's reset words, ALPHA 577 and BETA 234, are the closed form at tt (8.57 ps, 113.5 kHz a fine code). In lock the logic also multiplies them by LOCKSCALE (343, Q1.10), the inverse of the TDC gain in lock that `model/lock_gain.py` fits to the event-driven model's closed-loop response at the tt fit of the model bench (`make lock-gain`, about three minutes on 6 cores; record in `model/lock_gain.txt`). That gain has no fixed point, because the TDC acts partly as a sign detector whose gain falls as α rises, so the script takes the mean of the largest gains over a fixed series of four runs.
 
 ## Bench CPU time
 
@@ -194,7 +194,7 @@ Every ngspice run uses one thread, so the wall time of one deck run is its CPU t
 | buf | 0.3 to 0.6 min | 4 | |
 | loop | 57.3 min at tt, 32.5 at ss, 37.5 at ff | 3 | parallel gain runs, one placement run of the whole deck, the behavioural loop, then the loop |
 | settle | 20.7 min at tt, 18.8 at ss, 23.3 at ff | 3 | the same gain runs, then a placement and a 36-cycle run around the behavioural oscillator |
-| model | 5.6 min at tt, 5.6 at ss, 6.0 at ff | 3 | block fits (about 4.5 min of ngspice), then 177 event-driven runs |
+| model | 8.0 min at tt, 8.0 at ss, 8.2 at ff | 3 | block fits (about 5 min of ngspice), then 465 event-driven runs (signoff sim runs of this release) |
 | logic | under 1 min | 1 | 19 event-driven cases and the Icarus reset test |
 
 The whole `.ci/run` took 73 minutes on a clean clone of commit 0f1ae2f with an empty HOME, of which the tests and builds took 3. The loop bench at tt is the long pole: it started 15 minutes into the run and took 57 minutes beside the other benches. The dco, dco_settle and mmd benches take longer than the 1 to 3 minutes that the plan allows each block bench, the loop at ss and ff takes longer than its 20 minutes, and the settle bench is just over its 20 minutes at tt and ff. The loop bench's cost is broken down in the notes on the loop's CPU time.
