@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import fit_blocks  # noqa: E402
 import loop_bench  # noqa: E402
+import noise_budget  # noqa: E402
 import waveform  # noqa: E402
 
 BenchError = fit_blocks.BenchError
@@ -630,12 +631,23 @@ def main():
             log("worst %s: %s at %s" % (row, "%.2f %s" % (value, unit), name))
             figures.append((row, value))
 
+    # Jitter budget, an estimate
+    noise = None
+    try:
+        noise = noise_budget.run(sys.modules[__name__], corner, fit, fit_path, event, results, out_dir, spice_cpu,
+                                 arguments.keep_traces, WORKERS)
+        figures.append(("jitter_ps", noise["parts_s"]["total"] * 1e12))
+    except (BenchError, waveform.WaveformError) as error:
+        failures.append("noise budget: %s" % error)
+
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     log("figures of the event-driven model with the blocks fitted on %s at %s" % (corner.netlist.name, corner.name))
     for row, value in figures:
         log("%s = %.2f" % (row, value))
+    if noise:
+        noise_budget.print_parts(noise)
     log("spur_runs_out_of_lock = %d" % sum(1 for result in results.values() if result.get("unlocked")))
     log("dtc_supply_factor = %.4f" % dtc_factor)
     log("spice_cpu_seconds = %.1f" % sum(spice_cpu.values()))

@@ -113,7 +113,7 @@ Second review
      - serious
      - The TDC is decoded as sign x (count + 1/2), so there is no dead zone. Quantization jitter is to be taken from the event-driven run including NFRAC 0.
      - RTL test of the decode (count 0 gives +-1 half step); model jitter at NFRAC 0.
-     - decode run here; jitter at NFRAC 0 open (noise budget not built)
+     - decode run here; the model's quantization jitter at NFRAC 0 with the reference jitter off reads 0.52, 0.60 and 0.22 ps at tt, ss and ff (noise budget, estimate), below the worst fraction (29 + 7 or 8 LSB, 0.84 to 1.10 ps)
    * - R2-2
      - After a retune from 28.8 to 30.2, band search ends with saturated codes while the detector is armed, so it restarts forever; during the first acquisition it is never armed and lock never comes.
      - serious

@@ -13,7 +13,7 @@ Eurilo is a fractional-N digital PLL IP on SKY130. It makes the 2.88 to 3.02 GHz
  constant-gm bias ──► DCO tail, buffer                               coil (pi model, Q 10)
 ```
 
-This release locks the whole transistor loop at the typical corner and adds the loop's control logic and its models. Every analog block is a first-cut transistor netlist. The logic (start-up sequencer, band search, DTC dither, sign-LMS gain calibration, lock detection and the register block, see `doc/logic.rst`) is SystemVerilog, co-simulated through d_cosim with the transistors and Verilated into an event-driven loop model with real-number blocks. The model's block parameters are fitted at each corner from short transistor runs. The prescaler and frequency monitor, the noise budget, the layout of the DTC and the logic's OpenROAD flow are not built yet, and every row that waits for them, or that misses, is listed in `signoff/pending` with its figure and reason.
+This release locks the whole transistor loop at the typical corner and adds the loop's control logic and its models. Every analog block is a first-cut transistor netlist. The logic (start-up sequencer, band search, DTC dither, sign-LMS gain calibration, lock detection and the register block, see `doc/logic.rst`) is SystemVerilog, co-simulated through d_cosim with the transistors and Verilated into an event-driven loop model with real-number blocks. The model's block parameters are fitted at each corner from short transistor runs. The prescaler and frequency monitor, the layout of the DTC and the logic's OpenROAD flow are not built yet, and every row that waits for them, or that misses, is listed in `signoff/pending` with its figure and reason.
 
 ## Results
 
@@ -106,9 +106,14 @@ The model bench (`signoff sim signoff/eurilo.toml model --corner CORNER`) measur
 | Cold start to lock, calibration left out, worst (µs) | ≤ 20 | 8.23 | 8.15 | 8.55 | model, bench model |
 | Worst fractional spur (dBc) | ≤ −40 | −40.41 | −42.04 | −36.55 | model, bench model |
 | Spur at 29.001, NFRAC 13117, 29.37 (dBc) | ≤ −40 | −64.4, −60.9, −59.6 | −63.2, −54.2, −60.8 | −55.9, −65.1, −59.0 | model, bench model |
-| CPU (s), of which ngspice | ≤ 600 (plan) | 482, 310 | 481, 310 | 494, 327 | bench model |
+| Integrated jitter 10 kHz to 50 MHz (ps), estimate | ≤ 2.0 (1.5 stretch) | 0.89 | 1.20 | 0.90 | model noise budget, bench model |
+| Parts: DCO, reference, DTC ramp, quantization (ps), estimate | | 0.05, 0.14, 0.24, 0.84 | 0.05, 0.15, 0.45, 1.10 | 0.05, 0.14, 0.14, 0.87 | model noise budget, bench model |
+| Free-running DCO phase noise at 1 MHz (dBc/Hz), estimate | ≤ −112 (plan) | −124.9 | −123.4 | −124.5 | schematic sensitivity and .noise, bench model |
+| CPU (s), of which ngspice | ≤ 600 (plan) | 626, 392 | 601, 397 | 674, 424 | bench model |
 
 The figures come from `signoff sim signoff/eurilo.toml model --corner CORNER` at each corner on this release's RTL (LOCKSCALE 343); the CI run repeats them. Bandwidth is averaged over six seeds. In lock the TDC's input sits on whole DTC steps (5.5 ps at tt against an 8 ps TDC step), so half of the conversions fall within the reference jitter of the sign boundary and the TDC gain there is about three times its nominal value; with α and β from the closed form at the nominal gain the bandwidth read 6.2 to 8.7 MHz. The logic now multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock). That meets the row at tt and ss and keeps the cold start near 8 µs, because acquisition still runs at the nominal words. At ff the row misses at 29.5 and 30.000: the calibration scales α and β by the DTC's step, which falls to 0.61 of its tt value at ff while the TDC step falls only to 0.88. The worst spur meets −40 dBc at tt and ss; at ff the run at 29 + 8 LSB after the 5% supply move reads −36.55 dBc, because the calibrated word is still 1.49% off at the end of its window. Both rows are listed in `signoff/pending`.
+
+The jitter is an estimate, and its figures come from `signoff sim signoff/eurilo.toml model --corner CORNER` with the noise budget at each corner (`model/noise_budget.py`, note on the jitter noise budget). ngspice has no periodic noise analysis, so the DCO's phase noise is built from the impulse sensitivity of 40 charge kicks in one transient and from .noise at 16 bias points of its cycle. The DTC's ramp noise comes from .noise at its ramp node. The reference's 0.5 ps is the specification's budget line, not a simulation. Quantization comes from the noiseless event-driven loop at NFRAC 0 and every fraction of the spur list, and dominates at every corner. The TDC, PFD, MMD and buffer add no random noise in this budget. The budget adds about 1.5 minutes of CPU a corner, which takes the bench a little over its 10-minute plan (those runs shared the machine with a CI run, which also slowed the block fits). The plots in `doc/plots/` show the phase noise by source at ss, the worst corner, and the DCO tuning of each fit (`model/plots.py`).
 
 ### Logic
 
@@ -171,7 +176,7 @@ Other targets are `make event` (the event-driven loop model and its probe), `mak
 | `circuits/` | one subcircuit a file: bias, coil, dco, buf, mmd, dtc, pfd, tdc |
 | `benches/` | ngspice decks of the block benches (dco, dco_settle, dtc, tdc, mmd, buf), the behavioural loop, and the scripts of the logic, model and DTC post-processing benches |
 | `rtl/` | loop logic: sequencer, band search, dither, calibration, lock detection, registers, modulator, DTC code path, TDC capture, loop filter |
-| `model/` | loop and settle bench script, block fits, coefficient script, TDC gain in lock (`lock_gain.py` and its record), sizing tables, co-simulation wrapper, behavioural blocks, the event-driven loop (`model/event/`) and its per-corner fits (`model/fits/`) |
+| `model/` | loop and settle bench script, block fits, coefficient script, TDC gain in lock (`lock_gain.py` and its record), the jitter noise budget and phase-noise tool (`noise_budget.py`, `phase_noise.py`), plot generator (`plots.py`, plots in `doc/plots/`), sizing tables, co-simulation wrapper, behavioural blocks, the event-driven loop (`model/event/`) and its per-corner fits (`model/fits/`) |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table and one note for each design failure met |
@@ -194,7 +199,7 @@ Every ngspice run uses one thread, so the wall time of one deck run is its CPU t
 | buf | 0.3 to 0.6 min | 4 | |
 | loop | 57.3 min at tt, 32.5 at ss, 37.5 at ff | 3 | parallel gain runs, one placement run of the whole deck, the behavioural loop, then the loop |
 | settle | 20.7 min at tt, 18.8 at ss, 23.3 at ff | 3 | the same gain runs, then a placement and a 36-cycle run around the behavioural oscillator |
-| model | 8.0 min at tt, 8.0 at ss, 8.2 at ff | 3 | block fits (about 5 min of ngspice), then 465 event-driven runs (signoff sim runs of this release) |
+| model | 10.4 min at tt, 10.0 at ss, 11.2 at ff | 3 | block fits (about 5 min of ngspice), 465 event-driven runs and the noise budget (signoff sim runs of this release, on a loaded machine) |
 | logic | under 1 min | 1 | 19 event-driven cases and the Icarus reset test |
 
 The whole `.ci/run` took 73 minutes on a clean clone of commit 0f1ae2f with an empty HOME, of which the tests and builds took 3. The loop bench at tt is the long pole: it started 15 minutes into the run and took 57 minutes beside the other benches. The dco, dco_settle and mmd benches take longer than the 1 to 3 minutes that the plan allows each block bench, the loop at ss and ff takes longer than its 20 minutes, and the settle bench is just over its 20 minutes at tt and ff. The loop bench's cost is broken down in the notes on the loop's CPU time.
