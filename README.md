@@ -202,4 +202,4 @@ Every ngspice run uses one thread, so the wall time of one deck run is its CPU t
 | model | 10.4 min at tt, 10.0 at ss, 11.2 at ff | 3 | block fits (about 5 min of ngspice), 465 event-driven runs and the noise budget (signoff sim runs of this release, on a loaded machine) |
 | logic | under 1 min | 1 | 19 event-driven cases and the Icarus reset test |
 
-The whole `.ci/run` took 73 minutes on a clean clone of commit 0f1ae2f with an empty HOME, of which the tests and builds took 3, and the landing CI of commit 24f0c23 took 81 minutes. The loop bench at tt is the long pole: it started 15 minutes into the run and took 57 minutes beside the other benches. A clean-clone run of commit 05884f8 on this machine passed (SIGNOFF OPEN, exit 0) in 95 minutes, over the 90 that the plan allows. During its first 30 minutes the machine also ran two other jobs at low priority, so the block benches took longer and the loop bench at tt started 26 minutes in and used 65 minutes of CPU (57 in the run of 0f1ae2f). In that run the loop took 38.6 and 45.2 minutes of CPU at ss and ff, the settle bench 26.0, 24.5 and 29.4 minutes, and the model bench 11.2, 10.4 and 11.7 minutes at tt, ss and ff, all on the loaded machine. The dco, dco_settle and mmd benches take longer than the 1 to 3 minutes that the plan allows each block bench, the loop at ss and ff takes longer than its 20 minutes, and the settle bench is just over its 20 minutes at tt and ff. The loop bench's cost is broken down in the notes on the loop's CPU time.
+The whole `.ci/run` took 73 minutes on a clean clone of commit 0f1ae2f with an empty HOME, of which the tests and builds took 3, and the landing CI of commit 24f0c23 took 81 minutes. The loop bench at tt is the long pole: it started 15 minutes into the run and took 57 minutes beside the other benches. A clean-clone run of commit fe92e06 with an empty HOME and nothing else on the machine passed (SIGNOFF OPEN, exit 0) in 75.5 minutes. In it the loop bench took 54.4, 32.3 and 37.8 minutes of CPU at tt, ss and ff, the settle bench 22.3, 20.7 and 24.2 minutes, and the model bench, with its noise budget, 9.9, 9.6 and 9.5 minutes. An earlier run of commit 05884f8 took 95 minutes, because two other jobs shared the machine for its first 30 minutes. The dco, dco_settle and mmd benches take longer than the 1 to 3 minutes that the plan allows each block bench, the loop at ss and ff takes longer than its 20 minutes, and the settle bench is just over its 20 minutes at tt and ff. The loop bench's cost is broken down in the notes on the loop's CPU time.
