@@ -32,7 +32,7 @@ VERILATE_SO = $(VERILATOR) --cc --exe --build -j $(JOBS) \
 	-CFLAGS "-I$(abspath $(NGSPICE_COSIM_INCLUDE))" \
 	-LDFLAGS "-shared -Wl,-Bsymbolic"
 
-.PHONY: all setup cosim osdi behav-loop test signoff check loop tables lock-gain clean
+.PHONY: all setup cosim osdi behav-loop test signoff check loop tables lock-gain clean layout layout-plot
 
 all: cosim osdi
 
@@ -91,11 +91,28 @@ setup:
 test: setup cosim osdi
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, whole; an open row is listed in signoff/pending
-signoff: setup cosim osdi
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "signoff run $$config"; signoff run $$config; done
+# Every configuration in signoff/, whole; an open row is listed in signoff/pending.
+# The DTC's own configuration is short, so it runs beside the project's and its
+# output follows once both have ended.
+signoff: setup cosim osdi layout
+	@mkdir -p $(BUILD)
+	@echo "signoff run signoff/eurilo_dtc.toml (output in $(BUILD)/signoff_dtc.log)"
+	@signoff run signoff/eurilo_dtc.toml > $(BUILD)/signoff_dtc.log 2>&1 & dtc=$$!; \
+		echo "signoff run signoff/eurilo.toml"; signoff run signoff/eurilo.toml; main=$$?; \
+		wait $$dtc; drawn=$$?; \
+		echo "signoff run signoff/eurilo_dtc.toml"; cat $(BUILD)/signoff_dtc.log; \
+		test $$main -eq 0 && test $$drawn -eq 0
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# DTC layout and the schematic that LVS compares it with, written to
+# build/layout (never committed)
+layout: setup
+	$(PYTHON) layout/eurilo_dtc.py
+	grep -v '^cw' circuits/eurilo_dtc.spice > $(BUILD)/layout/eurilo_dtc.spice
+
+# Layout plot, with the klayout module of $$PYTHON_EXE
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_dtc.py
 
 check: test signoff
 
@@ -106,10 +123,29 @@ loop: setup cosim osdi
 tables:
 	$(PYTHON) model/sizing.py
 
+# Results table of the datasheet from the last signoff run of every
+# configuration; RUN names that run in the text, for example
+# make results RUN="clean-clone CI run of commit 05884f8"
+RESULTS_CONFIGS := signoff/eurilo.toml signoff/eurilo_dtc.toml
+
+.PHONY: results
+
+results:
+	@test -n "$(RUN)" || { echo "make results: set RUN to the name of the signoff run"; exit 1; }
+	$(PYTHON) doc/results_table.py --run "$(RUN)" \
+		$(foreach config,$(RESULTS_CONFIGS),--report $(config) build/signoff/$(basename $(notdir $(config)))/report.json)
+
 # TDC gain in lock and the LOCKSCALE reset word (outside CI, about three
 # minutes on 6 cores); writes model/lock_gain.txt
 lock-gain: event
 	$(PYTHON) model/lock_gain.py
+
+# Prescaler bench at the crossed corners (outside CI, about four minutes of
+# CPU on one core); writes benches/prescaler_crossings.txt
+.PHONY: prescaler-crossings
+
+prescaler-crossings:
+	$(PYTHON) benches/prescaler_crossings.py
 
 clean:
 	rm -rf $(COSIM_DIR) $(OSDI_DIR) $(LOOP_DIR)
@@ -137,3 +173,9 @@ $(EVENT_DIR)/eurilo_event: $(RTL_SOURCES) $(EVENT_MAIN) $(EVENT_HEADERS)
 $(EVENT_DIR)/eurilo_probe: $(EVENT_PROBE) $(EVENT_HEADERS)
 	@mkdir -p $(EVENT_DIR)
 	$(CXX) -O2 -std=c++17 -Wall -Wextra -o $@ $(EVENT_PROBE)
+
+# OpenROAD flow of the logic, outside CI (the first run took over an hour on
+# two threads, see the flow description); writes build/flow/
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py

@@ -39,7 +39,23 @@ FINE_READ_WINDOW = 32
 RUNNING = ("ACQUIRE", "CALIBRATE", "DETECT", "LOCKED")
 
 TRACE_COLUMNS = ["cycle", "time_s", "phase_error_ps", "tdc_code", "code", "fine", "coarse", "p", "sync",
-                 "locked", "status", "gain", "fine_read", "dco_hz"]
+                 "locked", "status", "gain", "fine_read", "dco_hz", "monitor", "moncount", "tdcmean", "tdcrms"]
+
+# Frequency monitor: MONCTRL bits, the run's timing in reference cycles and
+# the gating error allowed on its count
+MONITOR_DONE = 1 << 1
+MONITOR_ERROR = 1 << 2
+MONITOR_TDC_MISSING = 1 << 3
+MONITOR_LEAD = 16
+MONITOR_GATE = 4096
+MONITOR_TIMEOUT = 8
+PRESCALER_RATIO = 32
+MONITOR_COUNT_TOLERANCE = 2
+# The fb domain sees the gate open about three cycles after the reference
+# domain. The statistics may differ from the trace's by the codes of a
+# cycle or two at either end.
+MONITOR_STATS_OFFSET = 3
+MONITOR_STATS_TOLERANCE = 0.01
 
 
 class BenchError(RuntimeError):
@@ -106,7 +122,8 @@ def read_trace(path):
                 columns[name].append(float(value) if value else math.nan)
     if not columns["cycle"]:
         raise BenchError(f"{path.name} has no cycles")
-    for name in ("cycle", "code", "fine", "coarse", "p", "sync", "locked", "status", "gain", "fine_read"):
+    for name in ("cycle", "code", "fine", "coarse", "p", "sync", "locked", "status", "gain", "fine_read", "monitor",
+                 "moncount", "tdcmean", "tdcrms"):
         columns[name] = [int(value) for value in columns[name]]
     return columns
 
@@ -329,6 +346,77 @@ def check_state_at(run, trigger, what, state):
     return seen == state, f"{what} at cycle {cycle} fell in {seen} (wanted {state})"
 
 
+def monitor_done_cycle(run, start):
+    """First row after a monitor start whose MONCTRL reads DONE, or None."""
+    monitor = run.trace["monitor"]
+    return next((cycle for cycle in range(start + 1, len(monitor)) if monitor[cycle] & MONITOR_DONE), None)
+
+
+def monitor_expected_count(run):
+    gate_s = MONITOR_GATE / REFERENCE_HZ
+    return run.ratio() * REFERENCE_HZ * gate_s / PRESCALER_RATIO
+
+
+def check_monitor_count(run, trigger, what):
+    start = run.fired_cycle(trigger, what)
+    done = monitor_done_cycle(run, start)
+    if done is None:
+        return False, f"no DONE after the start at cycle {start}"
+    flags = run.trace["monitor"][done]
+    count = run.trace["moncount"][done]
+    wanted = monitor_expected_count(run)
+    unlocked = sum(1 for value in run.trace["locked"][start:done + 1] if not value)
+    ppm = 1e6 * (count / wanted - 1.0)
+    passed = (not flags & (MONITOR_ERROR | MONITOR_TDC_MISSING) and unlocked == 0
+              and abs(count - wanted) <= MONITOR_COUNT_TOLERANCE)
+    figure = (f"MONCOUNT {count} against {wanted:.1f} ({ppm:+.0f} ppm), MONCTRL 0x{flags:X} "
+              f"{done - start} cycles after the start, {unlocked} unlocked cycles")
+
+    # TDCMEAN and TDCRMS against the decoded codes of the trace, in TDC steps
+    first = start + MONITOR_LEAD + MONITOR_STATS_OFFSET
+    codes = run.trace["tdc_code"][first:first + MONITOR_GATE]
+    if len(codes) < MONITOR_GATE or any(math.isnan(code) for code in codes):
+        return False, figure + ", the trace lacks codes over the gate"
+    mean = sum(codes) / len(codes) / 2.0
+    rms = math.sqrt(sum(code * code for code in codes) / len(codes)) / 2.0
+    read_mean = run.trace["tdcmean"][done] / 1024.0
+    read_rms = run.trace["tdcrms"][done] / 1024.0
+    stats_passed = (abs(read_mean - mean) <= MONITOR_STATS_TOLERANCE
+                    and abs(read_rms - rms) <= MONITOR_STATS_TOLERANCE)
+    figure += (f", TDCMEAN {read_mean:+.3f} against {mean:+.3f} and TDCRMS {read_rms:.3f} against {rms:.3f} "
+               f"steps")
+    return passed and stats_passed, figure
+
+
+def check_monitor_error(run, trigger, what):
+    start = run.fired_cycle(trigger, what)
+    monitor = run.trace["monitor"]
+    counts = run.trace["moncount"][start + 1:]
+    flagged = next((cycle for cycle in range(start + 1, len(monitor)) if monitor[cycle] & MONITOR_ERROR), None)
+    if flagged is None:
+        return False, f"no ERROR after the start at cycle {start}, MONCOUNT up to {max(counts, default=0)}"
+    took = flagged - start
+    latest = MONITOR_LEAD + MONITOR_GATE + MONITOR_TIMEOUT + 2
+    done = bool(monitor[-1] & MONITOR_DONE)
+    nonzero = sum(1 for count in counts if count)
+    passed = done and nonzero == 0 and took <= latest
+    return passed, (f"ERROR {took} cycles after the start (at most {latest}), DONE {int(done)} at the end, "
+                    f"{nonzero} nonzero MONCOUNT reads after the start")
+
+
+def check_monitor_cleared(run, trigger, what):
+    # Judged up to the gate's end, before which no new result can arrive
+    start = run.fired_cycle(trigger, what)
+    before = run.trace["moncount"][start]
+    end = min(start + MONITOR_LEAD + MONITOR_GATE, len(run.trace["cycle"]))
+    leftovers = sum(1 for cycle in range(start + 1, end)
+                    if run.trace["moncount"][cycle] or run.trace["tdcmean"][cycle] or run.trace["tdcrms"][cycle]
+                    or run.trace["monitor"][cycle] & (MONITOR_DONE | MONITOR_ERROR))
+    return before > 0 and leftovers == 0 and end > start + 1, (
+        f"MONCOUNT {before} before the start at cycle {start}, {leftovers} of {end - start - 1} reads up to the "
+        f"gate's end not cleared")
+
+
 CHECKS = {
     "lock_within_us": check_lock_within_us,
     "band": check_band,
@@ -343,6 +431,9 @@ CHECKS = {
     "saturated_before_lock": check_saturated_before_lock,
     "tries": check_tries,
     "state_at": check_state_at,
+    "monitor_count": check_monitor_count,
+    "monitor_error": check_monitor_error,
+    "monitor_cleared": check_monitor_cleared,
 }
 
 

@@ -80,6 +80,20 @@ SUPPLY_NOMINAL = 1.8
 DCO_PUSH_PER_STEP = 3e6 / 2.95e9
 SUPPLY_DTC_CODES = [0, 127]
 
+# Frequency monitor, read once in lock at each end and the middle of the
+# output range. The gate opens 17 reference edges after the edge that takes
+# the MONCTRL write (one edge to register the start, 16 of lead) and stays
+# open for 4096.
+MONITOR_FRACTIONS = [(28, 52429), (29, 32768), (30, 13107)]
+MONITOR_SEED = 401
+MONITOR_TRIGGER = "LOCKED+300"
+MONITOR_CYCLES = 10000
+MONITOR_GATE_OPENS = 17
+MONITOR_GATE = 4096
+PRESCALER_RATIO = 32
+MONITOR_DONE = 1 << 1
+MONITOR_ERROR = 1 << 2
+
 PHASE_COLUMNS = ["cycle", "ref_offset_ps", "dco_cycles", "status", "gain"]
 
 
@@ -259,6 +273,27 @@ def worst_bandwidth(figures, limits=BANDWIDTH_RANGE_MHZ):
     return max(figures.items(), key=lambda item: bandwidth_outside(item[1], limits))
 
 
+def worst_magnitude(figures):
+    """The (name, value) of largest magnitude, sign kept."""
+    if not figures:
+        raise BenchError("nothing was measured")
+    return max(figures.items(), key=lambda item: abs(item[1]))
+
+
+def monitor_reading_hz(count):
+    """Output frequency that a MONCOUNT stands for."""
+    return count * PRESCALER_RATIO / (MONITOR_GATE * PERIOD_S)
+
+
+def window_frequency(columns, first, last):
+    """Mean DCO frequency between the reference edges of two rows of a phase trace."""
+    if not 0 <= first < last < len(columns["cycle"]):
+        raise BenchError("rows %d to %d are outside the %d-row trace" % (first, last, len(columns["cycle"])))
+    cycles = columns["dco_cycles"][last] - columns["dco_cycles"][first]
+    seconds = (last - first) * PERIOD_S + (columns["ref_offset_ps"][last] - columns["ref_offset_ps"][first]) * 1e-12
+    return cycles / seconds
+
+
 def worst_highest(figures):
     if not figures:
         raise BenchError("nothing was measured")
@@ -268,7 +303,7 @@ def worst_highest(figures):
 # Cases
 
 class Case:
-    def __init__(self, kind, name, nint, nfrac, seed, cycles, modulation_hz=None, moves=()):
+    def __init__(self, kind, name, nint, nfrac, seed, cycles, modulation_hz=None, moves=(), writes=()):
         self.kind = kind
         self.name = name
         self.nint = nint
@@ -277,6 +312,7 @@ class Case:
         self.cycles = cycles
         self.modulation_hz = modulation_hz
         self.moves = list(moves)
+        self.writes = list(writes)
         self.ratio = ratio_of(nint, nfrac)
 
     def text(self, fit_path):
@@ -288,6 +324,7 @@ class Case:
                   "write = %d NFRAC %d" % (SETTINGS_CYCLE, self.nfrac),
                   "write = %d CTRL 0x%X" % (SETTINGS_CYCLE, CTRL_START)]
         lines += ["move = %s %s %.6f" % move for move in self.moves]
+        lines += ["write = %s %s %d" % write for write in self.writes]
         return "\n".join(lines) + "\n"
 
 
@@ -331,6 +368,11 @@ def plan_cases(fit, dtc_factor, dco_factor):
     for nint, nfrac in SPUR_MOVED_FRACTIONS:
         cases.append(Case("spur_moved", "spur_moved_%d_%d" % (nint, nfrac), nint, nfrac, SPUR_SEED + 1,
                           SPUR_MOVED_START + spur_window(nfrac), moves=supply_moves(dtc_factor, dco_factor)))
+
+    # Frequency monitor
+    for nint, nfrac in MONITOR_FRACTIONS:
+        cases.append(Case("monitor", "monitor_%d_%d" % (nint, nfrac), nint, nfrac, MONITOR_SEED, MONITOR_CYCLES,
+                          writes=[(MONITOR_TRIGGER, "MONCTRL", 1)]))
     return cases
 
 
@@ -404,6 +446,23 @@ def analyse_spur(case, columns, events, fit, dtc_factor):
                 rms_ps=float(np.std(phase)) / (case.ratio * REFERENCE_HZ) * 1e12)
 
 
+def analyse_monitor(case, columns, summary, events):
+    """Monitor reading against the DCO's mean frequency over the gate."""
+    if "MONCTRL" not in events:
+        raise BenchError("%s: the monitor was never started" % case.name)
+    flags = int(summary_number(summary, "final_monitor", case.name))
+    count = int(summary_number(summary, "final_moncount", case.name))
+    if not flags & MONITOR_DONE:
+        raise BenchError("%s: the monitor did not finish (MONCTRL 0x%X)" % (case.name, flags))
+    first = events["MONCTRL"] + MONITOR_GATE_OPENS
+    output_hz = window_frequency(columns, first, first + MONITOR_GATE)
+    reading_hz = monitor_reading_hz(count)
+    return dict(count=count, flags=flags, error=bool(flags & MONITOR_ERROR), output_hz=output_hz,
+                reading_hz=reading_hz, error_ppm=1e6 * (reading_hz / output_hz - 1.0),
+                tdc_mean=int(summary_number(summary, "final_tdcmean", case.name)) / 1024.0,
+                tdc_rms=int(summary_number(summary, "final_tdcrms", case.name)) / 1024.0)
+
+
 def run_case(case, event, fit_path, fit, dtc_factor, cases_dir, runs_dir, keep):
     path = cases_dir / (case.name + ".case")
     path.write_text(case.text(fit_path))
@@ -423,6 +482,8 @@ def run_case(case, event, fit_path, fit, dtc_factor, cases_dir, runs_dir, keep):
         return analyse_bandwidth(case, columns, summary)
     if case.kind == "lock":
         return analyse_lock(case, columns, events)
+    if case.kind == "monitor":
+        return analyse_monitor(case, columns, summary, events)
     return analyse_spur(case, columns, events, fit, dtc_factor)
 
 
@@ -568,6 +629,22 @@ def report_spur(results, moved_supply):
     return figures
 
 
+def report_monitor(results):
+    figures = {}
+    for nint, nfrac in MONITOR_FRACTIONS:
+        found = results.get("monitor_%d_%d" % (nint, nfrac))
+        name = label(nint, nfrac)
+        if found is None:
+            log("monitor %s: not measured, the run failed" % name)
+            continue
+        figures[name] = found["error_ppm"]
+        log("monitor %s: MONCOUNT %d reads %.6f GHz against %.6f GHz over the gate, %+.1f ppm%s, "
+            "TDCMEAN %+.3f and TDCRMS %.3f steps"
+            % (name, found["count"], found["reading_hz"] / 1e9, found["output_hz"] / 1e9, found["error_ppm"],
+               ", ERROR set" if found["error"] else "", found["tdc_mean"], found["tdc_rms"]))
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Fit the blocks at the signoff corner and run the loop model.")
     parser.add_argument("--fit", help="use this fit instead of measuring the blocks (for work on the bench)")
@@ -619,11 +696,13 @@ def main():
     bandwidths = report_bandwidth(results)
     locks = report_lock(results, edges)
     spurs = report_spur(results, moved_supply)
+    monitors = report_monitor(results)
     figures = []
     for row, found, expected, pick, unit in (
             ("bandwidth_mhz", bandwidths, len(BANDWIDTH_FRACTIONS), worst_bandwidth, "MHz"),
             ("lock_time_us", locks, len(LOCK_FRACTIONS) + len(edges), worst_highest, "us"),
-            ("spur_dbc", spurs, len(SPUR_FRACTIONS) + len(SPUR_MOVED_FRACTIONS), worst_highest, "dBc")):
+            ("spur_dbc", spurs, len(SPUR_FRACTIONS) + len(SPUR_MOVED_FRACTIONS), worst_highest, "dBc"),
+            ("monitor_error_ppm", monitors, len(MONITOR_FRACTIONS), worst_magnitude, "ppm")):
         if len(found) != expected:
             failures.append("%s: %d of %d fractions measured" % (row, len(found), expected))
         if found:

@@ -10,7 +10,8 @@ xlaunchp launch in_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=
 cwlaunch launch vss 3f ; wire estimate
 
 * Drive the ramp
-* 1.74 um sets the ramp current: full scale 427 ps at ff, 698 ps at tt (own sweep, first cut from
+* 1.74 um sets the ramp current: full scale 427 ps at ff, 698 ps at tt with the wire estimates, 446 and
+* 795 ps extracted (first cut from
 * inverter_slope.csv, Wn 1.68 um, 1.15 ps/fF at tt over 20 to 200 fF)
 xrampn ramp launch vss vss sky130_fd_pr__nfet_01v8 w=1.74 l=0.15 ad=0.5046 as=0.5046 pd=4.06 ps=4.06
 * 16 um brings ramp back to vdd within the 5 ns low phase at ss with every bit selected. With 8 um
@@ -25,11 +26,14 @@ cwramp ramp vss 20f ; wire estimate across the array
 xcapfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=64 m=64
 
 * Switch the load
-* A selected plate is held at vss by xground. An unselected plate is tied to ramp by xtie, so it
-* keeps no charge from one cycle to the next. The tie nfet conducts only below vdd minus its
-* threshold, so for most of the falling ramp the plate simply follows and no switch resistance
-* shows in the delay. Bottom plates face ramp, which leaves only junctions on the plate node and
-* turns the bottom-plate parasitic into fixed load.
+* A selected plate is held at vss by xground. An unselected plate is tied to ramp by xtie. The tie
+* nfet conducts only below vdd minus its threshold, so for most of the falling ramp the plate simply
+* follows and no switch resistance shows in the delay. A plate released in the cycle before comes
+* up later than one that was already free, so at ss the first edge after a release is early (9.8 ps
+* after all 127 units in the extracted layout). A pfet across the tie removed that but raised the
+* INL over the range used to 2.5 ps at tt and 4.4 ps at ss, so it was not kept (DTC layout notes).
+* Bottom plates face ramp, which leaves only junctions on the plate node and turns the
+* bottom-plate parasitic into fixed load.
 * The select drivers scale with the unit count like the switches. The plates couple into the
 * select lines, and with a minimum driver on every bit, bit 6 came out about 2 ps too heavy.
 

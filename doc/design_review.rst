@@ -136,8 +136,8 @@ Second review
      - A stopped prescaler leaves the last healthy MONCOUNT readable, and STATUS has no done or error bit.
      - moderate
      - Add monitor done and error bits, clear them and MONCOUNT at start, time the handshake out in the ref_clk domain.
-     - Logic bench case with the prescaler clock stopped.
-     - open (monitor not built)
+     - Logic bench cases monitor_prescaler_stopped and monitor_dco_stopped; tb_monitor in the RTL tests.
+     - met: in the logic bench run monitor-logic (event-driven model with the logic) both cases read 3776 in a first run, then MONCOUNT 0 at every cycle of a second run with ERROR set 4121 cycles after its start; tb_monitor shows a count that arrives after the 8-cycle wait is not taken and no partial count carries over from a run whose clock stopped
 
 Review of the first loop
 ------------------------

@@ -1,7 +1,7 @@
 Loop logic
 ==========
 
-The loop logic of Eurilo is the SystemVerilog module ``eurilo_logic`` in ``rtl/``. It starts the PLL from cold, finds the coarse band, acquires lock with the fine code, calibrates the DTC gain word, watches the lock and gives the PHY's test controller a register port. It runs in three clock domains: ``ref_clk`` for the sequencer, band search decisions, lock and loss-of-lock decisions and the registers, ``fb`` for the modulator, DTC code path, loop filter, band-search phase tracker and calibration, and ``done`` for the TDC capture registers. The fb-domain datapath is the same one that the transistor loop bench runs through ``eurilo_loop``.
+The loop logic of Eurilo is the SystemVerilog module ``eurilo_logic`` in ``rtl/``. It starts the PLL from cold, finds the coarse band, acquires lock with the fine code, calibrates the DTC gain word, watches the lock and gives the PHY's test controller a register port. It runs in four clock domains: ``ref_clk`` for the sequencer, band search decisions, lock and loss-of-lock decisions, the registers and the frequency monitor's gate, ``fb`` for the modulator, DTC code path, loop filter, band-search phase tracker, calibration and the monitor's TDC sums, ``done`` for the TDC capture registers, and ``mon_clk`` for the monitor's counter. The fb-domain datapath is the same one that the transistor loop bench runs through ``eurilo_loop``.
 
 Ports
 -----
@@ -22,6 +22,10 @@ Ports
      - 1
      - in
      - retimed MMD output, clock of the fb domain
+   * - mon_clk
+     - 1
+     - in
+     - prescaler output (DCO divided by 32), clock of the monitor counter
    * - rst_n
      - 1
      - in
@@ -45,7 +49,7 @@ Ports
    * - prescaler_en
      - 1
      - out
-     - monitor prescaler enable, held low until the monitor is built
+     - prescaler enable, high from a monitor start until the count arrives or the monitor times out
    * - sync
      - 1
      - out
@@ -145,7 +149,7 @@ Lock is declared after 64 conversions in a row with no saturated code (count 16)
 Near an integer or one half
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When NFRAC is within 1/16 of an integer (below 4096 or above 61440) or of one half (above 28672 and below 36864), start-up calibration runs 1/16 further away from it (NFRAC + 4096 or NFRAC − 4096). Near an integer the residue moves quickly there, and near one half it takes many values instead of two. Calibration waits for 128 conversions in a row free of saturation after the switch (at most 2048 cycles), calibrates, multiplies the word by the ratio of the two DCO periods, N_cal/N_wanted, and returns to the wanted fraction before DETECT. STATUS bit 7 (CALSHIFT) shows that this happened.
+When NFRAC is within 1/16 of an integer (below 4096 or above 61440) or of one half (above 28672 and below 36864), start-up calibration runs 1/16 further away from it (NFRAC + 4096 or NFRAC − 4096). Near an integer the residue moves quickly there, and near one half it takes many values instead of two. Calibration waits for 128 conversions in a row free of saturation after the switch (at most 2048 cycles), calibrates, multiplies the word by the ratio of the two DCO periods, N_cal/N_wanted, and returns to the wanted fraction before DETECT. STATUS bit 7 (CALSHIFT) shows that this happened. While it waits, every saturated conversion already takes a fast step of the word, because a word about twice the right one keeps the TDC saturated at the shifted fraction and the quiet conversions would never come. This is the case at ss with the extracted DTC, whose step (11.5 ps) puts the right word near 30 steps against the reset word of 62.
 
 Loss of lock
 ~~~~~~~~~~~~
@@ -177,10 +181,27 @@ Dither
 
 A pseudo-random dither is added to the DTC target ahead of the first-order error feedback at every fraction. It is the first difference of uniform values from a 32-bit LFSR, so it is high-pass shaped, and its peak-to-peak value is DITHER DTC steps. The reset value of 1.5 steps is one TDC step at the typical corner (8.57 ps over 5.49 ps). The dither is lifted by half its amplitude, a constant phase that the loop absorbs, so it never clamps the code at zero.
 
+Frequency monitor
+-----------------
+
+The monitor counts the output over 4096 reference cycles for the PHY's test controller, and keeps the mean and rms of the TDC codes over the same window. You start it by writing 1 to MONCTRL, whether or not the loop is locked. The start clears MONCOUNT, TDCMEAN, TDCRMS and the DONE and ERROR bits, raises ``prescaler_en`` and resets the counter in the ``mon_clk`` domain and the sums in the fb domain. Sixteen reference cycles later, which lets the prescaler start, the gate opens for exactly 4096 reference cycles (40.96 µs).
+
+The counter counts rising edges of ``mon_clk`` while its synchronized copy of the gate is high, and hands the count to the ``ref_clk`` domain by handshake when the gate closes. The output frequency is
+
+.. code-block:: text
+
+   f = MONCOUNT × 32 / 40.96 µs = MONCOUNT × 781.25 kHz
+
+so an exact count would be 3686.4 at 2.88 GHz, 3776 at 2.95 GHz and 3865.6 at 3.02 GHz. The gate is synchronized at both ends, so a count can be off by up to 2, which is about 540 ppm at 2.88 GHz.
+
+The fb domain adds up the decoded TDC codes (sign × (2 count + 1) half steps) and their squares over the first 4096 conversions after the gate reaches it, about three cycles after the ``ref_clk`` gate, and hands the two sums over by handshake. TDCMEAN is the mean code and TDCRMS the root mean square about zero, both in 1/1024 TDC step, computed in the ``ref_clk`` domain by a shift and a 15-step square root, rounded to the nearest. The decode has no zero, so TDCRMS never reads below 512 (half a step). DONE is set about 4135 cycles after the write, when every result is in place. You read the results after DONE.
+
+The count and the sums reach the ``ref_clk`` domain 6 or 7 reference cycles after the gate closes, from 2.88 to 3.02 GHz. The monitor waits 8 cycles. If the count has not arrived by then, MONCOUNT stays 0 and ERROR is set together with DONE. If the sums have not arrived, TDCMEAN and TDCRMS stay 0 and TDCMISS is set. A word that arrives after the wait, or one from an earlier run, is never taken. A stopped DCO, buffer or prescaler therefore reads 0 with ERROR set, never an old healthy count. Because every start resets both counter domains, a clock that stopped in one run and returns during a later one counts only the edges it makes in that later gate. ``prescaler_en`` falls when the results are in or the wait ends. A new start during a run abandons it and begins again.
+
 Clock domains
 -------------
 
-Each domain has its own reset synchronizer that asserts at once and releases on its second clock edge, so the fb domain is in its reset state before the DCO runs. Single-bit levels cross through two flip-flops. Multi-bit words cross only by a request-acknowledge handshake whose held word never changes while a request is open.
+Each domain has its own reset synchronizer that asserts at once and releases on its second clock edge, so the fb domain is in its reset state before the DCO runs. The monitor's counter and its TDC sums have reset synchronizers of their own on ``mon_clk`` and fb, asserted by ``rst_n`` and by every monitor start. Single-bit levels cross through two flip-flops. Multi-bit words cross only by a request-acknowledge handshake whose held word never changes while a request is open.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +231,17 @@ Each domain has its own reset synchronizer that asserts at once and releases on 
    * - TDC code
      - done to fb
      - read at the next fb edge with a toggle flag
+   * - monitor gate
+     - ref_clk to mon_clk and fb
+     - two flip-flops each
+   * - MONCOUNT (16 bits)
+     - mon_clk to ref_clk
+     - handshake when the gate closes
+   * - TDC sums (42 bits)
+     - fb to ref_clk
+     - handshake after 4096 conversions
+
+The DTC code path sums the product of the gain word and the residue, the dither, the last rounding error and the rounding offset in one adder tree, 8 bits above the product's fraction, so it gives the same code as a truncated product followed by the adds. The fb-domain arithmetic does not yet meet setup at the slow corner, and the paths that remain are listed in the note on logic timing at the slow corner.
 
 Register table
 --------------
@@ -320,16 +352,31 @@ Every register is 16 bits and sits in the ``ref_clk`` domain. Reserved bits and 
      - RW
      - 343
      - [10:0] factor on α and β in LOCKED, Q1.10 (1/2.98): the inverse of the TDC gain near zero against its nominal one code a step, as the event-driven model measures it in lock at the typical corner. 1024 turns the change of gain at lock off.
-   * - 0x13 to 0x17
+   * - 0x13
+     - MONCTRL
+     - W, R
+     - 0
+     - write [0] = 1 to start the frequency monitor. Reads [0] BUSY, a run is in progress. [1] DONE, the run has ended. [2] ERROR, no count arrived and MONCOUNT is 0. [3] TDCMISS, no TDC sums arrived and TDCMEAN and TDCRMS are 0.
+   * - 0x14
+     - MONCOUNT
+     - R
+     - 0
+     - [15:0] prescaler edges in the 4096-cycle gate (saturates at 0xFFFF)
+   * - 0x15
+     - TDCMEAN
+     - R
+     - 0
+     - mean decoded TDC code over the gate, TDC steps, signed Q5.10
+   * - 0x16
+     - TDCRMS
+     - R
+     - 0
+     - rms of the decoded TDC codes over the gate, TDC steps, Q6.10
+   * - 0x17 to 0x1F
      - 
      - 
      - 0
      - reserved
-   * - 0x18 to 0x1F
-     - 
-     - 
-     - 0
-     - reserved for the frequency monitor
 
 Gain in lock
 ------------
@@ -369,7 +416,13 @@ FINE, GAIN, ALPHAUSED and BETAUSED are copied from the fb domain by handshake ev
    * - [12]
      - COMMIT
      - a settings commit is in flight
-   * - [15:13]
+   * - [13]
+     - MONDONE
+     - same as MONCTRL DONE
+   * - [14]
+     - MONERR
+     - same as MONCTRL ERROR
+   * - [15]
      - 
      - 0
 
@@ -415,6 +468,9 @@ Source files
    * - ``eurilo_divider.sv``
      - fb
      - serial divider for the period ratio and the α-β scale
+   * - ``eurilo_monitor.sv``
+     - ref_clk, mon_clk, fb
+     - frequency monitor: start, gate and wait, prescaler edge counter, TDC sums, square root
    * - ``eurilo_handshake.sv``, ``eurilo_sync_bit.sv``, ``eurilo_reset_sync.sv``
      - both
      - word handshake, two-flop synchronizer, reset synchronizer
@@ -442,12 +498,14 @@ You run the testbenches with ``python3 -m pytest -v tests/test_rtl.py``. Each te
    * - tb_handshake
      - never a mixed word and no word twice with the destination near, slower and faster than the source, bounded latency, a stopped destination, the held word never changing with a request open
    * - tb_divider, tb_dither, tb_registers
-     - known quotients and 300 random ones, dither mean, range, lag-one correlation of −1/2 and no negative word, reset values of every address, field widths, read-only addresses, RESTART and COMMIT pulses
+     - known quotients and 300 random ones, dither mean, range, lag-one correlation of −1/2 and no negative word, reset values of every address, field widths, read-only addresses, RESTART, COMMIT and monitor start pulses
+   * - tb_monitor
+     - ``eurilo_monitor`` alone: counts at 2.88, 2.95 and 3.02 GHz within 2, TDCMEAN and TDCRMS of a known code pattern and of its negative (1024 and 1846), results cleared at a second start, ERROR within the wait with the prescaler stopped, a count that comes after the wait not taken, no partial count carried from a run whose clock stopped into a later one, TDCMISS with fb stopped, ``prescaler_en`` off after every run, a reset during a run
    * - tb_logic_loop
      - the whole ``eurilo_logic`` closed around real-number models of the DCO (with first-order settling), MMD with ``sync``, DTC, PFD with held edges and TDC, at 29.37: lock within 2000 cycles, the nearest band, the word within 1%, FINE read over the register port every cycle always equal to a recent fine code, lock lost within 14 cycles when fb stops and relocked. It also runs at ss-like and ff-like models with the reset word 40% off, at 29.5, 30.0005, 29.999, 28.8 and 0.2 band from a band edge. 29.001 is not among them, because its word is still 1.2% off 4700 cycles after lock.
 
-The planted bugs ``band_search_sign_swapped``, ``calibration_sign_swapped``, ``handshake_ignores_busy`` and ``fine_reset_removed`` must each be caught by a named check or by the reset test.
+The planted bugs ``band_search_sign_swapped``, ``calibration_sign_swapped``, ``handshake_ignores_busy``, ``monitor_counter_not_reset``, ``monitor_timeout_doubled`` and ``fine_reset_removed`` must each be caught by a named check or by the reset test.
 
-The reset test is ``benches/logic_reset.py``. It compiles ``rtl/*.sv`` with ``tests/rtl/tb_logic_reset.sv`` in Icarus, holds the reset with the reference running and no fb edge, releases it, and counts the output bits and the bits of ``reg_rdata`` at all 32 addresses that are X or Z. It does this again with fb running, after a second reset with fb running and after fb stops. It prints ``reset_unknowns = N`` last and exits non-zero if the compile, the run or the parsing fails. It prints ``reset_unknowns = 0`` on this release.
+The reset test is ``benches/logic_reset.py``. It compiles ``rtl/*.sv`` with ``tests/rtl/tb_logic_reset.sv`` in Icarus, holds the reset with the reference running and no fb edge, releases it, and counts the output bits and the bits of ``reg_rdata`` at all 32 addresses that are X or Z. It does this again with fb running, after a second reset with fb running, after one monitor run with ``mon_clk`` running and after fb stops. It prints ``reset_unknowns = N`` last and exits non-zero if the compile, the run or the parsing fails. It prints ``reset_unknowns = 0`` on this release.
 
 The closed-loop testbench uses ideal block models with no jitter, INL or DCO noise, so its figures show the logic works, not the loop's performance. The event-driven model and the logic bench test the same RTL at the fitted corners.

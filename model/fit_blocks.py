@@ -149,6 +149,7 @@ DTC_HELD_LIMIT = 0.15e-12
 
 DTC_FIRST = 2e-9
 DTC_WARMUP = 2
+DTC_HOLD = 2
 
 
 def dtc_codes():
@@ -156,8 +157,15 @@ def dtc_codes():
 
 
 def dtc_job(corner, codes):
-    """Two reference cycles at code 0 settle the ramp, then one cycle at each code."""
-    codes = [0] * DTC_WARMUP + list(codes)
+    """Two reference cycles at code 0 settle the ramp, then two cycles at each code.
+
+    The second cycle of each code is measured. At ss a plate that was
+    released in the cycle before is not yet back at its steady level, and the
+    first edge after a release comes early (note on the DTC plate memory), so
+    the first cycle would mix that memory into the delay law.
+    """
+    measured = list(codes)
+    codes = [0] * DTC_WARMUP + [code for code in measured for _ in range(DTC_HOLD)]
     edges = [DTC_FIRST + k * lb.T_REF for k in range(len(codes))]
     body = lb.supplies() + "vss_d vss_d 0 0\n"
     body += lb.reference_source(edges) + lb.reference_buffer()
@@ -178,7 +186,7 @@ def dtc_job(corner, codes):
     body += ".tran 5p %.4e 0 200p\n.control\nset num_threads=1\nrun\n" % (edges[-1] + lb.T_REF)
     half = corner.vdd / 2
     names = []
-    for k in range(DTC_WARMUP, len(codes)):
+    for k in range(DTC_WARMUP + DTC_HOLD - 1, len(codes), DTC_HOLD):
         names.append("delay_%d" % codes[k])
         body += ("meas tran %s trig v(ref_clk) val=%.4f rise=%d targ v(dtc_out) val=%.4f rise=%d\n"
                  % (names[-1], half, k + 1, half, k + 1))

@@ -235,7 +235,7 @@ module eurilo_calibration (
     always_comb begin
         update = 1'b0;
         up     = 1'b0;
-        if (state == FAST) begin
+        if (state == FAST || (state == SHIFT && saturated)) begin
             update = valid && moved;
             up     = (error > 0) == residue_high;
         end else if (state == TRACK) begin
@@ -391,10 +391,18 @@ module eurilo_calibration (
                     end
                 end
 
-                // Let the loop settle at the shifted fraction
+                // Let the loop settle at the shifted fraction. A saturated
+                // conversion already takes a fast step here, because a word more
+                // than about 1.8 times off keeps the TDC saturated at the shifted
+                // fraction, and the loop would never count the quiet conversions
+                // that it waits for.
                 SHIFT: begin
                     wait_count <= wait_count + 1'b1;
-                    if (wait_count == 12'(SHIFT_TIMEOUT - 1))
+                    if (update)
+                        word <= word_next;
+                    if (update && at_end)
+                        state <= FAIL;
+                    else if (wait_count == 12'(SHIFT_TIMEOUT - 1))
                         state <= FAIL;
                     else if (valid && saturated)
                         quiet_count <= '0;

@@ -12,10 +12,8 @@ module eurilo_dtc_path (
 );
 
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [31:0]        product;
+    logic signed [33:0] sum;
     /* verilator lint_on UNUSEDSIGNAL */
-    logic signed [25:0] target;
-    logic signed [25:0] shaped;
     logic [25:0]        biased;
     logic [9:0]         rounded;
     logic signed [16:0] error;
@@ -23,15 +21,14 @@ module eurilo_dtc_path (
     logic [6:0]         code_next;
     logic [6:0]         code_early;
 
-    // Scale the residue to DTC steps (Q8.16)
-    assign product = gain * residue;
-    assign target  = $signed({2'b00, product[31:8]});
-
-    // Add the dither (Q4.8 steps) and the last rounding error
-    assign shaped = target + (26'(dither) <<< 8) + 26'(error);
-
-    // Round to the nearest step
-    assign biased     = unsigned'(shaped + 26'sd32768);
+    // Scale the residue to DTC steps (Q8.16), add the dither (Q4.8 steps)
+    // and the last rounding error, and round to the nearest step. The terms
+    // are summed 8 bits up in one adder tree with the product. Their low
+    // bits are zero, so bits 33:8 equal the sum of the truncated product
+    // and the terms.
+    assign sum        = $signed({2'b00, 32'(gain) * 32'(residue)}) + (34'(dither) <<< 16) + (34'(error) <<< 8)
+                      + (34'sd32768 <<< 8);
+    assign biased     = unsigned'(sum[33:8]);
     assign rounded    = biased[25:16];
     assign error_next = $signed({1'b0, biased[15:0]}) - 17'sd32768;
 

@@ -43,7 +43,9 @@ module eurilo_fb_logic (
     output logic [15:0]        gain,
     output logic [11:0]        alpha_used,
     output logic [11:0]        beta_used,
-    output logic               edge_toggle
+    output logic               edge_toggle,
+    output logic signed [6:0]  tdc_error,
+    output logic               tdc_valid
 );
 
     logic [15:0]        residue;
@@ -235,6 +237,9 @@ module eurilo_fb_logic (
         .failed       (calibration_failed),
         .shifted      (calibration_shifted)
     );
+
+    assign tdc_error = error;
+    assign tdc_valid = valid;
 
     // Toggle on every edge for the watchdog in the reference domain
     always_ff @(posedge clk or negedge rst_n) begin

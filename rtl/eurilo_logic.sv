@@ -3,6 +3,7 @@
 module eurilo_logic (
     input  logic        ref_clk,
     input  logic        fb,
+    input  logic        mon_clk,
     input  logic        rst_n,
     input  logic        done,
     input  logic        sign,
@@ -112,6 +113,18 @@ module eurilo_logic (
     /* verilator lint_on UNUSEDSIGNAL */
     logic [READBACK_WIDTH-1:0] readback;
 
+    // Monitor
+    logic               monitor_start;
+    logic               monitor_busy;
+    logic               monitor_done;
+    logic               monitor_error;
+    logic               monitor_tdc_missing;
+    logic [15:0]        monitor_count;
+    logic signed [15:0] tdc_mean;
+    logic [15:0]        tdc_rms;
+    logic signed [6:0]  tdc_error;
+    logic               tdc_valid;
+
     // Status
     logic [3:0]  status_state;
     logic [1:0]  tries;
@@ -145,6 +158,10 @@ module eurilo_logic (
         .alpha_used         (readback[23:12]),
         .beta_used          (readback[11:0]),
         .commit_pending     (commit_pending || settings_busy),
+        .monitor_status     ({monitor_tdc_missing, monitor_error, monitor_done, monitor_busy}),
+        .monitor_count      (monitor_count),
+        .tdc_mean           (tdc_mean),
+        .tdc_rms            (tdc_rms),
         .enable             (enable),
         .restart            (restart),
         .calibration_enable (calibration_enable),
@@ -161,7 +178,8 @@ module eurilo_logic (
         .power_wait         (power_wait),
         .settle_wait        (settle_wait),
         .lock_scale         (lock_scale),
-        .commit             (commit)
+        .commit             (commit),
+        .monitor_start      (monitor_start)
     );
 
     // Queue a commit until the handshake is free, then send every setting
@@ -233,10 +251,26 @@ module eurilo_logic (
         .acquisition_failed (acquisition_failed)
     );
 
-    // The prescaler belongs to the monitor, which is not built yet
-    assign prescaler_en = 1'b0;
+    eurilo_monitor monitor (
+        .ref_clk      (ref_clk),
+        .ref_rst_n    (ref_rst_n),
+        .rst_n        (rst_n),
+        .mon_clk      (mon_clk),
+        .fb           (fb),
+        .start        (monitor_start),
+        .tdc_error    (tdc_error),
+        .tdc_valid    (tdc_valid),
+        .prescaler_en (prescaler_en),
+        .busy         (monitor_busy),
+        .done         (monitor_done),
+        .error        (monitor_error),
+        .tdc_missing  (monitor_tdc_missing),
+        .count        (monitor_count),
+        .tdc_mean     (tdc_mean),
+        .tdc_rms      (tdc_rms)
+    );
 
-    assign status = {3'd0, commit_pending || settings_busy, tries, loss, ref_calibration_shifted,
+    assign status = {1'b0, monitor_error, monitor_done, commit_pending || settings_busy, tries, loss, ref_calibration_shifted,
                      acquisition_failed, ref_calibration_failed, locked, status_state};
 
     // Levels into the fb domain
@@ -291,7 +325,9 @@ module eurilo_logic (
         .gain                (gain),
         .alpha_used          (alpha_used),
         .beta_used           (beta_used),
-        .edge_toggle         (edge_toggle)
+        .edge_toggle         (edge_toggle),
+        .tdc_error           (tdc_error),
+        .tdc_valid           (tdc_valid)
     );
 
     // Results into the reference domain

@@ -14,6 +14,10 @@ module eurilo_registers (
     input  logic [11:0] alpha_used,
     input  logic [11:0] beta_used,
     input  logic        commit_pending,
+    input  logic [3:0]  monitor_status,
+    input  logic [15:0] monitor_count,
+    input  logic [15:0] tdc_mean,
+    input  logic [15:0] tdc_rms,
     output logic        enable,
     output logic        restart,
     output logic        calibration_enable,
@@ -30,7 +34,8 @@ module eurilo_registers (
     output logic [15:0] power_wait,
     output logic [7:0]  settle_wait,
     output logic [10:0] lock_scale,
-    output logic        commit
+    output logic        commit,
+    output logic        monitor_start
 );
 
     // Addresses
@@ -53,6 +58,10 @@ module eurilo_registers (
     localparam logic [4:0] ALPHAUSED  = 5'h10;
     localparam logic [4:0] BETAUSED   = 5'h11;
     localparam logic [4:0] LOCKSCALE  = 5'h12;
+    localparam logic [4:0] MONCTRL    = 5'h13;
+    localparam logic [4:0] MONCOUNT   = 5'h14;
+    localparam logic [4:0] TDCMEAN    = 5'h15;
+    localparam logic [4:0] TDCRMS     = 5'h16;
 
     // Factor on alpha and beta in lock, Q1.10: the inverse of the TDC gain
     // near zero against its nominal 1/step, as the model measures it in lock
@@ -79,9 +88,11 @@ module eurilo_registers (
             settle_wait        <= 8'd5;
             lock_scale         <= LOCK_SCALE_RESET;
             commit             <= 1'b0;
+            monitor_start      <= 1'b0;
         end else begin
-            restart <= 1'b0;
-            commit  <= 1'b0;
+            restart       <= 1'b0;
+            commit        <= 1'b0;
+            monitor_start <= 1'b0;
             if (write) begin
                 case (address)
                     CTRL: begin
@@ -103,6 +114,7 @@ module eurilo_registers (
                     PUWAIT:   power_wait       <= write_data;
                     SETTLE:   settle_wait      <= write_data[7:0];
                     LOCKSCALE: lock_scale      <= write_data[10:0];
+                    MONCTRL:   monitor_start   <= write_data[0];
                     default: ;
                 endcase
             end
@@ -130,6 +142,10 @@ module eurilo_registers (
             ALPHAUSED: read_data = {4'd0, alpha_used};
             BETAUSED:  read_data = {4'd0, beta_used};
             LOCKSCALE: read_data = {5'd0, lock_scale};
+            MONCTRL:   read_data = {12'd0, monitor_status};
+            MONCOUNT:  read_data = monitor_count;
+            TDCMEAN:   read_data = tdc_mean;
+            TDCRMS:    read_data = tdc_rms;
             default:   read_data = '0;
         endcase
     end

@@ -258,7 +258,7 @@ def locked_rows(count, lock_at, fine=150, coarse=11, gain=15793, status_locked=0
         rows.append({"cycle": cycle, "time_s": (cycle + 1) * 1e-8, "phase_error_ps": 1.0, "tdc_code": 1,
                      "code": 30, "fine": fine, "coarse": coarse, "p": 13, "sync": 0, "locked": int(locked),
                      "status": status_locked if locked else 0x403, "gain": gain, "fine_read": fine,
-                     "dco_hz": 2.95e9})
+                     "dco_hz": 2.95e9, "monitor": 0, "moncount": 0, "tdcmean": 0, "tdcrms": 0})
     return rows
 
 

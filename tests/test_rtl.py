@@ -91,7 +91,14 @@ BENCHES = {
     "tb_registers": (
         ["eurilo_registers.sv"],
         ["reset_values", "reset_outputs", "field_widths", "read_only_ignored", "restart_pulse", "commit_pulse",
-         "reset_again"],
+         "monitor_start_pulse", "reset_again"],
+    ),
+    "tb_monitor": (
+        ["eurilo_monitor.sv", "eurilo_handshake.sv", "eurilo_sync_bit.sv", "eurilo_reset_sync.sv"],
+        ["reset_idle", "count_2p88", "count_2p95", "count_3p02", "prescaler_off_after", "tdc_mean_known",
+         "tdc_rms_known", "count_negative_codes", "tdc_mean_negative", "tdc_rms_negative", "cleared_at_start",
+         "stopped_times_out", "timeout_within_8", "prescaler_off_after_error", "late_count_ignored",
+         "no_partial_carried", "count_without_fb", "tdc_missing_without_fb", "reset_during_run"],
     ),
     "tb_logic_loop": (
         sorted(path.name for path in RTL_DIR.glob("*.sv")),
@@ -127,6 +134,8 @@ PLANTED_BUGS = [
     ("band_search_sign_swapped", "tb_sequencer", "search_band_12_4"),
     ("calibration_sign_swapped", "tb_calibration", "fast_converges"),
     ("handshake_ignores_busy", "tb_handshake", "held_stable_while_busy"),
+    ("monitor_counter_not_reset", "tb_monitor", "no_partial_carried"),
+    ("monitor_timeout_doubled", "tb_monitor", "late_count_ignored"),
 ]
 
 LINE = re.compile(

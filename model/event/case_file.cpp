@@ -149,7 +149,8 @@ Case read_case(const std::string& path, const std::map<std::string, int>& regist
             Move move;
             move.at = parse_trigger(parts[0], where);
             move.what = parts[1];
-            static const char* known[] = {"dco_factor", "dtc_factor", "dco_halt", "dco_run", "ref_step_ps"};
+            static const char* known[] = {"dco_factor", "dtc_factor", "dco_halt", "dco_run", "prescaler_halt",
+                                          "prescaler_run", "ref_step_ps"};
             if (std::find(std::begin(known), std::end(known), move.what) == std::end(known))
                 throw std::runtime_error(where + ": unknown move " + move.what);
             bool valued = move.what == "dco_factor" || move.what == "dtc_factor" || move.what == "ref_step_ps";

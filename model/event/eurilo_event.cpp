@@ -39,6 +39,7 @@ public:
         context_->time(static_cast<uint64_t>(std::llround(time * 1e12)));
         model_->ref_clk = pins.ref_clk;
         model_->fb = pins.fb;
+        model_->mon_clk = pins.mon_clk;
         model_->rst_n = pins.rst_n;
         model_->done = pins.done;
         model_->sign = pins.sign;
@@ -120,7 +121,7 @@ int run(int argc, char** argv) {
         if (trace == nullptr)
             throw std::runtime_error("cannot write " + trace_path);
         std::fprintf(trace, "cycle,time_s,phase_error_ps,tdc_code,code,fine,coarse,p,sync,locked,"
-                            "status,gain,fine_read,dco_hz\n");
+                            "status,gain,fine_read,dco_hz,monitor,moncount,tdcmean,tdcrms\n");
     }
     std::string events_path = out_dir + "/" + run.name + ".events";
     std::FILE* events = std::fopen(events_path.c_str(), "w");
@@ -156,6 +157,10 @@ int run(int argc, char** argv) {
     const int status_address = register_map().at("STATUS");
     const int gain_address = register_map().at("GAIN");
     const int fine_address = register_map().at("FINE");
+    const int monitor_address = register_map().at("MONCTRL");
+    const int count_address = register_map().at("MONCOUNT");
+    const int mean_address = register_map().at("TDCMEAN");
+    const int rms_address = register_map().at("TDCRMS");
 
     // A state trigger fires in the cycle after the one whose STATUS first
     // showed the state, plus its offset
@@ -178,13 +183,18 @@ int run(int argc, char** argv) {
             last_gain = gain;
 
             if (trace != nullptr) {
+                uint16_t monitor = logic.read(monitor_address, time);
+                uint16_t count = logic.read(count_address, time);
+                int16_t mean = static_cast<int16_t>(logic.read(mean_address, time));
+                uint16_t rms = logic.read(rms_address, time);
                 if (ended.conversions > 0)
                     std::fprintf(trace, "%ld,%.12e,%.4f,%d,", ended.cycle, ended.ref_time,
                                  ended.conversion.interval_s * 1e12, ended.conversion.decoded);
                 else
                     std::fprintf(trace, "%ld,%.12e,,,", ended.cycle, ended.ref_time);
-                std::fprintf(trace, "%d,%d,%d,%d,%d,%d,%u,%u,%u,%.1f\n", ended.code, pins.fine, pins.coarse,
-                             pins.p, pins.sync, pins.locked, status, gain, fine_read, loop.dco.frequency(time));
+                std::fprintf(trace, "%d,%d,%d,%d,%d,%d,%u,%u,%u,%.1f,%u,%u,%d,%u\n", ended.code, pins.fine,
+                             pins.coarse, pins.p, pins.sync, pins.locked, status, gain, fine_read,
+                             loop.dco.frequency(time), monitor, count, mean, rms);
             }
 
             if (phase != nullptr) {
@@ -222,6 +232,10 @@ int run(int argc, char** argv) {
                 loop.dco.halt(time, true);
             else if (move.what == "dco_run")
                 loop.dco.halt(time, false);
+            else if (move.what == "prescaler_halt")
+                loop.prescaler_halt(time, true);
+            else if (move.what == "prescaler_run")
+                loop.prescaler_halt(time, false);
             else if (move.what == "ref_step_ps")
                 loop.reference.step_s = move.value * 1e-12;
             std::fprintf(events, "%ld move %s %s %g\n", cycle, move.at.text.c_str(), move.what.c_str(), move.value);
@@ -258,6 +272,10 @@ int run(int argc, char** argv) {
     const Pins& pins = logic.pins;
     uint16_t alpha_used = logic.read(register_map().at("ALPHAUSED"), loop.now);
     uint16_t beta_used = logic.read(register_map().at("BETAUSED"), loop.now);
+    uint16_t monitor = logic.read(monitor_address, loop.now);
+    uint16_t count = logic.read(count_address, loop.now);
+    int16_t mean = static_cast<int16_t>(logic.read(mean_address, loop.now));
+    uint16_t rms = logic.read(rms_address, loop.now);
     summary << "case = " << run.name << "\n"
             << "corner = " << fit.corner << "\n"
             << "seed = " << run.seed << "\n"
@@ -275,6 +293,11 @@ int run(int argc, char** argv) {
             << "final_alpha_used = " << alpha_used << "\n"
             << "final_beta_used = " << beta_used << "\n"
             << "final_dco_hz = " << loop.dco.frequency(loop.now) << "\n"
+            << "final_monitor = " << monitor << "\n"
+            << "final_moncount = " << count << "\n"
+            << "final_tdcmean = " << mean << "\n"
+            << "final_tdcrms = " << rms << "\n"
+            << "prescaler_rises = " << loop.prescaler_rises << "\n"
             << "unfired = " << unfired << "\n";
     for (int state = 0; state < 8; state++)
         summary << "entry_" << state_names[state] << " = " << state_entry[state] << "\n";

@@ -31,7 +31,53 @@ void Loop::evaluate(double time) {
         dco.power(time, pins.bias_en);
     if (pins.sync != applied_.sync)
         mmd_sync(time, pins.sync);
+    bool prescaler_moved = pins.prescaler_en != applied_.prescaler_en;
     applied_ = pins;
+    if (prescaler_moved)
+        prescaler_enable(time, pins.prescaler_en);
+}
+
+// Prescaler
+
+double Loop::prescaler_edge_time() {
+    if (!prescaler_on_ || prescaler_halted_)
+        return std::numeric_limits<double>::infinity();
+    if (prescaler_cached_version_ != dco.version() || prescaler_cached_index_ != prescaler_next_) {
+        prescaler_cached_version_ = dco.version();
+        prescaler_cached_index_ = prescaler_next_;
+        prescaler_cached_time_ = dco.edge_time(static_cast<double>(prescaler_next_));
+    }
+    return prescaler_cached_time_;
+}
+
+void Loop::prescaler_edge(double time) {
+    now = time;
+    Pins& pins = logic_.pins;
+    pins.mon_clk = !pins.mon_clk;
+    if (pins.mon_clk)
+        prescaler_rises++;
+    prescaler_next_ += prescaler_half_;
+    evaluate(time);
+}
+
+// The divider starts from its reset state, so its first rising edge comes
+// 16 DCO edges after the enable
+void Loop::prescaler_enable(double time, bool on) {
+    prescaler_on_ = on;
+    prescaler_next_ = static_cast<int64_t>(std::floor(dco.phase(time))) + prescaler_half_;
+    Pins& pins = logic_.pins;
+    if (!on && pins.mon_clk) {
+        pins.mon_clk = false;
+        evaluate(time);
+    }
+}
+
+void Loop::prescaler_halt(double time, bool halted) {
+    if (halted == prescaler_halted_)
+        return;
+    prescaler_halted_ = halted;
+    if (!halted)
+        prescaler_next_ = static_cast<int64_t>(std::floor(dco.phase(time))) + prescaler_half_;
 }
 
 // MMD
@@ -222,6 +268,11 @@ void Loop::run(long cycles) {
 
     while (true) {
         double dco_time = mmd_edge_time();
+        double prescaler_time = prescaler_edge_time();
+        if (prescaler_time < dco_time && prescaler_time < queue_.top().time) {
+            prescaler_edge(prescaler_time);
+            continue;
+        }
         if (dco_time < queue_.top().time) {
             mmd_edge(mmd_next_, dco_time);
             continue;

@@ -15,6 +15,7 @@ namespace eurilo {
 struct Pins {
     bool ref_clk = false;
     bool fb = false;
+    bool mon_clk = false;
     bool rst_n = false;
     bool done = false;
     bool sign = false;
@@ -72,6 +73,9 @@ public:
     // Evaluate the logic and pass its outputs to the blocks
     void evaluate(double time);
 
+    // Stop or restart the prescaler alone, as a stuck divider or buffer
+    void prescaler_halt(double time, bool halted);
+
     Dco dco;
     Dtc dtc;
     Tdc tdc;
@@ -79,6 +83,7 @@ public:
 
     double now = 0.0;
     long mmd_ratio_reads = 0;
+    long prescaler_rises = 0;
 
 private:
     enum class Kind { ref_rise, ref_fall, reset_release, dtc_out, fb_rise, fb_fall, pfd_clear, done_rise, done_fall };
@@ -113,6 +118,15 @@ private:
     int64_t cached_index_ = -1;
     double cached_time_ = 0.0;
 
+    // Prescaler: the output toggles every 16 DCO edges while enabled
+    static constexpr int prescaler_half_ = 16;
+    bool prescaler_on_ = false;
+    bool prescaler_halted_ = false;
+    int64_t prescaler_next_ = 0;
+    uint64_t prescaler_cached_version_ = UINT64_MAX;
+    int64_t prescaler_cached_index_ = -1;
+    double prescaler_cached_time_ = 0.0;
+
     // PFD
     bool up_set_ = false;
     bool dn_set_ = false;
@@ -126,6 +140,9 @@ private:
     void mmd_edge(int64_t index, double time);
     void mmd_plan_next(int64_t index);
     void mmd_sync(double time, bool sync);
+    double prescaler_edge_time();
+    void prescaler_edge(double time);
+    void prescaler_enable(double time, bool on);
     void pfd_edge(double time, bool reference_side);
     bool handle(const Event& event, long cycles);
 };

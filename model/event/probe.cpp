@@ -24,6 +24,10 @@ public:
     std::vector<int> ratios;
     long sync_from = -1;
     long sync_until = -1;
+    long prescaler_from = -1;
+    long prescaler_until = -1;
+    std::vector<double> mon_rises;
+    std::vector<double> prescaler_changes;
     std::vector<double> fb_times;
     std::vector<int> fb_ratios;
     std::vector<double> done_times;
@@ -46,8 +50,14 @@ public:
             if (!pins.sync && sync)
                 sync_rises.push_back(time);
             pins.sync = sync;
+            bool prescaler = ref_edges >= prescaler_from && ref_edges < prescaler_until;
+            if (prescaler != pins.prescaler_en)
+                prescaler_changes.push_back(time);
+            pins.prescaler_en = prescaler;
             ref_edges++;
         }
+        if (pins.mon_clk && !last_mon_)
+            mon_rises.push_back(time);
         if (pins.fb && !last_fb_) {
             fb_times.push_back(time);
             if (!ratios.empty())
@@ -59,6 +69,7 @@ public:
         last_ref_ = pins.ref_clk;
         last_fb_ = pins.fb;
         last_done_ = pins.done;
+        last_mon_ = pins.mon_clk;
     }
 
     int coarse = 16;
@@ -70,6 +81,7 @@ private:
     bool last_ref_ = false;
     bool last_fb_ = false;
     bool last_done_ = false;
+    bool last_mon_ = false;
 };
 
 std::map<std::string, double> options(int argc, char** argv, int first) {
@@ -216,6 +228,58 @@ int probe_halt(const Fit& fit, const std::map<std::string, double>& values) {
     return 0;
 }
 
+// Prescaler edges at fixed codes, enabled for a span of reference cycles
+// and optionally halted part way
+int probe_prescaler(const Fit& fit, const std::map<std::string, double>& values) {
+    FixedLogic logic;
+    logic.coarse = static_cast<int>(option(values, "coarse", 16));
+    logic.fine = static_cast<int>(option(values, "fine", 128));
+    logic.prescaler_from = static_cast<long>(option(values, "enable_from", 40));
+    logic.prescaler_until = static_cast<long>(option(values, "enable_until", 80));
+    long halt_cycle = static_cast<long>(option(values, "halt_cycle", -1));
+    Settings settings;
+    settings.reset_cycles = 1;
+    Loop loop(fit, settings, logic);
+    double halt_time = 0.0;
+    loop.boundary = [&](long cycle, double time, const CycleRecord&) {
+        if (cycle == halt_cycle) {
+            loop.prescaler_halt(time, true);
+            halt_time = time;
+        }
+    };
+    loop.run(logic.prescaler_until + 20);
+    if (logic.prescaler_changes.size() != 2)
+        throw std::runtime_error("the prescaler was not enabled and disabled once");
+
+    double enabled = logic.prescaler_changes[0];
+    double disabled = logic.prescaler_changes[1];
+    long after_disable = 0;
+    long after_halt = 0;
+    double shortest = 1e9;
+    double longest = 0.0;
+    for (size_t index = 0; index < logic.mon_rises.size(); index++) {
+        double time = logic.mon_rises[index];
+        if (time > disabled)
+            after_disable++;
+        if (halt_cycle >= 0 && time > halt_time)
+            after_halt++;
+        if (index > 0) {
+            double periods = loop.dco.phase(time) - loop.dco.phase(logic.mon_rises[index - 1]);
+            shortest = std::min(shortest, periods);
+            longest = std::max(longest, periods);
+        }
+    }
+    std::printf("rises = %zu\nrises_after_disable = %ld\nrises_after_halt = %ld\n", logic.mon_rises.size(),
+                after_disable, after_halt);
+    if (!logic.mon_rises.empty())
+        std::printf("periods_to_first = %.6f\n", loop.dco.phase(logic.mon_rises.front()) - loop.dco.phase(enabled));
+    if (logic.mon_rises.size() > 1)
+        std::printf("periods_min = %.6f\nperiods_max = %.6f\n", shortest, longest);
+    std::printf("dco_hz = %.3f\n", loop.dco.frequency(disabled));
+    std::printf("mon_clk_at_end = %d\n", int(logic.pins.mon_clk));
+    return 0;
+}
+
 // Jitter of the reference edges
 int probe_reference(const std::map<std::string, double>& values) {
     double period = 10e-9;
@@ -258,7 +322,7 @@ int probe_case(const std::string& path) {
 int main(int argc, char** argv) {
     try {
         if (argc < 3)
-            throw std::runtime_error("usage: eurilo_probe FIT mmd|sync|dtc|tdc|settle|halt|reference [key=value ...]"
+            throw std::runtime_error("usage: eurilo_probe FIT mmd|sync|dtc|tdc|settle|halt|prescaler|reference [key=value ...]"
                                      " or eurilo_probe case CASE_FILE");
         if (std::string(argv[1]) == "case")
             return probe_case(argv[2]);
@@ -283,6 +347,8 @@ int main(int argc, char** argv) {
             return probe_settle(fit, values);
         if (command == "halt")
             return probe_halt(fit, values);
+        if (command == "prescaler")
+            return probe_prescaler(fit, values);
         throw std::runtime_error("unknown command " + command);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "eurilo_probe: %s\n", error.what());

@@ -28,6 +28,7 @@ module tb_logic_loop;
 
     logic        ref_clk = 1'b0;
     logic        fb = 1'b0;
+    logic        mon_clk = 1'b0;
     logic        rst_n;
     logic        done = 1'b0;
     logic        sign = 1'b0;
@@ -48,6 +49,7 @@ module tb_logic_loop;
     eurilo_logic dut (
         .ref_clk      (ref_clk),
         .fb           (fb),
+        .mon_clk      (mon_clk),
         .rst_n        (rst_n),
         .done         (done),
         .sign         (sign),

@@ -6,6 +6,7 @@ module tb_logic_reset;
 
     logic        ref_clk = 1'b0;
     logic        fb = 1'b0;
+    logic        mon_clk = 1'b0;
     logic        rst_n;
     logic        done = 1'b0;
     logic        sign = 1'b0;
@@ -24,11 +25,13 @@ module tb_logic_reset;
     logic        locked;
 
     logic        fb_running = 1'b0;
+    logic        mon_running = 1'b0;
     int          total = 0;
 
     eurilo_logic dut (
         .ref_clk      (ref_clk),
         .fb           (fb),
+        .mon_clk      (mon_clk),
         .rst_n        (rst_n),
         .done         (done),
         .sign         (sign),
@@ -58,6 +61,13 @@ module tb_logic_reset;
             #2 fb = 1'b0;
             done = 1'b0;
         end
+    end
+
+    // Prescaler output at 2.95 GHz / 32
+    always begin
+        #5.424;
+        if (mon_running)
+            mon_clk = ~mon_clk;
     end
 
     function automatic int unknown_bits(input logic [15:0] value, input int width);
@@ -127,6 +137,22 @@ module tb_logic_reset;
         repeat (20)
             @(posedge ref_clk);
         #2 count_unknowns("second_reset_fb");
+
+        // Run the frequency monitor once with the prescaler running
+        $display("INFO monitor started, prescaler running");
+        mon_running = 1'b1;
+        @(negedge ref_clk);
+        reg_addr  = 5'h13;
+        reg_wdata = 16'h0001;
+        reg_write = 1'b1;
+        @(negedge ref_clk);
+        reg_write = 1'b0;
+        reg_addr  = '0;
+        reg_wdata = '0;
+        repeat (4200)
+            @(posedge ref_clk);
+        #2 count_unknowns("monitor_run");
+        mon_running = 1'b0;
 
         // Stop fb and let the reference run on
         $display("INFO fb stopped");

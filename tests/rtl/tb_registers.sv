@@ -27,6 +27,7 @@ module tb_registers;
     logic [7:0]  settle_wait;
     logic [10:0] lock_scale;
     logic        commit;
+    logic        monitor_start;
 
     eurilo_registers dut (
         .clk                (clk),
@@ -42,6 +43,10 @@ module tb_registers;
         .alpha_used         (12'd600),
         .beta_used          (12'd250),
         .commit_pending     (1'b1),
+        .monitor_status     (4'hB),
+        .monitor_count      (16'h0E6A),
+        .tdc_mean           (16'hFF9C),
+        .tdc_rms            (16'h0321),
         .enable             (enable),
         .restart            (restart),
         .calibration_enable (calibration_enable),
@@ -58,7 +63,8 @@ module tb_registers;
         .power_wait         (power_wait),
         .settle_wait        (settle_wait),
         .lock_scale         (lock_scale),
-        .commit             (commit)
+        .commit             (commit),
+        .monitor_start      (monitor_start)
     );
 
     `include "check.svh"
@@ -113,6 +119,10 @@ module tb_registers;
         reset_table[5'h10] = 16'd600;
         reset_table[5'h11] = 16'd250;
         reset_table[5'h12] = 16'd343;
+        reset_table[5'h13] = 16'h000B;
+        reset_table[5'h14] = 16'h0E6A;
+        reset_table[5'h15] = 16'hFF9C;
+        reset_table[5'h16] = 16'h0321;
 
         rst_n = 1'b0;
         #12 rst_n = 1'b1;
@@ -128,7 +138,7 @@ module tb_registers;
         check("reset_outputs", !enable && calibration_enable && track_enable && dither_enable && nint == 5'd29
               && nfrac == 16'h8000 && reset_word == 16'h3E00 && alpha == 12'd577 && beta == 12'd234
               && dither_amplitude == 7'd24 && calibration_step == 16'h0100 && fine_gain == 16'd5884
-              && power_wait == 16'd20 && settle_wait == 8'd5 && lock_scale == 11'd343 && !commit && !restart, "an output differs from its reset value");
+              && power_wait == 16'd20 && settle_wait == 8'd5 && lock_scale == 11'd343 && !commit && !restart && !monitor_start, "an output differs from its reset value");
 
         // Writable fields keep only their width
         write_register(5'h01, 16'hFFFF);
@@ -193,6 +203,23 @@ module tb_registers;
         write_register(5'h03, 16'h0000);
         #40;
         check("commit_pulse", pulses == 1, $sformatf("%0d commit pulses", pulses));
+
+        // MONCTRL: one start pulse per write of bit 0
+        pulses = 0;
+        fork
+            repeat (6) begin
+                @(posedge clk);
+                #0.1;
+                if (monitor_start)
+                    pulses++;
+            end
+        join_none
+        write_register(5'h13, 16'h0001);
+        write_register(5'h13, 16'h0000);
+        #40;
+        read_all();
+        check("monitor_start_pulse", pulses == 1 && readout[5'h13] == 16'h000B,
+              $sformatf("%0d start pulses, MONCTRL reads %h", pulses, readout[5'h13]));
 
         // Reset returns every field
         rst_n = 1'b0;

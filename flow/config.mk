@@ -1,0 +1,32 @@
+# Eurilo logic on sky130hd
+
+export DESIGN_NAME     = eurilo_logic
+export DESIGN_NICKNAME = eurilo_logic
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(sort $(wildcard $(DESIGN_DIR)/../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_ARGS         = -noabc
+
+# run.py passes a run-time copy of the SDC while mon_clk is missing
+export SDC_FILE    ?= $(DESIGN_DIR)/eurilo_logic.sdc
+export EURILO_SDC  = $(SDC_FILE)
+
+# Slow and fast corners
+LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# Timing repair after the tree, with the SDC read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
+export SETUP_SLACK_MARGIN     = 0.05
+export HOLD_SLACK_MARGIN      = 0.1
+export TNS_END_PERCENT        = 100
+
+export NUM_CORES ?= 2

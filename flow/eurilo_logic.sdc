@@ -1,0 +1,98 @@
+# Eurilo logic constraints
+
+# Delay figures of the analog blocks, in ns, from their schematic benches.
+# The DTC delays the reference by 0.766 ns at code 0 at ff up to 1.597 +
+# 1.160 ns at code 127 at ss (DTC design and bench, Results), and in lock
+# the fb edge follows the DTC output within one DCO period. done rises 1.71
+# ns (ff) to 2.89 ns (ss) after the later of the two edges (PFD and TDC
+# bench, Results), widened to 1.5 to 3.0 ns for shorter conversions.
+set reference_period 10.0
+set dtc_fast 0.766
+set dtc_slow [expr {1.597 + 1.160}]
+set done_fast 1.5
+set done_slow 3.0
+
+# Reference and prescaler clocks
+create_clock -name ref_clk -period $reference_period [get_ports ref_clk]
+create_clock -name mon_clk -period [expr {32 / 3.12}] [get_ports mon_clk]
+
+# fb at the middle of the DTC delay. OpenSTA pairs the early and late
+# source latency of one clock on its own paths, which would cost 2 ns of
+# setup and hold inside the fb domain, so the spread is given as clock
+# uncertainty on the paths between fb and ref_clk instead.
+set fb_latency [expr {($dtc_fast + $dtc_slow) / 2}]
+set fb_spread  [expr {($dtc_slow - $dtc_fast) / 2}]
+create_clock -name fb -period $reference_period [get_ports fb]
+set_clock_latency -source $fb_latency [get_clocks fb]
+set_clock_uncertainty -from [get_clocks fb] -to [get_clocks ref_clk] $fb_spread
+
+# done as fb shifted by the TDC's delay, so the fb reset release is taken on
+# the same conversion and the captured code is read at the next fb edge
+set done_offset [expr {($done_fast + $done_slow) / 2}]
+set done_spread [expr {($done_slow - $done_fast) / 2}]
+create_clock -name done -period $reference_period \
+    -waveform [list $done_offset [expr {$done_offset + $reference_period / 2}]] [get_ports done]
+set_clock_latency -source $fb_latency [get_clocks done]
+set_clock_uncertainty -from [get_clocks fb] -to [get_clocks done] $done_spread
+set_clock_uncertainty -from [get_clocks done] -to [get_clocks fb] $done_spread
+
+# Derate both corners
+set_timing_derate -early -cell_delay -net_delay 0.95
+set_timing_derate -late -cell_delay -net_delay 1.05
+
+# Bound the crossings. Every path from ref_clk into fb ends in a
+# synchronizer, a handshake word that is held for two fb cycles before it
+# is taken, or the monitor's reset synchronizer, so 5 ns is ample.
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
+
+# Only the DTC code is retimed from fb, on the falling reference edge, and
+# stays timed. Every path from fb to a rising edge crosses as above.
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks fb] -rise_to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks fb] -rise_to [get_clocks ref_clk]
+
+# The prescaler clock is asynchronous, and its count crosses by handshake
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks mon_clk]
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks mon_clk] -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks mon_clk]
+set_false_path -hold -from [get_clocks mon_clk] -to [get_clocks ref_clk]
+
+# Bound the asynchronous reset, which only reaches reset synchronizers
+set_input_delay 0.0 -clock ref_clk [get_ports rst_n]
+set_max_delay 5.0 -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+# TDC code. The tdc bench finds q and sign settled 0.1 ns before done and
+# unchanged 2 ns after it.
+set tdc_outputs [get_ports {q[*] sign}]
+set_input_delay -clock done -max [expr {$reference_period - 0.1}] $tdc_outputs
+set_input_delay -clock done -min 2.0 $tdc_outputs
+
+# Register port of the test controller
+set register_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
+set_input_delay -clock ref_clk -max 2.0 $register_inputs
+set_input_delay -clock ref_clk -min 0.0 $register_inputs
+
+# DTC code. It must settle 1 ns before the next rising reference edge, and
+# must not move until the slowest DTC delay has passed after it.
+set_output_delay -clock ref_clk -max 1.0 [get_ports {code[*]}]
+set_output_delay -clock ref_clk -min [expr {-$dtc_slow}] [get_ports {code[*]}]
+
+# Divider ratio and fine code, read late in the fb cycle
+set fb_outputs [get_ports {p[*] fine[*]}]
+set_output_delay -clock fb -max 2.0 $fb_outputs
+set_output_delay -clock fb -min 0.0 $fb_outputs
+
+# Reference domain outputs
+set reference_outputs [get_ports {sync coarse[*] bias_en prescaler_en locked reg_rdata[*]}]
+set_output_delay -clock ref_clk -max 2.0 $reference_outputs
+set_output_delay -clock ref_clk -min 0.0 $reference_outputs
+
+# Drive and load
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# Propagate the clocks once the tree is built
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}

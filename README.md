@@ -13,7 +13,7 @@ Eurilo is a fractional-N digital PLL IP on SKY130. It makes the 2.88 to 3.02 GHz
  constant-gm bias ──► DCO tail, buffer                               coil (pi model, Q 10)
 ```
 
-This release locks the whole transistor loop at the typical corner and adds the loop's control logic and its models. Every analog block is a first-cut transistor netlist. The logic (start-up sequencer, band search, DTC dither, sign-LMS gain calibration, lock detection and the register block, see `doc/logic.rst`) is SystemVerilog, co-simulated through d_cosim with the transistors and Verilated into an event-driven loop model with real-number blocks. The model's block parameters are fitted at each corner from short transistor runs. The prescaler and frequency monitor, the layout of the DTC and the logic's OpenROAD flow are not built yet, and every row that waits for them, or that misses, is listed in `signoff/pending` with its figure and reason.
+This release completes the parts of the specification. Every analog block is a transistor netlist, and the DTC is also drawn with gdstk, clean in DRC (Magic and the kit's KLayout deck) and LVS (netgen), and judged extracted in its own configuration. The logic (start-up sequencer, band search, DTC dither, sign-LMS gain calibration, lock detection, the frequency monitor and the register block, see `doc/logic.rst`) is SystemVerilog, co-simulated through d_cosim with the transistors, Verilated into an event-driven loop model with real-number blocks, and taken through the kit's stock OpenROAD flow (`doc/flow.rst`). The model's block parameters are fitted at each corner from short transistor runs, and a noise budget turns them into a jitter estimate. `doc/datasheet.rst` is the datasheet. Every row that misses, and every part still open, is listed in `signoff/pending` with its figure and reason.
 
 ## Results
 
@@ -58,6 +58,25 @@ The PFD and TDC are measured together by the tdc bench. It steps the interval be
 | Step fitted by the loop bench (ps) | | 8.57 | 10.00 | 7.50 | schematic, bench loop |
 
 Five mismatch samples at ss were also run once outside CI (`signoff sim signoff/eurilo.toml tdc --corner ss --samples 5`). They read 17.15, 17.15, 22.56, 17.75 and 16.87 ps, so sample 3 misses 20 ps at the slow corner. A shorter rerun of that sample's deck put the TDC zero about 56 ps away from where the full run put it, and the cause of that disagreement is not found yet, so the ss mismatch figures are given with that caveat (TDC notes, mismatch fix). The specification holds the mismatch row at tt, where it is met.
+
+### DTC layout
+
+The DTC is drawn by `layout/eurilo_dtc.py` (gdstk), 96.5 × 79.0 µm, with the binary MIM units in rows of one bit each, bit 6 in the middle, dummies round the array and vss guards between the rows (DTC layout notes). `signoff run signoff/eurilo_dtc.toml` passes whole (SIGNOFF PASS): DRC is clean in Magic and the kit's KLayout deck, LVS matches in netgen, Magic extracts capacitance only (724 fF of wiring), and the full scale is met on the extracted netlist at every corner and over five mismatch samples at tt. The layout fault (a met4 band one unit short) fails LVS. `doc/plots/eurilo_dtc_layout.png` shows the layout (`make layout-plot`).
+
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Full scale, extracted (ps) | ≥ 380 | 795.3 | 1461.5 | 445.7 | extracted layout, bench dtc of signoff/eurilo_dtc.toml |
+| Full scale, extracted, 5 mismatch samples at tt (ps) | ≥ 380 | 773.1 to 874.1 | | | extracted layout, the same |
+| Full scale, schematic with wire estimates (ps) | | 697.8 | 1160.4 | 427.0 | schematic, bench dtc |
+| Step, extracted and schematic (ps) | | 6.26, 5.49 | 11.51, 9.14 | 3.51, 3.36 | extracted layout and schematic, bench dtc |
+| INL over the codes used, extracted and schematic (ps) | ≤ 1.2 (plan) | 0.97, 0.16 | 1.62, 0.03 | 0.98, 0.41 | extracted layout and schematic, bench dtc |
+| INL fundamental after the gain fit, in phase, extracted (ps) | ≤ 0.3 | 0.044 | 0.043 | 0.050 | extracted layout, bench dtc |
+| INL fundamental after the gain fit, in quadrature, extracted (ps) | ≤ 0.5 | 0.007 | 0.061 | 0.103 | extracted layout, bench dtc |
+| Code 0 after code 127 against code 0 at the start, extracted (ps) | | 0.007 | −9.77 | 0.004 | extracted layout, bench dtc |
+
+The full-scale figures come from the `signoff run signoff/eurilo_dtc.toml` of this release. The other extracted figures come from single `signoff sim` runs of the dtc bench, the sweep of every code, on the extracted netlist of the same layout, and the schematic figures from the CI run named above. Extraction moves the step by +14% at tt, +26% at ss and +4% at ff, because the ramp carries about 290 fF of wiring and guard capacitance against 124 fF of estimates, largest with the capacitors high. At ss a plate released in the cycle before is not yet back at its steady level, so the first edge after a release comes early (0.08 ps for each released unit), which also raises the INL over the codes used there above the plan's 1.2 ps (note on the plate memory at ss).
+
+The loop, settle, model and dtc benches of `signoff/eurilo.toml` still simulate the DTC's schematic with its wire estimates. With the extracted DTC the model bench failed at ss: its 11.5 ps step puts the right gain word near 30 steps, 2.07 times below the reset word, so more than half of the conversions saturate before calibration, acquisition at the band-edge fractions 29.37 and 29.69 ended with ACQFAIL, and the bandwidth runs locked too late to be measured (note on the extracted DTC in the loop). The spur row is therefore still judged with the schematic's INL. Both are listed in `signoff/pending`. At tt the whole transistor loop did run once with the extracted DTC (`signoff sim signoff/eurilo.toml loop --corner tt` with the layout named in `signoff/eurilo.toml`): it held 22 cycles in lock with no ratio or sign error, drew 13.29 mW and differed from the behavioural loop by 16.83% of the step.
 
 ### Whole loop on transistors
 
@@ -156,7 +175,7 @@ The DCO's oscillation first died at ss and −40 °C in the lowest band, where t
 
 ## What you need
 
-`signoff` is the project's sign-off command and must be on your PATH. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints. The machine also needs ngspice 45 with XSPICE d_cosim, Verilator 5, Icarus Verilog, OpenVAF, a C++ compiler and the SKY130 PDK under `$PDK_ROOT`. The Python packages (numpy, scipy, matplotlib and pytest) are installed by the make targets from `requirements.txt`.
+`signoff` is the project's sign-off command and must be on your PATH. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints. The machine also needs ngspice 45 with XSPICE d_cosim, Verilator 5, Icarus Verilog, OpenVAF, Yosys with read_slang, Magic, netgen, OpenROAD-flow-scripts under `$FLOW_HOME`, a C++ compiler and the SKY130 PDK under `$PDK_ROOT`, and `$PYTHON_EXE` must name a Python with the klayout module for the layout plot. The Python packages (numpy, scipy, matplotlib, pytest and gdstk) are installed by the make targets from `requirements.txt`.
 
 ## Running it
 
@@ -165,21 +184,23 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make loop` | installs the Python packages, builds the co-simulation model and runs the whole transistor loop at the typical corner |
-| `make check` | installs, builds, runs the tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`; this is what CI runs |
+| `make check` | installs, builds, draws the DTC, runs the tests and then `signoff run` on both configurations (`signoff/eurilo.toml` and `signoff/eurilo_dtc.toml`), and prints `signoff/pending`; this is what CI runs |
 
-Other targets are `make event` (the event-driven loop model and its probe), `make lock-gain` (the TDC gain in lock and the LOCKSCALE word), `make behav-loop` (the behavioural loop, with the Verilog-A DCO), `make tables` (the sizing tables in `model/tables/`) and `make test` (pytest only).
+Other targets are `make event` (the event-driven loop model and its probe), `make layout` (the DTC's GDS and the schematic that LVS compares it with, under `build/layout/`), `make layout-plot` (the layout PNG), `make flow` (the OpenROAD flow of the logic), `make prescaler-crossings` (the prescaler at the crossed corners, with its record), `make results RUN=...` (the datasheet's results table from the last signoff reports), `make lock-gain` (the TDC gain in lock and the LOCKSCALE word), `make behav-loop` (the behavioural loop, with the Verilog-A DCO), `make tables` (the sizing tables in `model/tables/`) and `make test` (pytest only).
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file: bias, coil, dco, buf, mmd, dtc, pfd, tdc |
-| `benches/` | ngspice decks of the block benches (dco, dco_settle, dtc, tdc, mmd, buf), the behavioural loop, and the scripts of the logic, model and DTC post-processing benches |
-| `rtl/` | loop logic: sequencer, band search, dither, calibration, lock detection, registers, modulator, DTC code path, TDC capture, loop filter |
+| `circuits/` | one subcircuit a file: bias, coil, dco, buf, mmd, dtc, pfd, tdc, prescaler |
+| `benches/` | ngspice decks of the block benches (dco, dco_settle, dtc, tdc, mmd, buf, prescaler) and of the DTC's full-scale bench on its extracted netlist, the behavioural loop, the scripts of the logic, model and DTC post-processing benches, and the prescaler's crossed-corner record |
+| `rtl/` | loop logic: sequencer, band search, dither, calibration, lock detection, frequency monitor, registers, modulator, DTC code path, TDC capture, loop filter |
+| `layout/` | the DTC's gdstk layout script and its plot script |
+| `flow/` | the logic's OpenROAD flow: script, configuration and constraints |
 | `model/` | loop and settle bench script, block fits, coefficient script, TDC gain in lock (`lock_gain.py` and its record), the jitter noise budget and phase-noise tool (`noise_budget.py`, `phase_noise.py`), plot generator (`plots.py`, plots in `doc/plots/`), sizing tables, co-simulation wrapper, behavioural blocks, the event-driven loop (`model/event/`) and its per-corner fits (`model/fits/`) |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and one note for each design failure met |
+| `signoff/` | the project's configuration, the rows that lead its run, the DTC's drawn configuration, the locked limits and the pending list |
+| `doc/` | the datasheet and its results-table generator, the logic and flow descriptions, the design review table, the plots, and one note for each design failure met |
 
 ## Loop coefficients
 

@@ -13,3 +13,7 @@ With the loop's 10 ns cycle the full sweep of 129 cycles gave the right INL at t
 ## Fix
 
 The fit keeps the 10 ns cycle and measures 18 codes in rising order: 0, every bit alone, 127 and a few between, plus four held-out codes (21, 53, 74 and 106). The delay of every code then comes from a law with a delay for each bit and a quadratic bow in the total, which is what the ramp and the restoring stage give. Fitted on 14 codes of the full tt sweep, the law gave every one of the 128 codes within 0.05 ps (0.018 ps rms). The run costs 20 to 30 s of CPU, and a held-out code more than 0.15 ps from the law stops the fit.
+
+## Two cycles a code on the extracted layout
+
+With the extracted DTC the fit at ss stopped: the law missed a held-out code by 0.160 ps. At ss a plate released by the code before is not yet back at its steady level when the next edge arrives, so the first edge after a release comes early by about 0.08 ps for each released unit (note on the DTC plate memory). Each code of the fit now holds for two reference cycles and only the second is measured, so the law is the static one. The memory itself is left out of the model and listed in `signoff/pending`. The run is about twice as long.

@@ -19,6 +19,7 @@ The fits are read from `model/fits/` unless `--fits DIR` names another folder. T
 | PFD | tri-state: the DTC edge sets UP, fb sets DN, and both clear after the reset delay. Edges during the reset are lost. A side that is already set ignores further edges, so UP stays set while fb is held. |
 | TDC | the interval fb − DTC edge against 16 thresholds a side. sign is 1 when fb is late, q is the thermometer, and done rises a fixed delay after the later edge. |
 | DCO | the band table at fine 0 and 255 with a linear fine code between them, times a supply factor. The frequency is the target plus three first-order parts (coarse, fine and power-up), each with its own time constant, and the phase is their exact integral. The DCO is stopped while bias_en is low or while a case halts it, and starts after a delay with the power-up offset. |
+| Prescaler | counts DCO edges while prescaler_en is high. mon_clk starts low and toggles every 16 DCO edges, so its first rising edge comes 16 DCO edges after the enable and the next ones every 32. It has no delay of its own. A case can stop it alone (a stuck prescaler or buffer), and it also stops with the DCO. |
 | MMD | counts DCO edges. The ratio 16 + p is read 8 DCO edges after each fb edge, so a p written at an fb edge sets the period that starts there. fb rises a fixed retiming delay after the last DCO edge of the period, so it carries no ratio-dependent delay. sync holds fb low, and the count restarts from the last DCO edge before its release. |
 
 The Verilated model starts every flip-flop at 1 (built with `--x-initial unique`, started with `randReset(1)`), and the harness drives rst_n high, then low at time zero. With Verilator's default of 0, an internal reset such as the output of the fb reset synchronizer starts low and never falls, so the flip-flops behind it skip their asynchronous reset (the fine code read 0 instead of 128 until the first fb edges).
@@ -56,7 +57,7 @@ A case file has one `key = value` a line, and `#` starts a comment. Unknown keys
 | tdc_step_ps | uniform TDC thresholds with this step |
 | ref_modulation | `AMPLITUDE_PS FREQUENCY_HZ`, sinusoidal phase modulation of the reference |
 | write | `WHEN REGISTER VALUE`, one register write a cycle in file order |
-| move | `WHEN WHAT [VALUE]` with WHAT one of `dco_factor`, `dtc_factor` (offset, step and INL together), `ref_step_ps`, `dco_halt`, `dco_run` |
+| move | `WHEN WHAT [VALUE]` with WHAT one of `dco_factor`, `dtc_factor` (offset, step and INL together), `ref_step_ps`, `dco_halt`, `dco_run`, `prescaler_halt`, `prescaler_run` |
 | expect | a pass criterion, read by the logic bench only |
 
 WHEN is a cycle number or a STATUS state with an offset, for example `LOCKED+300`, which is 300 cycles after the first cycle that ended in LOCKED. A trigger that never fires is counted as `unfired` in the summary.
@@ -72,10 +73,11 @@ WHEN is a cycle number or a STATUS state with an offset, for example `LOCKED+300
 | fine, coarse, p, sync, locked | logic outputs at the end of the cycle |
 | status, gain, fine_read | STATUS, GAIN and FINE read over the register port at the end of the cycle |
 | dco_hz | DCO frequency at the end of the cycle |
+| monitor, moncount, tdcmean, tdcrms | MONCTRL, MONCOUNT, TDCMEAN (signed) and TDCRMS read at the end of the cycle |
 
 ## Tests
 
-`python3 -m pytest tests/test_event_model.py` builds the probe with g++ and checks the block models against known answers: the MMD period count for ratios that change right after each fb edge, the restart by sync, the DTC delay at codes 0 and 127, TDC counts around the thresholds with both signs, the DCO at 1/e of a step after one time constant, the phase against a numerical integral of the frequency, seeded jitter and a halted DCO. Damaged fits and case files must fail.
+`python3 -m pytest tests/test_event_model.py` builds the probe with g++ and checks the block models against known answers: the MMD period count for ratios that change right after each fb edge, the restart by sync, the DTC delay at codes 0 and 127, TDC counts around the thresholds with both signs, the DCO at 1/e of a step after one time constant, the phase against a numerical integral of the frequency, seeded jitter and a halted DCO. Damaged fits and case files must fail. `tests/test_monitor.py` checks the prescaler with the same probe: 32 DCO periods between rising edges at three codes, the first rising edge 15 to 16 DCO periods after the enable, no edge while disabled or halted.
 
 ## Limits
 

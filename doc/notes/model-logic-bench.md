@@ -8,7 +8,7 @@ python3 benches/logic_bench.py
 
 It calls `make event` (which rebuilds only when `rtl/` or `model/event/` changed), runs every case in `tests/cases/logic/` on two workers, judges them, and runs `benches/logic_reset.py`, whose `reset_unknowns` line it passes on. Traces and logs go to `$SIGNOFF_DIR`, or to `/tmp/logic_bench` when that is not set. Each case prints one line, PASS or MISS with the figures that decided it, and the last two lines are `failures = N` (cases that missed) and `reset_unknowns = N`. The bench exits non-zero only when something could not run: a failed build, a crash of the model, a missing or unreadable trace, or a reset test without its line. A missed case never changes the exit code.
 
-From a clean build the bench takes about 41 s of CPU (27 s of wall time on two jobs), of which the Verilator build is about 35 s. With the model built, it takes about 5 s.
+From a clean build the bench takes about 49 s of CPU (34 s of wall time on two jobs), of which the Verilator build is about 40 s. With the model built, it takes about 8 s (run monitor-logic, 24 cases).
 
 ## Checks
 
@@ -29,6 +29,9 @@ Each case file lists its criteria on `expect` lines. A criterion that names a tr
 | saturated_before_lock N | at least N saturated TDC codes between ACQUIRE and lock |
 | tries N | at most N band searches before the first lock, and ACQFAIL clear |
 | state_at WHEN WHAT S | the trigger fell in STATUS state S |
+| monitor_count WHEN WHAT | the monitor run started by the trigger ends with DONE and neither ERROR nor TDCMISS, in lock throughout, MONCOUNT within 2 of 128 × the ratio, and TDCMEAN and TDCRMS within 0.01 step of the mean and rms of the trace's decoded codes over the 4096 cycles from three cycles after the gate opens |
+| monitor_error WHEN WHAT | after the trigger MONCOUNT reads 0 at every cycle, ERROR is set within 4122 cycles (lead, gate, wait and 2) and DONE is set at the end |
+| monitor_cleared WHEN WHAT | MONCOUNT was nonzero at the trigger, and from the next cycle to the end of the new gate MONCOUNT, TDCMEAN, TDCRMS, DONE and ERROR all read 0 |
 
 The tolerance of the word, 1%, was chosen before the runs. It is looser than the 0.4% gain error of the spur budget, which the model bench judges.
 
@@ -57,6 +60,11 @@ Every case runs with 0.5 ps rms of reference jitter and its own seed. The result
 | drift_29p999 | tt | the same move at 29.999 | PASS, no unlocked cycle, word +0.36% |
 | backstop_ss | ss | DCO 6 MHz faster as acquisition starts, target at fine 234 | PASS, one band search, 200 saturated codes |
 | backstop_ss_nfrac0 | ss | the same at 29.000 with the DCO 14 MHz faster | PASS, one band search, 183 saturated codes |
+| monitor_2p88 | tt | monitor run in lock at 28.8 | PASS, MONCOUNT 3687 against 3686.4 (+163 ppm), TDCMEAN −0.002 and TDCRMS 0.509 steps as in the trace |
+| monitor_2p95 | tt | two monitor runs in lock at 29.5 | PASS, MONCOUNT 3776 both times, every result 0 from the second start to its gate's end |
+| monitor_3p02 | tt | monitor run in lock at 30.2 | PASS, MONCOUNT 3866 against 3865.6 (+104 ppm) |
+| monitor_dco_stopped | tt | a healthy run, then a run in which the DCO stops half way through the gate | PASS, 3776 first, then MONCOUNT 0 throughout and ERROR 4121 cycles after the start |
+| monitor_prescaler_stopped | tt | a healthy run, then the prescaler alone stopped in lock before the next run | PASS, 3776 first, then MONCOUNT 0 throughout and ERROR 4121 cycles after the start, still locked |
 
 The bench reported `failures = 2` until the calibration was mended (note on the calibrated word about 1% off), and reports `failures = 0` on commit 759a931. Earlier failures that the cases found and that the logic now passes are in the notes on band search after an MMD restart, on the gain word walking in lock and on the retune from 29.99 to 30.01.
 

@@ -80,20 +80,9 @@ The supply moves by 5 % towards the middle of the supply range (down at tt and f
 
 ## Circuit fault
 
-`tests/faults/dtc_bits_swapped.patch` gives the load capacitors of DTC bits 1 and 2 each other's unit count. The block fit then reads a DTC INL of 13.4 ps peak at tt instead of 0.75 ps, and the spur row must fail. In a hand run at tt, every fraction that met −40 dBc without the fault missed with it:
+`tests/faults/dtc_bits_swapped.patch` gives the load capacitors of DTC bits 1 and 2 each other's unit count. The block fit then reads a DTC INL of 13.4 ps peak at tt instead of 0.75 ps. In a first hand run at tt the spurs moved from between -49.6 and -66.2 dBc to between -21.4 and -35.8 dBc, but the spur row already misses at ff and cannot judge a fault. The jitter row can: with the patch, `signoff sim signoff/eurilo.toml model --corner tt` on a patched copy read 8.66 ps against 0.88 ps without it (limit 2.0 ps), and at ff the bench stopped in the noise budget because the loop at 29 + 8 LSB had no response at 1.5 MHz. The fault is planted with `fails = "spec:jitter"`.
 
-| Fraction at tt | Without the fault (dBc) | With the fault (dBc) |
-|---|---|---|
-| 29.001 | −59.4 | −22.4 |
-| 29.999 | −49.6 | −23.4 |
-| NFRAC 13117 | −66.2 | −29.0 |
-| 0.5 + 7 LSB | −62.5 | −23.8 |
-| 29.37 | −57.1 | −28.2 |
-| 29.37, supply moved | −57.3 | −35.8 |
-| 29.999, supply moved | −56.0 | −21.4 |
-| worst of the row | −18.3 | −15.9 |
-
-The worst of the row moves less, because without the fault it is already set by the gain word walking at 2 LSB (see the note on the TDC gain in lock). With the fault, NFRAC 2 and 30.0005 after the supply move also drop lock in their windows.
+Two other slips were tried and not planted. Swapping the PFD outputs or two TDC arbiter outputs stops the block fit at its sign or thermometer checks, which is no catch. A 5 fF wire estimate in place of 0.5 fF on the TDC arbiter's start grant shifts every TDC threshold up by about 10 ps and raised the jitter at tt only from 0.88 to 1.58 ps.
 
 ## Event model keys
 
