@@ -16,7 +16,7 @@ A first-order modulator dithers a multi-modulus divider (MMD) between 28 and 31.
                                                                         │
     constant-gm bias ──► DCO tail, buffer                               coil (pi model, Q 10)
 
-The analog blocks are transistor netlists simulated in ngspice with junction areas and estimated wire loads. The loop logic is SystemVerilog. The frequency monitor, which counts the output over 4096 reference cycles for the PHY's test controller, and its divide-by-32 prescaler were not built for the clean-clone CI run of commit 05884f8.
+The analog blocks are transistor netlists simulated in ngspice with junction areas and estimated wire loads. The DTC is also drawn, and its extracted netlist is judged on its own (see the DTC layout figure). The loop logic is SystemVerilog. A frequency monitor counts the output, divided by 32 in a transistor prescaler, over 4096 reference cycles for the PHY's test controller.
 
 Ports
 -----
@@ -245,25 +245,25 @@ The Source column names the view and the testbench behind each row.
 
 - Schematic. The block benches (dco, dco_settle, dtc, tdc, mmd, buf) and the whole loop on transistors (bench loop) simulate the transistor netlists with junction areas and estimated wire loads. The settle bench keeps the DTC, PFD and TDC on transistors and runs the oscillator and dividers as one behavioural block fitted at its corner.
 - Model. Bandwidth, cold start, spurs and jitter come from the event-driven loop (the Verilated logic with real-number blocks), fitted at each corner to short transistor runs of the blocks. The logic bench closes the same loop around the logic with fixed fits, and the reset test runs the logic in Icarus.
-- Extracted layout. A block counts as extracted only where the run read its layout. The DTC is the first block drawn (see the DTC layout figure). In the clean-clone CI run of commit 05884f8 no layout was read, so every figure of that run comes from the schematic or the model.
+- Extracted layout. A block counts as extracted only where the run read its layout. The DTC is drawn (see the DTC layout figure), and its own configuration (``signoff/eurilo_dtc.toml``) judges its full scale on the extracted netlist at every corner and over five mismatch samples, after clean DRC and LVS. The other benches still simulate the DTC's schematic, because with the extracted DTC the model fails to acquire at ss (its step there is 11.5 ps against 9.1 ps, so the right gain word is 2.07 times below the reset word). That is listed in the pending list.
 
 Jitter and phase noise are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so they are built from simulated sensitivities, small-signal device noise and the noiseless event-driven loop. The bandwidth is measured on the model with a small sinusoidal phase modulation of the reference, not on transistors.
 
 Rows not met
 ~~~~~~~~~~~~
 
-In the clean-clone CI run of commit 05884f8 three rows of the specification miss at ff and are met at tt and ss:
+In the clean-clone CI run of commit dddab35 three rows of the specification miss:
 
-- Bandwidth. After calibration the logic scales α and β by the calibrated DTC word, and at ff the DTC step falls further than the TDC step, so the words in lock end too low.
-- Spur. At 29 + 8 LSB after the 5% supply move the residue wraps only every 8192 cycles, and the calibration in lock has not followed the move by the end of the window.
-- Model agreement. The behavioural loop's uniform TDC reads one count less than the transistor TDC, whose first threshold sits near half a step.
+- Bandwidth. After calibration the logic scales α and β by the calibrated DTC word, but the DTC step moves more over the corners than the TDC step, so the words in lock end too high at ss and too low at ff. The worst fractions read 3.01 MHz at tt, 3.02 MHz at ss and 0.55 MHz at ff.
+- Spur, at ff. At 29 + 8 LSB after the 5% supply move the residue wraps only every 8192 cycles, and the calibration in lock has not followed the move by the end of the window (−36.62 dBc).
+- Model agreement, at ff. The behavioural loop's uniform TDC reads one count less than the transistor TDC, whose first threshold sits near half a step (20.94% of the step).
 
-The monitor, the prescaler and the logic's OpenROAD flow were not built for that run, so their rows have no figure.
+The logic's OpenROAD flow has not finished a run, so its three rows have no figure (flow description).
 
 Further characteristics
 -----------------------
 
-These figures are not rows of the specification. The block figures come from the CI run of commit 0f1ae2f, whose circuits and block benches are those of commit 05884f8, and the lock times from the model bench runs at each corner that the noise budget below also comes from (``signoff sim signoff/eurilo.toml model --corner CORNER``, runs noise_model_tt, noise_model_ss and noise_model_ff).
+These figures are not rows of the specification. The block figures come from the CI run of commit 0f1ae2f, whose circuits and block benches are those of commit dddab35 apart from comments in the DTC, and the model figures from the model bench of the clean-clone CI run of commit dddab35, which the noise budget below also comes from.
 
 .. list-table::
    :header-rows: 1
@@ -294,10 +294,10 @@ These figures are not rows of the specification. The block figures come from the
      - 10.28
      - 6.77
      - schematic, bench tdc
-   * - Cold start to lock detection, calibration included, at 29.5 (µs)
-     - 15.63
-     - 28.47
-     - 23.93
+   * - Cold start to lock detection, calibration included, at 29.5, worst of three seeds (µs)
+     - 15.69
+     - 28.48
+     - 23.95
      - model, bench model
    * - Free-running DCO phase noise at 1 MHz (dBc/Hz), estimate
      - −124.9
@@ -344,20 +344,20 @@ The budget of the architecture is set against the figures measured at the typica
      - 1
      - 0.454
      - CI run of commit 0f1ae2f, bench tdc
-   * - Prescaler
+   * - Prescaler, enabled
      - 1.5
-     - not built
-     -
+     - 0.391
+     - ``signoff sim signoff/eurilo.toml prescaler --corner tt``, bench prescaler
    * - Logic
      - about 2
      - not measured
-     - the logic has not been through the flow
+     - the flow has not finished a run (flow description)
    * - Analog blocks together in lock
      - 17.5
      - 13.23
      - clean-clone CI run of commit 05884f8, bench loop (row power)
 
-The specification allows 50 mW at the typical corner. The logic's power will come from the flow's power report, and the prescaler's from its own bench.
+The specification allows 50 mW at the typical corner. The prescaler is on only while the monitor runs. The logic's power will come from the flow's power report once a run finishes.
 
 Noise budget
 ------------
@@ -399,48 +399,52 @@ The jitter from 10 kHz to 50 MHz is an estimate, built by the model bench at eac
      - 1.20
      - 0.90
 
-The figures come from the runs noise_model_tt, noise_model_ss and noise_model_ff named under further characteristics, and the clean-clone CI run of commit 05884f8 read the same totals, 0.89 to 1.2 ps over the corners. The plan's quantization line is the root sum of its TDC (0.91 ps), DTC (0.23 ps) and fine-step (0.34 ps) lines. Quantization dominates at every corner and is largest a few LSB from an integer. The specification allows 2.0 ps, with 1.5 ps as its stretch goal.
+The figures come from the model bench of the clean-clone CI run of commit dddab35. The plan's quantization line is the root sum of its TDC (0.91 ps), DTC (0.23 ps) and fine-step (0.34 ps) lines. Quantization dominates at every corner and is largest a few LSB from an integer. The specification allows 2.0 ps, with 1.5 ps as its stretch goal.
 
 Plots
 -----
 
-Each plot is drawn by ``model/plots.py`` and names its run at its foot.
+Each plot of the model is drawn by ``model/plots.py`` and names its run at its foot. The layout plot is drawn by ``layout/plot_dtc.py``.
 
 .. figure:: plots/dco_tuning.png
    :width: 90%
 
-   DCO tuning of the block fits at tt, ss and ff, each coarse band from fine 0 to fine 255, with the output range dotted. Schematic, from the block fits of the model bench runs noise_model_tt, noise_model_ss and noise_model_ff.
+   DCO tuning of the block fits at tt, ss and ff, each coarse band from fine 0 to fine 255, with the output range dotted. Schematic, from the block fits of the model bench in the clean-clone CI run of commit dddab35.
 
 .. figure:: plots/lock_transient.png
    :width: 90%
 
-   Cold start at 29.5 at tt: DCO frequency error, fine code and TDC code against time, with the sequencer states shaded and lock detection dashed. Model (event-driven loop with the RTL of commit a4d7ed0, which is that of commit 05884f8), tt fit of the model bench run noise_model_tt. The run repeats that run's 8.23 µs to lock detection without the 7.40 µs of calibration. The DCO sits 6.25 MHz high during the calibration, which runs 1/16 away from one half.
+   Cold start at 29.5 at tt: DCO frequency error, fine code and TDC code against time, with the sequencer states shaded and lock detection dashed. Model (event-driven loop with the RTL of commit dddab35), tt fit of the model bench in the clean-clone CI run of commit dddab35. The run repeats that run's 8.23 µs to lock detection without the 7.45 µs of calibration. The DCO sits 6.25 MHz high during the calibration, which runs 1/16 away from one half.
 
 .. figure:: plots/phase_noise_by_source.png
    :width: 90%
 
-   Phase noise by source at ss, the worst corner, an estimate. Model noise budget of the run noise_model_ss. The quantization line is the worst fraction of the noiseless event-driven loop.
+   Phase noise by source at ss, the worst corner, an estimate. Model noise budget of the model bench at ss in the clean-clone CI run of commit dddab35. The quantization line is the worst fraction of the noiseless event-driven loop.
 
 .. figure:: plots/spur_spectrum.png
    :width: 90%
 
-   Output spectrum at the worst fraction of the spur list at tt, 29 + 8 LSB with the supply moved 5% after calibration, over the 32768-cycle window that the model bench judges. Model (event-driven loop with the RTL of commit a4d7ed0), tt fit of the model bench run noise_model_tt. The worst tone, −40.41 dBc at 12.21 kHz, repeats that run's figure.
+   Output spectrum at the worst fraction of the spur list at tt, 29 + 8 LSB with the supply moved 5% after calibration, over the 32768-cycle window that the model bench judges. Model (event-driven loop with the RTL of commit dddab35), tt fit of the model bench in the clean-clone CI run of commit dddab35. The worst tone, −41.07 dBc at 12.21 kHz, repeats that run's figure.
+
+.. figure:: plots/eurilo_dtc_layout.png
+   :width: 90%
+
+   DTC layout, 96.5 × 79.0 µm: the switch bank on the left with one row for each bit, the MIM array on the right with one bit to a row, bit 6 in the middle, dummies round it and vss guards between the rows. Drawn by ``layout/eurilo_dtc.py`` and plotted by ``layout/plot_dtc.py`` with the klayout module (``make layout-plot``). DRC and LVS clean in the clean-clone CI run of commit dddab35.
 
 You redraw the first and third plots from the noise budget files of the three model bench runs, and the second and fourth from the tt run's folder with an event-driven model built from the same RTL:
 
 .. code-block:: text
 
-   python3 model/plots.py --budget build/signoff/noise_model_*/spec/model/*/noise_budget.json \
-       --fit build/signoff/noise_model_*/spec/model/*/model_fit.json --source "RUN"
-   python3 model/plots.py --model-run build/signoff/noise_model_tt/spec/model/tt \
+   python3 model/plots.py --budget build/signoff/eurilo/spec/model/*/noise_budget.json \
+       --fit build/signoff/eurilo/spec/model/*/model_fit.json --source "RUN"
+   python3 model/plots.py --model-run build/signoff/eurilo/spec/model/tt \
        --event build/event/eurilo_event --source "RUN"
 
 What was not run
 ----------------
 
-- No block was simulated from an extracted layout in the clean-clone CI run of commit 05884f8.
-- The frequency monitor, its prescaler and its registers are not built, so the monitor row and the prescaler row have no figure.
-- The logic has not been through the OpenROAD flow, so it has no slack, no routing figures and no power figure.
+- The loop, settle, model and dtc benches simulate the DTC's schematic, not its extracted netlist, and the spur row is judged with the schematic's INL. At tt the whole transistor loop ran once with the extracted DTC outside CI and held 22 cycles in lock.
+- The logic's OpenROAD flow is a make target outside CI and has not finished a run, so the logic has no routed slack, no routing figures and no power figure.
 - The downspread spread-spectrum profile is later work.
 - Random jitter is not given from any transient, because the transient runs have no device noise. The TDC, PFD, MMD and buffer are left out of the noise budget.
 

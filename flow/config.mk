@@ -8,9 +8,9 @@ export VERILOG_FILES      = $(sort $(wildcard $(DESIGN_DIR)/../rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -noabc
 
-# run.py passes a run-time copy of the SDC while mon_clk is missing
-export SDC_FILE    ?= $(DESIGN_DIR)/eurilo_logic.sdc
-export EURILO_SDC  = $(SDC_FILE)
+# The SDC under a second name, because SDC_FILE is unset after the tree
+export SDC_FILE   = $(DESIGN_DIR)/eurilo_logic.sdc
+export EURILO_SDC = $(SDC_FILE)
 
 # Slow and fast corners
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -26,7 +26,15 @@ export PLACE_DENSITY    = 0.60
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
 export SETUP_SLACK_MARGIN     = 0.05
-export HOLD_SLACK_MARGIN      = 0.1
+export HOLD_SLACK_MARGIN      = 0.2
 export TNS_END_PERCENT        = 100
+
+# Skip the second repair after global routing. It took 44 minutes of CPU
+# on setup paths that it can't close, and the hold margin above covers the
+# change from placement to routed parasitics.
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# Worst slack of each corner for run.py
+export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/final_report.tcl
 
 export NUM_CORES ?= 2

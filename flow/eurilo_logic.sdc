@@ -1,14 +1,17 @@
 # Eurilo logic constraints
 
 # Delay figures of the analog blocks, in ns, from their schematic benches.
-# The DTC delays the reference by 0.766 ns at code 0 at ff up to 1.597 +
-# 1.160 ns at code 127 at ss (DTC design and bench, Results), and in lock
-# the fb edge follows the DTC output within one DCO period. done rises 1.71
-# ns (ff) to 2.89 ns (ss) after the later of the two edges (PFD and TDC
-# bench, Results), widened to 1.5 to 3.0 ns for shorter conversions.
+# The DTC delays the reference by 0.766 ns at code 0 at ff and by 1.597 ns
+# at code 0 at ss, with 1.160 ns more at code 127 (DTC design and bench,
+# Results). In lock the codes span one DCO period (0.347 ns at 2.88 GHz),
+# so the fb edge follows the reference by 0.766 to 1.944 ns. done rises
+# 1.71 ns (ff) to 2.89 ns (ss) after the later of the DTC output and fb
+# (PFD and TDC bench, Results), widened to 1.5 to 3.0 ns for shorter
+# conversions.
 set reference_period 10.0
 set dtc_fast 0.766
-set dtc_slow [expr {1.597 + 1.160}]
+set dtc_slow [expr {1.597 + 0.347}]
+set dtc_longest [expr {1.597 + 1.160}]
 set done_fast 1.5
 set done_slow 3.0
 
@@ -17,23 +20,22 @@ create_clock -name ref_clk -period $reference_period [get_ports ref_clk]
 create_clock -name mon_clk -period [expr {32 / 3.12}] [get_ports mon_clk]
 
 # fb at the middle of the DTC delay. OpenSTA pairs the early and late
-# source latency of one clock on its own paths, which would cost 2 ns of
-# setup and hold inside the fb domain, so the spread is given as clock
-# uncertainty on the paths between fb and ref_clk instead.
+# source latency of one clock on its own paths, which would cost the whole
+# spread in setup and hold inside the fb domain, so the spread is given as
+# clock uncertainty on the paths between fb and ref_clk instead.
 set fb_latency [expr {($dtc_fast + $dtc_slow) / 2}]
 set fb_spread  [expr {($dtc_slow - $dtc_fast) / 2}]
 create_clock -name fb -period $reference_period [get_ports fb]
 set_clock_latency -source $fb_latency [get_clocks fb]
 set_clock_uncertainty -from [get_clocks fb] -to [get_clocks ref_clk] $fb_spread
 
-# done as fb shifted by the TDC's delay, so the fb reset release is taken on
-# the same conversion and the captured code is read at the next fb edge
+# done as fb shifted by the TDC's delay, so the captured code is read at the
+# next fb edge
 set done_offset [expr {($done_fast + $done_slow) / 2}]
 set done_spread [expr {($done_slow - $done_fast) / 2}]
 create_clock -name done -period $reference_period \
     -waveform [list $done_offset [expr {$done_offset + $reference_period / 2}]] [get_ports done]
 set_clock_latency -source $fb_latency [get_clocks done]
-set_clock_uncertainty -from [get_clocks fb] -to [get_clocks done] $done_spread
 set_clock_uncertainty -from [get_clocks done] -to [get_clocks fb] $done_spread
 
 # Derate both corners
@@ -50,6 +52,12 @@ set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
 # stays timed. Every path from fb to a rising edge crosses as above.
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks fb] -rise_to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks fb] -rise_to [get_clocks ref_clk]
+
+# The only path from fb to done is the fb reset of the TDC registers. It is
+# released once, before the loop runs, and the deeper fb tree can put the
+# release after the next done edge, which at most drops the first conversion.
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks done]
+set_false_path -hold -from [get_clocks fb] -to [get_clocks done]
 
 # The prescaler clock is asynchronous, and its count crosses by handshake
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks mon_clk]
@@ -74,9 +82,9 @@ set_input_delay -clock ref_clk -max 2.0 $register_inputs
 set_input_delay -clock ref_clk -min 0.0 $register_inputs
 
 # DTC code. It must settle 1 ns before the next rising reference edge, and
-# must not move until the slowest DTC delay has passed after it.
+# must not move until the edge has left the DTC, even at code 127.
 set_output_delay -clock ref_clk -max 1.0 [get_ports {code[*]}]
-set_output_delay -clock ref_clk -min [expr {-$dtc_slow}] [get_ports {code[*]}]
+set_output_delay -clock ref_clk -min [expr {-$dtc_longest}] [get_ports {code[*]}]
 
 # Divider ratio and fine code, read late in the fb cycle
 set fb_outputs [get_ports {p[*] fine[*]}]

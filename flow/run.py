@@ -71,38 +71,49 @@ def one_number(pattern, text, where):
 # Reports
 
 def route_violations(reports, logs):
-    # The router's last DRC report lists one block per violation. It is
-    # left empty when the route is clean.
+    # The router's last DRC report lists one block per violation and is
+    # empty when the route is clean
     drc = read(reports / "5_route_drc.rpt")
     drc_count = len(re.findall(r"^\s*violation type:", drc, re.M))
-    summary = read(logs / "5_2_route.log")
-    counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)", summary, re.M)
+    route_log = read(logs / "5_2_route.log")
+    counts = re.findall(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)", route_log, re.M)
     if not counts:
-        raise FlowError("5_2_route.log has no final violation count")
+        raise FlowError("5_2_route.log has no violation count")
     if int(counts[-1]) != drc_count:
-        raise FlowError(f"router counts {counts[-1]} violations, its report lists {drc_count}")
+        raise FlowError(f"the router counts {counts[-1]} violations, its report lists {drc_count}")
 
-    antenna = read(reports / "drt_antennas.log")
-    nets = one_number(r"^\[INFO ANT-0002\] Found (\d+) net violations", antenna, "drt_antennas.log")
-    return drc_count, int(nets)
+    # The last antenna check follows the antenna repair
+    read(reports / "drt_antennas.log")
+    nets = re.findall(r"^\[INFO ANT-0002\] Found (\d+) net violations", route_log, re.M)
+    if not nets:
+        raise FlowError("5_2_route.log has no antenna check")
+    return drc_count, int(nets[-1])
 
 
 def worst_slacks(reports):
-    text = read(reports / "6_finish.rpt")
+    # Written by final_report.tcl after the final extraction
+    text = read(reports / "6_corner_slack.rpt")
     setup = {}
     hold = {}
     for corner in CORNERS:
-        setup[corner] = one_number(rf"^{corner} setup worst slack (\S+)$", text, "6_finish.rpt")
-        hold[corner] = one_number(rf"^{corner} hold worst slack (\S+)$", text, "6_finish.rpt")
+        setup[corner] = one_number(rf"^{corner} setup worst slack (-?[\d.]+)$", text, "6_corner_slack.rpt")
+        hold[corner] = one_number(rf"^{corner} hold worst slack (-?[\d.]+)$", text, "6_corner_slack.rpt")
+    for value in list(setup.values()) + list(hold.values()):
+        if abs(value) > 100:
+            raise FlowError(f"6_corner_slack.rpt: slack {value} ns, so no path was timed")
     return setup, hold
 
 
 def power_mw(reports):
     text = read(reports / "6_finish.rpt")
-    section = text.split(f"Corner: {POWER_CORNER}\n", 1)
-    if len(section) != 2:
+    parts = re.split(r"^finish report_power$", text, flags=re.M)
+    if len(parts) != 2:
+        raise FlowError("6_finish.rpt has no power section")
+    corners = re.split(r"^Corner: (\w+)$", parts[1], flags=re.M)
+    tables = dict(zip(corners[1::2], corners[2::2]))
+    if POWER_CORNER not in tables:
         raise FlowError(f"6_finish.rpt has no power report at {POWER_CORNER}")
-    total = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", section[1], re.M)
+    total = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", tables[POWER_CORNER], re.M)
     if not total:
         raise FlowError(f"6_finish.rpt: no total power at {POWER_CORNER}")
     return float(total[1]) * 1e3

@@ -4,28 +4,13 @@ import json
 import math
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-EVENT_DIR = ROOT / "model" / "event"
 FIT = ROOT / "model" / "fits" / "tt.json"
-SOURCES = ["probe.cpp", "loop.cpp", "blocks.cpp", "case_file.cpp"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-
-@pytest.fixture(scope="module")
-def probe(tmp_path_factory):
-    compiler = shutil.which("g++")
-    if compiler is None:
-        pytest.fail("g++ is needed to build the block model probe")
-    binary = tmp_path_factory.mktemp("probe") / "eurilo_probe"
-    print(f"building {binary.name}")
-    subprocess.run([compiler, "-O2", "-std=c++17", "-o", str(binary)]
-                   + [str(EVENT_DIR / name) for name in SOURCES], check=True)
-    return binary
 
 
 def run_probe(binary, *arguments, fit=FIT):

@@ -3,16 +3,13 @@
 import importlib.util
 import pathlib
 import re
-import shutil
 import subprocess
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-EVENT_DIR = ROOT / "model" / "event"
 FIT = ROOT / "model" / "fits" / "tt.json"
-SOURCES = ["probe.cpp", "loop.cpp", "blocks.cpp", "case_file.cpp"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -28,18 +25,6 @@ model_bench = load("model_bench", ROOT / "benches" / "model_bench.py")
 
 
 # Prescaler model
-
-@pytest.fixture(scope="module")
-def probe(tmp_path_factory):
-    compiler = shutil.which("g++")
-    if compiler is None:
-        pytest.fail("g++ is needed to build the block model probe")
-    binary = tmp_path_factory.mktemp("probe") / "eurilo_probe"
-    print(f"building {binary.name}")
-    subprocess.run([compiler, "-O2", "-std=c++17", "-o", str(binary)]
-                   + [str(EVENT_DIR / name) for name in SOURCES], check=True)
-    return binary
-
 
 def prescaler(binary, *arguments):
     result = subprocess.run([str(binary), str(FIT), "prescaler", *arguments], capture_output=True, text=True)

@@ -120,27 +120,27 @@ The model bench (`signoff sim signoff/eurilo.toml model --corner CORNER`) measur
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Bandwidth, worst fraction (MHz), estimate | 1.3 to 3.0 | 2.95 (29.000) | 2.90 (30 − 3 LSB) | 0.56 (29.5) | model, bench model |
-| Bandwidth at 29.000, 30.000, 29 + 1 LSB, 29 + 8 LSB, 30 − 3 LSB, 29.5 (MHz), estimate | | 2.95, 1.91, 2.77, 1.40, 2.87, 2.68 | 2.14, 2.81, 2.44, 2.45, 2.90, 2.77 | 2.58, 0.63, 2.27, 2.04, 1.21, 0.56 | model, bench model |
-| Cold start to lock, calibration left out, worst (µs) | ≤ 20 | 8.23 | 8.15 | 8.55 | model, bench model |
-| Worst fractional spur (dBc) | ≤ −40 | −40.41 | −42.04 | −36.55 | model, bench model |
-| Spur at 29.001, NFRAC 13117, 29.37 (dBc) | ≤ −40 | −64.4, −60.9, −59.6 | −63.2, −54.2, −60.8 | −55.9, −65.1, −59.0 | model, bench model |
-| Integrated jitter 10 kHz to 50 MHz (ps), estimate | ≤ 2.0 (1.5 stretch) | 0.89 | 1.20 | 0.90 | model noise budget, bench model |
-| Parts: DCO, reference, DTC ramp, quantization (ps), estimate | | 0.05, 0.14, 0.24, 0.84 | 0.05, 0.15, 0.45, 1.10 | 0.05, 0.14, 0.14, 0.87 | model noise budget, bench model |
+| Bandwidth, worst fraction (MHz), estimate | 1.3 to 3.0 | 3.01 (29.000) | 3.02 (29.000) | 0.55 (29.5) | model, bench model |
+| Bandwidth at 29.000, 30.000, 29 + 1 LSB, 29 + 8 LSB, 30 − 3 LSB, 29.5 (MHz), estimate | | 3.01, 2.00, 2.76, 1.40, 2.84, 2.45 | 3.02, 2.49, 2.40, 2.44, 2.88, 2.97 | 2.45, 0.64, 2.28, 2.05, 1.17, 0.55 | model, bench model |
+| Cold start to lock, calibration left out, worst (µs) | ≤ 20 | 8.23 | 8.15 | 8.56 | model, bench model |
+| Worst fractional spur (dBc) | ≤ −40 | −41.07 | −42.11 | −36.62 | model, bench model |
+| Spur at 29.001, NFRAC 13117, 29.37 (dBc) | ≤ −40 | −63.3, −61.9, −60.1 | −63.5, −54.3, −62.8 | −55.4, −64.2, −59.8 | model, bench model |
+| Integrated jitter 10 kHz to 50 MHz (ps), estimate | ≤ 2.0 (1.5 stretch) | 0.88 | 1.21 | 0.90 | model noise budget, bench model |
+| Parts: DCO, reference, DTC ramp, quantization (ps), estimate | | 0.05, 0.14, 0.24, 0.83 | 0.05, 0.15, 0.45, 1.12 | 0.05, 0.14, 0.14, 0.88 | model noise budget, bench model |
 | Free-running DCO phase noise at 1 MHz (dBc/Hz), estimate | ≤ −112 (plan) | −124.9 | −123.4 | −124.5 | schematic sensitivity and .noise, bench model |
-| CPU (s), of which ngspice | ≤ 600 (plan) | 626, 392 | 601, 397 | 674, 424 | bench model |
+| CPU (s), of which ngspice | ≤ 600 (plan) | 569, 385 | 550, 366 | 582, 407 | bench model |
 
-The figures come from `signoff sim signoff/eurilo.toml model --corner CORNER` at each corner on this release's RTL (LOCKSCALE 343); the CI run repeats them. Bandwidth is averaged over six seeds. In lock the TDC's input sits on whole DTC steps (5.5 ps at tt against an 8 ps TDC step), so half of the conversions fall within the reference jitter of the sign boundary and the TDC gain there is about three times its nominal value; with α and β from the closed form at the nominal gain the bandwidth read 6.2 to 8.7 MHz. The logic now multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock). That meets the row at tt and ss and keeps the cold start near 8 µs, because acquisition still runs at the nominal words. At ff the row misses at 29.5 and 30.000: the calibration scales α and β by the DTC's step, which falls to 0.61 of its tt value at ff while the TDC step falls only to 0.88. The worst spur meets −40 dBc at tt and ss; at ff the run at 29 + 8 LSB after the 5% supply move reads −36.55 dBc, because the calibrated word is still 1.49% off at the end of its window. Both rows are listed in `signoff/pending`.
+The figures come from the clean-clone CI run of commit dddab35, and `signoff sim signoff/eurilo.toml model --corner CORNER` on the same RTL read the same. Bandwidth is averaged over six seeds. In lock the TDC's input sits on whole DTC steps (5.5 ps at tt against an 8 ps TDC step), so half of the conversions fall within the reference jitter of the sign boundary and the TDC gain there is about three times its nominal value; with α and β from the closed form at the nominal gain the bandwidth read 6.2 to 8.7 MHz. The logic therefore multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock), and the cold start stays near 8 µs, because acquisition still runs at the nominal words. After calibration the logic also scales α and β by the calibrated DTC word against its reset value. The DTC step moves 1.7 times from tt to ss and 0.61 times to ff, while the TDC step moves 1.35 and 0.88 times, so at 29.000 the bandwidth reaches 3.01 MHz at tt and 3.02 MHz at ss, and at 29.5 and 30.000 it falls to 0.55 and 0.64 MHz at ff. The previous release's run read 2.14 MHz at ss and 29.000. The cause of that change is not isolated: the fits differ by under 0.04 ps of INL, and a single bandwidth case at ss run with the present and the previous calibration logic ends with the same lock cycle, α within 0.3% and the calibrated word within 0.14%. The worst spur meets −40 dBc at tt and ss. At ff the run at 29 + 8 LSB after the 5% supply move reads −36.62 dBc, because the calibrated word is still 1.50% off at the end of its window. Both rows are listed in `signoff/pending`.
 
 The jitter is an estimate, and its figures come from `signoff sim signoff/eurilo.toml model --corner CORNER` with the noise budget at each corner (`model/noise_budget.py`, note on the jitter noise budget). ngspice has no periodic noise analysis, so the DCO's phase noise is built from the impulse sensitivity of 40 charge kicks in one transient and from .noise at 16 bias points of its cycle. The DTC's ramp noise comes from .noise at its ramp node. The reference's 0.5 ps is the specification's budget line, not a simulation. Quantization comes from the noiseless event-driven loop at NFRAC 0 and every fraction of the spur list, and dominates at every corner. The TDC, PFD, MMD and buffer add no random noise in this budget. The budget adds about 1.5 minutes of CPU a corner, which takes the bench a little over its 10-minute plan (those runs shared the machine with a CI run, which also slowed the block fits). The plots in `doc/plots/` show the phase noise by source at ss, the worst corner, and the DCO tuning of each fit (`model/plots.py`).
 
 ### Logic
 
-The logic is described in `doc/logic.rst`. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 19 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, the reset gain word 50% off at the ss and ff fits, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, and cold starts one band off with the backstop active. It also runs the Icarus reset test of `benches/logic_reset.py`.
+The logic is described in `doc/logic.rst`. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 25 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| Logic bench cases missed (logic.failures) | 0 | 0 of 19 | model, bench logic |
+| Logic bench cases missed (logic.failures) | 0 | 0 of 25 | model, bench logic |
 | Outputs unknown after reset (logic.reset_unknowns) | 0 | 0 | Icarus, bench logic |
 | Cold start to lock at 28.8, 29.5 and 30.2, tt fit (µs) | | 13.3, 15.8, 12.8 | model, bench logic |
 | Calibrated word error at 29.5, 29.001, 29.999 and 30.0005, tt fit (%) | | −0.02, −0.36, −0.26, −0.28 | model, bench logic |
@@ -151,6 +151,21 @@ The logic is described in `doc/logic.rst`. The logic bench (`signoff sim signoff
 | Generic cells after Yosys synthesis (read_slang, no latches) | | 16176 | Yosys, by hand |
 
 The figures come from `signoff sim signoff/eurilo.toml logic` on this release's RTL. The fits of the logic bench are the schematic block figures of an earlier CI run, while the model bench fits its own at each corner.
+
+### Frequency monitor and prescaler
+
+The prescaler (`circuits/eurilo_prescaler.spice`) divides the buffer's clk_div by 32 in five TSPC divide-by-2 stages behind a NAND of clk and en, and with en low it holds its output low and draws almost nothing. Its bench (`benches/prescaler.sp`) drives it from the DCO's top band through the buffer and times 8 output periods against the clk_div period. The monitor logic counts the prescaler's output over 4096 reference cycles and hands the count to the register block (`doc/logic.rst`, Frequency monitor). The model bench reads the monitor in lock at 2.88, 2.95 and 3.02 GHz and prints the worst error against the DCO's mean frequency over the gate.
+
+| Figure | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Prescaler periods differing from 32 input periods, of 8 | 0 | 0 | 0 | 0 | schematic, bench prescaler |
+| Prescaler input frequency (GHz) | | 3.117 | 3.098 | 3.111 | schematic, bench prescaler |
+| Prescaler power, enabled (mW) | ≤ 1.5 (plan) | 0.391 | 0.358 | 0.419 | schematic, bench prescaler |
+| Prescaler clock pin (fF) | | 8.27 | 7.17 | 8.62 | schematic, bench prescaler |
+| Prescaler supply current, disabled (µA) | | 0.135 | 0.210 | 0.156 | schematic, bench prescaler |
+| Monitor error, worst of 2.88, 2.95 and 3.02 GHz (ppm) | ±1000 | +162.65 | +162.60 | +162.64 | model, bench model |
+
+The prescaler figures come from `signoff sim signoff/eurilo.toml prescaler --corner CORNER` and the monitor's from `signoff sim signoff/eurilo.toml model --corner CORNER`, both on this release's circuits and RTL. Every monitor reading is the whole count nearest to 128 times the ratio (3687, 3776 and 3866), so the error is the gating's rounding, at most ±2 counts. At both crossed corners the prescaler also divides by exactly 32 (`benches/prescaler_crossings.txt`).
 
 ### Crossed corners
 
@@ -170,6 +185,8 @@ The shortest bench of each block was also run at the crossings of the specificat
 | MMD | ff, 125 °C, 1.71 V | 0 ratio errors (the same) |
 | TDC | ss, −40 °C | largest code width 16.21 ps; within about 0.015 ps of zero no valid done comes out, and up to 0.1 ps a runt one (one run of the tdc bench, commit 284da72; listed in `signoff/pending`) |
 | TDC | ff, 125 °C, 1.71 V | largest code width 11.13 ps (the same) |
+| Prescaler | ss, −40 °C | 0 ratio errors at 3.253 GHz, 0.353 mW (`make prescaler-crossings`) |
+| Prescaler | ff, 125 °C, 1.71 V | 0 ratio errors at 3.040 GHz, 0.357 mW (the same) |
 
 The DCO's oscillation first died at ss and −40 °C in the lowest band, where the thresholds of a regular PMOS and NMOS pair nearly fill the 1.71 V supply. The PMOS pair is now low-threshold, and the dco bench checks that the swing of every band run is still growing or steady at its end, so a dying tank fails there.
 
@@ -199,7 +216,7 @@ Other targets are `make event` (the event-driven loop model and its probe), `mak
 | `flow/` | the logic's OpenROAD flow: script, configuration and constraints |
 | `model/` | loop and settle bench script, block fits, coefficient script, TDC gain in lock (`lock_gain.py` and its record), the jitter noise budget and phase-noise tool (`noise_budget.py`, `phase_noise.py`), plot generator (`plots.py`, plots in `doc/plots/`), sizing tables, co-simulation wrapper, behavioural blocks, the event-driven loop (`model/event/`) and its per-corner fits (`model/fits/`) |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `signoff/` | the project's configuration, the rows that lead its run, the DTC's drawn configuration, the locked limits and the pending list |
+| `signoff/` | the project's configuration, the DTC's drawn configuration, the locked limits and the pending list |
 | `doc/` | the datasheet and its results-table generator, the logic and flow descriptions, the design review table, the plots, and one note for each design failure met |
 
 ## Loop coefficients

@@ -80,7 +80,7 @@ The supply moves by 5 % towards the middle of the supply range (down at tt and f
 
 ## Circuit fault
 
-`tests/faults/dtc_bits_swapped.patch` gives the load capacitors of DTC bits 1 and 2 each other's unit count. The block fit then reads a DTC INL of 13.4 ps peak at tt instead of 0.75 ps. In a first hand run at tt the spurs moved from between -49.6 and -66.2 dBc to between -21.4 and -35.8 dBc, but the spur row already misses at ff and cannot judge a fault. The jitter row can: with the patch, `signoff sim signoff/eurilo.toml model --corner tt` on a patched copy read 8.66 ps against 0.88 ps without it (limit 2.0 ps), and at ff the bench stopped in the noise budget because the loop at 29 + 8 LSB had no response at 1.5 MHz. The fault is planted with `fails = "spec:jitter"`.
+A patch that gives the load capacitors of DTC bits 1 and 2 each other's unit count. The block fit then reads a DTC INL of 13.4 ps peak at tt instead of 0.75 ps. In a first hand run at tt the spurs moved from between -49.6 and -66.2 dBc to between -21.4 and -35.8 dBc, but the spur row already misses at ff and cannot judge a fault. The jitter row can: with the patch, `signoff sim signoff/eurilo.toml model --corner tt` on a patched copy read 8.66 ps against 0.88 ps without it (limit 2.0 ps), and at ff the bench stopped in the noise budget because the loop at 29 + 8 LSB had no response at 1.5 MHz. Planted with `fails = "spec:jitter"`, it was not caught in the clean-clone CI run of commit dddab35: the faulted model bench stopped in its noise budget at ss (the loop at 30.000 has no response at 8 MHz) and at ff, and signoff takes a row that gives no value at some corner as an error rather than a catch. It is not planted now, and the circuit fault that must move a model row is listed in `signoff/pending`.
 
 Two other slips were tried and not planted. Swapping the PFD outputs or two TDC arbiter outputs stops the block fit at its sign or thermometer checks, which is no catch. A 5 fF wire estimate in place of 0.5 fF on the TDC arbiter's start grant shifts every TDC threshold up by about 10 ps and raised the jitter at tt only from 0.88 to 1.58 ps.
 
