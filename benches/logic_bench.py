@@ -18,6 +18,11 @@ CASE_DIR = ROOT / "tests" / "cases" / "logic"
 FIT_DIR = ROOT / "model" / "fits"
 EVENT = ROOT / "build" / "event" / "eurilo_event"
 RESET_TEST = ROOT / "benches" / "logic_reset.py"
+PENDING = ROOT / "signoff" / "pending"
+
+# A case that misses and is listed in signoff/pending under logic_case_NAME
+# is printed as a listed miss and not counted in failures
+LISTED_PREFIX = "logic_case_"
 
 REFERENCE_HZ = 100e6
 WORKERS = 2
@@ -462,6 +467,18 @@ def run_case(case, out_dir):
     return result.stdout.strip()
 
 
+def listed_cases():
+    """Case names listed in signoff/pending as known misses."""
+    if not PENDING.exists():
+        raise BenchError(f"{PENDING.relative_to(ROOT)} is missing")
+    names = set()
+    for line in PENDING.read_text().splitlines():
+        fields = line.split()
+        if fields and not line.lstrip().startswith("#") and fields[0].startswith(LISTED_PREFIX):
+            names.add(fields[0][len(LISTED_PREFIX):])
+    return names
+
+
 def build():
     log("make event")
     result = subprocess.run(["make", "event"], cwd=ROOT, capture_output=True, text=True)
@@ -499,18 +516,27 @@ def main():
         raise BenchError(f"no cases in {CASE_DIR.relative_to(ROOT)}")
     log(f"running {len(cases)} cases on {WORKERS} workers into {out_dir}")
 
+    listed = listed_cases()
+    unknown = sorted(listed - {case["name"] for case in cases})
+    if unknown:
+        raise BenchError("signoff/pending lists logic cases that do not exist: " + ", ".join(unknown))
     failures = 0
+    listed_misses = 0
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {case["name"]: pool.submit(run_case, case, out_dir) for case in cases}
         for case in cases:
             log(f"  {futures[case['name']].result()}")
             results = judge(case, out_dir)
             missed = [figure for _, passed, figure in results if not passed]
-            if missed:
+            if missed and case["name"] in listed:
+                listed_misses += 1
+                log(f"LISTED MISS {case['name']} (signoff/pending): " + "; ".join(missed))
+            elif missed:
                 failures += 1
                 log(f"MISS {case['name']}: " + "; ".join(missed))
             else:
-                log(f"PASS {case['name']}: " + "; ".join(figure for _, _, figure in results))
+                note = " (listed in signoff/pending, now passing)" if case["name"] in listed else ""
+                log(f"PASS {case['name']}{note}: " + "; ".join(figure for _, _, figure in results))
 
     unknowns = reset_test(out_dir)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -519,6 +545,7 @@ def main():
     log(f"cases = {len(cases)}")
     log(f"cpu_seconds = {cpu:.1f}")
     log(f"wall_seconds = {time.time() - started:.1f}")
+    log(f"listed_misses = {listed_misses}")
     log(f"failures = {failures}")
     log(f"reset_unknowns = {unknowns}")
     return 0

@@ -27,7 +27,7 @@ First review
      - serious
      - Calibration starts after fine acquisition. Lock is declared on the mean code over 64 cycles, which does not depend on the gain word.
      - Model cold start from the reset word at ss and ff; logic bench case with the gain word 50% off.
-     - logic bench cases gain_off_ss and gain_off_ff run here and pass
+     - logic bench cases gain_off_ss and gain_off_ff run here and pass; with the extracted DTC the reset word is 2.1 times the right one at ss, acquisition at the band edges then ended in ACQFAIL, and the calibration now steps during acquisition (case cold_band_edge_ss_extracted, note on the extracted DTC in the loop)
    * - DR-3
      - The binary band search can end a whole coarse step from the target, and a sum of codes hides the band error.
      - serious
@@ -201,7 +201,7 @@ The first whole loop was simulated on transistors and its netlists, benches and 
      - serious
      - A high-pass shaped pseudo-random dither of one TDC step peak to peak on the DTC code at every fraction.
      - Row bandwidth at 29.000, 30.000, 1 to 8 LSB and a wideband fraction, with seeded reference jitter.
-     - dither built and tested (tb_dither); the bandwidth row at 29.000, 30.000, 1 and 8 LSB and 29.5 runs here with six seeds; with the lock scale it is met at tt and ss and misses at ff (signoff/pending)
+     - dither built and tested (tb_dither); the bandwidth row at 29.000, 30.000, 1 and 8 LSB and 29.5 runs here with six seeds; in the clean-clone CI run of commit dddab35 it reads 1.40 to 3.01 MHz at tt, 2.40 to 3.02 MHz at ss and 0.55 to 2.45 MHz at ff, so it misses at 29.000 at tt and ss and at 29.5 and 30.000 at ff (signoff/pending)
    * - RV-3
      - Locked at 29.999 at ss, a 5% supply move changes the DTC gain by 3% and in-lock calibration barely moves, because the loop follows the slow residue.
      - serious

@@ -121,6 +121,8 @@ Acquisition, calibration and lock
 
 Acquisition runs the proportional-integral filter at α and β (after any earlier scaling). Its progress is judged on windows of 128 conversions. A window makes progress when its saturated codes are fewer than in the window before, or none saturate. Four windows in a row without progress, or the fine code at 0 or 255 for 512 cycles, is a stall and restarts band search. A single window is not enough, because a pull-in from one band away at the fast corner saturates every conversion for over 256 cycles. A backstop of 2000 reference cycles counts in ACQUIRE and DETECT. It starts when band search ends and starts again when the loop returns to the wanted fraction after calibration. Calibration does not count against it.
 
+The calibration already takes fast steps of the gain word during acquisition (below), on every conversion whose residue moved, unless calibration is off. A word far from the right one leaves the cancelled residue wider than the TDC's range. With the extracted DTC at ss the reset word is 2.1 times the right one, and before this change more than half of the conversions saturated there whatever the pull-in did, so at the band-edge fractions no window made progress and band search restarted until ACQFAIL. During pull-in the sign of the error does not correlate with the residue, so the pull-in alone moves the word only by a random walk.
+
 The gain word is kept with 12 fractional bits inside the calibration and used with 8 (GAIN). Start-up calibration is a sign-LMS loop:
 
 .. code-block:: text
@@ -130,7 +132,9 @@ The gain word is kept with 12 fractional bits inside the calibration and used wi
 
 where the error is the TDC code read at this fb edge and the residue is the one that set the DTC code for that conversion, two fb edges earlier. A late fb edge at a high residue means the DTC delayed the reference too little, so the word grows. The word is updated only on cycles whose residue differs from the cycle before, so a constant residue never moves it.
 
-The step is CALSTEP/4096 DTC steps (1/16 step). Updates are counted in windows of 256. A window whose ups and downs differ by at most 16 has converged: the word becomes the mean word of that window, and that value is stored as the last converged word. After a shifted start-up (see Near an integer or one half) the word is instead the mean of the windows that follow the first converged one: one window when the word is above 56 steps, two above 40 and four below, because the word wanders more where a DTC step is a larger part of the period. Calibration then scales α and β by DTCGAIN/GAIN in Q2.10 (saturating at 3.999), because the DTC and TDC steps track over corners, and goes to DETECT.
+The step is CALSTEP/4096 DTC steps (1/16 step). After 12 updates in a row in one direction the step is four times that until the run breaks, because such a run means the word is far from its value; at the right word a run of 12 comes about once in 2000 updates. Updates are counted in windows of 256. A window whose ups and downs differ by at most 16 has converged: the word becomes the mean word of that window, and that value is stored as the last converged word. After a shifted start-up (see Near an integer or one half) the word is instead the mean of the window that follows the first converged one, because the first one's mean may still lag the approach. Two or four windows after it, as an earlier logic took where the word is small, made the cold start at ss with the extracted DTC take 21 to 26 µs in the event-driven model.
+
+Calibration then scales α and β once, a quarter of the way from one to DTCGAIN/GAIN: scale = (DTCGAIN/GAIN + 3)/4 in Q2.10, with the ratio saturating at 3.999. The loop gain follows the TDC step over the DCO's fine gain, which moves 1.14 and 0.85 times from tt to ss and ff in the model bench's fits, while the extracted DTC's step moves 1.84 and 0.56 times, about the fourth power of that. The full ratio, which an earlier logic used, took the bandwidth to 4.45 MHz at ss with the extracted DTC. Calibration then goes to DETECT.
 
 In lock the calibration correlates a rebuilt phase error with the residue, after a wait of 1024 cycles in which the averages below settle. The rebuilt error is the TDC code plus the phase that the loop has absorbed, which is the running sum of the fine code's deviation from its mean times FINEGAIN (the phase in half TDC steps that one fine code moves the fb edge in one reference cycle). Near an integer the loop follows the slow residue, so the TDC alone sees almost none of the gain error. The sum leaks with a 512-cycle time constant, the mean is a 4096-cycle average that starts from the loop filter's integrator, and a 128-cycle average is taken off the rebuilt error. The update is linear in both factors:
 
@@ -149,7 +153,7 @@ Lock is declared after 64 conversions in a row with no saturated code (count 16)
 Near an integer or one half
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When NFRAC is within 1/16 of an integer (below 4096 or above 61440) or of one half (above 28672 and below 36864), start-up calibration runs 1/16 further away from it (NFRAC + 4096 or NFRAC − 4096). Near an integer the residue moves quickly there, and near one half it takes many values instead of two. Calibration waits for 128 conversions in a row free of saturation after the switch (at most 2048 cycles), calibrates, multiplies the word by the ratio of the two DCO periods, N_cal/N_wanted, and returns to the wanted fraction before DETECT. STATUS bit 7 (CALSHIFT) shows that this happened. While it waits, every saturated conversion already takes a fast step of the word, because a word about twice the right one keeps the TDC saturated at the shifted fraction and the quiet conversions would never come. This is the case at ss with the extracted DTC, whose step (11.5 ps) puts the right word near 30 steps against the reset word of 62.
+When NFRAC is within 1/16 of an integer (below 4096 or above 61440) or of one half (above 28672 and below 36864), start-up calibration runs 1/16 further away from it (NFRAC + 4096 or NFRAC − 4096). Near an integer the residue moves quickly there, and near one half it takes many values instead of two. Calibration waits for 128 conversions in a row free of saturation after the switch (at most 2048 cycles), calibrates, multiplies the word by the ratio of the two DCO periods, N_cal/N_wanted, and returns to the wanted fraction before DETECT. STATUS bit 7 (CALSHIFT) shows that this happened. While it waits, every conversion whose residue moved already takes a fast step of the word, because a word about twice the right one keeps the TDC saturated at the shifted fraction and the quiet conversions would never come. This is the case at ss with the extracted DTC, whose step (11.5 ps) puts the right word near 30 steps against the reset word of 62. The loop centres the error, so only a few of those conversions saturate, and steps on the saturated ones alone, as an earlier logic took, moved such a word by about one step in 200 cycles.
 
 Loss of lock
 ~~~~~~~~~~~~
@@ -494,7 +498,7 @@ You run the testbenches with ``python3 -m pytest -v tests/test_rtl.py``. Each te
    * - tb_code_monitor
      - lock exactly at the 64th code, restart on a saturated code, the ±1 step mean limit from both sides, four saturated codes and not three, alarm hold time, rail at 0 and 255, acquisition end after 32 codes, the progress rule, the 512-cycle rail stall
    * - tb_calibration
-     - the word stays at DTCGAIN in band search, fast steps of CALSTEP/4096, convergence from 62 to 50 within 1.5%, the α-β scale against a divided answer, no update in the first 1000 cycles of lock, steps in lock of at most 1/128 step, tracking within 0.5%, no update once a still residue's mean has caught up, restore of the last converged word and of DTCGAIN at either end, the shift near an integer and near one half both ways, at least 512 updates before the ratio after a shift, the period ratio against an exact answer at both, the word held at exactly one half and tracked once the DCO has moved 9 codes, failure when the shifted loop never settles, calibration off
+     - the word stays at DTCGAIN in band search, fast steps during acquisition and none there with calibration off, fast steps of CALSTEP/4096 and four times that in a long run one way, convergence from 62 to 50 within 1.5%, the α-β scale against a divided answer, no update in the first 1000 cycles of lock, steps in lock of at most 1/128 step, tracking within 0.5%, no update once a still residue's mean has caught up, restore of the last converged word and of DTCGAIN at either end, the shift near an integer and near one half both ways, at least 512 updates before the ratio after a shift, the period ratio against an exact answer at both, the word held at exactly one half and tracked once the DCO has moved 9 codes, failure when the shifted loop never settles, calibration off
    * - tb_handshake
      - never a mixed word and no word twice with the destination near, slower and faster than the source, bounded latency, a stopped destination, the held word never changing with a request open
    * - tb_divider, tb_dither, tb_registers

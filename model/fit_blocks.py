@@ -920,7 +920,9 @@ def fit_tdc(measurements):
     return tdc, timing["rearm_s"], found["arbiter"]
 
 
-SOURCE = ("measured at %s by model/fit_blocks.py on the schematic cells. The band table is a tank "
+SOURCE = ("measured at %s by model/fit_blocks.py on the cells that signoff simulates (schematics, and "
+          "the DTC's netlist extracted from its layout where signoff/eurilo.toml names it). The band "
+          "table is a tank "
           "fit (1/f^2 quadratic in the switched load, a coarse load linear in the code plus a part "
           "for each set bit, a fine gain that follows the band) to seven settled codes of one DCO "
           "run, checked on band 12 at fine 0 and 255. Settling times are to 50 kHz after the full "

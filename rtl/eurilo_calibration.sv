@@ -38,6 +38,7 @@ module eurilo_calibration (
     localparam int                 FAST_WINDOWS   = 32;
     localparam int                 SHIFT_CODES    = 128;
     localparam int                 SHIFT_TIMEOUT  = 2048;
+    localparam int                 GEAR_RUN       = 12;
     localparam logic [11:0]        SCALE_ONE      = 12'd1024;
     localparam logic signed [20:0] SETTLED_MOVE   = 21'sd256;
     localparam logic signed [21:0] HALF_DRIFT     = 22'sd65536;
@@ -63,6 +64,10 @@ module eurilo_calibration (
     logic               shift_up;
     logic [15:0]        frac_shifted;
     logic               saturated;
+    logic               acquiring;
+    logic [3:0]         run_length;
+    logic               run_up;
+    logic               geared;
 
     // Residue aligned with the conversion read at this edge
     logic [15:0]        residue_delay1;
@@ -90,12 +95,6 @@ module eurilo_calibration (
 
     // Average after a shifted start-up
     logic               averaging;
-    logic [1:0]         average_length;
-    logic [1:0]         average_length_next;
-    logic [2:0]         average_left;
-    logic [29:0]        average_sum;
-    logic [29:0]        average_total;
-    logic [19:0]        average_mean;
 
     // Phase absorbed by the loop in lock
     logic [23:0]        fine_mean;
@@ -231,11 +230,19 @@ module eurilo_calibration (
             nfrac_used <= shifting ? shifted_value : nfrac;
     end
 
+    // Acquisition: the loop is closed but calibration has not started yet.
+    // Fast steps are taken here too, because a word far from the right one
+    // leaves the cancelled residue wider than the TDC's range, and the
+    // saturated conversions would then never fall as pull-in progresses.
+    // The sign of an error is uncorrelated with the residue during pull-in,
+    // so the pull-in itself moves the word only by a random walk.
+    assign acquiring = !hold && !calibrate && enable;
+
     // Sign-LMS step: a late fb at a high residue means too little delay
     always_comb begin
         update = 1'b0;
         up     = 1'b0;
-        if (state == FAST || (state == SHIFT && saturated)) begin
+        if (state == FAST || state == SHIFT || acquiring) begin
             update = valid && moved;
             up     = (error > 0) == residue_high;
         end else if (state == TRACK) begin
@@ -243,7 +250,11 @@ module eurilo_calibration (
         end
     end
 
-    assign step_used    = {4'd0, step};
+    // A long run of updates in one direction means the word is far from its
+    // value, so the step grows four times until the run breaks. At the right
+    // word a run of 12 comes about once in 2000 updates.
+    assign geared       = run_length == 4'(GEAR_RUN);
+    assign step_used    = geared ? {2'd0, step, 2'd0} : {4'd0, step};
     assign word_next    = state == TRACK ? track_sum[31:12]
                         : up             ? word + step_used
                         :                  word - step_used;
@@ -257,14 +268,10 @@ module eurilo_calibration (
     assign window_mean   = word_sum_next[27:8];
 
     // After a shifted start-up nothing refines the word in lock at exactly
-    // one half or a few LSB from an integer, so the windows after the first
-    // converged one are averaged too. The wander grows as the word falls, so
-    // 1, 2 or 4 windows are taken above 56, above 40 and below.
-    assign average_length_next = word >= 20'd56 << 12 ? 2'd0
-                               : word >= 20'd40 << 12 ? 2'd1
-                               :                        2'd2;
-    assign average_total       = average_sum + {2'd0, word_sum_next};
-    assign average_mean        = 20'(average_total >> (5'd8 + {3'd0, average_length}));
+    // one half or a few LSB from an integer, so the word is the mean of the
+    // window after the first converged one, whose own mean may still lag
+    // the approach. (Up to four windows after it made the cold start at ss
+    // take over 20 us.)
 
     // Distance the word has moved over a tracking window
     assign window_move = $signed({1'b0, word_next}) - $signed({1'b0, window_start});
@@ -289,6 +296,19 @@ module eurilo_calibration (
             track_error      <= error_sample;
             track_deviation  <= regressor_sample;
             track_product    <= 21'(track_error) * 21'(track_deviation);
+        end
+    end
+
+    // Length of the present run of updates in one direction, outside tracking
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            run_length <= '0;
+            run_up     <= 1'b0;
+        end else if (fresh || hold || state == TRACK) begin
+            run_length <= '0;
+        end else if (update) begin
+            run_up     <= up;
+            run_length <= up != run_up ? 4'd0 : geared ? run_length : run_length + 1'b1;
         end
     end
 
@@ -337,9 +357,6 @@ module eurilo_calibration (
             wait_count     <= '0;
             quiet_count    <= '0;
             averaging      <= 1'b0;
-            average_length <= '0;
-            average_left   <= '0;
-            average_sum    <= '0;
             fine_mean      <= {8'd128, 16'd0};
             absorbed       <= '0;
             rebuilt_mean   <= '0;
@@ -363,6 +380,8 @@ module eurilo_calibration (
             done     <= 1'b0;
             if (hold)
                 word <= start_word;
+            else if (update && !at_end)
+                word <= word_next;
         end else begin
             case (state)
 
@@ -391,11 +410,13 @@ module eurilo_calibration (
                     end
                 end
 
-                // Let the loop settle at the shifted fraction. A saturated
-                // conversion already takes a fast step here, because a word more
-                // than about 1.8 times off keeps the TDC saturated at the shifted
-                // fraction, and the loop would never count the quiet conversions
-                // that it waits for.
+                // Let the loop settle at the shifted fraction. Every conversion
+                // whose residue moved already takes a fast step here, because a
+                // word more than about 1.8 times off keeps the TDC saturated at
+                // the shifted fraction, and the loop would never count the quiet
+                // conversions that it waits for. The loop centres the error, so
+                // only a few conversions saturate, and steps on those alone
+                // moved such a word by about one step in 200 cycles.
                 SHIFT: begin
                     wait_count <= wait_count + 1'b1;
                     if (update)
@@ -424,19 +445,12 @@ module eurilo_calibration (
                             word_sum     <= '0;
                             window_count <= window_count + 1'b1;
                             if (averaging) begin
-                                average_sum  <= average_total;
-                                average_left <= average_left - 1'b1;
-                                if (average_left == 3'd1) begin
-                                    word         <= average_mean;
-                                    memory       <= average_mean;
-                                    memory_valid <= 1'b1;
-                                    state        <= RATIO;
-                                end
+                                word         <= window_mean;
+                                memory       <= window_mean;
+                                memory_valid <= 1'b1;
+                                state        <= RATIO;
                             end else if (quiet_window && shifted) begin
                                 averaging      <= 1'b1;
-                                average_length <= average_length_next;
-                                average_left   <= 3'd1 << average_length_next;
-                                average_sum    <= '0;
                             end else if (quiet_window) begin
                                 word         <= window_mean;
                                 memory       <= window_mean;

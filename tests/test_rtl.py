@@ -67,7 +67,7 @@ BENCHES = {
     ),
     "tb_calibration": (
         ["eurilo_calibration.sv", "eurilo_divider.sv"],
-        ["hold_uses_reset_word", "fast_step_size", "fast_converges", "scale_ratio", "track_waits",
+        ["hold_uses_reset_word", "acquisition_calibration_off", "acquisition_steps", "fast_step_size", "fast_converges", "scale_ratio", "track_waits",
          "track_step_bounded", "track_follows", "no_update_still_residue", "track_fail_restores",
          "startup_fail_restores_reset", "startup_fail_low", "shift_in", "ratio_scaled", "shift_returned",
          "shift_down", "shift_timeout_fails", "shift_half_up", "shift_averages", "ratio_scaled_half",

@@ -75,6 +75,8 @@ module tb_calibration;
     int          wrong_steps = 0;
     int          expected_step = 0;
     int          largest_step = 0;
+    int          geared_steps = 0;
+    logic        geared_before;
     logic [19:0] word_before;
 
     function automatic real noise();
@@ -90,13 +92,18 @@ module tb_calibration;
               :                   (value > 0.0 ? 7'sd1 : -7'sd1);
         valid = 1'b1;
         word_before = dut.word;
+        geared_before = dut.geared;
         #1 clk = 1'b1;
         #1 clk = 1'b0;
         if (dut.word != word_before) begin
             updates++;
-            if (expected_step != 0 && dut.word - word_before != 20'(expected_step)
-                && word_before - dut.word != 20'(expected_step))
+            // A geared step (after a run of 12 in one direction) is four times
+            // the fast step
+            if (expected_step != 0 && dut.word - word_before != 20'(geared_before ? 4 * expected_step : expected_step)
+                && word_before - dut.word != 20'(geared_before ? 4 * expected_step : expected_step))
                 wrong_steps++;
+            if (geared_before)
+                geared_steps++;
             if (int'(dut.word) - int'(word_before) > largest_step)
                 largest_step = int'(dut.word) - int'(word_before);
             if (int'(word_before) - int'(dut.word) > largest_step)
@@ -150,16 +157,41 @@ module tb_calibration;
         // Band search uses the reset word
         check("hold_uses_reset_word", gain == 16'h3E00, $sformatf("gain %h", gain));
 
-        // Fast steps of CALSTEP on every update, from 62 down to 50
-        $display("INFO start-up calibration");
+        // Acquisition (loop closed, calibration not started): fast steps
+        // already, toward the right word
+        $display("INFO acquisition");
         nfrac = 16'h5E35;
         true_word = 50.0;
+        hold = 1'b0;
+        calibrate = 1'b0;
+        enable = 1'b0;
+        updates = 0;
+        cycles(50);
+        check("acquisition_calibration_off", updates == 0 && dut.word == {16'h3E00, 4'd0},
+              $sformatf("%0d updates with calibration off", updates));
+        enable = 1'b1;
+        expected_step = 256;
+        cycles(50);
+        got = real'(dut.word) / 4096.0;
+        check("acquisition_steps", wrong_steps == 0 && updates > 40 && got < 62.0 && dut.state == dut.IDLE,
+              $sformatf("%0d updates, %0d of a wrong size, word %0.3f", updates, wrong_steps, got));
+        expected_step = 0;
+
+        // Fast steps of CALSTEP on every update, four times that in a long
+        // run one way, from 62 down to 50
+        $display("INFO start-up calibration");
+        true_word = 50.0;
+        hold = 1'b1;
+        cycles(3);
         start_calibration();
         expected_step = 256;
         updates = 0;
+        wrong_steps = 0;
+        geared_steps = 0;
         cycles(100);
-        check("fast_step_size", wrong_steps == 0 && updates > 80,
-              $sformatf("%0d updates, %0d not of 256/4096 steps", updates, wrong_steps));
+        check("fast_step_size", wrong_steps == 0 && updates > 80 && geared_steps > 0,
+              $sformatf("%0d updates, %0d geared, %0d not of 256/4096 steps or four times that",
+                        updates, geared_steps, wrong_steps));
         wait_done(6000);
         expected_step = 0;
         got = real'(gain) / 256.0;
