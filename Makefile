@@ -104,11 +104,14 @@ signoff: setup cosim osdi layout
 		test $$main -eq 0 && test $$drawn -eq 0
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending
 
-# DTC layout and the schematic that LVS compares it with, written to
-# build/layout (never committed)
+# DTC layout and its extracted netlist, merged for simulation, written to
+# build/layout (never committed). signoff extract runs Magic and the match
+# against the schematic; the benches of signoff/eurilo.toml simulate the
+# merged copy, signoff/eurilo_dtc.toml Magic's own netlist.
 layout: setup
 	$(PYTHON) layout/eurilo_dtc.py
-	grep -v '^cw' circuits/eurilo_dtc.spice > $(BUILD)/layout/eurilo_dtc.spice
+	signoff extract signoff/eurilo_dtc.toml eurilo_dtc
+	$(PYTHON) layout/merge_extracted.py
 
 # Layout plot, with the klayout module of $$PYTHON_EXE
 layout-plot: layout

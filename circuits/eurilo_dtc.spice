@@ -7,22 +7,22 @@ xinn in_n in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xinp in_n in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlaunchn launch in_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 xlaunchp launch in_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
-cwlaunch launch vss 3f ; wire estimate
 
 * Drive the ramp
-* 1.74 um sets the ramp current: full scale 427 ps at ff, 698 ps at tt with the wire estimates, 446 and
-* 795 ps extracted (first cut from
-* inverter_slope.csv, Wn 1.68 um, 1.15 ps/fF at tt over 20 to 200 fF)
-xrampn ramp launch vss vss sky130_fd_pr__nfet_01v8 w=1.74 l=0.15 ad=0.5046 as=0.5046 pd=4.06 ps=4.06
+* 1.74 um sets the ramp current: full scale 427 ps at ff, 698 ps at tt with the wire estimates that
+* stood in before the layout was drawn (first cut from inverter_slope.csv, Wn 1.68 um, 1.15 ps/fF at
+* tt over 20 to 200 fF). It is two fingers of
+* 0.87 um, as drawn: four of 0.435 um drew 20% less current at ss than one of 1.74 um (narrow-width
+* effect, 11% at tt, 3% at ff), and the extracted step at ss grew to 11.5 ps; two of 0.87 um lose 7%.
+xrampn ramp launch vss vss sky130_fd_pr__nfet_01v8 w=0.87 l=0.15 ad=0.2523 as=0.2523 pd=2.32 ps=2.32 mult=2 m=2
 * 16 um brings ramp back to vdd within the 5 ns low phase at ss with every bit selected. With 8 um
 * the top codes started short of vdd and the peak INL at ss was 8.9 ps.
-xrampp ramp launch vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-cwramp ramp vss 20f ; wire estimate across the array
+xrampp ramp launch vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 
 * Add fixed load, 64 units
 * The fixed load narrows the range of ramp slopes that the restoring stage sees and so halves its
 * slope-dependent bow (peak INL at tt 0.60 ps with it, 1.12 ps without).
-* Its bottom plate sits on vss, so it needs no bottom-plate estimate.
+* Its bottom plate sits on vss, so its bottom-plate parasitic stays off the ramp.
 xcapfix ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=64 m=64
 
 * Switch the load
@@ -47,9 +47,6 @@ xseln6p sel_n6 sel6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xground6 plate6 sel6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=64 m=64
 xtie6 plate6 sel_n6 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=64 m=64
 xcap6 plate6 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=64 m=64
-cwbottom6 ramp vss 52.48f ; bottom plate, 15% of the MIM
-cwplate6 plate6 vss 6.4f ; wire estimate
-cwsel6 sel6 vss 19.2f ; wire estimate
 
 * Select bit 5, 32 units
 xcode5n code_n5 code5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -61,9 +58,6 @@ xseln5p sel_n5 sel5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xground5 plate5 sel5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=32 m=32
 xtie5 plate5 sel_n5 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32
 xcap5 plate5 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=32 m=32
-cwbottom5 ramp vss 26.24f ; bottom plate, 15% of the MIM
-cwplate5 plate5 vss 3.2f ; wire estimate
-cwsel5 sel5 vss 9.6f ; wire estimate
 
 * Select bit 4, 16 units
 xcode4n code_n4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -75,9 +69,6 @@ xseln4p sel_n4 sel4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xground4 plate4 sel4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=16 m=16
 xtie4 plate4 sel_n4 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
 xcap4 plate4 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=16 m=16
-cwbottom4 ramp vss 13.12f ; bottom plate, 15% of the MIM
-cwplate4 plate4 vss 1.6f ; wire estimate
-cwsel4 sel4 vss 4.8f ; wire estimate
 
 * Select bit 3, 8 units
 xcode3n code_n3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -89,9 +80,6 @@ xseln3p sel_n3 sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xground3 plate3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=8 m=8
 xtie3 plate3 sel_n3 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
 xcap3 plate3 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=8 m=8
-cwbottom3 ramp vss 6.56f ; bottom plate, 15% of the MIM
-cwplate3 plate3 vss 0.8f ; wire estimate
-cwsel3 sel3 vss 2.4f ; wire estimate
 
 * Select bit 2, 4 units
 xcode2n code_n2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -103,9 +91,6 @@ xseln2p sel_n2 sel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xground2 plate2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=4 m=4
 xtie2 plate2 sel_n2 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
 xcap2 plate2 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=4 m=4
-cwbottom2 ramp vss 3.28f ; bottom plate, 15% of the MIM
-cwplate2 plate2 vss 0.4f ; wire estimate
-cwsel2 sel2 vss 1.2f ; wire estimate
 
 * Select bit 1, 2 units
 xcode1n code_n1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -117,9 +102,6 @@ xseln1p sel_n1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xground1 plate1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 mult=2 m=2
 xtie1 plate1 sel_n1 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
 xcap1 plate1 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=2 m=2
-cwbottom1 ramp vss 1.64f ; bottom plate, 15% of the MIM
-cwplate1 plate1 vss 0.2f ; wire estimate
-cwsel1 sel1 vss 0.6f ; wire estimate
 
 * Select bit 0, 1 unit
 xcode0n code_n0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -131,9 +113,6 @@ xseln0p sel_n0 sel0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 xground0 plate0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtie0 plate0 sel_n0 ramp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcap0 plate0 ramp sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1
-cwbottom0 ramp vss 0.82f ; bottom plate, 15% of the MIM
-cwplate0 plate0 vss 0.1f ; wire estimate
-cwsel0 sel0 vss 0.3f ; wire estimate
 
 * Restore the edge
 * A large first stage with a light load keeps its delay nearly independent of the ramp slope.
@@ -143,6 +122,5 @@ xedge_nn edge_n edge vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xedge_np edge_n edge vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xoutn out edge_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoutp out edge_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwedge edge vss 2f ; wire estimate
 
 .ends eurilo_dtc

@@ -243,9 +243,9 @@ Where the figures come from
 
 The Source column names the view and the testbench behind each row.
 
-- Schematic. The block benches (dco, dco_settle, dtc, tdc, mmd, buf) and the whole loop on transistors (bench loop) simulate the transistor netlists with junction areas and estimated wire loads. The settle bench keeps the DTC, PFD and TDC on transistors and runs the oscillator and dividers as one behavioural block fitted at its corner.
+- Schematic. The block benches (dco, dco_settle, tdc, mmd, buf, prescaler) and the whole loop on transistors (bench loop) simulate the transistor netlists with junction areas and estimated wire loads, but for the DTC (below). The settle bench keeps the DTC, PFD and TDC on transistors and runs the oscillator and dividers as one behavioural block fitted at its corner.
 - Model. Bandwidth, cold start, spurs and jitter come from the event-driven loop (the Verilated logic with real-number blocks), fitted at each corner to short transistor runs of the blocks. The logic bench closes the same loop around the logic with fixed fits, and the reset test runs the logic in Icarus.
-- Extracted layout. A block counts as extracted only where the run read its layout. The DTC is drawn (see the DTC layout figure), and its own configuration (``signoff/eurilo_dtc.toml``) judges its full scale on the extracted netlist at every corner and over five mismatch samples, after clean DRC and LVS. The other benches still simulate the DTC's schematic, because with the extracted DTC the model fails to acquire at ss (its step there is 11.5 ps against 9.1 ps, so the right gain word is 2.07 times below the reset word). That is listed in the pending list.
+- Extracted layout. A block counts as extracted only where the run read its layout. The DTC is drawn (see the DTC layout figure), and its own configuration (``signoff/eurilo_dtc.toml``) judges its full scale on Magic's extracted netlist at every corner and over five mismatch samples, after clean DRC and LVS. Every bench of ``signoff/eurilo.toml`` that uses the DTC (dtc, loop, settle, model) simulates that netlist with its parallel fingers and units merged (``layout/merge_extracted.py``), so those rows, the whole loop's and the model's included, are on the extracted DTC.
 
 Jitter and phase noise are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so they are built from simulated sensitivities, small-signal device noise and the noiseless event-driven loop. The bandwidth is measured on the model with a small sinusoidal phase modulation of the reference, not on transistors.
 
@@ -443,7 +443,7 @@ You redraw the first and third plots from the noise budget files of the three mo
 What was not run
 ----------------
 
-- The loop, settle, model and dtc benches simulate the DTC's schematic, not its extracted netlist, and the spur row is judged with the schematic's INL. At tt the whole transistor loop ran once with the extracted DTC outside CI and held 22 cycles in lock.
+- Only the DTC is drawn. The other blocks are simulated as schematics with estimated wire loads.
 - The logic's OpenROAD flow is a make target outside CI and has not finished a run, so the logic has no routed slack, no routing figures and no power figure.
 - The downspread spread-spectrum profile is later work.
 - Random jitter is not given from any transient, because the transient runs have no device noise. The TDC, PFD, MMD and buffer are left out of the noise budget.

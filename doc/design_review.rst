@@ -27,7 +27,7 @@ First review
      - serious
      - Calibration starts after fine acquisition. Lock is declared on the mean code over 64 cycles, which does not depend on the gain word.
      - Model cold start from the reset word at ss and ff; logic bench case with the gain word 50% off.
-     - logic bench cases gain_off_ss and gain_off_ff run here and pass; with the extracted DTC the reset word is 2.1 times the right one at ss, acquisition at the band edges then ended in ACQFAIL, and the calibration now steps during acquisition (case cold_band_edge_ss_extracted, note on the extracted DTC in the loop)
+     - logic bench cases gain_off_ss and gain_off_ff run here and pass; with the first drawn DTC the reset word was 2.1 times the right one at ss, acquisition at the band edges then ended in ACQFAIL, and the calibration now steps during acquisition (case cold_band_edge_ss_extracted, note on the extracted DTC in the loop)
    * - DR-3
      - The binary band search can end a whole coarse step from the target, and a sum of codes hides the band error.
      - serious
@@ -219,4 +219,4 @@ The first whole loop was simulated on transistors and its netlists, benches and 
      - moderate
      - Budget the INL fundamental left after a gain fit, in phase at most 0.3 ps and in quadrature at most 0.5 ps.
      - dtc bench prints both parts at every corner; spur row with the extracted INL.
-     - dtc bench prints both parts at every corner (project rows dtc_inl_fundamental_inphase and _quadrature); the spur row uses the fitted INL
+     - dtc bench prints both parts at every corner on the extracted DTC (project rows dtc_inl_fundamental_inphase and _quadrature); the spur row uses the INL that the model bench fits to the extracted DTC

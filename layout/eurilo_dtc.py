@@ -253,10 +253,14 @@ def bit_row(d, x0, y0, bit, code_w):
 
 
 def front_row(d, x0, y0):
-    row = Row(d, x0, y0, 1.5, 4.0)
+    # The row is 8 um tall on the p side for the ramp's two p fingers. With
+    # four fingers of 0.435 um the ramp nfet drew 20% less current at ss than
+    # one of 1.74 um (narrow-width effect), and the extracted step there grew
+    # to 11.5 ps; two of 0.87 um lose 7%.
+    row = Row(d, x0, y0, 1.5, 8.0)
     buffer = row.inverter(0.42, 0.84, 1)
     launch = row.inverter(1.5, 3.0, 2)
-    ramp = row.inverter(0.435, 4.0, 4)
+    ramp = row.inverter(0.87, 8.0, 2)
     edge = row.inverter(1.25, 2.5, 4)
     edge_n = row.inverter(0.42, 0.84, 1)
     out = row.inverter(1.0, 2.0, 1)

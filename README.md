@@ -13,11 +13,11 @@ Eurilo is a fractional-N digital PLL IP on SKY130. It makes the 2.88 to 3.02 GHz
  constant-gm bias ──► DCO tail, buffer                               coil (pi model, Q 10)
 ```
 
-This release completes the parts of the specification. Every analog block is a transistor netlist, and the DTC is also drawn with gdstk, clean in DRC (Magic and the kit's KLayout deck) and LVS (netgen), and judged extracted in its own configuration. The logic (start-up sequencer, band search, DTC dither, sign-LMS gain calibration, lock detection, the frequency monitor and the register block, see `doc/logic.rst`) is SystemVerilog, co-simulated through d_cosim with the transistors, Verilated into an event-driven loop model with real-number blocks, and taken through the kit's stock OpenROAD flow (`doc/flow.rst`). The model's block parameters are fitted at each corner from short transistor runs, and a noise budget turns them into a jitter estimate. `doc/datasheet.rst` is the datasheet. Every row that misses, and every part still open, is listed in `signoff/pending` with its figure and reason.
+This release completes the parts of the specification. Every analog block is a transistor netlist, and the DTC is also drawn with gdstk, clean in DRC (Magic and the kit's KLayout deck) and LVS (netgen); every bench that uses the DTC simulates its netlist extracted from that layout. The logic (start-up sequencer, band search, DTC dither, sign-LMS gain calibration, lock detection, the frequency monitor and the register block, see `doc/logic.rst`) is SystemVerilog, co-simulated through d_cosim with the transistors, Verilated into an event-driven loop model with real-number blocks, and taken through the kit's stock OpenROAD flow (`doc/flow.rst`). The model's block parameters are fitted at each corner from short transistor runs, and a noise budget turns them into a jitter estimate. `doc/datasheet.rst` is the datasheet. Every row that misses, and every part still open, is listed in `signoff/pending` with its figure and reason.
 
 ## Results
 
-Each figure names the run that made it. All come from schematics with junction areas and estimated wire loads, because no block is drawn yet, or from the loop model fitted to them. The block figures were read from the whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit 0f1ae2f with an empty HOME. The circuits of the blocks have not changed since commit 383c1a6, and its CI run gave the same values.
+Each figure names the run that made it. The DTC's figures, and those of every run that uses it, come from its netlist extracted from the layout (capacitance only); the other blocks are schematics with junction areas and estimated wire loads, because only the DTC is drawn. Figures of the loop model come from the model fitted to those runs. The block figures in the table below were read from the whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit 0f1ae2f with an empty HOME. The circuits of the blocks have not changed since commit 383c1a6, and its CI run gave the same values.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -29,18 +29,19 @@ Each figure names the run that made it. All come from schematics with junction a
 | DCO settling after the largest coarse step (ns) | ≤ 30 | 21.7 | 26.8 | 17.8 | schematic, bench dco_settle |
 | DCO settling after a fine step (ns) | ≤ 30 | 8.3 | 8.3 | 7.8 | schematic, bench dco_settle |
 | DCO settling after power-up (ns) | | 102.2 | 121.3 | 90.7 | schematic, bench dco_settle |
-| DTC full scale (ps) | ≥ 380 | 697.8 | 1160.4 | 427.0 | schematic, bench dtc |
-| DTC full scale, 5 mismatch samples at tt (ps) | ≥ 380 | 679 to 704 | | | schematic, bench dtc |
-| DTC step (ps) | | 5.49 | 9.14 | 3.36 | schematic, bench dtc |
-| DTC INL, all codes (ps) | ≤ 1.2 (plan) | 0.60 | 0.58 | 0.60 | schematic, bench dtc |
-| DTC INL fundamental after the gain fit, in phase (ps) | ≤ 0.3 | 0.0019 | 0.0006 | 0.0037 | schematic, bench dtc |
-| DTC INL fundamental after the gain fit, in quadrature (ps) | ≤ 0.5 | 0.056 | 0.006 | 0.153 | schematic, bench dtc |
+| DTC full scale (ps) | ≥ 380 | 743.9 | 1261.5 | 442.6 | extracted layout, bench dtc |
+| DTC full scale, 5 mismatch samples at tt (ps) | ≥ 380 | 726.3 to 762.7 | | | extracted layout, bench dtc |
+| DTC step (ps) | | 5.86 | 9.93 | 3.49 | extracted layout, bench dtc |
+| DTC INL, all codes (ps) | | 1.82 | 2.69 | 1.43 | extracted layout, bench dtc |
+| DTC INL over the codes used (ps) | ≤ 1.2 (plan) | 0.87 | 1.50 | 0.69 | extracted layout, bench dtc |
+| DTC INL fundamental after the gain fit, in phase (ps) | ≤ 0.3 | 0.048 | 0.027 | 0.042 | extracted layout, bench dtc |
+| DTC INL fundamental after the gain fit, in quadrature (ps) | ≤ 0.5 | 0.029 | 0.105 | 0.098 | extracted layout, bench dtc |
 | MMD ratio errors, ratios 16 to 31 | 0 | 0 | 0 | 0 | schematic, bench mmd |
 | MMD power (mW) | ≤ 4 (plan) | 0.74 | 0.68 | 0.80 | schematic, bench mmd |
 | Buffer duty cycle (%), stretch | 45 to 55 | 51.4 | 53.6 | 52.8 | schematic, bench buf |
 | Buffer power (mW) | ≤ 5 (plan) | 4.21 | 3.43 | 4.91 | schematic, bench buf |
 
-The DTC's INL fundamental is taken over the codes used in lock, one DCO period, after a least-squares gain and offset fit (`benches/dtc_post.py`), in phase with the sawtooth that a residual gain error leaves and in quadrature with it; the two limits are the plan's, held as rows of `signoff/eurilo.toml`. The settling limit of 30 ns (to within 50 kHz of the final frequency) is the plan's, held as rows of `signoff/eurilo.toml`. The DCO settles more slowly after power-up, mostly while the bias cell comes up, so the loop bench waits before it reads the DCO, and the start-up sequencer will have to wait at least 150 ns. The power figures of the DCO are taken in the middle band. At ff the DCO takes 9.73 mW of its 10 mW plan, and the buffer 4.91 of its 5 mW.
+The DTC rows come from `signoff sim signoff/eurilo.toml dtc --corner CORNER` on this release's extracted layout (the mismatch samples from the merged netlist, whose merged fingers each take one mismatch draw). The DTC's INL fundamental is taken over the codes used in lock, one DCO period, after a least-squares gain and offset fit (`benches/dtc_post.py`), in phase with the sawtooth that a residual gain error leaves and in quadrature with it; the two limits are the plan's, held as rows of `signoff/eurilo.toml`. The settling limit of 30 ns (to within 50 kHz of the final frequency) is the plan's, held as rows of `signoff/eurilo.toml`. The DCO settles more slowly after power-up, mostly while the bias cell comes up, so the loop bench waits before it reads the DCO, and the start-up sequencer will have to wait at least 150 ns. The power figures of the DCO are taken in the middle band. At ff the DCO takes 9.73 mW of its 10 mW plan, and the buffer 4.91 of its 5 mW.
 
 ### TDC
 
@@ -61,22 +62,28 @@ Five mismatch samples at ss were also run once outside CI (`signoff sim signoff/
 
 ### DTC layout
 
-The DTC is drawn by `layout/eurilo_dtc.py` (gdstk), 96.5 × 79.0 µm, with the binary MIM units in rows of one bit each, bit 6 in the middle, dummies round the array and vss guards between the rows (DTC layout notes). `signoff run signoff/eurilo_dtc.toml` passes whole (SIGNOFF PASS): DRC is clean in Magic and the kit's KLayout deck, LVS matches in netgen, Magic extracts capacitance only (724 fF of wiring), and the full scale is met on the extracted netlist at every corner and over five mismatch samples at tt. The layout fault (a met4 band one unit short) fails LVS. `doc/plots/eurilo_dtc_layout.png` shows the layout (`make layout-plot`).
+The DTC is drawn by `layout/eurilo_dtc.py` (gdstk), 96.5 × 83.0 µm, with the binary MIM units in rows of one bit each, bit 6 in the middle, dummies round the array and vss guards between the rows (DTC layout notes). `signoff run signoff/eurilo_dtc.toml` passes whole (SIGNOFF PASS): DRC is clean in Magic and the kit's KLayout deck, LVS matches in netgen, Magic extracts capacitance only (730.7 fF of wiring), and the full scale is met on Magic's extracted netlist at every corner and over five mismatch samples at tt. The layout fault (a met4 band one unit short) fails LVS. `doc/plots/eurilo_dtc_layout.png` shows the layout (`make layout-plot`).
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Full scale, extracted (ps) | ≥ 380 | 795.3 | 1461.5 | 445.7 | extracted layout, bench dtc of signoff/eurilo_dtc.toml |
-| Full scale, extracted, 5 mismatch samples at tt (ps) | ≥ 380 | 773.1 to 874.1 | | | extracted layout, the same |
-| Full scale, schematic with wire estimates (ps) | | 697.8 | 1160.4 | 427.0 | schematic, bench dtc |
-| Step, extracted and schematic (ps) | | 6.26, 5.49 | 11.51, 9.14 | 3.51, 3.36 | extracted layout and schematic, bench dtc |
-| INL over the codes used, extracted and schematic (ps) | ≤ 1.2 (plan) | 0.97, 0.16 | 1.62, 0.03 | 0.98, 0.41 | extracted layout and schematic, bench dtc |
-| INL fundamental after the gain fit, in phase, extracted (ps) | ≤ 0.3 | 0.044 | 0.043 | 0.050 | extracted layout, bench dtc |
-| INL fundamental after the gain fit, in quadrature, extracted (ps) | ≤ 0.5 | 0.007 | 0.061 | 0.103 | extracted layout, bench dtc |
-| Code 0 after code 127 against code 0 at the start, extracted (ps) | | 0.007 | −9.77 | 0.004 | extracted layout, bench dtc |
+| Full scale, extracted (ps) | ≥ 380 | 743.9 | 1261.5 | 442.6 | extracted layout, signoff/eurilo_dtc.toml |
+| Full scale, extracted, 5 mismatch samples at tt (ps) | ≥ 380 | 734.5 to 754.2 | | | extracted layout, the same |
+| Code 0 after code 127 against code 0 at the start, extracted (ps) | | −0.015 | −2.10 | −0.014 | extracted layout, bench dtc |
 
-The full-scale figures come from the `signoff run signoff/eurilo_dtc.toml` of this release. The other extracted figures come from single `signoff sim` runs of the dtc bench, the sweep of every code, on the extracted netlist of the same layout, and the schematic figures from the CI run named above. Extraction moves the step by +14% at tt, +26% at ss and +4% at ff, because the ramp carries about 290 fF of wiring and guard capacitance against 124 fF of estimates, largest with the capacitors high. At ss a plate released in the cycle before is not yet back at its steady level, so the first edge after a release comes early (0.08 ps for each released unit), which also raises the INL over the codes used there above the plan's 1.2 ps (note on the plate memory at ss).
+Every bench of `signoff/eurilo.toml` that uses the DTC (dtc, loop, settle, model) simulates its extracted netlist. `make layout` draws it, runs `signoff extract`, and merges Magic's netlist for simulation (`layout/merge_extracted.py`): fingers and MIM units that share every terminal and size become one device with m, capacitors between the same two nets are summed, and the shorted dummies are dropped. The merged netlist reads the full scale within 0.02 ps of Magic's at tt and ss and runs the full-scale deck in 40% of the time. The schematic has lost the wire estimates that stood in for the layout. Its ramp driver was first drawn as four fingers of 0.435 µm, which carry 20% less current at ss than the schematic's single 1.74 µm device, and extracted its step at ss grew to 11.5 ps; the driver is now two fingers of 0.87 µm in both the layout and the schematic (note on narrow fingers in the DTC's ramp driver).
 
-The loop, settle, model and dtc benches of `signoff/eurilo.toml` still simulate the DTC's schematic with its wire estimates. With the extracted DTC the model bench failed at ss: its 11.5 ps step puts the right gain word near 30 steps, 2.07 times below the reset word, so more than half of the conversions saturate before calibration, acquisition at the band-edge fractions 29.37 and 29.69 ended with ACQFAIL, and the bandwidth runs locked too late to be measured (note on the extracted DTC in the loop). The spur row is therefore still judged with the schematic's INL. Both are listed in `signoff/pending`. At tt the whole transistor loop did run once with the extracted DTC (`signoff sim signoff/eurilo.toml loop --corner tt` with the layout named in `signoff/eurilo.toml`): it held 22 cycles in lock with no ratio or sign error, drew 13.29 mW and differed from the behavioural loop by 16.83% of the step.
+The model bench (`signoff sim signoff/eurilo.toml model --corner CORNER` on this release's RTL and DTC sizes) moved these figures from the schematic, still with its wire estimates then, to the extracted layout:
+
+| Figure | tt, schematic | tt, extracted | ss, schematic | ss, extracted | ff, schematic | ff, extracted |
+|---|---|---|---|---|---|---|
+| DTC step, model fit (ps) | 5.72 | 5.85 | 9.79 | 9.92 | 3.38 | 3.48 |
+| DTC INL, all codes, model fit (ps) | 0.72 | 1.80 | 0.67 | 2.73 | 0.64 | 1.38 |
+| Worst bandwidth (MHz) | 3.03 | 2.83 | 2.80 | 2.83 | 0.50 | 0.62 |
+| Cold start (µs) | 8.25 | 8.27 | 8.19 | 8.23 | 8.54 | 8.58 |
+| Jitter, estimate (ps) | 0.96 | 1.05 | 1.13 | 1.39 | 1.12 | 1.24 |
+| Worst spur (dBc) | −40.46 | −40.38 | −40.00 | −42.09 | −37.10 | −35.83 |
+
+Extraction adds 2 to 3% to the step and raises the INL over all codes two to four times. The jitter rises most at ss (DTC ramp noise 0.62 ps against 0.51 ps), and stays within its stretch row. The spur at ff, already outside its row on the schematic, moves by 1.3 dB.
 
 ### Whole loop on transistors
 

@@ -52,4 +52,4 @@ A scale a quarter of the way from one to that ratio read 2.79, 3.18 and 0.65 MHz
 
 ## Status
 
-Not fixed. The acquisition is fixed in the logic; what keeps the benches on the schematic is the jitter stretch row at ss (1.55 ps extracted), which the schematic meets. The way out is less ramp noise and INL in the drawn DTC at ss, found by comparing the .noise of the schematic and the extracted netlist device by device, then redrawn and extracted. The pending list holds it as dtc_extracted_loop.
+Fixed. The acquisition is fixed in the logic, and the ramp driver's narrow fingers, which made the step at ss grow to 11.5 ps, are widened (note on narrow fingers in the DTC's ramp driver). With the redrawn layout the extracted step at ss is 9.93 ps, the right word there about 34.6 steps, and the model bench on the extracted DTC meets its cold start, jitter, jitter stretch and monitor rows at every corner (jitter 1.05, 1.39 and 1.24 ps at tt, ss and ff, estimate). Every bench of signoff/eurilo.toml now simulates the extracted DTC, merged for simulation by layout/merge_extracted.py.

@@ -33,13 +33,13 @@ The top plates of a switched row are joined by met4 over the row and leave to th
 
 ## Checks
 
-signoff/eurilo_dtc.toml checks the layout against build/layout/eurilo_dtc.spice, a copy of circuits/eurilo_dtc.spice without the wire estimates (the lines that start with cw), which LVS refuses as ideal elements. `make layout` writes the GDS and that copy, `signoff run signoff/eurilo_dtc.toml --only drc,lvs` runs both checks, and `signoff extract signoff/eurilo_dtc.toml eurilo_dtc` writes build/extracted/eurilo_dtc.spice. The same configuration judges the full scale at every corner and over five mismatch samples at tt with a short bench (benches/dtc_full_scale.sp) that holds code 0 and code 127 for four cycles each, and it plants one layout fault, a met4 band one unit short, which LVS catches. The benches of signoff/eurilo.toml still simulate the schematic with its wire estimates, because with the extracted DTC the loop model fails at ss (note on the extracted DTC in the loop).
+signoff/eurilo_dtc.toml checks the layout against circuits/eurilo_dtc.spice. While the layout was being drawn it was checked against a copy of that schematic without its wire estimates (the lines that started with cw), which LVS refuses as ideal elements; the schematic has since lost those lines. `make layout` writes the GDS, runs `signoff extract signoff/eurilo_dtc.toml eurilo_dtc` (build/extracted/eurilo_dtc.spice) and merges that netlist for simulation (`layout/merge_extracted.py`, build/layout/eurilo_dtc_extracted.spice), and `signoff run signoff/eurilo_dtc.toml --only drc,lvs` runs both checks. The same configuration judges the full scale at every corner and over five mismatch samples at tt with a short bench (benches/dtc_full_scale.sp) that holds code 0 and code 127 for four cycles each, and it plants one layout fault, a met4 band one unit short, which LVS catches. The benches of signoff/eurilo.toml simulate the merged extracted netlist (note on the extracted DTC in the loop).
 
 Magic's extraction of the 522 units takes a few seconds. The dtc bench on the extracted netlist takes about twice as long as on the schematic.
 
 ## Results
 
-The dtc bench on the extracted netlist gives these figures, against the schematic with its wire estimates.
+The dtc bench on the extracted netlist of the first drawn layout, before the ramp driver's fingers were widened (note on narrow fingers in the DTC's ramp driver), gave these figures, against the schematic with its wire estimates.
 
 | Figure | tt, extracted | tt, schematic | ss, extracted | ff, extracted |
 |---|---|---|---|---|
