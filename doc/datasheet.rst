@@ -263,7 +263,7 @@ The logic's OpenROAD flow has not finished a run, so its three rows have no figu
 Further characteristics
 -----------------------
 
-These figures are not rows of the specification. The block figures come from the CI run of commit 0f1ae2f, whose circuits and block benches are those of commit dddab35 apart from comments in the DTC, and the model figures from the model bench of the clean-clone CI run of commit dddab35, which the noise budget below also comes from.
+These figures are not rows of the specification. The DCO and TDC figures come from the CI run of commit 0f1ae2f, whose DCO and TDC circuits and benches are those of this release, and the DTC step and the model figures from the dtc and model benches of the clean-clone CI run of commit 4cb4fda, which the noise budget below also comes from.
 
 .. list-table::
    :header-rows: 1
@@ -285,20 +285,20 @@ These figures are not rows of the specification. The block figures come from the
      - 90.7
      - schematic, bench dco_settle
    * - DTC step (ps)
-     - 5.49
-     - 9.14
-     - 3.36
-     - schematic, bench dtc
+     - 5.86
+     - 9.93
+     - 3.49
+     - extracted layout, bench dtc
    * - TDC mean step (ps)
      - 7.61
      - 10.28
      - 6.77
      - schematic, bench tdc
    * - Cold start to lock detection, calibration included, at 29.5, worst of three seeds (µs)
-     - 15.69
-     - 28.48
-     - 23.95
-     - model, bench model
+     - 18.4
+     - 18.4
+     - 21.5
+     - model on the extracted DTC, bench model
    * - Free-running DCO phase noise at 1 MHz (dBc/Hz), estimate
      - −124.9
      - −123.4
@@ -375,31 +375,31 @@ The jitter from 10 kHz to 50 MHz is an estimate, built by the model bench at eac
      - ff
    * - DCO phase noise
      - 0.22
+     - 0.044
+     - 0.047
      - 0.045
-     - 0.052
-     - 0.046
    * - Reference
      - 0.13
-     - 0.138
-     - 0.145
      - 0.142
+     - 0.164
+     - 0.147
    * - DTC ramp noise
      - not planned
-     - 0.241
-     - 0.451
-     - 0.138
+     - 0.317
+     - 0.617
+     - 0.177
    * - Quantization, worst fraction
      - 1.00
-     - 0.844 (29 + 8 LSB)
-     - 1.101 (29 + 7 LSB)
-     - 0.874 (29 + 8 LSB)
+     - 1.003 (29 + 8 LSB)
+     - 1.227 (29 + 7 LSB)
+     - 1.226 (30 + 33 LSB)
    * - Total, root sum of squares
      - 1.03
-     - 0.89
-     - 1.20
-     - 0.90
+     - 1.06
+     - 1.38
+     - 1.25
 
-The figures come from the model bench of the clean-clone CI run of commit dddab35. The plan's quantization line is the root sum of its TDC (0.91 ps), DTC (0.23 ps) and fine-step (0.34 ps) lines. Quantization dominates at every corner and is largest a few LSB from an integer. The specification allows 2.0 ps, with 1.5 ps as its stretch goal.
+The figures come from the model bench of the clean-clone CI run of commit 4cb4fda, on the extracted DTC. The plan's quantization line is the root sum of its TDC (0.91 ps), DTC (0.23 ps) and fine-step (0.34 ps) lines. Quantization dominates at every corner and is largest a few LSB from an integer. The specification allows 2.0 ps, with 1.5 ps as its stretch goal.
 
 Plots
 -----
@@ -409,27 +409,27 @@ Each plot of the model is drawn by ``model/plots.py`` and names its run at its f
 .. figure:: plots/dco_tuning.png
    :width: 90%
 
-   DCO tuning of the block fits at tt, ss and ff, each coarse band from fine 0 to fine 255, with the output range dotted. Schematic, from the block fits of the model bench in the clean-clone CI run of commit dddab35.
+   DCO tuning of the block fits at tt, ss and ff, each coarse band from fine 0 to fine 255, with the output range dotted. Schematic, from the block fits of the model bench in the clean-clone CI run of commit 4cb4fda.
 
 .. figure:: plots/lock_transient.png
    :width: 90%
 
-   Cold start at 29.5 at tt: DCO frequency error, fine code and TDC code against time, with the sequencer states shaded and lock detection dashed. Model (event-driven loop with the RTL of commit dddab35), tt fit of the model bench in the clean-clone CI run of commit dddab35. The run repeats that run's 8.23 µs to lock detection without the 7.45 µs of calibration. The DCO sits 6.25 MHz high during the calibration, which runs 1/16 away from one half.
+   Cold start at 29.5 at tt: DCO frequency error, fine code and TDC code against time, with the sequencer states shaded and lock detection dashed. Model (event-driven loop with the RTL of commit 4cb4fda), tt fit of the model bench on the extracted DTC in the clean-clone CI run of commit 4cb4fda. The run (seed 201) locks 8.25 µs after ENABLE without the 10.02 µs of calibration; the row's worst seed reads 8.27 µs. The DCO sits 6.25 MHz high during the calibration, which runs 1/16 away from one half.
 
 .. figure:: plots/phase_noise_by_source.png
    :width: 90%
 
-   Phase noise by source at ss, the worst corner, an estimate. Model noise budget of the model bench at ss in the clean-clone CI run of commit dddab35. The quantization line is the worst fraction of the noiseless event-driven loop.
+   Phase noise by source at ss, the worst corner, an estimate. Model noise budget of the model bench at ss on the extracted DTC in the clean-clone CI run of commit 4cb4fda. The quantization line is the worst fraction of the noiseless event-driven loop.
 
 .. figure:: plots/spur_spectrum.png
    :width: 90%
 
-   Output spectrum at the worst fraction of the spur list at tt, 29 + 8 LSB with the supply moved 5% after calibration, over the 32768-cycle window that the model bench judges. Model (event-driven loop with the RTL of commit dddab35), tt fit of the model bench in the clean-clone CI run of commit dddab35. The worst tone, −41.07 dBc at 12.21 kHz, repeats that run's figure.
+   Output spectrum at the worst fraction of the spur list at tt, 29 + 8 LSB with the supply moved 5% after calibration, over the 32768-cycle window that the model bench judges. Model (event-driven loop with the RTL of commit 4cb4fda), tt fit of the model bench on the extracted DTC in the clean-clone CI run of commit 4cb4fda. The worst tone, −40.29 dBc at 12.21 kHz, repeats that run's figure.
 
 .. figure:: plots/eurilo_dtc_layout.png
    :width: 90%
 
-   DTC layout, 96.5 × 79.0 µm: the switch bank on the left with one row for each bit, the MIM array on the right with one bit to a row, bit 6 in the middle, dummies round it and vss guards between the rows. Drawn by ``layout/eurilo_dtc.py`` and plotted by ``layout/plot_dtc.py`` with the klayout module (``make layout-plot``). DRC and LVS clean in the clean-clone CI run of commit dddab35.
+   DTC layout, 96.5 × 83.0 µm: the switch bank on the left with one row for each bit, the MIM array on the right with one bit to a row, bit 6 in the middle, dummies round it and vss guards between the rows. Drawn by ``layout/eurilo_dtc.py`` and plotted by ``layout/plot_dtc.py`` with the klayout module (``make layout-plot``). DRC and LVS clean in the clean-clone CI run of commit 4cb4fda.
 
 You redraw the first and third plots from the noise budget files of the three model bench runs, and the second and fourth from the tt run's folder with an event-driven model built from the same RTL:
 

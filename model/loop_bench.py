@@ -469,8 +469,20 @@ AHEAD = 2
 # pipeline a cycle off.
 FB_PREDICTION_LIMIT = 0.1 * T_REF
 
-# agreement of the last two open-loop errors, in DTC steps
-SETTLED_DTC_STEPS = 1.5
+# Agreement of the last two open-loop errors. The first-order error feedback
+# of the DTC code moves two conversions apart by less than two DTC steps, and
+# the DTC's INL between their codes adds up to twice its peak (1.8, 2.7 and
+# 1.4 ps over all codes extracted at tt, ss and ff). With 1.5 steps and no INL
+# margin the behavioural placement at ff stopped on errors 7.1 ps (2.04 steps)
+# apart. The transient before the DTC follows the modulator moves the error
+# by about 126 ps a cycle, far beyond this.
+SETTLED_DTC_STEPS = 2.0
+SETTLED_INL = 5.5e-12
+
+
+def settled_limit(dtc_step):
+    """Largest difference of the last two open-loop errors of a settled placement."""
+    return SETTLED_DTC_STEPS * dtc_step + SETTLED_INL
 
 
 def osc_block(corner, osc):
@@ -652,7 +664,7 @@ def behav_response(corner, fit, presets, step, count, cpu):
     edges = reference_edges(anchor, fit["dtc_delay0"] + 64 * fit["dtc_step"], PLACE_EDGES)
     waves, _ = run_behav(corner, "behav_place", fit, open_loop, edges, edges[-1] + 4e-9, cpu)
     placed, errors = open_loop_errors(corner, waves, anchor - (AHEAD + 0.5) * T_REF, PLACE_EDGES)
-    shifts = reference_shifts(errors, step, settled=SETTLED_DTC_STEPS * fit["dtc_step"])
+    shifts = reference_shifts(errors, step, settled=settled_limit(fit["dtc_step"]))
     edges = shifted_edges(edges[0], count + AHEAD, shifts, ahead=0)
     waves, pins = run_behav(corner, "behav_loop", fit, presets, edges, edges[-1] + 2e-9, cpu)
     return conversions(corner, waves, pins, placed[AHEAD] - T_REF / 2)
@@ -885,9 +897,9 @@ def place_reference(corner, presets, anchor, fb_high_at_start, dtc_delay0, dtc_s
                          % (first, fb_edges[AHEAD] * 1e9, anchor * 1e9))
     print("  fb edge %d at %.4f ns, predicted %.4f ns" % (first, fb_edges[AHEAD] * 1e9, anchor * 1e9))
     print("  open-loop errors %s ps" % " ".join("%.1f" % (e * 1e12) for e in errors), flush=True)
-    # The error feedback of the DTC code moves each conversion by up to one
-    # DTC step (9 ps at ss), so the last two errors agree only to that.
-    shifts = reference_shifts(errors, step, settled=SETTLED_DTC_STEPS * dtc_step)
+    # The error feedback of the DTC code and its INL keep the last two errors
+    # apart by up to settled_limit (25 ps at ss)
+    shifts = reference_shifts(errors, step, settled=settled_limit(dtc_step))
     return edges[0], shifts, float(fb_edges[AHEAD])
 
 

@@ -508,3 +508,15 @@ def test_decks_with_the_tdc_start_the_pfd_in_reset():
         assert ".ic v(xpfd.reset_b)=0 v(sign)=0 v(q15)=0" in body
     body, _ = lb.loop_body(CORNER, presets, [], 80e-9, "oscillator")
     assert "xpfd.reset_b" not in body
+
+
+def test_settled_limit_takes_error_feedback_and_inl():
+    # the behavioural placement at ff on the extracted DTC: the last two
+    # errors -394.4 and -401.5 ps with a 3.4868 ps step are settled
+    errors = np.array([450.3e-12, 324.2e-12, 198.2e-12, 72.1e-12, -394.8e-12, -394.4e-12, -401.5e-12])
+    limit = lb.settled_limit(3.4868e-12)
+    shifts = lb.reference_shifts(errors, 40e-12, settled=limit)
+    assert np.allclose(shifts, errors - 40e-12)
+    # the transient before the DTC follows the modulator is not, even at ss
+    with pytest.raises(lb.BenchError, match="have not settled"):
+        lb.reference_shifts(errors[:4], 40e-12, settled=lb.settled_limit(9.93e-12))

@@ -72,18 +72,18 @@ The DTC is drawn by `layout/eurilo_dtc.py` (gdstk), 96.5 × 83.0 µm, with the b
 
 Every bench of `signoff/eurilo.toml` that uses the DTC (dtc, loop, settle, model) simulates its extracted netlist. `make layout` draws it, runs `signoff extract`, and merges Magic's netlist for simulation (`layout/merge_extracted.py`): fingers and MIM units that share every terminal and size become one device with m, capacitors between the same two nets are summed, and the shorted dummies are dropped. The merged netlist reads the full scale within 0.02 ps of Magic's at tt and ss and runs the full-scale deck in 40% of the time. The schematic has lost the wire estimates that stood in for the layout. Its ramp driver was first drawn as four fingers of 0.435 µm, which carry 20% less current at ss than the schematic's single 1.74 µm device, and extracted its step at ss grew to 11.5 ps; the driver is now two fingers of 0.87 µm in both the layout and the schematic (note on narrow fingers in the DTC's ramp driver).
 
-The model bench (`signoff sim signoff/eurilo.toml model --corner CORNER` on this release's RTL and DTC sizes) moved these figures from the schematic, still with its wire estimates then, to the extracted layout:
+The model bench moved these figures from the schematic (`signoff sim signoff/eurilo.toml model --corner CORNER` on this release's RTL and DTC sizes, the schematic still with its wire estimates then) to the extracted layout (the clean-clone CI run of commit 4cb4fda, on the merged netlist):
 
 | Figure | tt, schematic | tt, extracted | ss, schematic | ss, extracted | ff, schematic | ff, extracted |
 |---|---|---|---|---|---|---|
 | DTC step, model fit (ps) | 5.72 | 5.85 | 9.79 | 9.92 | 3.38 | 3.48 |
-| DTC INL, all codes, model fit (ps) | 0.72 | 1.80 | 0.67 | 2.73 | 0.64 | 1.38 |
-| Worst bandwidth (MHz) | 3.03 | 2.83 | 2.80 | 2.83 | 0.50 | 0.62 |
+| DTC INL, all codes, model fit (ps) | 0.72 | 1.78 | 0.67 | 2.68 | 0.64 | 1.43 |
+| Worst bandwidth (MHz) | 3.03 | 2.88 | 2.80 | 3.12 | 0.50 | 0.60 |
 | Cold start (µs) | 8.25 | 8.27 | 8.19 | 8.23 | 8.54 | 8.58 |
-| Jitter, estimate (ps) | 0.96 | 1.05 | 1.13 | 1.39 | 1.12 | 1.24 |
-| Worst spur (dBc) | −40.46 | −40.38 | −40.00 | −42.09 | −37.10 | −35.83 |
+| Jitter, estimate (ps) | 0.96 | 1.06 | 1.13 | 1.38 | 1.12 | 1.25 |
+| Worst spur (dBc) | −40.46 | −40.29 | −40.00 | −42.09 | −37.10 | −35.74 |
 
-Extraction adds 2 to 3% to the step and raises the INL over all codes two to four times. The jitter rises most at ss (DTC ramp noise 0.62 ps against 0.51 ps), and stays within its stretch row. The spur at ff, already outside its row on the schematic, moves by 1.3 dB.
+Extraction adds 2 to 3% to the step and raises the INL over all codes two to four times. The jitter rises most at ss (DTC ramp noise 0.62 ps against 0.51 ps) and stays within its stretch row. The bandwidth and spur figures move by a few tenths of a megahertz and about a decibel either way. That is about as much as the model bench on Magic's own netlist (`signoff sim` with the layout named but no merged netlist) differs from the CI run on the merged one, whose full scale agrees within 0.02 ps: 2.83 against 3.12 MHz at ss, −42.09 dBc at ss in both.
 
 ### Whole loop on transistors
 
@@ -127,19 +127,19 @@ The model bench (`signoff sim signoff/eurilo.toml model --corner CORNER`) measur
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Bandwidth, worst fraction (MHz), estimate | 1.3 to 3.0 | 3.01 (29.000) | 3.02 (29.000) | 0.55 (29.5) | model, bench model |
-| Bandwidth at 29.000, 30.000, 29 + 1 LSB, 29 + 8 LSB, 30 − 3 LSB, 29.5 (MHz), estimate | | 3.01, 2.00, 2.76, 1.40, 2.84, 2.45 | 3.02, 2.49, 2.40, 2.44, 2.88, 2.97 | 2.45, 0.64, 2.28, 2.05, 1.17, 0.55 | model, bench model |
-| Cold start to lock, calibration left out, worst (µs) | ≤ 20 | 8.23 | 8.15 | 8.56 | model, bench model |
-| Worst fractional spur (dBc) | ≤ −40 | −41.07 | −42.11 | −36.62 | model, bench model |
-| Spur at 29.001, NFRAC 13117, 29.37 (dBc) | ≤ −40 | −63.3, −61.9, −60.1 | −63.5, −54.3, −62.8 | −55.4, −64.2, −59.8 | model, bench model |
-| Integrated jitter 10 kHz to 50 MHz (ps), estimate | ≤ 2.0 (1.5 stretch) | 0.88 | 1.21 | 0.90 | model noise budget, bench model |
-| Parts: DCO, reference, DTC ramp, quantization (ps), estimate | | 0.05, 0.14, 0.24, 0.83 | 0.05, 0.15, 0.45, 1.12 | 0.05, 0.14, 0.14, 0.88 | model noise budget, bench model |
+| Bandwidth, worst fraction (MHz), estimate | 1.3 to 3.0 | 2.88 (29.5) | 3.12 (30.000) | 0.60 (29.5) | model on the extracted DTC, bench model |
+| Bandwidth at 29.000, 30.000, 29 + 1 LSB, 29 + 8 LSB, 30 − 3 LSB, 29.5 (MHz), estimate | | 2.69, 2.81, 2.69, 1.70, 2.86, 2.88 | 1.82, 3.12, 2.42, 2.36, 2.92, 2.39 | 2.49, 2.60, 2.24, 2.11, 2.78, 0.60 | model on the extracted DTC, bench model |
+| Cold start to lock, calibration left out, worst (µs) | ≤ 20 | 8.27 | 8.23 | 8.58 | model on the extracted DTC, bench model |
+| Worst fractional spur (dBc) | ≤ −40 | −40.29 | −42.09 | −35.74 | model on the extracted DTC, bench model |
+| Spur at 29.001, NFRAC 13117, 29.37 (dBc) | ≤ −40 | −45.7, −50.5, −58.3 | −43.1, −46.6, −56.4 | −54.8, −53.5, −54.4 | model on the extracted DTC, bench model |
+| Integrated jitter 10 kHz to 50 MHz (ps), estimate | ≤ 2.0 (1.5 stretch) | 1.06 | 1.38 | 1.25 | model noise budget on the extracted DTC, bench model |
+| Parts: DCO, reference, DTC ramp, quantization (ps), estimate | | 0.04, 0.14, 0.32, 1.00 | 0.05, 0.16, 0.62, 1.23 | 0.05, 0.15, 0.18, 1.23 | model noise budget on the extracted DTC, bench model |
 | Free-running DCO phase noise at 1 MHz (dBc/Hz), estimate | ≤ −112 (plan) | −124.9 | −123.4 | −124.5 | schematic sensitivity and .noise, bench model |
-| CPU (s), of which ngspice | ≤ 600 (plan) | 569, 385 | 550, 366 | 582, 407 | bench model |
+| CPU (s), of which ngspice | ≤ 600 (plan) | 520, 346 | 543, 372 | 607, 422 | bench model |
 
-The figures come from the clean-clone CI run of commit dddab35, and `signoff sim signoff/eurilo.toml model --corner CORNER` on the same RTL read the same. Bandwidth is averaged over six seeds. In lock the TDC's input sits on whole DTC steps (5.5 ps at tt against an 8 ps TDC step), so half of the conversions fall within the reference jitter of the sign boundary and the TDC gain there is about three times its nominal value; with α and β from the closed form at the nominal gain the bandwidth read 6.2 to 8.7 MHz. The logic therefore multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock), and the cold start stays near 8 µs, because acquisition still runs at the nominal words. After calibration the logic also scales α and β by the calibrated DTC word against its reset value. The DTC step moves 1.7 times from tt to ss and 0.61 times to ff, while the TDC step moves 1.35 and 0.88 times, so at 29.000 the bandwidth reaches 3.01 MHz at tt and 3.02 MHz at ss, and at 29.5 and 30.000 it falls to 0.55 and 0.64 MHz at ff. The previous release's run read 2.14 MHz at ss and 29.000. The cause of that change is not isolated: the fits differ by under 0.04 ps of INL, and a single bandwidth case at ss run with the present and the previous calibration logic ends with the same lock cycle, α within 0.3% and the calibrated word within 0.14%. The worst spur meets −40 dBc at tt and ss. At ff the run at 29 + 8 LSB after the 5% supply move reads −36.62 dBc, because the calibrated word is still 1.50% off at the end of its window. Both rows are listed in `signoff/pending`.
+The figures come from the clean-clone CI run of commit 4cb4fda, with every DTC simulated as its merged extracted netlist. Bandwidth is averaged over six seeds. In lock the TDC's input sits on whole DTC steps (5.9 ps at tt against an 8 ps TDC step), so half of the conversions fall within the reference jitter of the sign boundary and the TDC gain there is about three times its nominal value; with α and β from the closed form at the nominal gain the bandwidth read 6.2 to 8.7 MHz. The logic therefore multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock), and the cold start stays near 8 µs, because acquisition still runs at the nominal words. After calibration the logic also scales α and β by the calibrated DTC word against its reset value. The DTC step moves 1.70 times from tt to ss and 0.59 times to ff, while the TDC step over the DCO's fine gain moves about 1.14 and 0.85 times, so at 30.000 the bandwidth reaches 3.12 MHz at ss, and at 29.5 it falls to 0.60 MHz at ff; tt is within the row. A scale a quarter of the way from one to that ratio, tried on the first drawn DTC, did not lift ff (note on the extracted DTC in the loop). The worst spur meets −40 dBc at tt and ss. At ff the run at 29 + 8 LSB after the 5% supply move reads −35.74 dBc, because the calibrated word is still 1.35% off at the end of its window. Both rows are listed in `signoff/pending`.
 
-The jitter is an estimate, and its figures come from `signoff sim signoff/eurilo.toml model --corner CORNER` with the noise budget at each corner (`model/noise_budget.py`, note on the jitter noise budget). ngspice has no periodic noise analysis, so the DCO's phase noise is built from the impulse sensitivity of 40 charge kicks in one transient and from .noise at 16 bias points of its cycle. The DTC's ramp noise comes from .noise at its ramp node. The reference's 0.5 ps is the specification's budget line, not a simulation. Quantization comes from the noiseless event-driven loop at NFRAC 0 and every fraction of the spur list, and dominates at every corner. The TDC, PFD, MMD and buffer add no random noise in this budget. The budget adds about 1.5 minutes of CPU a corner, which takes the bench a little over its 10-minute plan (those runs shared the machine with a CI run, which also slowed the block fits). The plots in `doc/plots/` show the phase noise by source at ss, the worst corner, and the DCO tuning of each fit (`model/plots.py`).
+The jitter is an estimate, and its figures come from the same CI run's noise budget at each corner (`model/noise_budget.py`, note on the jitter noise budget). ngspice has no periodic noise analysis, so the DCO's phase noise is built from the impulse sensitivity of 40 charge kicks in one transient and from .noise at 16 bias points of its cycle. The DTC's ramp noise comes from .noise at its ramp node. The reference's 0.5 ps is the specification's budget line, not a simulation. Quantization comes from the noiseless event-driven loop at NFRAC 0 and every fraction of the spur list, and dominates at every corner. The TDC, PFD, MMD and buffer add no random noise in this budget. The budget adds about 1.5 minutes of CPU a corner; the bench took 8.7, 9.0 and 10.1 minutes of CPU at tt, ss and ff in that CI run. The plots in `doc/plots/` show the phase noise by source at ss, the worst corner, and the DCO tuning of each fit (`model/plots.py`).
 
 ### Logic
 

@@ -17,3 +17,7 @@ A pfet (0.42 um a unit, gate on sel) across each tie nfet pulls a free plate all
 ## Status
 
 The nfet tie is kept, because the static INL is what the model and the spur row see and it is better by a factor of 2.5. The memory at ss stays open in signoff/pending. A fix must free the plates before ramp starts to rise, for example by retiming the code on a delayed copy of the falling reference edge, or trim bits 0 to 2 of the transmission-gate version.
+
+## After the ramp driver was widened
+
+With the ramp driver drawn as two fingers of 0.87 um (note on narrow fingers in the DTC's ramp driver), the dtc bench on the extracted netlist (`signoff sim signoff/eurilo.toml dtc --corner ss --samples 0`) reads a history of -2.10 ps at ss and -0.015 and -0.014 ps at tt and ff, and an INL over the codes used of 1.50 ps at ss, still above the plan's 1.2 ps. The plate memory is smaller but still there; signoff/pending keeps it as dtc_plate_memory.
