@@ -252,18 +252,18 @@ Jitter and phase noise are estimates. ngspice has no periodic noise analysis and
 Rows not met
 ~~~~~~~~~~~~
 
-In the clean-clone CI run of commit dddab35 three rows of the specification miss:
+In the clean-clone CI run of commit 49c599d, on the extracted DTC, three rows of the specification miss:
 
-- Bandwidth. After calibration the logic scales α and β by the calibrated DTC word, but the DTC step moves more over the corners than the TDC step, so the words in lock end too high at ss and too low at ff. The worst fractions read 3.01 MHz at tt, 3.02 MHz at ss and 0.55 MHz at ff.
-- Spur, at ff. At 29 + 8 LSB after the 5% supply move the residue wraps only every 8192 cycles, and the calibration in lock has not followed the move by the end of the window (−36.62 dBc).
-- Model agreement, at ff. The behavioural loop's uniform TDC reads one count less than the transistor TDC, whose first threshold sits near half a step (20.94% of the step).
+- Bandwidth. After calibration the logic scales α and β by the calibrated DTC word, but the DTC step moves more over the corners than the TDC step over the DCO's fine gain, so the words in lock end too high at ss and too low at ff. The worst fractions read 2.88 MHz at tt (within the row), 3.12 MHz at ss (30.000) and 0.60 MHz at ff (29.5).
+- Spur, at ff. At 29 + 8 LSB after the 5% supply move the residue wraps only every 8192 cycles, and the calibration in lock has not followed the move by the end of the window (−35.74 dBc, the word 1.35% off).
+- Model agreement, at ff. The behavioural loop's uniform TDC reads one count less than the transistor TDC, whose first threshold sits near half a step (25.64% of the step; 14.80% at tt and 8.24% at ss are within the row).
 
 The logic's OpenROAD flow has not finished a run, so its three rows have no figure (flow description).
 
 Further characteristics
 -----------------------
 
-These figures are not rows of the specification. The DCO and TDC figures come from the CI run of commit 0f1ae2f, whose DCO and TDC circuits and benches are those of this release, and the DTC step and the model figures from the dtc and model benches of the clean-clone CI run of commit 4cb4fda, which the noise budget below also comes from.
+These figures are not rows of the specification. The DCO and TDC figures come from the CI run of commit 0f1ae2f, whose DCO and TDC circuits and benches are those of this release, and the DTC step and the model figures from the dtc and model benches of the clean-clone CI run of commit 49c599d, which the noise budget below also comes from.
 
 .. list-table::
    :header-rows: 1
@@ -354,8 +354,8 @@ The budget of the architecture is set against the figures measured at the typica
      - the flow has not finished a run (flow description)
    * - Analog blocks together in lock
      - 17.5
-     - 13.23
-     - clean-clone CI run of commit 05884f8, bench loop (row power)
+     - 13.30
+     - clean-clone CI run of commit 49c599d, bench loop on the extracted DTC (row power)
 
 The specification allows 50 mW at the typical corner. The prescaler is on only while the monitor runs. The logic's power will come from the flow's power report once a run finishes.
 
@@ -399,7 +399,7 @@ The jitter from 10 kHz to 50 MHz is an estimate, built by the model bench at eac
      - 1.38
      - 1.25
 
-The figures come from the model bench of the clean-clone CI run of commit 4cb4fda, on the extracted DTC. The plan's quantization line is the root sum of its TDC (0.91 ps), DTC (0.23 ps) and fine-step (0.34 ps) lines. Quantization dominates at every corner and is largest a few LSB from an integer. The specification allows 2.0 ps, with 1.5 ps as its stretch goal.
+The figures come from the model bench of the clean-clone CI run of commit 49c599d, on the extracted DTC. The plan's quantization line is the root sum of its TDC (0.91 ps), DTC (0.23 ps) and fine-step (0.34 ps) lines. Quantization dominates at every corner and is largest a few LSB from an integer. The specification allows 2.0 ps, with 1.5 ps as its stretch goal.
 
 Plots
 -----
@@ -409,27 +409,27 @@ Each plot of the model is drawn by ``model/plots.py`` and names its run at its f
 .. figure:: plots/dco_tuning.png
    :width: 90%
 
-   DCO tuning of the block fits at tt, ss and ff, each coarse band from fine 0 to fine 255, with the output range dotted. Schematic, from the block fits of the model bench in the clean-clone CI run of commit 4cb4fda.
+   DCO tuning of the block fits at tt, ss and ff, each coarse band from fine 0 to fine 255, with the output range dotted. Schematic, from the block fits of the model bench in the clean-clone CI run of commit 49c599d.
 
 .. figure:: plots/lock_transient.png
    :width: 90%
 
-   Cold start at 29.5 at tt: DCO frequency error, fine code and TDC code against time, with the sequencer states shaded and lock detection dashed. Model (event-driven loop with the RTL of commit 4cb4fda), tt fit of the model bench on the extracted DTC in the clean-clone CI run of commit 4cb4fda. The run (seed 201) locks 8.25 µs after ENABLE without the 10.02 µs of calibration; the row's worst seed reads 8.27 µs. The DCO sits 6.25 MHz high during the calibration, which runs 1/16 away from one half.
+   Cold start at 29.5 at tt: DCO frequency error, fine code and TDC code against time, with the sequencer states shaded and lock detection dashed. Model (event-driven loop with the RTL of commit 49c599d), tt fit of the model bench on the extracted DTC in the clean-clone CI run of commit 49c599d. The run (seed 201) locks 8.25 µs after ENABLE without the 10.02 µs of calibration; the row's worst seed reads 8.27 µs. The DCO sits 6.25 MHz high during the calibration, which runs 1/16 away from one half.
 
 .. figure:: plots/phase_noise_by_source.png
    :width: 90%
 
-   Phase noise by source at ss, the worst corner, an estimate. Model noise budget of the model bench at ss on the extracted DTC in the clean-clone CI run of commit 4cb4fda. The quantization line is the worst fraction of the noiseless event-driven loop.
+   Phase noise by source at ss, the worst corner, an estimate. Model noise budget of the model bench at ss on the extracted DTC in the clean-clone CI run of commit 49c599d. The quantization line is the worst fraction of the noiseless event-driven loop.
 
 .. figure:: plots/spur_spectrum.png
    :width: 90%
 
-   Output spectrum at the worst fraction of the spur list at tt, 29 + 8 LSB with the supply moved 5% after calibration, over the 32768-cycle window that the model bench judges. Model (event-driven loop with the RTL of commit 4cb4fda), tt fit of the model bench on the extracted DTC in the clean-clone CI run of commit 4cb4fda. The worst tone, −40.29 dBc at 12.21 kHz, repeats that run's figure.
+   Output spectrum at the worst fraction of the spur list at tt, 29 + 8 LSB with the supply moved 5% after calibration, over the 32768-cycle window that the model bench judges. Model (event-driven loop with the RTL of commit 49c599d), tt fit of the model bench on the extracted DTC in the clean-clone CI run of commit 49c599d. The worst tone, −40.29 dBc at 12.21 kHz, repeats that run's figure.
 
 .. figure:: plots/eurilo_dtc_layout.png
    :width: 90%
 
-   DTC layout, 96.5 × 83.0 µm: the switch bank on the left with one row for each bit, the MIM array on the right with one bit to a row, bit 6 in the middle, dummies round it and vss guards between the rows. Drawn by ``layout/eurilo_dtc.py`` and plotted by ``layout/plot_dtc.py`` with the klayout module (``make layout-plot``). DRC and LVS clean in the clean-clone CI run of commit 4cb4fda.
+   DTC layout, 96.5 × 83.0 µm: the switch bank on the left with one row for each bit, the MIM array on the right with one bit to a row, bit 6 in the middle, dummies round it and vss guards between the rows. Drawn by ``layout/eurilo_dtc.py`` and plotted by ``layout/plot_dtc.py`` with the klayout module (``make layout-plot``). DRC and LVS clean in the clean-clone CI run of commit 49c599d.
 
 You redraw the first and third plots from the noise budget files of the three model bench runs, and the second and fourth from the tt run's folder with an event-driven model built from the same RTL:
 

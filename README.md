@@ -72,7 +72,7 @@ The DTC is drawn by `layout/eurilo_dtc.py` (gdstk), 96.5 × 83.0 µm, with the b
 
 Every bench of `signoff/eurilo.toml` that uses the DTC (dtc, loop, settle, model) simulates its extracted netlist. `make layout` draws it, runs `signoff extract`, and merges Magic's netlist for simulation (`layout/merge_extracted.py`): fingers and MIM units that share every terminal and size become one device with m, capacitors between the same two nets are summed, and the shorted dummies are dropped. The merged netlist reads the full scale within 0.02 ps of Magic's at tt and ss and runs the full-scale deck in 40% of the time. The schematic has lost the wire estimates that stood in for the layout. Its ramp driver was first drawn as four fingers of 0.435 µm, which carry 20% less current at ss than the schematic's single 1.74 µm device, and extracted its step at ss grew to 11.5 ps; the driver is now two fingers of 0.87 µm in both the layout and the schematic (note on narrow fingers in the DTC's ramp driver).
 
-The model bench moved these figures from the schematic (`signoff sim signoff/eurilo.toml model --corner CORNER` on this release's RTL and DTC sizes, the schematic still with its wire estimates then) to the extracted layout (the clean-clone CI run of commit 4cb4fda, on the merged netlist):
+The model bench moved these figures from the schematic (`signoff sim signoff/eurilo.toml model --corner CORNER` on this release's RTL and DTC sizes, the schematic still with its wire estimates then) to the extracted layout (the clean-clone CI run of commit 49c599d, on the merged netlist):
 
 | Figure | tt, schematic | tt, extracted | ss, schematic | ss, extracted | ff, schematic | ff, extracted |
 |---|---|---|---|---|---|---|
@@ -91,21 +91,21 @@ The loop bench (`signoff sim signoff/eurilo.toml loop --corner CORNER`) runs eve
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Cycles held in lock at the end | ≥ 20 | 22 of 31 | | | schematic, bench loop |
-| Divider periods differing from the command | 0 | 0 of 31 | 0 of 9 | 0 of 9 | schematic, bench loop |
-| Corrections of the wrong sign | 0 | 0 of 5 | 0 of 6 | 0 of 6 | schematic, bench loop |
-| Analog power (mW) | ≤ 50 | 13.23 | 11.12 | 16.03 | schematic, bench loop |
-| Largest difference from the behavioural loop (% of the step) | ≤ 20 | 19.86 | 9.66 | 20.94 | schematic and model, bench loop |
-| Initial phase error (ps) | | 45.0 | 40.0 | 40.0 | schematic, bench loop |
-| rms TDC code in lock (half steps) | | 2.47 | | | schematic, bench loop |
-| DTC step (ps) | | 5.49 | 9.10 | 3.24 | schematic, bench loop |
+| Cycles held in lock at the end | ≥ 20 | 23 of 31 | | | extracted DTC and schematics, bench loop |
+| Divider periods differing from the command | 0 | 0 of 31 | 0 of 8 | 0 of 9 | extracted DTC and schematics, bench loop |
+| Corrections of the wrong sign | 0 | 0 of 6 | 0 of 5 | 0 of 7 | extracted DTC and schematics, bench loop |
+| Analog power (mW) | ≤ 50 | 13.30 | 11.27 | 16.10 | extracted DTC and schematics, bench loop |
+| Largest difference from the behavioural loop (% of the step) | ≤ 20 | 14.80 | 8.24 | 25.64 | extracted DTC and schematics, and model, bench loop |
+| Initial phase error (ps) | | 45.0 | 40.0 | 40.0 | bench loop |
+| rms TDC code in lock (half steps) | | 2.35 | | | bench loop |
+| DTC step (ps) | | 5.84 | 9.93 | 3.49 | extracted DTC, bench loop |
 | TDC step (ps) | | 8.57 | 10.00 | 7.50 | schematic, bench loop |
 | DCO fine gain (kHz per code) | | 113.5 | 123.7 | 105.9 | schematic, bench loop |
 | α, β | | 2.246, 0.0568 | 2.404, 0.0608 | 2.107, 0.0533 | closed form, bench loop |
 | Coarse and fine preset | | 12, 173 | 9, 135 | 15, 87 | schematic, bench loop |
-| CPU (s) | | 3436 | 1952 | 2249 | bench loop |
+| CPU (s) | | 3284 | 1829 | 2194 | bench loop |
 
-The figures come from the CI run of commit 0f1ae2f; the tt figures are the same as those of the single run `signoff sim signoff/eurilo.toml loop --corner tt` on commit 8b81bae, whose placement and behavioural runs the CI run repeated to the picosecond. At tt the phase error falls from 45 ps to within 9 ps in 11 cycles, and the last 22 of the 31 conversions stay within one TDC count. The behavioural loop follows the transistors within 9.7% of the step at ss, 19.9% at tt and 20.9% at ff, where the transistor TDC, whose first threshold sits near half a step, reads one count more than the behavioural one in the first cycles (notes on the behavioural loop beside the transistor loop); the row is listed in `signoff/pending` at ff. Phase noise and random jitter are not given here. The transient has no device noise, so the rms codes above are quantization and residual errors, not random jitter.
+The figures come from the clean-clone CI run of commit 49c599d, with the DTC as its merged extracted netlist. The CI run of commit 4cb4fda, whose loop bench had a tighter limit on the settled placement, read the same at tt and ss and stopped at ff, where the behavioural placement's last two open-loop errors lay 2.04 DTC steps apart. Against the schematic in the CI run of commit 0f1ae2f, the extracted DTC held one more cycle in lock at tt, drew 0.07 mW more at tt, and moved the difference from the behavioural loop from 19.86, 9.66 and 20.94% to 14.80, 8.24 and 25.64% at tt, ss and ff. At tt the phase error falls from 45 ps to within 10 ps in 9 cycles, and the last 23 of the 31 conversions stay within one TDC count. The behavioural loop follows the transistors within 8.2% of the step at ss, 14.8% at tt and 25.6% at ff, where the transistor TDC, whose first threshold sits near half a step, reads one count more than the behavioural one in the first cycles (notes on the behavioural loop beside the transistor loop); the row is listed in `signoff/pending` at ff. Phase noise and random jitter are not given here. The transient has no device noise, so the rms codes above are quantization and residual errors, not random jitter.
 
 ### Settling runs
 
@@ -113,13 +113,13 @@ The settle bench (`signoff sim signoff/eurilo.toml settle --corner CORNER`) keep
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Cycles held in lock at the end | ≥ 20 | 26 | 24 | 24 | DTC, PFD, TDC on transistors, bench settle |
-| Initial phase error (ps) | | 45.8 | 56.5 | 38.1 | bench settle |
+| Cycles held in lock at the end | ≥ 20 | 27 | 24 | 28 | extracted DTC, PFD, TDC on transistors, bench settle |
+| Initial phase error (ps) | | 46.8 | 51.5 | 40.5 | bench settle |
 | Corrections of the wrong sign | | 0 | 0 | 0 | bench settle |
-| rms TDC code in lock (half steps) | | 2.24 | 1.83 | 2.30 | bench settle |
-| CPU (s) | ≤ 1200 (plan) | 1245 | 1131 | 1561 | bench settle |
+| rms TDC code in lock (half steps) | | 2.13 | 2.00 | 2.04 | bench settle |
+| CPU (s) | ≤ 1200 (plan) | 1287 | 1167 | 1354 | bench settle |
 
-The tt and ss figures come from the CI run of commit 0f1ae2f, the ff figures from `signoff sim signoff/eurilo.toml settle --corner ff` on commit 24f0c23, whose CI run read the same 24 cycles at ff where the run of 0f1ae2f had read 13. The row lock_corners is met at every corner. The bench's CPU is over the plan's 20 minutes at tt and ff (26 minutes at ff), most of it in the gain runs of the DCO that fit the oscillator and in the TDC.
+The figures come from the clean-clone CI run of commit 49c599d, with the DTC as its merged extracted netlist. The row lock_corners is met at every corner. The bench's CPU is just over the plan's 20 minutes at tt and ff, most of it in the gain runs of the DCO that fit the oscillator and in the TDC.
 
 ### Loop model
 
@@ -135,11 +135,11 @@ The model bench (`signoff sim signoff/eurilo.toml model --corner CORNER`) measur
 | Integrated jitter 10 kHz to 50 MHz (ps), estimate | ≤ 2.0 (1.5 stretch) | 1.06 | 1.38 | 1.25 | model noise budget on the extracted DTC, bench model |
 | Parts: DCO, reference, DTC ramp, quantization (ps), estimate | | 0.04, 0.14, 0.32, 1.00 | 0.05, 0.16, 0.62, 1.23 | 0.05, 0.15, 0.18, 1.23 | model noise budget on the extracted DTC, bench model |
 | Free-running DCO phase noise at 1 MHz (dBc/Hz), estimate | ≤ −112 (plan) | −124.9 | −123.4 | −124.5 | schematic sensitivity and .noise, bench model |
-| CPU (s), of which ngspice | ≤ 600 (plan) | 520, 346 | 543, 372 | 607, 422 | bench model |
+| CPU (s), of which ngspice | ≤ 600 (plan) | 582, 418 | 505, 344 | 543, 378 | bench model |
 
-The figures come from the clean-clone CI run of commit 4cb4fda, with every DTC simulated as its merged extracted netlist. Bandwidth is averaged over six seeds. In lock the TDC's input sits on whole DTC steps (5.9 ps at tt against an 8 ps TDC step), so half of the conversions fall within the reference jitter of the sign boundary and the TDC gain there is about three times its nominal value; with α and β from the closed form at the nominal gain the bandwidth read 6.2 to 8.7 MHz. The logic therefore multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock), and the cold start stays near 8 µs, because acquisition still runs at the nominal words. After calibration the logic also scales α and β by the calibrated DTC word against its reset value. The DTC step moves 1.70 times from tt to ss and 0.59 times to ff, while the TDC step over the DCO's fine gain moves about 1.14 and 0.85 times, so at 30.000 the bandwidth reaches 3.12 MHz at ss, and at 29.5 it falls to 0.60 MHz at ff; tt is within the row. A scale a quarter of the way from one to that ratio, tried on the first drawn DTC, did not lift ff (note on the extracted DTC in the loop). The worst spur meets −40 dBc at tt and ss. At ff the run at 29 + 8 LSB after the 5% supply move reads −35.74 dBc, because the calibrated word is still 1.35% off at the end of its window. Both rows are listed in `signoff/pending`.
+The figures come from the clean-clone CI run of commit 49c599d, with every DTC simulated as its merged extracted netlist. Bandwidth is averaged over six seeds. In lock the TDC's input sits on whole DTC steps (5.9 ps at tt against an 8 ps TDC step), so half of the conversions fall within the reference jitter of the sign boundary and the TDC gain there is about three times its nominal value; with α and β from the closed form at the nominal gain the bandwidth read 6.2 to 8.7 MHz. The logic therefore multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock), and the cold start stays near 8 µs, because acquisition still runs at the nominal words. After calibration the logic also scales α and β by the calibrated DTC word against its reset value. The DTC step moves 1.70 times from tt to ss and 0.59 times to ff, while the TDC step over the DCO's fine gain moves about 1.14 and 0.85 times, so at 30.000 the bandwidth reaches 3.12 MHz at ss, and at 29.5 it falls to 0.60 MHz at ff; tt is within the row. A scale a quarter of the way from one to that ratio, tried on the first drawn DTC, did not lift ff (note on the extracted DTC in the loop). The worst spur meets −40 dBc at tt and ss. At ff the run at 29 + 8 LSB after the 5% supply move reads −35.74 dBc, because the calibrated word is still 1.35% off at the end of its window. Both rows are listed in `signoff/pending`.
 
-The jitter is an estimate, and its figures come from the same CI run's noise budget at each corner (`model/noise_budget.py`, note on the jitter noise budget). ngspice has no periodic noise analysis, so the DCO's phase noise is built from the impulse sensitivity of 40 charge kicks in one transient and from .noise at 16 bias points of its cycle. The DTC's ramp noise comes from .noise at its ramp node. The reference's 0.5 ps is the specification's budget line, not a simulation. Quantization comes from the noiseless event-driven loop at NFRAC 0 and every fraction of the spur list, and dominates at every corner. The TDC, PFD, MMD and buffer add no random noise in this budget. The budget adds about 1.5 minutes of CPU a corner; the bench took 8.7, 9.0 and 10.1 minutes of CPU at tt, ss and ff in that CI run. The plots in `doc/plots/` show the phase noise by source at ss, the worst corner, and the DCO tuning of each fit (`model/plots.py`).
+The jitter is an estimate, and its figures come from the same CI run's noise budget at each corner (`model/noise_budget.py`, note on the jitter noise budget). ngspice has no periodic noise analysis, so the DCO's phase noise is built from the impulse sensitivity of 40 charge kicks in one transient and from .noise at 16 bias points of its cycle. The DTC's ramp noise comes from .noise at its ramp node. The reference's 0.5 ps is the specification's budget line, not a simulation. Quantization comes from the noiseless event-driven loop at NFRAC 0 and every fraction of the spur list, and dominates at every corner. The TDC, PFD, MMD and buffer add no random noise in this budget. The budget adds about 1.5 minutes of CPU a corner; the bench took 9.7, 8.4 and 9.1 minutes of CPU at tt, ss and ff in that CI run. The plots in `doc/plots/` show the phase noise by source at ss, the worst corner, and the DCO tuning of each fit (`model/plots.py`).
 
 ### Logic
 
@@ -233,19 +233,19 @@ Other targets are `make event` (the event-driven loop model and its probe), `mak
 
 ## Bench CPU time
 
-Every ngspice run uses one thread, so the wall time of one deck run is its CPU time. The figures below come from the CI run of commit 0f1ae2f, with up to eight runs sharing the 8-core machine, and the command benches print their own cpu_seconds.
+Every ngspice run uses one thread, so the wall time of one deck run is its CPU time. The figures below come from the clean-clone CI run of commit 49c599d with an empty HOME, with up to eight runs sharing the 8-core machine, and the command benches print their own cpu_seconds. The block benches other than dtc are those of the CI run of commit 0f1ae2f, whose circuits and decks they still are.
 
 | Bench | CPU per run | Runs in CI | Note |
 |---|---|---|---|
 | dco | 4.4 to 5.5 min | 5 | band runs over the coarse and fine codes, and two settled runs at the band ends |
 | dco_settle | 4.3 to 5.5 min | 7 | one transient: power-up, a fine step and the largest coarse step each way |
-| dtc | 2.5 to 2.9 min | 8 | one transient through all 128 codes |
+| dtc | 2.8 to 4.4 min | 8 | one transient through all 128 codes, on the merged extracted netlist |
 | tdc | 7.3 to 9.4 min | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
 | mmd | 9.3 to 11.2 min | 3 | 18 output periods over all 16 ratios |
 | buf | 0.3 to 0.6 min | 4 | |
-| loop | 57.3 min at tt, 32.5 at ss, 37.5 at ff | 3 | parallel gain runs, one placement run of the whole deck, the behavioural loop, then the loop |
-| settle | 20.7 min at tt, 18.8 at ss, 23.3 at ff | 3 | the same gain runs, then a placement and a 36-cycle run around the behavioural oscillator |
-| model | 10.4 min at tt, 10.0 at ss, 11.2 at ff | 3 | block fits (about 5 min of ngspice), 465 event-driven runs and the noise budget (signoff sim runs of this release, on a loaded machine) |
-| logic | under 1 min | 1 | 19 event-driven cases and the Icarus reset test |
+| loop | 54.7 min at tt, 30.5 at ss, 36.6 at ff | 3 | parallel gain runs, one placement run of the whole deck, the behavioural loop, then the loop |
+| settle | 21.5 min at tt, 19.4 at ss, 22.6 at ff | 3 | the same gain runs, then a placement and a 36-cycle run around the behavioural oscillator |
+| model | 9.7 min at tt, 8.4 at ss, 9.1 at ff | 3 | block fits (about 6 min of ngspice), 468 event-driven runs and the noise budget |
+| logic | under 1 min | 1 | 26 event-driven cases and the Icarus reset test |
 
-The whole `.ci/run` took 73 minutes on a clean clone of commit 0f1ae2f with an empty HOME, of which the tests and builds took 3, and the landing CI of commit 24f0c23 took 81 minutes. The loop bench at tt is the long pole: it started 15 minutes into the run and took 57 minutes beside the other benches. A clean-clone run of commit fe92e06 with an empty HOME and nothing else on the machine passed (SIGNOFF OPEN, exit 0) in 75.5 minutes. In it the loop bench took 54.4, 32.3 and 37.8 minutes of CPU at tt, ss and ff, the settle bench 22.3, 20.7 and 24.2 minutes, and the model bench, with its noise budget, 9.9, 9.6 and 9.5 minutes. An earlier run of commit 05884f8 took 95 minutes, because two other jobs shared the machine for its first 30 minutes. The dco, dco_settle and mmd benches take longer than the 1 to 3 minutes that the plan allows each block bench, the loop at ss and ff takes longer than its 20 minutes, and the settle bench is just over its 20 minutes at tt and ff. The loop bench's cost is broken down in the notes on the loop's CPU time.
+The whole `.ci/run` took 78 minutes on a clean clone of commit 49c599d with an empty HOME, with only short plot runs beside it, and passed (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml`, exit 0). The loop bench at tt is the long pole: it started 20 minutes into the run and took 55 minutes beside the other benches. The merged extracted DTC keeps the benches near their cost on the schematic: the clean-clone run of commit fe92e06, on the schematic, took 75.5 minutes, with the loop bench at 54.4, 32.3 and 37.8 minutes of CPU at tt, ss and ff. The dco, dco_settle, dtc and mmd benches take longer than the 1 to 3 minutes that the plan allows each block bench, the loop at ss and ff takes longer than its 20 minutes, and the settle bench is just over its 20 minutes at tt and ff. The loop bench's cost is broken down in the notes on the loop's CPU time.
