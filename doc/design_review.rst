@@ -125,13 +125,13 @@ Second review
      - serious
      - Keep the sign-LMS running slowly in lock, without dither, holding the word while the residue is idle.
      - Model spur case with supply and temperature moved after calibration.
-     - logic bench cases drift_29p5 and drift_29p999 pass; the model spur row with the supply moved runs here and misses (signoff/pending)
+     - logic bench cases drift_29p5 and drift_29p999 run here; drift_29p999 passes and drift_29p5 misses at -1.25% (listed in signoff/pending, note on tracking at exactly one half); the model spur row with the supply moved runs here and misses at ff, -35.74 dBc in the clean-clone CI run of commit 49c599d (signoff/pending)
    * - R2-4
      - At ff with NFRAC 1, accumulator dither either clips the DTC or becomes a real phase error larger than the TDC range, so calibration takes it for gain error.
      - serious
      - Drop the dither. Near an integer, calibrate about 1/16 away within the fine range, scale the word by the ratio of DCO periods and return.
      - Logic bench and model calibration at NFRAC 1 at ff.
-     - logic bench near-integer cases run here and pass; the model spurs at 1 to 8 LSB read -47.5 dBc or better at ff, and the spur row misses at ff only after the supply move (signoff/pending)
+     - logic bench near-integer cases run here and pass; the model spurs at 1 to 8 LSB read -45.4 dBc or better at ff in the clean-clone CI run of commit 49c599d, and the spur row misses at ff only after the supply move (signoff/pending)
    * - R2-5
      - A stopped prescaler leaves the last healthy MONCOUNT readable, and STATUS has no done or error bit.
      - moderate
@@ -201,7 +201,7 @@ The first whole loop was simulated on transistors and its netlists, benches and 
      - serious
      - A high-pass shaped pseudo-random dither of one TDC step peak to peak on the DTC code at every fraction.
      - Row bandwidth at 29.000, 30.000, 1 to 8 LSB and a wideband fraction, with seeded reference jitter.
-     - dither built and tested (tb_dither); the bandwidth row at 29.000, 30.000, 1 and 8 LSB and 29.5 runs here with six seeds; in the clean-clone CI run of commit dddab35 it reads 1.40 to 3.01 MHz at tt, 2.40 to 3.02 MHz at ss and 0.55 to 2.45 MHz at ff, so it misses at 29.000 at tt and ss and at 29.5 and 30.000 at ff (signoff/pending)
+     - dither built and tested (tb_dither); the bandwidth row at 29.000, 30.000, 1 and 8 LSB and 29.5 runs here with six seeds; in the clean-clone CI run of commit 49c599d, on the extracted DTC, it reads 1.70 to 2.88 MHz at tt, 1.82 to 3.12 MHz at ss and 0.60 to 2.78 MHz at ff, so it misses at 30.000 at ss and at 29.5 at ff (signoff/pending)
    * - RV-3
      - Locked at 29.999 at ss, a 5% supply move changes the DTC gain by 3% and in-lock calibration barely moves, because the loop follows the slow residue.
      - serious

@@ -143,14 +143,14 @@ The jitter is an estimate, and its figures come from the same CI run's noise bud
 
 ### Logic
 
-The logic is described in `doc/logic.rst`. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 26 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, a cold start at a band edge with the ss fit of the extracted DTC (`model/fits/ss_extracted.json`, whose step puts the right word 2.1 times below the reset word), the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`. A case that misses and is listed in `signoff/pending` as `logic_case_NAME` is printed as a listed miss and not counted in `logic.failures`; one is listed now, drift_29p5, whose word tracked at exactly one half after a 3% DTC step reads −1.25% against a 1% limit (note on tracking at exactly one half).
+The logic is described in `doc/logic.rst`. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 26 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, a cold start at a band edge with the ss fit of the first drawn DTC's extraction (`model/fits/ss_extracted.json`, before its ramp driver was widened, whose 11.5 ps step puts the right word 2.1 times below the reset word), the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`. A case that misses and is listed in `signoff/pending` as `logic_case_NAME` is printed as a listed miss and not counted in `logic.failures`; one is listed now, drift_29p5, whose word tracked at exactly one half after a 3% DTC step reads −1.25% against a 1% limit (note on tracking at exactly one half).
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
 | Logic bench cases missed and not listed (logic.failures) | 0 | 0 of 26 (1 listed miss) | model, bench logic |
 | Outputs unknown after reset (logic.reset_unknowns) | 0 | 0 | Icarus, bench logic |
 | Cold start to lock at 28.8, 29.5 and 30.2, tt fit (µs) | | 13.3, 15.8, 12.8 | model, bench logic |
-| Cold start to lock at the band 8 edge 29.3686, ss fit of the extracted DTC (µs) | ≤ 20 | 13.9 | model, bench logic |
+| Cold start to lock at the band 8 edge 29.3686, ss fit of the first drawn DTC (µs) | ≤ 20 | 13.9 | model, bench logic |
 | Calibrated word error at 29.5, 29.001, 29.999 and 30.0005, tt fit (%) | | −0.36, +0.01, −0.18, −0.16 | model, bench logic |
 | Calibrated word error with the reset word 50% off, ss and ff fits (%) | | −0.58, −0.27 | model, bench logic |
 | Word error after a supply and temperature move at 29.5 and 29.999 (%) | | −1.25 (listed miss), −0.15 | model, bench logic |
@@ -233,19 +233,20 @@ Other targets are `make event` (the event-driven loop model and its probe), `mak
 
 ## Bench CPU time
 
-Every ngspice run uses one thread, so the wall time of one deck run is its CPU time. The figures below come from the clean-clone CI run of commit 49c599d with an empty HOME, with up to eight runs sharing the 8-core machine, and the command benches print their own cpu_seconds. The block benches other than dtc are those of the CI run of commit 0f1ae2f, whose circuits and decks they still are.
+Every ngspice run uses one thread, so the wall time of one deck run is its CPU time. The figures below come from the clean-clone CI run of commit 49c599d with an empty HOME, with up to eight runs sharing the 8-core machine: for the deck benches, the time from writing each run's deck to its log; the command benches print their own cpu_seconds.
 
 | Bench | CPU per run | Runs in CI | Note |
 |---|---|---|---|
-| dco | 4.4 to 5.5 min | 5 | band runs over the coarse and fine codes, and two settled runs at the band ends |
-| dco_settle | 4.3 to 5.5 min | 7 | one transient: power-up, a fine step and the largest coarse step each way |
+| dco | 3.6 to 6.9 min | 5 | band runs over the coarse and fine codes, and two settled runs at the band ends |
+| dco_settle | 3.0 to 3.5 min | 7 | one transient: power-up, a fine step and the largest coarse step each way |
 | dtc | 2.8 to 4.4 min | 8 | one transient through all 128 codes, on the merged extracted netlist |
-| tdc | 7.3 to 9.4 min | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
-| mmd | 9.3 to 11.2 min | 3 | 18 output periods over all 16 ratios |
-| buf | 0.3 to 0.6 min | 4 | |
+| tdc | 9.5 to 10.7 min | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
+| mmd | 11.3 to 13.5 min | 3 | 18 output periods over all 16 ratios |
+| buf | 0.4 to 0.6 min | 4 | |
+| prescaler | 3.1 to 4.7 min | 3 | five TSPC stages from the buffer at the DCO's top band |
 | loop | 54.7 min at tt, 30.5 at ss, 36.6 at ff | 3 | parallel gain runs, one placement run of the whole deck, the behavioural loop, then the loop |
 | settle | 21.5 min at tt, 19.4 at ss, 22.6 at ff | 3 | the same gain runs, then a placement and a 36-cycle run around the behavioural oscillator |
 | model | 9.7 min at tt, 8.4 at ss, 9.1 at ff | 3 | block fits (about 6 min of ngspice), 468 event-driven runs and the noise budget |
 | logic | under 1 min | 1 | 26 event-driven cases and the Icarus reset test |
 
-The whole `.ci/run` took 78 minutes on a clean clone of commit 49c599d with an empty HOME, with only short plot runs beside it, and passed (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml`, exit 0). The loop bench at tt is the long pole: it started 20 minutes into the run and took 55 minutes beside the other benches. The merged extracted DTC keeps the benches near their cost on the schematic: the clean-clone run of commit fe92e06, on the schematic, took 75.5 minutes, with the loop bench at 54.4, 32.3 and 37.8 minutes of CPU at tt, ss and ff. The dco, dco_settle, dtc and mmd benches take longer than the 1 to 3 minutes that the plan allows each block bench, the loop at ss and ff takes longer than its 20 minutes, and the settle bench is just over its 20 minutes at tt and ff. The loop bench's cost is broken down in the notes on the loop's CPU time.
+The whole `.ci/run` took 78 minutes on a clean clone of commit 49c599d with an empty HOME, with only short plot runs beside it, and passed (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml`, exit 0). The loop bench at tt is the long pole: it started 20 minutes into the run and took 55 minutes beside the other benches. The merged extracted DTC keeps the benches near their cost on the schematic: the clean-clone run of commit fe92e06, on the schematic, took 75.5 minutes, with the loop bench at 54.4, 32.3 and 37.8 minutes of CPU at tt, ss and ff. The dco, dco_settle, dtc, tdc, mmd and prescaler benches take longer than the 1 to 3 minutes that the plan allows each block bench, the loop at ss and ff takes longer than its 20 minutes, and the settle bench is just over its 20 minutes at tt and ff. The loop bench's cost is broken down in the notes on the loop's CPU time.
