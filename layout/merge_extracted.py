@@ -61,8 +61,11 @@ def merge(lines):
             inside = False
             tail.append(line)
             continue
-        if not inside or not line or line.startswith("*"):
-            (head if not mos and not mim and not caps else tail).append(line)
+        if not inside:
+            # before the subcircuit, or after its .ends
+            (tail if tail else head).append(line)
+            continue
+        if not line or line.startswith("*"):
             continue
         words = line.split()
         if words[0][0] in "Xx":
