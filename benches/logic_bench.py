@@ -422,6 +422,13 @@ def check_monitor_cleared(run, trigger, what):
         f"gate's end not cleared")
 
 
+def check_conversions_dropped(run, least):
+    dropped = int(run.summary.get("dropped_conversions", -1))
+    if dropped < 0:
+        raise BenchError(f"{run.case['name']}: the summary has no dropped_conversions")
+    return dropped >= int(least), f"{dropped} conversions without done (at least {least})"
+
+
 CHECKS = {
     "lock_within_us": check_lock_within_us,
     "band": check_band,
@@ -439,6 +446,7 @@ CHECKS = {
     "monitor_count": check_monitor_count,
     "monitor_error": check_monitor_error,
     "monitor_cleared": check_monitor_cleared,
+    "conversions_dropped": check_conversions_dropped,
 }
 
 

@@ -196,7 +196,8 @@ def test_case_file_is_read(probe, tmp_path):
 
 
 @pytest.mark.parametrize("line", ["cycles = many", "speed = 3", "move = 10 dco_factor", "move = 10 warp 1",
-                                  "write = 10 NOSUCH 3", "cycles 40"])
+                                  "write = 10 NOSUCH 3", "cycles 40", "move = 10 done_drop",
+                                  "move = 10 done_drop 1", "move = 10 done_drop 2.5"])
 def test_bad_case_line_fails(probe, tmp_path, line):
     case = tmp_path / "bad.case"
     case.write_text(f"fit = tt\n{line}\n")
@@ -314,3 +315,15 @@ def test_bench_rejects_a_case_without_expectations(tmp_path):
     case_path.write_text("fit = tt\ncycles = 10\n")
     with pytest.raises(bench.BenchError, match="no expect"):
         bench.read_case(case_path)
+
+
+def test_bench_counts_dropped_conversions(tmp_path):
+    bench, case = write_run(tmp_path, "dropped", locked_rows(100, 10), CASE_29P5)
+    (tmp_path / "dropped.summary").write_text("case = dropped\ncycles = 100\ndropped_conversions = 12\n")
+    run = bench.Run(case, tmp_path)
+    passed, figure = bench.check_conversions_dropped(run, "10")
+    assert passed and "12 conversions" in figure
+    assert not bench.check_conversions_dropped(run, "13")[0]
+    (tmp_path / "dropped.summary").write_text("case = dropped\ncycles = 100\n")
+    with pytest.raises(bench.BenchError, match="dropped_conversions"):
+        bench.check_conversions_dropped(bench.Run(case, tmp_path), "10")

@@ -150,14 +150,17 @@ Case read_case(const std::string& path, const std::map<std::string, int>& regist
             move.at = parse_trigger(parts[0], where);
             move.what = parts[1];
             static const char* known[] = {"dco_factor", "dtc_factor", "dco_halt", "dco_run", "prescaler_halt",
-                                          "prescaler_run", "ref_step_ps"};
+                                          "prescaler_run", "ref_step_ps", "done_drop"};
             if (std::find(std::begin(known), std::end(known), move.what) == std::end(known))
                 throw std::runtime_error(where + ": unknown move " + move.what);
-            bool valued = move.what == "dco_factor" || move.what == "dtc_factor" || move.what == "ref_step_ps";
+            bool valued = move.what == "dco_factor" || move.what == "dtc_factor" || move.what == "ref_step_ps"
+                       || move.what == "done_drop";
             if (valued != (parts.size() == 3))
                 throw std::runtime_error(where + ": " + move.what + (valued ? " needs" : " takes no") + " value");
             if (valued)
                 move.value = parse_number(parts[2], where);
+            if (move.what == "done_drop" && (move.value < 2 || move.value != static_cast<long>(move.value)))
+                throw std::runtime_error(where + ": done_drop takes a whole number of conversions, 2 or more");
             run.moves.push_back(move);
         } else if (key == "expect") {
             // Pass criteria, read by the logic bench

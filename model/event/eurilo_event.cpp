@@ -238,6 +238,8 @@ int run(int argc, char** argv) {
                 loop.prescaler_halt(time, false);
             else if (move.what == "ref_step_ps")
                 loop.reference.step_s = move.value * 1e-12;
+            else if (move.what == "done_drop")
+                loop.done_drop_every = static_cast<long>(move.value);
             std::fprintf(events, "%ld move %s %s %g\n", cycle, move.at.text.c_str(), move.what.c_str(), move.value);
         }
 
@@ -298,6 +300,7 @@ int run(int argc, char** argv) {
             << "final_tdcmean = " << mean << "\n"
             << "final_tdcrms = " << rms << "\n"
             << "prescaler_rises = " << loop.prescaler_rises << "\n"
+            << "dropped_conversions = " << loop.done_dropped << "\n"
             << "unfired = " << unfired << "\n";
     for (int state = 0; state < 8; state++)
         summary << "entry_" << state_names[state] << " = " << state_entry[state] << "\n";

@@ -161,6 +161,12 @@ void Loop::pfd_edge(double time, bool reference_side) {
     record_.conversions++;
     pfd_clearing_ = true;
     schedule(time + fit_.pfd_reset_delay_s, Kind::pfd_clear);
+
+    // Drop done as a runt pulse would, so the logic never sees this code
+    if (done_drop_every > 0 && ++drop_counter_ % done_drop_every == 0) {
+        done_dropped++;
+        return;
+    }
     schedule(time + fit_.tdc_done_delay_s, Kind::done_rise, 0, ++done_tag_, conversion);
 }
 

@@ -85,6 +85,10 @@ public:
     long mmd_ratio_reads = 0;
     long prescaler_rises = 0;
 
+    // Leave out done on every Nth conversion from now on (0 keeps every one)
+    long done_drop_every = 0;
+    long done_dropped = 0;
+
 private:
     enum class Kind { ref_rise, ref_fall, reset_release, dtc_out, fb_rise, fb_fall, pfd_clear, done_rise, done_fall };
 
@@ -134,6 +138,7 @@ private:
     double up_time_ = 0.0;
     double dn_time_ = 0.0;
     uint64_t done_tag_ = 0;
+    long drop_counter_ = 0;
 
     void schedule(double time, Kind kind, long cycle = 0, uint64_t tag = 0, const Conversion& conversion = {});
     double mmd_edge_time();
