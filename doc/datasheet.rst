@@ -136,13 +136,13 @@ Every register is 16 bits wide and sits in the ``ref_clk`` domain. Reserved bits
    * - 0x05
      - ALPHA
      - RW
-     - 577
-     - [11:0] α, Q4.8 (2.255, the closed form at the typical corner for 2 MHz at ζ = 1)
+     - 443
+     - [11:0] α, Q4.8 (1.73, the closed form at the typical corner for 2 MHz at ζ = 1, scaled for the loop's two cycles of latency)
    * - 0x06
      - BETA
      - RW
-     - 234
-     - [11:0] β, Q0.12 (0.0571)
+     - 179
+     - [11:0] β, Q0.12 (0.0437)
    * - 0x07
      - DITHER
      - RW
@@ -191,12 +191,12 @@ Every register is 16 bits wide and sits in the ``ref_clk`` domain. Reserved bits
    * - 0x10
      - ALPHAUSED
      - R
-     - 577
+     - 443
      - [11:0] α after scaling
    * - 0x11
      - BETAUSED
      - R
-     - 234
+     - 179
      - [11:0] β after scaling
    * - 0x12
      - LOCKSCALE

@@ -14,6 +14,13 @@ import sys
 
 import numpy as np
 
+# fb edges from a conversion to the fine code that it sets
+LATENCY = 2
+
+# bracket of the latency scale search
+SCALE_LOW = 1.0 / 64
+SCALE_HIGH = 1.0
+
 
 def tdc_gain(f_ref, step):
     """Equation (1): codes per radian of reference phase."""
@@ -38,12 +45,33 @@ def coefficients(f_ref, step, k_dco, n_div, f_3db, zeta):
     return alpha, beta
 
 
+def scaled_coefficients(f_ref, step, k_dco, n_div, f_3db, zeta, latency=LATENCY):
+    """Alpha, beta and their common scale that put the z-domain loop at f_3db.
+
+    The closed form is an s-domain design, and the latency and the hold of
+    the fine code widen the loop and raise its peaking, so alpha and beta
+    are scaled down together until the z-domain bandwidth is f_3db again.
+    """
+    require_latency(latency)
+    alpha, beta = coefficients(f_ref, step, k_dco, n_div, f_3db, zeta)
+    if latency == 0:
+        return alpha, beta, 1.0
+    plant = (f_ref, step, k_dco, n_div)
+
+    def excess(scale):
+        return bandwidth(scale * alpha, scale * beta, *plant, latency=latency) - f_3db
+
+    scale = _bisect(excess, SCALE_LOW, SCALE_HIGH, iterations=60)
+    return scale * alpha, scale * beta, scale
+
+
 def open_loop(freq, alpha, beta, f_ref, step, k_dco, n_div, latency=0):
     """Loop gain H_open/N at freq (Hz), equations (1) to (5).
 
     With latency > 0 the filter is taken in z with that many reference
     cycles of delay, otherwise in the s-domain approximation (3).
     """
+    require_latency(latency)
     s = 2j * math.pi * np.asarray(freq, dtype=float)
     k_tdc = tdc_gain(f_ref, step)
     dco = 2.0 * math.pi * k_dco / s
@@ -110,6 +138,13 @@ def _bisect(function, low, high, iterations=200):
     return math.sqrt(low * high)
 
 
+def require_latency(latency):
+    if not isinstance(latency, int) or isinstance(latency, bool):
+        raise TypeError("latency must be a whole number of cycles, got %r" % (latency,))
+    if latency < 0:
+        raise ValueError("latency must not be negative, got %d" % latency)
+
+
 def _require_positive(**values):
     for name, value in values.items():
         if not isinstance(value, (int, float)) or isinstance(value, bool):
@@ -119,16 +154,19 @@ def _require_positive(**values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="closed-form loop filter coefficients")
+    parser = argparse.ArgumentParser(description="closed-form loop filter coefficients and their latency scale")
     parser.add_argument("--f-ref", type=float, default=100e6, help="reference frequency, Hz")
     parser.add_argument("--step", type=float, default=8e-12, help="TDC step, s")
     parser.add_argument("--k-dco", type=float, default=150e3, help="DCO fine gain, Hz per code")
     parser.add_argument("--n", type=float, default=29.5, help="division ratio")
     parser.add_argument("--bandwidth", type=float, default=2e6, help="target -3 dB bandwidth, Hz")
     parser.add_argument("--zeta", type=float, default=1.0)
-    parser.add_argument("--latency", type=int, default=1, help="loop latency, reference cycles")
+    parser.add_argument("--latency", type=int, default=LATENCY, help="loop latency, reference cycles")
     options = parser.parse_args(argv)
+    if options.latency < 1:
+        parser.error("--latency must be 1 or more")
 
+    # closed form and its figures
     plant = (options.f_ref, options.step, options.k_dco, options.n)
     alpha, beta = coefficients(*plant, options.bandwidth, options.zeta)
     alpha_word, beta_word = quantize(alpha, beta)
@@ -141,6 +179,20 @@ def main(argv=None):
         print("bandwidth_mhz_%s = %.4f" % (tag, bandwidth(alpha, beta, *plant, latency=latency) / 1e6))
         print("phase_margin_deg_%s = %.2f" % (tag, phase_margin(alpha, beta, *plant, latency=latency)))
         print("peaking_db_%s = %.3f" % (tag, peaking_db(alpha, beta, *plant, latency=latency)))
+
+    # scaled words and their figures at the latency
+    alpha, beta, scale = scaled_coefficients(*plant, options.bandwidth, options.zeta, options.latency)
+    alpha_word, beta_word = quantize(alpha, beta)
+    words = (alpha_word / 2.0 ** 8, beta_word / 2.0 ** 12)
+    print("latency = %d" % options.latency)
+    print("scale = %.5f" % scale)
+    print("scaled_alpha = %.5f" % alpha)
+    print("scaled_beta = %.6f" % beta)
+    print("scaled_alpha_word = %d" % alpha_word)
+    print("scaled_beta_word = %d" % beta_word)
+    print("scaled_bandwidth_mhz = %.4f" % (bandwidth(*words, *plant, latency=options.latency) / 1e6))
+    print("scaled_phase_margin_deg = %.2f" % phase_margin(*words, *plant, latency=options.latency))
+    print("scaled_peaking_db = %.3f" % peaking_db(*words, *plant, latency=options.latency))
     return 0
 
 

@@ -26,6 +26,7 @@ NFRAC = round(0.37 * 65536)
 RATIO = NINT + NFRAC / 65536.0
 BANDWIDTH = 2e6
 ZETA = 1.0
+LATENCY = coefficients.LATENCY
 
 # starting guesses for the preset search, refined by measurement
 COARSE_GUESS = {"tt": 12, "ss": 9, "ff": 15}
@@ -739,31 +740,47 @@ def ratio_errors(result):
     return int(np.count_nonzero(commanded != measured)), int(measured.size)
 
 
-def sign_errors(result, presets, tdc_step, k_fine_sign):
-    """Conversions beyond two TDC steps whose proportional correction has the wrong sign.
+def proportional_steps(result, presets, latency=LATENCY):
+    """Proportional part of the fine-code step that each conversion made, recovered from the codes.
 
     The fine code after conversion k is F[k] = I[k] - alpha e[k] with
-    I[k] = I[k-1] - beta e[k-1], so the proportional part is recovered from
-    the codes alone as -alpha e[k] = F[k] - F[k-1] + (beta - alpha) e[k-1].
-    The DCO's measured tuning sign then gives the direction of the frequency step.
+    I[k] = I[k-1] - beta e[k-1], and it is in force from fb edge k + latency
+    on. The proportional part is therefore
+    -alpha e[k] = F[k] - F[k-1] + (beta - alpha) e[k-1]. The first
+    conversion and the last latency ones have no step and read NaN.
     """
+    coefficients.require_latency(latency)
+    if latency < 1:
+        raise BenchError("the fine code cannot move before its conversion (latency %d)" % latency)
     alpha = presets["alpha"] / 512.0
     beta = presets["beta"] / 8192.0
+    codes = np.asarray(result["codes"], dtype=float)
+    fine = np.asarray(result["fine"], dtype=float)
+    if fine.size != codes.size:
+        raise BenchError("%d fine codes for %d conversions" % (fine.size, codes.size))
+    steps = np.full(codes.size, np.nan)
+    for k in range(1, codes.size - latency):
+        steps[k] = fine[k + latency] - fine[k + latency - 1] + (beta - alpha) * codes[k - 1]
+    return steps
+
+
+def sign_errors(result, presets, tdc_step, k_fine_sign, latency=LATENCY):
+    """Conversions beyond two TDC steps whose proportional correction has the wrong sign.
+
+    The DCO's measured tuning sign gives the direction of the frequency step
+    that the recovered proportional part makes.
+    """
     errors = result["errors"]
-    codes = result["codes"]
-    fine = result["fine"]
+    steps = proportional_steps(result, presets, latency)
     checked = 0
     wrong = 0
-    # F[k] is read after fb edge k+1
-    for k in range(1, len(errors) - 1):
+    for k in np.nonzero(np.isfinite(steps))[0]:
         if not (result["has_done"][k] and result["has_done"][k - 1]):
             continue
         if abs(errors[k]) < 2 * tdc_step:
             continue
-        correction = fine[k + 1] - fine[k] + (beta - alpha) * codes[k - 1]
-        frequency_step = k_fine_sign * correction
         checked += 1
-        if frequency_step * errors[k] <= 0:
+        if k_fine_sign * steps[k] * errors[k] <= 0:
             wrong += 1
     return wrong, checked
 
@@ -916,6 +933,11 @@ SETTLE_STEP_TDC = 5.25
 SETTLE_RUN_CYCLES = 36
 
 
+def loop_coefficients(tdc_step, k_fine):
+    """Alpha, beta and their latency scale at this corner's measured TDC step and fine gain."""
+    return coefficients.scaled_coefficients(F_REF, tdc_step, k_fine, RATIO, BANDWIDTH, ZETA, LATENCY)
+
+
 def gain_runs(corner, cpu):
     """DTC, TDC and DCO gains of this corner, the preset codes and the loop coefficients."""
     target = RATIO * F_REF
@@ -925,12 +947,13 @@ def gain_runs(corner, cpu):
     tdc_step = tdc_result(texts["gain_tdc"], corner.vdd)
     first = [dco_result(corner, name) for name, _ in guess]
     coarse, fine, k_fine, dco_runs = find_preset(corner, target, cpu, first)
-    alpha, beta = coefficients.coefficients(F_REF, tdc_step, k_fine, RATIO, BANDWIDTH, ZETA)
+    alpha, beta, scale = loop_coefficients(tdc_step, k_fine)
     alpha_word, beta_word = coefficients.quantize(alpha, beta)
     gain_word = int(round(256 / (target * dtc_step)))
     print("dtc_step_ps = %.4f" % (dtc_step * 1e12))
     print("tdc_step_ps = %.4f" % (tdc_step * 1e12))
     print("k_fine_khz = %.3f" % (k_fine / 1e3))
+    print("latency_scale = %.5f" % scale)
     print("alpha = %.4f\nbeta = %.5f\ndtc_gain_word = %d\ncoarse_preset = %d\nfine_preset = %d"
           % (alpha, beta, gain_word, coarse, fine), flush=True)
     nearest = int(abs(fine - FINE_POINTS[1]) < abs(fine - FINE_POINTS[0]))

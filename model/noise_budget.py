@@ -25,7 +25,7 @@ BAND_TARGET_HZ = 2.95e9
 FINE_MIDDLE = 128
 BAND_LOW_HZ = 10e3
 BAND_HIGH_HZ = 50e6
-LATENCY = 1
+LATENCY = coefficients.LATENCY
 
 # DCO run: a start kick, settling, then pairs of small kicks of both signs
 # at each of KICK_PHASES phases of the cycle
@@ -561,7 +561,7 @@ def measured_loops(bench, results, fit):
         beta = float(np.mean([word[1] for word in words]))
         k_dco = lock_gain.dco_gain(fit, ratio * REFERENCE_HZ)
         try:
-            gain = lock_gain.fit_gain(responses, alpha, beta, fit["tdc"]["step_s"], k_dco, ratio)
+            gain = lock_gain.fit_gain(responses, alpha, beta, fit["tdc"]["step_s"], k_dco, ratio, LATENCY)
         except ValueError as error:
             raise BenchError("the TDC gain in lock at %s: %s" % (bench.label(nint, nfrac), error))
         loops[bench.label(nint, nfrac)] = Loop(alpha, beta, fit["tdc"]["step_s"], gain, k_dco, ratio)
@@ -611,7 +611,7 @@ def run(bench, corner, fit, fit_path, event, results, out_dir, cpu, keep=False, 
     log("worst quantization: %s" % worst_fraction)
     report = dict(corner=corner.name, dco=dco, dtc=dtc, quantization_s=quantization, worst_fraction=worst_fraction,
                   quantization_spectrum=spectra[worst_fraction],
-                  worst_loop=worst_loop, loop_args=list(loops[worst_loop].args), parts_s=parts,
+                  worst_loop=worst_loop, loop_args=list(loops[worst_loop].args), latency=LATENCY, parts_s=parts,
                   reference_s=REFERENCE_JITTER_S,
                   totals_s={name: value["total"] for name, value in budgets.items()})
     (out_dir / "noise_budget.json").write_text(json.dumps(report, indent=1) + "\n")

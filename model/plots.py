@@ -42,7 +42,11 @@ def source_levels(report):
     dco = report["dco"]
     offsets = np.array(dco["offsets_hz"])
     args = tuple(report["loop_args"])
-    closed = coefficients.closed_loop(offsets, *args, latency=noise_budget.LATENCY)
+    # Shape with the latency that the budget used, and refuse a report that does not record it
+    if report.get("latency") != noise_budget.LATENCY:
+        raise SystemExit("plots: the budget of %s was made at latency %s, not %d; run the model bench again"
+                         % (report.get("corner"), report.get("latency"), noise_budget.LATENCY))
+    closed = coefficients.closed_loop(offsets, *args, latency=report["latency"])
     carrier = dco["carrier_hz"]
     reference = (report["reference_s"] ** 2 / (noise_budget.REFERENCE_HZ / 2) * np.abs(closed) ** 2
                  * (2 * math.pi * carrier) ** 2 / 2)

@@ -79,8 +79,8 @@ module eurilo_registers (
             nint               <= 5'd29;
             nfrac              <= 16'h8000;
             reset_word         <= 16'h3E00;
-            alpha              <= 12'd577;
-            beta               <= 12'd234;
+            alpha              <= 12'd443;
+            beta               <= 12'd179;
             dither_amplitude   <= 7'd24;
             calibration_step   <= 16'h0100;
             fine_gain          <= 16'd5884;

@@ -15,15 +15,24 @@ import lock_gain  # noqa: E402
 FREQUENCIES = [0.5e6, 1e6, 2e6, 3e6, 5e6, 8e6, 12e6]
 
 
-def linear_responses(gain, alpha=0.65, beta=0.0164, step=8e-12, k_dco=108e3, ratio=29.5):
-    return [(f, complex(coefficients.closed_loop(f, alpha, beta, 100e6, step / gain, k_dco, ratio, latency=1)))
+def linear_responses(gain, alpha=0.65, beta=0.0164, step=8e-12, k_dco=108e3, ratio=29.5, latency=2):
+    return [(f, complex(coefficients.closed_loop(f, alpha, beta, 100e6, step / gain, k_dco, ratio, latency=latency)))
             for f in FREQUENCIES]
 
 
 @pytest.mark.parametrize("gain", [1.0, 2.1, 3.2])
 def test_fit_recovers_the_gain_of_a_linear_loop(gain):
     fitted = lock_gain.fit_gain(linear_responses(gain), 0.65, 0.0164, 8e-12, 108e3, 29.5)
-    assert fitted == pytest.approx(gain, abs=0.03)
+    assert fitted == pytest.approx(gain, abs=0.013)
+
+
+def test_fit_takes_two_cycles_of_latency():
+    assert lock_gain.LATENCY == 2
+    # a fit at the wrong latency reads a gain of 3.2 as 3.15
+    one_cycle = lock_gain.fit_gain(linear_responses(3.2), 0.65, 0.0164, 8e-12, 108e3, 29.5, latency=1)
+    print("gain 3.2 fitted at one cycle of latency: %.3f" % one_cycle)
+    assert abs(one_cycle - 3.2) > 0.03
+    assert abs(lock_gain.fit_gain(linear_responses(3.2, latency=1), 0.65, 0.0164, 8e-12, 108e3, 29.5) - 3.2) > 0.03
 
 
 def test_fit_refuses_a_gain_off_the_grid():

@@ -143,10 +143,10 @@ def test_ratio_errors_counts_each_mismatch():
     assert lb.ratio_errors(result) == (2, 4)
 
 
-def filter_run(codes, alpha_word, beta_word, preset=140):
-    """Fine codes that the RTL filter gives for a code sequence, read one fb edge later."""
+def filter_run(codes, alpha_word, beta_word, preset=140, latency=2):
+    """Fine codes in force after each fb edge when the RTL filter takes a code sequence with this latency."""
     integrator = preset * 8192
-    fine = [preset]
+    fine = [preset] * latency
     for code in codes:
         fine_sum = integrator - alpha_word * code * 16
         fine.append(int(np.clip((fine_sum + 4096) >> 13, 0, 255)))
@@ -154,11 +154,11 @@ def filter_run(codes, alpha_word, beta_word, preset=140):
     return np.array(fine[:len(codes)])
 
 
-def sign_case(codes, errors, fine=None):
+def sign_case(codes, errors, fine=None, latency=2):
     presets = dict(alpha=1101, beta=446)
     codes = np.array(codes)
     if fine is None:
-        fine = filter_run(codes, presets["alpha"], presets["beta"])
+        fine = filter_run(codes, presets["alpha"], presets["beta"], latency=latency)
     result = dict(errors=np.array(errors), codes=codes, fine=fine,
                   has_done=np.ones(len(codes), dtype=bool))
     return result, presets
@@ -167,12 +167,41 @@ def sign_case(codes, errors, fine=None):
 CODES = [11, 9, 7, -5, -7, 3, 1]
 PHASES = [45e-12, 38e-12, 29e-12, -21e-12, -27e-12, 14e-12, 5e-12]
 
+# a loop ringing from one side to the other, each error beyond two steps
+RINGING_CODES = [11, -9, 9, -11, 9, -9, 7, -7]
+RINGING_PHASES = [45e-12, -37e-12, 36e-12, -44e-12, 37e-12, -35e-12, 29e-12, -28e-12]
+
+
+def test_bench_runs_at_two_cycles_of_latency():
+    assert lb.LATENCY == 2
+
 
 def test_sign_errors_right_sign_passes():
     result, presets = sign_case(CODES, PHASES)
     wrong, checked = lb.sign_errors(result, presets, 8e-12, -1.0)
     print("fine %s" % result["fine"])
     assert (wrong, checked) == (0, 4)
+
+
+def test_proportional_steps_known_answer():
+    result, presets = sign_case(RINGING_CODES, RINGING_PHASES)
+    steps = lb.proportional_steps(result, presets)
+    expected = -presets["alpha"] / 512.0 * np.array(RINGING_CODES, dtype=float)
+    print("steps %s\nexpected %s" % (np.round(steps, 2), np.round(expected, 2)))
+    assert np.isnan(steps[0]) and np.all(np.isnan(steps[-2:]))
+    # the fine code is rounded to whole codes twice
+    assert np.allclose(steps[1:-2], expected[1:-2], atol=1.0)
+    assert lb.sign_errors(result, presets, 8e-12, -1.0) == (0, 5)
+
+
+def test_sign_errors_refuse_a_record_of_one_cycle_of_latency():
+    result, presets = sign_case(RINGING_CODES, RINGING_PHASES, latency=1)
+    steps = lb.proportional_steps(result, presets)
+    print("one-cycle record read at two cycles: steps %s" % np.round(steps, 2))
+    assert lb.sign_errors(result, presets, 8e-12, -1.0) == (5, 5)
+    assert lb.sign_errors(result, presets, 8e-12, -1.0, latency=1) == (0, 6)
+    result, presets = sign_case(RINGING_CODES, RINGING_PHASES, latency=3)
+    assert lb.sign_errors(result, presets, 8e-12, -1.0)[0] > 0
 
 
 def test_sign_errors_catch_a_swapped_tuning_sign():
@@ -186,6 +215,33 @@ def test_sign_errors_catch_one_wrong_step_of_either_sign():
         codes[flipped] = -codes[flipped]
         result, presets = sign_case(CODES, PHASES, filter_run(np.array(codes), 1101, 446))
         assert lb.sign_errors(result, presets, 8e-12, -1.0) == (1, 4)
+
+
+def test_sign_errors_skip_a_missing_conversion():
+    result, presets = sign_case(RINGING_CODES, RINGING_PHASES)
+    result["has_done"][2] = False
+    # conversion 2 and the one after it lose their check
+    assert lb.sign_errors(result, presets, 8e-12, -1.0) == (0, 3)
+
+
+def test_sign_errors_refuse_a_bad_latency_or_record():
+    result, presets = sign_case(CODES, PHASES)
+    for latency in (0, -1):
+        with pytest.raises((lb.BenchError, ValueError)):
+            lb.sign_errors(result, presets, 8e-12, -1.0, latency=latency)
+    with pytest.raises(TypeError):
+        lb.sign_errors(result, presets, 8e-12, -1.0, latency=2.0)
+    with pytest.raises(lb.BenchError):
+        lb.sign_errors(dict(result, fine=result["fine"][:-1]), presets, 8e-12, -1.0)
+
+
+def test_loop_coefficients_take_the_latency_scale():
+    alpha, beta, scale = lb.loop_coefficients(8.57e-12, 113.5e3)
+    print("alpha %.5f beta %.6f scale %.5f" % (alpha, beta, scale))
+    assert scale == pytest.approx(0.76682, abs=5e-5)
+    # the bench's ratio of 29.37 moves the words a little from the reset words at 29.5
+    assert alpha == pytest.approx(1.72931 * lb.RATIO / 29.5, rel=1e-4)
+    assert beta == pytest.approx(0.043770 * lb.RATIO / 29.5, rel=1e-4)
 
 
 def test_code_misses_catch_a_count_or_sign_off():

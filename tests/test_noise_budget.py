@@ -65,8 +65,17 @@ def test_loop_shapes_are_complementary():
     print("low pass %s, high pass %s" % (low, high))
     assert low[0] == pytest.approx(1.0, abs=1e-3) and high[0] < 1e-4
     assert low[1] < 0.05 and high[1] == pytest.approx(1.0, abs=0.2)
-    expected = coefficients.bandwidth(alpha, beta, 100e6, 8e-12, 150e3, 29.5, latency=1)
+    expected = coefficients.bandwidth(alpha, beta, 100e6, 8e-12, 150e3, 29.5, latency=2)
     assert loop.bandwidth_hz() == pytest.approx(expected, rel=1e-6)
+
+
+def test_loop_has_two_cycles_of_latency():
+    # the unscaled closed form reads 2.70 MHz at two cycles and 2.35 MHz at one
+    loop, _, _ = nominal_loop()
+    print("nominal loop %.4f MHz" % (loop.bandwidth_hz() / 1e6))
+    assert loop.bandwidth_hz() == pytest.approx(2.7009e6, rel=2e-4)
+    alpha, beta, _ = coefficients.scaled_coefficients(100e6, 8e-12, 150e3, 29.5, 2e6, 1.0, latency=2)
+    assert nb.Loop(alpha, beta, 8e-12, 1.0, 150e3, 29.5).bandwidth_hz() == pytest.approx(2e6, rel=1e-6)
 
 
 def test_tdc_gain_widens_the_loop():

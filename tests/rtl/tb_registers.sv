@@ -105,8 +105,8 @@ module tb_registers;
         reset_table[5'h02] = 16'h8000;
         reset_table[5'h03] = 16'h0001;
         reset_table[5'h04] = 16'h3E00;
-        reset_table[5'h05] = 16'd577;
-        reset_table[5'h06] = 16'd234;
+        reset_table[5'h05] = 16'd443;
+        reset_table[5'h06] = 16'd179;
         reset_table[5'h07] = 16'd24;
         reset_table[5'h08] = 16'h0100;
         reset_table[5'h09] = 16'd5884;
@@ -136,7 +136,7 @@ module tb_registers;
             end
         check("reset_values", wrong == 0, $sformatf("%0d addresses wrong", wrong));
         check("reset_outputs", !enable && calibration_enable && track_enable && dither_enable && nint == 5'd29
-              && nfrac == 16'h8000 && reset_word == 16'h3E00 && alpha == 12'd577 && beta == 12'd234
+              && nfrac == 16'h8000 && reset_word == 16'h3E00 && alpha == 12'd443 && beta == 12'd179
               && dither_amplitude == 7'd24 && calibration_step == 16'h0100 && fine_gain == 16'd5884
               && power_wait == 16'd20 && settle_wait == 8'd5 && lock_scale == 11'd343 && !commit && !restart && !monitor_start, "an output differs from its reset value");
 

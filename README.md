@@ -229,7 +229,9 @@ Other targets are `make event` (the event-driven loop model and its probe), `mak
 
 ## Loop coefficients
 
-`model/coefficients.py` computes α and β from the closed form of Introduction to System Modeling and Verification of Digital Phase-Locked Loop (translated title), Section II.1, equations (7) to (9). For an 8 ps TDC step, 150 kHz per fine code, N = 29.5 and a 2 MHz bandwidth at ζ = 1 it gives α = 1.593 and β = 0.0403. The loop bench computes them again at each corner from the TDC step and fine gain that it measures. The logic's reset words, ALPHA 577 and BETA 234, are the closed form at tt (8.57 ps, 113.5 kHz a fine code). In lock the logic also multiplies them by LOCKSCALE (343, Q1.10), the inverse of the TDC gain in lock that `model/lock_gain.py` fits to the event-driven model's closed-loop response at the tt fit of the model bench (`make lock-gain`, about three minutes on 6 cores; record in `model/lock_gain.txt`). That gain has no fixed point, because the TDC acts partly as a sign detector whose gain falls as α rises, so the script takes the mean of the largest gains over a fixed series of four runs.
+`model/coefficients.py` computes α and β from the closed form of Introduction to System Modeling and Verification of Digital Phase-Locked Loop (translated title), Section II.1, equations (7) to (9). For an 8 ps TDC step, 150 kHz per fine code, N = 29.5 and a 2 MHz bandwidth at ζ = 1 it gives α = 1.593 and β = 0.0403. That form is an s-domain design. The fine code moves two fb edges after its conversion and is then held for a whole cycle, so the script models the loop in z with the filter delayed by two reference cycles and a zero-order hold of one cycle on the fine code. The closed form alone then reads 2.70 MHz with 61.3° of phase margin and 1.6 dB of peaking (2.35 MHz with one cycle of latency). The script therefore finds, by bisection, the scale of α and β together that brings the z-domain loop back to 2.0 MHz. At two cycles it is 0.7668 (0.8504 at one), and the scaled loop has 60.8° of margin and 1.9 dB of peaking. The scale depends on the reference, the bandwidth, ζ and the latency, but not on the block gains. With the fine gain 15% below the design value the scaled loop reads 1.70 MHz with 2.1 dB of peaking, which is the peaking that the spur budget carries. `python3 model/coefficients.py` prints the closed form, the scale, the scaled words and their bandwidth, margin and peaking at the latency that you give with `--latency` (2 by default).
+
+The logic's reset words, ALPHA 443 (Q4.8, 1.730) and BETA 179 (Q0.12, 0.0437), are the scaled closed form at the tt figures (8.57 ps, 113.5 kHz a fine code, N = 29.5), which `python3 model/coefficients.py --step 8.57e-12 --k-dco 113.5e3` prints. They read 2.00 MHz with 60.9° of margin and 1.9 dB of peaking there. The loop bench computes α and β again at each corner from the TDC step and fine gain that it measures, applies the same scale (printed as latency_scale), and checks the sign of each correction with the fine code two fb edges after its conversion. The noise budget, its plot and the lock-gain fit use the same two cycles of latency. In lock the logic also multiplies α and β by LOCKSCALE (343, Q1.10), the inverse of the TDC gain in lock that `model/lock_gain.py` fits to the event-driven model's closed-loop response at the tt fit of the model bench (`make lock-gain`, about three minutes on 6 cores; record in `model/lock_gain.txt`). That gain has no fixed point, because the TDC acts partly as a sign detector whose gain falls as α rises, so the script takes the mean of the largest gains over a fixed series of four runs. The record and its word were made with one cycle of latency in the fit and the earlier reset words (577 and 234), and have not been measured again since.
 
 ## Bench CPU time
 
