@@ -64,6 +64,16 @@ def test_halted_dco_gives_no_fb(probe):
     assert values["fb_edges_after_halt"] == 0
 
 
+def test_done_follows_the_earlier_edge(probe):
+    # With fb stopped the DTC edge alone starts a conversion, which must end
+    # once, a done delay later, saturated with the reference first
+    values = figures(run_probe(probe, "done", "halt_cycle=20", "code=40"))
+    fit = json.loads(FIT.read_text())
+    assert values["done_edges_after_halt"] == 1
+    assert values["done_after_dtc_ps"] == pytest.approx(fit["tdc"]["done_delay_s"] * 1e12, abs=0.01)
+    assert values["done_code"] == 16
+
+
 # DTC
 
 def test_dtc_delay_at_both_ends(probe):

@@ -29,7 +29,9 @@ module eurilo_tdc_behav (
         dn_time = 0.0;
     end
 
-    // Time both start edges and convert when the second one arrives. A
+    // Time both edges. done follows the earlier edge by done_delay, and the
+    // code reads saturated on the earlier side unless the later edge comes
+    // in time, whose code then lands 1 ps after the saturated one. A
     // positive interval means the reference led, so sign is 1.
     always @(up or dn) begin
         if (up && !up_last)
@@ -37,16 +39,23 @@ module eurilo_tdc_behav (
         if (dn && !dn_last)
             dn_time = $realtime;
 
+        if ((up || dn) && !up_last && !dn_last) begin
+            q    <= #(done_delay - 21.0) 16'hFFFF;
+            sign <= #(done_delay - 21.0) up;
+            done <= #(done_delay) 1'b1;
+            done <= #(done_delay + 2000.0) 1'b0;
+        end
+
         if (up && dn && !(up_last && dn_last)) begin
             interval = dn_time - up_time;
             count = int'($floor((interval < 0.0 ? -interval : interval) / step));
             if (count > 16)
                 count = 16;
 
-            q    <= #(done_delay - 20.0) 16'((32'd1 << count) - 32'd1);
-            sign <= #(done_delay - 20.0) (interval > 0.0);
-            done <= #(done_delay) 1'b1;
-            done <= #(done_delay + 2000.0) 1'b0;
+            if ((interval < 0.0 ? -interval : interval) < done_delay - 20.0) begin
+                q    <= #(done_delay - 20.0 - (interval < 0.0 ? -interval : interval)) 16'((32'd1 << count) - 32'd1);
+                sign <= #(done_delay - 20.0 - (interval < 0.0 ? -interval : interval)) (interval > 0.0);
+            end
         end
 
         up_last = up;

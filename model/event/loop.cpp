@@ -144,6 +144,7 @@ void Loop::mmd_sync(double time, bool sync) {
 void Loop::pfd_edge(double time, bool reference_side) {
     if (pfd_clearing_)
         return;
+    bool first = !up_set_ && !dn_set_;
     if (reference_side && !up_set_) {
         up_set_ = true;
         up_time_ = time;
@@ -153,21 +154,30 @@ void Loop::pfd_edge(double time, bool reference_side) {
     } else {
         return;
     }
-    if (!(up_set_ && dn_set_))
+
+    // Raise done a fixed time after the earlier edge. A later edge that
+    // comes after done finds the code already saturated on the first side.
+    if (first) {
+        converted_ = false;
+        early_conversion_ = tdc.convert(reference_side ? 1.0 : -1.0);
+
+        // Drop done as a runt pulse would, so the logic never sees this code
+        if (done_drop_every > 0 && ++drop_counter_ % done_drop_every == 0) {
+            done_dropped++;
+            done_tag_++;
+            return;
+        }
+        schedule(time + fit_.tdc_done_delay_s, Kind::done_rise, 0, ++done_tag_);
         return;
+    }
 
     Conversion conversion = tdc.convert(dn_time_ - up_time_);
     record_.conversion = conversion;
     record_.conversions++;
+    converted_ = true;
+    late_conversion_ = conversion;
     pfd_clearing_ = true;
     schedule(time + fit_.pfd_reset_delay_s, Kind::pfd_clear);
-
-    // Drop done as a runt pulse would, so the logic never sees this code
-    if (done_drop_every > 0 && ++drop_counter_ % done_drop_every == 0) {
-        done_dropped++;
-        return;
-    }
-    schedule(time + fit_.tdc_done_delay_s, Kind::done_rise, 0, ++done_tag_, conversion);
 }
 
 // Events
@@ -231,18 +241,20 @@ bool Loop::handle(const Event& event, long cycles) {
         dn_set_ = false;
         pfd_clearing_ = false;
         break;
-    case Kind::done_rise:
+    case Kind::done_rise: {
         if (pins.done) {
             pins.done = false;
             evaluate(event.time);
         }
-        pins.q = event.conversion.q;
-        pins.sign = event.conversion.sign;
+        const Conversion& conversion = event.tag == done_tag_ && converted_ ? late_conversion_ : early_conversion_;
+        pins.q = conversion.q;
+        pins.sign = conversion.sign;
         evaluate(event.time);
         pins.done = true;
         evaluate(event.time);
         schedule(event.time + fit_.tdc_done_width_s, Kind::done_fall, 0, event.tag);
         break;
+    }
     case Kind::done_fall:
         if (event.tag == done_tag_ && pins.done) {
             pins.done = false;

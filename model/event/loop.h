@@ -139,6 +139,9 @@ private:
     double dn_time_ = 0.0;
     uint64_t done_tag_ = 0;
     long drop_counter_ = 0;
+    bool converted_ = false;
+    Conversion early_conversion_;
+    Conversion late_conversion_;
 
     void schedule(double time, Kind kind, long cycle = 0, uint64_t tag = 0, const Conversion& conversion = {});
     double mmd_edge_time();

@@ -31,6 +31,7 @@ public:
     std::vector<double> fb_times;
     std::vector<int> fb_ratios;
     std::vector<double> done_times;
+    std::vector<int> done_codes;
     std::vector<double> sync_rises;
     std::vector<double> sync_releases;
     long ref_edges = 0;
@@ -64,8 +65,10 @@ public:
                 pins.p = static_cast<uint8_t>(ratios[fb_times.size() % ratios.size()] - 16);
             fb_ratios.push_back(16 + pins.p);
         }
-        if (pins.done && !last_done_)
+        if (pins.done && !last_done_) {
             done_times.push_back(time);
+            done_codes.push_back((pins.sign ? 1 : -1) * __builtin_popcount(pins.q));
+        }
         last_ref_ = pins.ref_clk;
         last_fb_ = pins.fb;
         last_done_ = pins.done;
@@ -228,6 +231,40 @@ int probe_halt(const Fit& fit, const std::map<std::string, double>& values) {
     return 0;
 }
 
+// done after the DCO halts, when the DTC edge is the only one
+int probe_done(const Fit& fit, const std::map<std::string, double>& values) {
+    FixedLogic logic;
+    logic.code = static_cast<int>(option(values, "code", 0));
+    Settings settings;
+    settings.reset_cycles = 1;
+    Loop loop(fit, settings, logic);
+    long halt_cycle = static_cast<long>(option(values, "halt_cycle", 20));
+    double halt_time = 0.0;
+    loop.boundary = [&](long cycle, double time, const CycleRecord&) {
+        if (cycle == halt_cycle) {
+            halt_time = time;
+            loop.dco.halt(time, true);
+        }
+    };
+    loop.run(halt_cycle + 10);
+
+    // The DTC edge of the halt cycle starts the last conversion
+    size_t last = logic.done_times.size();
+    for (size_t index = 0; index < logic.done_times.size(); index++)
+        if (logic.done_times[index] > halt_time) {
+            last = index;
+            break;
+        }
+    long after = static_cast<long>(logic.done_times.size() - last);
+    std::printf("done_edges_after_halt = %ld\n", after);
+    if (after > 0) {
+        double earlier = halt_time + loop.dtc.delay(logic.code);
+        std::printf("done_after_dtc_ps = %.3f\n", (logic.done_times[last] - earlier) * 1e12);
+        std::printf("done_code = %d\n", logic.done_codes[last]);
+    }
+    return 0;
+}
+
 // Prescaler edges at fixed codes, enabled for a span of reference cycles
 // and optionally halted part way
 int probe_prescaler(const Fit& fit, const std::map<std::string, double>& values) {
@@ -322,7 +359,7 @@ int probe_case(const std::string& path) {
 int main(int argc, char** argv) {
     try {
         if (argc < 3)
-            throw std::runtime_error("usage: eurilo_probe FIT mmd|sync|dtc|tdc|settle|halt|prescaler|reference [key=value ...]"
+            throw std::runtime_error("usage: eurilo_probe FIT mmd|sync|dtc|tdc|settle|halt|done|prescaler|reference [key=value ...]"
                                      " or eurilo_probe case CASE_FILE");
         if (std::string(argv[1]) == "case")
             return probe_case(argv[2]);
@@ -347,6 +384,8 @@ int main(int argc, char** argv) {
             return probe_settle(fit, values);
         if (command == "halt")
             return probe_halt(fit, values);
+        if (command == "done")
+            return probe_done(fit, values);
         if (command == "prescaler")
             return probe_prescaler(fit, values);
         throw std::runtime_error("unknown command " + command);
