@@ -78,6 +78,7 @@ let positions = vector(capacity)*0
 let levels = vector(capacity)*0
 let signs = vector(capacity)*0
 let delays = vector(capacity)*0
+let early_delays = vector(capacity)*0
 let unstable = vector(capacity)*0
 let late = vector(capacity)*0
 let stored = 0
@@ -87,6 +88,17 @@ let drift = 0
 let gain = 1
 let lower = vector(33)*0
 let upper = vector(33)*0
+
+* Add one conversion 5 ns each way to the end of the first pass
+* Their later edge comes after done, so each must read all ones with its sign. The fb-early one
+* goes first, because after the fb-late one its fb edge would share a cycle with that one's.
+let far = 5e-9
+let far_count = 2
+let far_delays = vector(far_count)*0
+let far_errors = 0
+let far_wrong_signs = 0
+let far_late = 0
+let far_rearm = 0
 let pass = 1
 while pass <= passes
 
@@ -123,12 +135,18 @@ while pass <= passes
       let j = j + 1
     end
   end
+  let total = count
+  if pass eq 1
+    let planned[count] = -far
+    let planned[count + 1] = far
+    let total = count + far_count
+  end
 
   * Place the feedback edges
-  let points = vector(8*count + 2)*0
+  let points = vector(8*total + 2)*0
   let points[1] = vsup
   let k = 0
-  while k < count
+  while k < total
     let edge = first_edge + k*period + planned[k]
     let points[8*k+2] = edge
     let points[8*k+3] = vsup
@@ -142,8 +160,9 @@ while pass <= passes
   end
   alter @vfb[pwl] = points
 
-  let stop_time = first_edge + count*period
-  echo "tdc: pass $&pass, simulating $&count conversions"
+  let sweep_end = first_edge + count*period
+  let stop_time = first_edge + total*period
+  echo "tdc: pass $&pass, simulating $&total conversions"
   tran 10p $&stop_time 0 1n
 
   * Decode each conversion after the warm-up
@@ -162,7 +181,12 @@ while pass <= passes
     meas tran done_edge when v(done)=$&half rise=1 td=$&window > /dev/null
     let sample_time = done_edge - 100e-12
     let hold_time = done_edge + 2e-9
+
+    * Check the re-arm 0.5 ns before the next conversion's earlier edge
     let rearm_time = first_edge + (k+1)*period - 0.5e-9
+    if planned[k+1] < 0
+      let rearm_time = rearm_time + planned[k+1]
+    end
     meas tran code_sample find code at=$&sample_time > /dev/null
     meas tran code_hold find code at=$&hold_time > /dev/null
     meas tran sign_sample find sign_bit at=$&sample_time > /dev/null
@@ -172,8 +196,10 @@ while pass <= passes
     let levels[stored] = (2*sign_sample - 1)*(code_sample + 0.5)
     let signs[stored] = sign_sample
     let delays[stored] = (done_edge - ref_edge)*1e12
+    let early_delays[stored] = (done_edge - fb_edge)*1e12
     if fb_edge > ref_edge
       let delays[stored] = (done_edge - fb_edge)*1e12
+      let early_delays[stored] = (done_edge - ref_edge)*1e12
     end
     let unstable[stored] = (code_sample ne code_hold) + (sign_sample ne sign_hold) gt 0
     let late[stored] = still_high gt 0
@@ -183,9 +209,46 @@ while pass <= passes
       echo "tdc: decoded $&k of $&count"
     end
   end
-  meas tran supply_current avg i(vdut) from=$&first_edge to=$&stop_time > /dev/null
-  let energy = energy + supply_current*(stop_time - first_edge)
-  let duration = duration + stop_time - first_edge
+
+  * Decode the far conversions against their earlier edge
+  let k = count
+  while k < total
+    let window = first_edge + k*period - 1e-9
+    if planned[k] < 0
+      let window = window + planned[k]
+    end
+    meas tran ref_edge when v(ref)=$&half rise=1 td=$&window > /dev/null
+    meas tran fb_edge when v(fb)=$&half rise=1 td=$&window > /dev/null
+    let earlier_edge = ref_edge
+    if fb_edge < ref_edge
+      let earlier_edge = fb_edge
+    end
+    meas tran done_edge when v(done)=$&half rise=1 td=$&earlier_edge > /dev/null
+    let sample_time = done_edge - 100e-12
+    let hold_time = done_edge + 2e-9
+    let rearm_time = stop_time - 0.5e-9
+    if k + 1 < total
+      let rearm_time = first_edge + (k+1)*period - 0.5e-9
+      if planned[k+1] < 0
+        let rearm_time = rearm_time + planned[k+1]
+      end
+    end
+    meas tran code_sample find code at=$&sample_time > /dev/null
+    meas tran code_hold find code at=$&hold_time > /dev/null
+    meas tran sign_sample find sign_bit at=$&sample_time > /dev/null
+    meas tran sign_hold find sign_bit at=$&hold_time > /dev/null
+    meas tran still_high find armed at=$&rearm_time > /dev/null
+    let far_delays[k - count] = (done_edge - earlier_edge)*1e12
+    let far_errors = far_errors + (code_sample ne 16)
+    let far_wrong_signs = far_wrong_signs + (sign_sample ne (fb_edge gt ref_edge))
+    let far_late = far_late + ((code_sample ne code_hold) + (sign_sample ne sign_hold) gt 0)
+    let far_rearm = far_rearm + (still_high gt 0)
+    let k = k + 1
+  end
+
+  meas tran supply_current avg i(vdut) from=$&first_edge to=$&sweep_end > /dev/null
+  let energy = energy + supply_current*(sweep_end - first_edge)
+  let duration = duration + sweep_end - first_edge
 
   * Fit the measured intervals against the planned ones on the grid
   * The bench drivers and the PFD inputs shift the intervals by a picosecond or so, and the
@@ -246,6 +309,10 @@ while j < 32
 end
 let resolution = vecmax(upper - lower)
 echo "tdc: $&stored conversions, widest bracket $&resolution ps"
+let code1_early = transitions[15]
+let sign_boundary = transitions[16]
+let code1_late = transitions[17]
+echo "tdc: code 1 transitions at $&code1_early and $&code1_late ps, sign at $&sign_boundary ps"
 
 let step_ps = vecmax(widths)
 let step_min_ps = vecmin(widths)
@@ -262,10 +329,25 @@ while k < stored
   let k = k + 1
 end
 let wrong = valid*((positions gt step_mean_ps)*(1 - signs) + (positions lt -step_mean_ps)*signs)
-let sign_errors = mean(wrong)*length(wrong)
+let sign_errors = mean(wrong)*length(wrong) + far_wrong_signs
 let done_delay_ps = vecmax(valid*delays)
-let late_codes = mean(valid*unstable)*length(valid)
-let rearm_errors = mean(valid*late)*length(valid)
+let late_codes = mean(valid*unstable)*length(valid) + far_late
+let rearm_errors = mean(valid*late)*length(valid) + far_rearm
+let saturation_errors = far_errors
+
+* Take done after the earlier edge, at 5 ns each way and over the sweep
+let done_after_earlier_fb_early_ps = far_delays[0]
+let done_after_earlier_fb_late_ps = far_delays[1]
+let done_after_earlier_ps = vecmax(far_delays)
+let done_after_earlier_sweep_max_ps = vecmax(valid*early_delays)
+let done_after_earlier_sweep_min_ps = done_after_earlier_sweep_max_ps
+let k = 0
+while k < stored
+  if early_delays[k] < done_after_earlier_sweep_min_ps
+    let done_after_earlier_sweep_min_ps = early_delays[k]
+  end
+  let k = k + 1
+end
 let power_mw = -energy/duration*vsup*1e3
 
 echo "step_ps = $&step_ps"
@@ -274,9 +356,15 @@ echo "step_min_ps = $&step_min_ps"
 echo "offset_ps = $&offset_ps"
 echo "range_ps = $&range_ps"
 echo "done_delay_ps = $&done_delay_ps"
+echo "done_after_earlier_ps = $&done_after_earlier_ps"
+echo "done_after_earlier_fb_late_ps = $&done_after_earlier_fb_late_ps"
+echo "done_after_earlier_fb_early_ps = $&done_after_earlier_fb_early_ps"
+echo "done_after_earlier_sweep_min_ps = $&done_after_earlier_sweep_min_ps"
+echo "done_after_earlier_sweep_max_ps = $&done_after_earlier_sweep_max_ps"
 echo "sign_errors = $&sign_errors"
 echo "late_codes = $&late_codes"
 echo "rearm_errors = $&rearm_errors"
+echo "saturation_errors = $&saturation_errors"
 echo "power_mw = $&power_mw"
 .endc
 

@@ -177,7 +177,7 @@ xstart14 start13 start14 vdd vss eurilo_tdc_start_stage
 xstart15 start14 start15 vdd vss eurilo_tdc_start_stage
 xstart16 start15 start16 vdd vss eurilo_tdc_start_stage
 
-* Run the stop line, where stages 16 to 19 give the last arbiter time to settle before done
+* Run the stop line, where stage 16 only loads tap 15
 xstop0 stop_in stop0 vdd vss eurilo_tdc_stop_stage
 xstop1 stop0 stop1 vdd vss eurilo_tdc_stop_stage
 xstop2 stop1 stop2 vdd vss eurilo_tdc_stop_stage
@@ -195,9 +195,6 @@ xstop13 stop12 stop13 vdd vss eurilo_tdc_stop_stage
 xstop14 stop13 stop14 vdd vss eurilo_tdc_stop_stage
 xstop15 stop14 stop15 vdd vss eurilo_tdc_stop_stage
 xstop16 stop15 stop16 vdd vss eurilo_tdc_stop_stage
-xstop17 stop16 stop17 vdd vss eurilo_tdc_stop_stage
-xstop18 stop17 stop18 vdd vss eurilo_tdc_stop_stage
-xstop19 stop18 stop19 vdd vss eurilo_tdc_stop_stage
 
 * Compare the taps
 xarbiter0 start0 stop0 q0 vdd vss eurilo_tdc_arbiter
@@ -217,8 +214,17 @@ xarbiter13 start13 stop13 q13 vdd vss eurilo_tdc_arbiter
 xarbiter14 start14 stop14 q14 vdd vss eurilo_tdc_arbiter
 xarbiter15 start15 stop15 q15 vdd vss eurilo_tdc_arbiter
 
-* Raise done after the last stop tap
-xdone stop19 vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+* Raise done a fixed time after the earlier edge
+* done follows the start line, which carries the earlier edge, so a conversion whose later edge
+* has not arrived yet reads all ones. The s25 cell and the gate load on its output put done about
+* 560 ps after start15 at ss, where tap 15 near its threshold took up to 400 ps to decide, and
+* 2.94 ns after the earlier edge, inside the 3 ns after fb for which the logic is timed. buf_4
+* drives the 51 fF of done to a full swing, because near a zero interval the steering mutex
+* shortens the start pulse, and buf_2 lost a further 100 ps of it and left a runt done.
+xdone_delay start16 vss vss vdd vdd done_delayed sky130_fd_sc_hd__clkdlybuf4s25_1
+xdone_load_n vss done_delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdone_load_p vdd done_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdone done_delayed vss vss vdd vdd done sky130_fd_sc_hd__buf_4
 
 * wire estimates
 cw_up_grant up_grant_b vss 0.5f
@@ -231,5 +237,6 @@ cw_start_b start_b vss 1f
 cw_stop_b stop_b vss 1f
 cw_start_in start_in vss 1f
 cw_stop_in stop_in vss 1f
+cw_done_delayed done_delayed vss 1f
 
 .ends eurilo_tdc

@@ -426,11 +426,12 @@ def tdc_conversions(corner, waves, count):
         opening = TDC_FIRST + index * TDC_PERIOD - 1e-9
         ref = first_after(rising["ref"], opening, "ref")
         fb = first_after(rising["fb"], opening, "fb")
+        earlier = min(ref, fb)
         later = max(ref, fb)
-        done = first_after(rising["done"], later, "done")
-        if done - later > TDC_PERIOD - 1e-9:
-            raise BenchError("conversion %d raised done %.2f ns after its later edge"
-                             % (index, (done - later) * 1e9))
+        done = first_after(rising["done"], earlier, "done")
+        if done - earlier > TDC_PERIOD - 1e-9:
+            raise BenchError("conversion %d raised done %.2f ns after its earlier edge"
+                             % (index, (done - earlier) * 1e9))
 
         # every tap must have fallen back before the conversion starts
         for name in rising:
@@ -463,7 +464,7 @@ def tdc_conversions(corner, waves, count):
         reset = first_after(falling["xpfd.reset_b"], later, "PFD reset")
         conversions.append(dict(
             interval_s=fb - ref, q=[int(bit) for bit in bits], sign=int(sign),
-            margins_s=margins, resolve_s=resolve, done_delay_s=done - later,
+            margins_s=margins, resolve_s=resolve, done_delay_s=done - earlier,
             done_width_s=first_after(falling["done"], done, "done falling") - done,
             rearm_s=first_after(rising["xpfd.reset_b"], reset, "PFD rearm") - later))
     return conversions
@@ -656,6 +657,10 @@ def dtc_table(delays):
 
 # margins around the offset whose resolution times locate it
 RESOLVE_SPAN = 8e-12
+
+# done comes a fixed time after the earlier edge. The grid spans 17 steps
+# (over 120 ps), so a done that followed the later edge would spread wider.
+DONE_SPREAD_LIMIT = 50e-12
 
 
 def arbiter_offset(margins, decided, resolve):
@@ -914,6 +919,10 @@ def fit_tdc(measurements):
         timing[key] = finite_mean([c.get(key) for c in conversions], "the TDC %s" % key)
         if not timing[key] > 0:
             raise BenchError("the TDC %s is not a positive number" % key)
+    delays = [float(c["done_delay_s"]) for c in conversions]
+    if max(delays) - min(delays) > DONE_SPREAD_LIMIT:
+        raise BenchError("done follows the earlier edge by %.1f to %.1f ps, not a fixed time"
+                         % (min(delays) * 1e12, max(delays) * 1e12))
     tdc = dict(step_s=(thresholds[-1] - thresholds[0]) / 15.0, largest_bin_s=float(np.max(bins)),
                range_s=thresholds[-1], thresholds_s=thresholds,
                done_delay_s=timing["done_delay_s"], done_width_s=timing["done_width_s"])

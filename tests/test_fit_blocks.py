@@ -286,7 +286,7 @@ def pulse(time, start, width, edge=10e-12):
 
 
 def test_tdc_conversions_read_synthetic_waves():
-    intervals = [20e-12, -35e-12, 60e-12, -90e-12]
+    intervals = [20e-12, -35e-12, 60e-12, -90e-12, 135e-12]
     time = np.arange(0, fb.TDC_FIRST + len(intervals) * fb.TDC_PERIOD, 1e-12)
     waves = {"time": time}
     names = ["ref", "fb", "done", "sign", "xpfd.reset_b"] + [q for q in lb.Q_BITS]
@@ -303,10 +303,11 @@ def test_tdc_conversions_read_synthetic_waves():
         base = fb.TDC_FIRST + index * fb.TDC_PERIOD
         ref = base + max(0.0, -interval)
         fbedge = base + max(0.0, interval)
+        earlier = min(ref, fbedge)
         later = max(ref, fbedge)
         waves["v(ref)"] += pulse(time, ref, 1.5e-9)
         waves["v(fb)"] += pulse(time, fbedge, 1.5e-9)
-        done = later + 2.1e-9
+        done = earlier + 2.1e-9
         waves["v(done)"] += pulse(time, done, 0.4e-9)
         waves["v(xpfd.reset_b)"] -= pulse(time, later + 0.6e-9, 0.4e-9)
         count = int(np.count_nonzero(abs(interval) - THRESHOLDS > 0))
@@ -318,8 +319,8 @@ def test_tdc_conversions_read_synthetic_waves():
             waves["v(xtdc.stop%d)" % k] += pulse(time, stop, 0.5e-9)
             winner = "start" if k < count else "stop"
             waves["v(xtdc.xarbiter%d.%s_grant_b)" % (k, winner)] -= pulse(time, max(start, stop) + 40e-12, 0.4e-9)
-        # code and sign held from 1.5 ns after the later edge until the next conversion
-        hold = (time > later + 1.5e-9) & (time < later + fb.TDC_PERIOD - 0.2e-9)
+        # code and sign held from 1.5 ns after the earlier edge until the next conversion
+        hold = (time > earlier + 1.5e-9) & (time < earlier + fb.TDC_PERIOD - 0.2e-9)
         for k in range(16):
             if k < count:
                 waves["v(q%d)" % k][hold] = VDD
@@ -336,6 +337,24 @@ def test_tdc_conversions_read_synthetic_waves():
         assert conversion["done_width_s"] == pytest.approx(0.4e-9, abs=2e-12)
         assert conversion["rearm_s"] == pytest.approx(1.0e-9, abs=2e-12)
         assert np.allclose(conversion["resolve_s"], 40e-12, atol=2e-12)
+    print("done after the earlier edge: %s ps"
+          % " ".join("%.1f" % (c["done_delay_s"] * 1e12) for c in conversions))
+
+
+def test_tdc_done_after_the_later_edge_fails():
+    intervals = fb.tdc_intervals(CORNER)
+    fixed = made_up_conversions(intervals)
+    tdc, _, _ = fb.fit_tdc(dict(tdc=dict(conversions=fixed)))
+    assert tdc["done_delay_s"] == pytest.approx(2.13e-9)
+
+    # done a fixed time after the later edge, as the first TDC raised it
+    following = copy.deepcopy(fixed)
+    for conversion in following:
+        conversion["done_delay_s"] += abs(conversion["interval_s"])
+    print("done after the earlier edge spread over %.1f ps"
+          % ((max(c["done_delay_s"] for c in following) - min(c["done_delay_s"] for c in following)) * 1e12))
+    with pytest.raises(lb.BenchError, match="fixed time"):
+        fb.fit_tdc(dict(tdc=dict(conversions=following)))
 
 
 # MMD
