@@ -1,7 +1,7 @@
 Loop logic
 ==========
 
-The loop logic of Eurilo is the SystemVerilog module ``eurilo_logic`` in ``rtl/``. It starts the PLL from cold, finds the coarse band, acquires lock with the fine code, calibrates the DTC gain word, watches the lock and gives the PHY's test controller a register port. It runs in four clock domains: ``ref_clk`` for the sequencer, band search decisions, lock and loss-of-lock decisions, the registers and the frequency monitor's gate, ``fb`` for the modulator, DTC code path, loop filter, band-search phase tracker, calibration and the monitor's TDC sums, ``done`` for the TDC capture registers, and ``mon_clk`` for the monitor's counter. The fb-domain datapath is the same one that the transistor loop bench runs through ``eurilo_loop``.
+The loop logic of Eurilo is the SystemVerilog module ``eurilo_logic`` in ``rtl/``. It starts the PLL from cold, finds the coarse band, acquires lock with the fine code, calibrates the DTC gain word, watches the lock and gives the PHY's test controller a register port. It runs in four clock domains: ``ref_clk`` for the sequencer, band search decisions, lock and loss-of-lock decisions, the registers and the frequency monitor's gate, ``fb`` for the modulator, DTC code path, loop filter, band-search phase tracker, calibration and the monitor's TDC sums, ``done`` for the TDC capture registers, and ``mon_clk`` for the monitor's counter. The fb domain is pipelined (see fb-domain pipeline), so the fine code moves two fb edges after its conversion. The transistor loop bench runs the same blocks through ``eurilo_loop`` with the timing of the first design, in which the fine code moved one fb edge after its conversion.
 
 Ports
 -----
@@ -105,14 +105,14 @@ After reset the logic is off: ``bias_en`` is low, ``sync`` is high, the coarse c
      - 7
      - Three band searches ended without lock. The MMD is held in ``sync`` until you write RESTART or clear and set ENABLE.
 
-In the closed-loop testbench with typical block models, lock was declared about 15.7 µs after ENABLE at NFRAC 0.5, including 7.6 µs of calibration. With models of the slow and fast corners and the reset word 40% off, it took 29 and 24 µs, of which the calibration took about 20.6 and 15.4 µs. Calibration is long at 0.5 because it runs 1/16 away from one half and averages its word there (see Near an integer or one half).
+In the closed-loop testbench with typical block models, lock was declared about 15.8 µs after ENABLE at NFRAC 0.5. With models of the slow and fast corners and the reset word 40% off, it took about 12.8 and 13.5 µs at NFRAC 0.37. Calibration is long at 0.5 because it runs 1/16 away from one half and averages its word there (see Near an integer or one half).
 
 Band search
 ~~~~~~~~~~~
 
-Band search is a five-step binary search on the coarse code from 16 down to single bits, followed by a sixth step. Each step sets the trial code with ``sync`` high for SETTLE reference cycles (50 ns, against 30 ns of code-change settling), releases ``sync`` on a rising ``ref_clk`` edge, lets the fb domain pull the phase in for 56 cycles and then measures the phase drift over a 32-cycle window. A drift towards an early fb edge means the DCO runs fast, so the bit is kept, because a higher coarse code lowers the frequency. The sixth step measures the neighbour of the final code that the fifth step did not measure and keeps the band with the smaller drift, which is the band nearer the target. A step takes about 100 reference cycles, so the search takes about 6 µs.
+Band search is a five-step binary search on the coarse code from 16 down to single bits, followed by a sixth step. Each step sets the trial code with ``sync`` high for SETTLE reference cycles (50 ns, against 30 ns of code-change settling), releases ``sync`` on a rising ``ref_clk`` edge, lets the fb domain pull the phase in for 48 cycles and then measures the phase drift over a 32-cycle window. A drift towards an early fb edge means the DCO runs fast, so the bit is kept, because a higher coarse code lowers the frequency. The sixth step measures the neighbour of the final code that the fifth step did not measure and keeps the band with the smaller drift, which is the band nearer the target. A step takes 98 reference cycles, so the search takes about 6 µs.
 
-One coarse band moves the phase by only about 1.3 ns over 32 cycles, well beyond the TDC's ±128 ps, so the drift is measured by a phase tracker in the fb domain. While the MMD runs during a step, the tracker adds a phase shift to the modulator's accumulator every cycle against the TDC code, so the fb edge follows the DTC edge, and the drift is the sum of the shifts over the window plus the change of the TDC code between its ends. The shift moves every later fb edge by shift/65536 DCO periods, so the ratio may briefly be NINT − 1 to NINT + 2. After the restart, the PFD can pair the first fb edges with the reference edge before them and read nearly a whole reference period late, so the tracker starts with a slew of one DCO period a cycle and halves it each time the saturated error changes sign, down to 1/8 of a period. Inside the window the slew is at most 1/8 of a period, about one band of drift, so larger drifts read as saturated but keep their sign.
+One coarse band moves the phase by only about 1.3 ns over 32 cycles, well beyond the TDC's ±128 ps, so the drift is measured by a phase tracker in the fb domain. While the MMD runs during a step, the tracker adds a phase shift to the modulator's accumulator every cycle against the TDC code, so the fb edge follows the DTC edge, and the drift is the sum of the shifts over the window plus the change of the TDC code's phase between its ends. A shift reaches the TDC code six fb cycles after the code it was made from, so within the TDC's range the tracker takes out at once the code's phase plus the shifts still on their way (828/65536 DCO period a half step). Its drift reaches the reference domain as a sign and a magnitude. The shift moves every later fb edge by shift/65536 DCO periods, so the ratio may briefly be NINT − 1 to NINT + 2. After the restart, the PFD can pair the first fb edges with the reference edge before them and read nearly a whole reference period late, so the tracker starts with a slew of one DCO period a cycle and halves it each time the saturated error changes sign, down to 1/8 of a period. Because the sign change is seen six cycles late, the five shifts made meanwhile are first taken back. Inside the window the slew is at most 1/8 of a period, about one band of drift, so larger drifts read as saturated but keep their sign. A drift above about 2 DCO periods over the window leaves the tracker's phase near the TDC's range, so two readings of the same band can differ by about 20% (see the note on the pipelined band tracker).
 
 If the fb domain does not return a drift within 32 cycles of the window, or a settings commit is still in flight 120 cycles after the release, the try counts as failed.
 
@@ -130,19 +130,19 @@ The gain word is kept with 12 fractional bits inside the calibration and used wi
    word = word + step      when sign(error) and (residue >= 1/2) agree
    word = word - step      otherwise
 
-where the error is the TDC code read at this fb edge and the residue is the one that set the DTC code for that conversion, two fb edges earlier. A late fb edge at a high residue means the DTC delayed the reference too little, so the word grows. The word is updated only on cycles whose residue differs from the cycle before, so a constant residue never moves it.
+where the error is the registered TDC code less its own running mean over about 16 conversions, and the residue is the one that set the DTC code for that conversion, three fb edges before the code is registered. A late fb edge at a high residue means the DTC delayed the reference too little, so the word grows. The mean keeps an offset of the error, as while the loop settles after pull-in, from stepping the word one way at fractions whose high and low residues come in unequal numbers (two of five at 0.8). The decision is registered, so the word moves two fb edges after the code is registered. The word is updated only on cycles whose residue differs from the cycle before, so a constant residue never moves it, and never on a cycle without a conversion.
 
-The step is CALSTEP/4096 DTC steps (1/16 step). After 12 updates in a row in one direction the step is four times that until the run breaks, because such a run means the word is far from its value; at the right word a run of 12 comes about once in 2000 updates. Updates are counted in windows of 256. A window whose ups and downs differ by at most 16 has converged: the word becomes the mean word of that window, and that value is stored as the last converged word. After a shifted start-up (see Near an integer or one half) the word is instead the mean of the window that follows the first converged one, because the first one's mean may still lag the approach. Two or four windows after it, as an earlier logic took where the word is small, made the cold start at ss with the extracted DTC take 21 to 26 µs in the event-driven model.
+The step is CALSTEP/4096 DTC steps (1/16 step). After 12 updates in a row in one direction the step is four times that until the run breaks, because such a run means the word is far from its value; at the right word a run of 12 comes about once in 2000 updates. Updates are counted in windows of 256. A window whose ups and downs differ by at most 16 has converged: the word becomes the mean word of that window, and that value is stored as the last converged word. After a shifted start-up (see Near an integer or one half) the word is instead the mean of the first converged window and the one after it, 512 updates. The window after it alone, as the first design took, read the word at one half at ss within 0.47% rms with the pipelined loop, and the two windows within 0.35%. Up to four windows made the cold start at ss take over 20 µs.
 
 Calibration then scales α and β once, a quarter of the way from one to DTCGAIN/GAIN: scale = (DTCGAIN/GAIN + 3)/4 in Q2.10, with the ratio saturating at 3.999. The loop gain follows the TDC step over the DCO's fine gain, which moves 1.14 and 0.85 times from tt to ss and ff in the model bench's fits, while the extracted DTC's step moves 1.84 and 0.56 times, about the fourth power of that. The full ratio, which an earlier logic used, took the bandwidth to 4.45 MHz at ss with the extracted DTC. Calibration then goes to DETECT.
 
-In lock the calibration correlates a rebuilt phase error with the residue, after a wait of 1024 cycles in which the averages below settle. The rebuilt error is the TDC code plus the phase that the loop has absorbed, which is the running sum of the fine code's deviation from its mean times FINEGAIN (the phase in half TDC steps that one fine code moves the fb edge in one reference cycle). Near an integer the loop follows the slow residue, so the TDC alone sees almost none of the gain error. The sum leaks with a 512-cycle time constant, the mean is a 4096-cycle average that starts from the loop filter's integrator, and a 128-cycle average is taken off the rebuilt error. The update is linear in both factors:
+In lock the calibration correlates a rebuilt phase error with the residue, after a wait of 1024 cycles in which the averages below settle. Every stage of it is registered, and the word moves seven fb edges after the conversion is registered. The rebuilt error is the TDC code plus the phase that the loop has absorbed, which is the running sum of the fine code's deviation from its mean times FINEGAIN (the phase in half TDC steps that one fine code moves the fb edge in one reference cycle). Near an integer the loop follows the slow residue, so the TDC alone sees almost none of the gain error. The sum leaks with a 512-cycle time constant, the mean is a 4096-cycle average that starts from the loop filter's integrator, and the mean of the previous block of 128 conversions is taken off the rebuilt error. Each block is summed and then dumped, so no running sum spans the block. The update is linear in both factors:
 
 .. code-block:: text
 
    word = word + error × (residue − residue mean) / 256
 
-with the error in half TDC steps (held within ±16) and the residue in DCO periods, whatever CALSTEP is. The residue mean is a 128-cycle average like the one taken off the error, so a slow offset or drift of the rebuilt error never correlates with the residue, and near an integer only the cycles after each wrap of the residue move the word. The residue used here is the average of two cycles, which leaves out its part at half the reference rate. Near one half each of the two residue classes sees its own fixed lattice of DTC steps, and the TDC, a sign detector within its first step, would read the different skews of the two lattices as a gain error of up to 2%. In lock the word keeps 12 more fractional bits and moves two fb edges after its conversion. When the integrator moves more than 2 codes from the mean, as after a step of the DCO frequency, the averages start again from the integrator and the 1024-cycle wait is repeated. A window of 256 updates in which the word moved by less than 1/16 step is stored as the last converged word.
+with the error in half TDC steps (Q4.4, held within ±16) and the residue in DCO periods (1/256 period), whatever CALSTEP is. The product is formed over two cycles. The residue mean is a 128-cycle block mean like the one taken off the error, so a slow offset or drift of the rebuilt error never correlates with the residue, and near an integer only the cycles after each wrap of the residue move the word. The residue used here is the average of two cycles, which leaves out its part at half the reference rate. Near one half each of the two residue classes sees its own fixed lattice of DTC steps, and the TDC, a sign detector within its first step, would read the different skews of the two lattices as a gain error of up to 2%. In lock the word keeps 12 more fractional bits. When the integrator moves more than 2 codes from the mean, as after a step of the DCO frequency, the averages start again from the integrator and the 1024-cycle wait is repeated. A window of 256 updates in which the word moved by less than 1/16 step is stored as the last converged word.
 
 At NFRAC exactly 0.5 the two-cycle average is constant and the residue itself is used. Its lattice leaves the word uncertain by up to 2% there, while the start-up calibration is within a few tenths of a percent, so the word is held until the integrator has moved more than 8 fine codes from its value at lock, as a supply or temperature change does, and is tracked from then on.
 
@@ -153,7 +153,7 @@ Lock is declared after 64 conversions in a row with no saturated code (count 16)
 Near an integer or one half
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When NFRAC is within 1/16 of an integer (below 4096 or above 61440) or of one half (above 28672 and below 36864), start-up calibration runs 1/16 further away from it (NFRAC + 4096 or NFRAC − 4096). Near an integer the residue moves quickly there, and near one half it takes many values instead of two. Calibration waits for 128 conversions in a row free of saturation after the switch (at most 2048 cycles), calibrates, multiplies the word by the ratio of the two DCO periods, N_cal/N_wanted, and returns to the wanted fraction before DETECT. STATUS bit 7 (CALSHIFT) shows that this happened. While it waits, every conversion whose residue moved already takes a fast step of the word, because a word about twice the right one keeps the TDC saturated at the shifted fraction and the quiet conversions would never come. This is the case at ss with the extracted DTC, whose step (11.5 ps) puts the right word near 30 steps against the reset word of 62. The loop centres the error, so only a few of those conversions saturate, and steps on the saturated ones alone, as an earlier logic took, moved such a word by about one step in 200 cycles.
+When NFRAC is within 1/16 of an integer (below 4096 or above 61440) or of one half (above 28672 and below 36864), start-up calibration runs 1/16 further away from it (NFRAC + 4096 or NFRAC − 4096). The fraction moves there and back by 256 a cycle over 16 cycles, because a step of it made the loop, with its two cycles of latency, overshoot by over 400 ps. Near an integer the residue moves quickly there, and near one half it takes many values instead of two. Calibration waits for 128 conversions in a row free of saturation after the switch (at most 2048 cycles), calibrates, multiplies the word by the ratio of the two DCO periods, N_cal/N_wanted, and returns to the wanted fraction before DETECT. STATUS bit 7 (CALSHIFT) shows that this happened. While it waits, every conversion whose residue moved already takes a fast step of the word, because a word about twice the right one keeps the TDC saturated at the shifted fraction and the quiet conversions would never come. This is the case at ss with the extracted DTC, whose step (11.5 ps) puts the right word near 30 steps against the reset word of 62. The loop centres the error, so only a few of those conversions saturate, and steps on the saturated ones alone, as an earlier logic took, moved such a word by about one step in 200 cycles.
 
 Loss of lock
 ~~~~~~~~~~~~
@@ -183,7 +183,7 @@ The word must stay between 16.0 and 127.0 DTC steps a DCO period, because above 
 Dither
 ~~~~~~
 
-A pseudo-random dither is added to the DTC target ahead of the first-order error feedback at every fraction. It is the first difference of uniform values from a 32-bit LFSR, so it is high-pass shaped, and its peak-to-peak value is DITHER DTC steps. The reset value of 1.5 steps is one TDC step at the typical corner (8.57 ps over 5.49 ps). The dither is lifted by half its amplitude, a constant phase that the loop absorbs, so it never clamps the code at zero.
+A pseudo-random dither is added to the DTC target ahead of the first-order error feedback at every fraction. It is the first difference of uniform values from a 32-bit LFSR, so it is high-pass shaped, and its peak-to-peak value is DITHER DTC steps. The reset value of 1.5 steps is one TDC step at the typical corner (8.57 ps over 5.49 ps). The dither follows its LFSR by three cycles. The dither is lifted by half its amplitude, a constant phase that the loop absorbs, so it never clamps the code at zero.
 
 Frequency monitor
 -----------------
@@ -202,6 +202,38 @@ The fb domain adds up the decoded TDC codes (sign × (2 count + 1) half steps) a
 
 The count and the sums reach the ``ref_clk`` domain 6 or 7 reference cycles after the gate closes, from 2.88 to 3.02 GHz. The monitor waits 8 cycles. If the count has not arrived by then, MONCOUNT stays 0 and ERROR is set together with DONE. If the sums have not arrived, TDCMEAN and TDCRMS stay 0 and TDCMISS is set. A word that arrives after the wait, or one from an earlier run, is never taken. A stopped DCO, buffer or prescaler therefore reads 0 with ERROR set, never an old healthy count. Because every start resets both counter domains, a clock that stopped in one run and returns during a later one counts only the edges it makes in that later gate. ``prescaler_en`` falls when the results are in or the wait ends. A new start during a run abandons it and begins again.
 
+fb-domain pipeline
+------------------
+
+The TDC code is registered on done, which comes 1.5 to 3 ns after the fb edge, so at the slow corner about 6.6 ns remain to the next fb edge. Only the thermometer decode and the sign sit in that window. The decoded word in half steps, its valid and saturation flags and one-hot digits of the count for the filter's products are registered on that fb edge, and every consumer reads those registers. The loop filter forms the fine code from them in the next cycle, so the fine code moves two fb edges after its conversion, and the loop latency is two reference cycles.
+
+A cycle counts as a conversion when done toggled exactly once since the last fb edge and the thermometer word has no bubble (a one above a zero). With no done, with two done pulses in the cycle (a runt before the real one leaves the toggle where it was) or with a bubble, the registered word is zero and not valid. The filter then adds nothing, and neither the calibration nor the monitor counts the cycle. The bubble test is one OR of 15 terms on the held word, and the runt test needs no logic beyond the toggle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Block
+     - Stages
+   * - TDC capture
+     - decode and sign between done and fb; word, flags and digits registered on fb, with copies in registers of their own for the integrator and the tracker
+   * - loop filter
+     - fine code from the digits and registered multiples (1, 3, 5, 7, −1 and −3 times) of α and β in one cycle; the integrator is brought back within its range one cycle after it steps past an end
+   * - α and β in use
+     - one serial shift-and-add engine forms scale × LOCKSCALE, then α and β times that factor and times the scale alone, in rounds of 70 cycles, so a change is in use within 140 cycles
+   * - modulator
+     - the accumulator runs one fb cycle ahead of ``p``, which is delayed by one register, so each reference edge gets the same ratio and DTC code as before and the next residue is known a cycle early
+   * - DTC path
+     - gain word × next residue as radix-4 carry-save rows, registered, then the dither, the rounding error feedback and the rounding in the next cycle
+   * - band tracker
+     - phase prediction registered, drift over the window in two stages after its last conversion
+   * - calibration
+     - fast decision registered; rebuilt error, block means and the tracking product in registered stages
+   * - monitor
+     - squares of the decoded code from a 17-entry table of the count, sums dumped every 4096 conversions
+
+Every adder tree is written as an explicit carry-save tree (``eurilo_csa``) ahead of one carry-propagate adder, and the range bounds are tests of a register's top bits, so no comparator follows an adder. In synthesis alone at the slow corner the worst fb setup slack is +0.51 ns, with 15,711 cells. The figures with and without ``-noabc`` are in the note on logic timing at the slow corner.
+
 Clock domains
 -------------
 
@@ -217,7 +249,7 @@ Each domain has its own reset synchronizer that asserts at once and releases on 
    * - loop settings (115 bits)
      - ref_clk to fb
      - handshake on COMMIT, ENABLE or RESTART
-   * - band-search drift (24 bits)
+   * - band-search drift (25 bits, sign and magnitude)
      - fb to ref_clk
      - handshake at the end of each window
    * - FINE, GAIN, ALPHAUSED, BETAUSED (48 bits)
@@ -245,7 +277,7 @@ Each domain has its own reset synchronizer that asserts at once and releases on 
      - fb to ref_clk
      - handshake after 4096 conversions
 
-The DTC code path sums the product of the gain word and the residue, the dither, the last rounding error and the rounding offset in one adder tree, 8 bits above the product's fraction, so it gives the same code as a truncated product followed by the adds. The fb-domain arithmetic does not yet meet setup at the slow corner, and the paths that remain are listed in the note on logic timing at the slow corner.
+The fb domain meets setup at the slow corner in synthesis with a margin of about 0.5 ns (see fb-domain pipeline and the note on logic timing at the slow corner).
 
 Register table
 --------------
@@ -289,13 +321,13 @@ Every register is 16 bits and sits in the ``ref_clk`` domain. Reserved bits and 
    * - 0x05
      - ALPHA
      - RW
-     - 577
-     - [11:0] α in fine codes per TDC step, Q4.8 (2.255, closed form at the typical corner: 8.57 ps TDC step, 113.5 kHz a fine code, N = 29.5, 2 MHz)
+     - 443
+     - [11:0] α in fine codes per TDC step, Q4.8 (1.730: the closed form at the typical corner for 8.57 ps TDC step, 113.5 kHz a fine code, N = 29.5 and 2 MHz, scaled by 0.767 so that the loop with its two cycles of latency reads 2 MHz)
    * - 0x06
      - BETA
      - RW
-     - 234
-     - [11:0] β, Q0.12 (0.0571)
+     - 179
+     - [11:0] β, Q0.12 (0.0437)
    * - 0x07
      - DITHER
      - RW
@@ -344,12 +376,12 @@ Every register is 16 bits and sits in the ``ref_clk`` domain. Reserved bits and 
    * - 0x10
      - ALPHAUSED
      - R
-     - 577
+     - 443
      - [11:0] α after scaling
    * - 0x11
      - BETAUSED
      - R
-     - 234
+     - 179
      - [11:0] β after scaling
    * - 0x12
      - LOCKSCALE
@@ -385,7 +417,7 @@ Every register is 16 bits and sits in the ``ref_clk`` domain. Reserved bits and 
 Gain in lock
 ------------
 
-ALPHA and BETA are the closed form for 2 MHz at ζ = 1 with the TDC's nominal gain, one code a step, which is what large errors see during acquisition and calibration. In lock the error at the TDC stays within about a step. The DTC delays the reference in whole DTC steps (5.5 ps at the typical corner against an 8 ps TDC step), so the dither and the error feedback put the TDC input on zero and one DTC step either side, and near an integer most conversions sit within the reference jitter of the sign boundary. The TDC gain there is about three times its nominal value, which alone took the bandwidth in lock to 6 to 8 MHz in the model bench. On entry to LOCKED the logic therefore multiplies α and β by LOCKSCALE as well as by the calibration's scale, which is the closed form with the gain that the event-driven model measures in lock (``make lock-gain``, record in model/lock_gain.txt). Leaving LOCKED (loss of lock, RESTART) returns to the calibrated ALPHA and BETA, so acquisition keeps its speed. A conversion of four steps or more in LOCKED (a disturbance such as a supply step; the error in lock stays within about a step) also returns to them for the next 64 conversions, so the loop corrects it at the acquisition bandwidth instead of dropping lock; the logic bench's drift cases, a 3 MHz step of the DCO after lock, need this. ALPHAUSED and BETAUSED read the words in use.
+ALPHA and BETA are the closed form for 2 MHz at ζ = 1 with the TDC's nominal gain, one code a step, which is what large errors see during acquisition and calibration, scaled together so that the loop with two cycles of latency reads 2 MHz. In lock the error at the TDC stays within about a step. The DTC delays the reference in whole DTC steps (5.5 ps at the typical corner against an 8 ps TDC step), so the dither and the error feedback put the TDC input on zero and one DTC step either side, and near an integer most conversions sit within the reference jitter of the sign boundary. The TDC gain there is about three times its nominal value, which alone took the bandwidth in lock to 6 to 8 MHz in the model bench. On entry to LOCKED the logic therefore multiplies α and β by LOCKSCALE as well as by the calibration's scale, which is the closed form with the gain that the event-driven model measures in lock (``make lock-gain``, record in model/lock_gain.txt). Leaving LOCKED (loss of lock, RESTART) returns to the calibrated ALPHA and BETA, so acquisition keeps its speed. A conversion of four steps or more in LOCKED (a disturbance such as a supply step; the error in lock stays within about a step) also returns to them for the next 64 conversions, so the loop corrects it at the acquisition bandwidth instead of dropping lock; the logic bench's drift cases, a 3 MHz step of the DCO after lock, need this. ALPHAUSED and BETAUSED read the words in use. Both the acquisition words and the words with LOCKSCALE are kept, so the change of gain at lock and the return take one cycle, while a new ALPHA, BETA, LOCKSCALE or calibration scale is in use within 140 fb cycles.
 
 FINE, GAIN, ALPHAUSED and BETAUSED are copied from the fb domain by handshake every few cycles, so a read always returns one whole sample. They stop changing while fb is stopped.
 
@@ -478,9 +510,21 @@ Source files
    * - ``eurilo_handshake.sv``, ``eurilo_sync_bit.sv``, ``eurilo_reset_sync.sv``
      - both
      - word handshake, two-flop synchronizer, reset synchronizer
-   * - ``eurilo_modulator.sv``, ``eurilo_dtc_path.sv``, ``eurilo_tdc_capture.sv``, ``eurilo_loop_filter.sv``
+   * - ``eurilo_fine_filter.sv``
      - fb
-     - the datapath shared with ``eurilo_loop``. Their asynchronous resets, the modulator's phase shift and the DTC dither are tied off in ``eurilo_loop``, whose outputs are unchanged.
+     - pipelined proportional-integral filter of ``eurilo_logic``
+   * - ``eurilo_gains.sv``
+     - fb
+     - serial products for ALPHAUSED and BETAUSED, and the multiples the filter picks from
+   * - ``eurilo_csa.sv``
+     - none
+     - carry-save adder tree
+   * - ``eurilo_modulator.sv``, ``eurilo_dtc_path.sv``, ``eurilo_tdc_capture.sv``
+     - fb
+     - the datapath shared with ``eurilo_loop``. With the parameter PIPELINED at 0 they keep the timing of the first design, which ``eurilo_loop`` uses. Their asynchronous resets, the modulator's phase shift and the DTC dither are tied off in ``eurilo_loop``, whose outputs are unchanged.
+   * - ``eurilo_loop_filter.sv``
+     - fb
+     - the first design's loop filter, used by ``eurilo_loop`` and as the reference of tb_fine_filter
 
 Verification
 ------------
@@ -493,12 +537,18 @@ You run the testbenches with ``python3 -m pytest -v tests/test_rtl.py``. Each te
 
    * - Testbench
      - Checks
+   * - tb_tdc_capture
+     - every count decoded and registered one fb edge later with its digits and copies, both signs at zero and full scale, a bubble and two done pulses in one cycle flagged as no conversion, no done as no conversion, the first design's direct decode
+   * - tb_fine_filter
+     - the gain words and their multiples, the change of gain in two cycles, saturation of the words, the fine code and integrator equal to the first design's filter one cycle later over a random run, no step without a conversion, the sign, both ends and the presets
+   * - tb_modulator, tb_dtc_path
+     - the next residue one cycle ahead of the residue at six ratios, the pipelined DTC code and residue equal to the first design's one cycle later, within one step of the exact code, the error feedback
    * - tb_sequencer
-     - power-up wait, band search on made-up drift sequences at nine targets (band edges, both ends and beyond the range), one release a step with the SETTLE hold, 56-cycle pull-in and 32-cycle window, a missing drift as a failed try, lock, loss on saturation, rail and stopped edges (8 to 12 cycles), alarms ignored during band search, stall retries, ACQFAIL after three, the 2000-cycle backstop
+     - power-up wait, band search on made-up drift sequences at nine targets (band edges, both ends and beyond the range), one release a step with the SETTLE hold, 48-cycle pull-in and 32-cycle window, a missing drift as a failed try, lock, loss on saturation, rail and stopped edges (8 to 12 cycles), alarms ignored during band search, stall retries, ACQFAIL after three, the 2000-cycle backstop
    * - tb_code_monitor
      - lock exactly at the 64th code, restart on a saturated code, the ±1 step mean limit from both sides, four saturated codes and not three, alarm hold time, rail at 0 and 255, acquisition end after 32 codes, the progress rule, the 512-cycle rail stall
    * - tb_calibration
-     - the word stays at DTCGAIN in band search, fast steps during acquisition and none there with calibration off, fast steps of CALSTEP/4096 and four times that in a long run one way, convergence from 62 to 50 within 1.5%, the α-β scale against a divided answer, no update in the first 1000 cycles of lock, steps in lock of at most 1/128 step, tracking within 0.5%, no update once a still residue's mean has caught up, restore of the last converged word and of DTCGAIN at either end, the shift near an integer and near one half both ways, at least 512 updates before the ratio after a shift, the period ratio against an exact answer at both, the word held at exactly one half and tracked once the DCO has moved 9 codes, failure when the shifted loop never settles, calibration off
+     - the word stays at DTCGAIN in band search, fast steps during acquisition and none there with calibration off, fast steps of CALSTEP/4096 and four times that in a long run one way, convergence from 62 to 50 within 1.5%, the α-β scale against a divided answer, no update in the first 1000 cycles of lock, steps in lock of at most 1/128 step, tracking within 0.5%, no update once a still residue's mean has caught up, restore of the last converged word and of DTCGAIN at either end, the shift near an integer and near one half both ways, at least 512 updates before the ratio after a shift, the period ratio against an exact answer at both, the word held at exactly one half and tracked once the DCO has moved 9 codes, failure when the shifted loop never settles, calibration off, and the rebuilt error paired with the fine code of its own cycle (a pipeline one cycle off either way fails)
    * - tb_handshake
      - never a mixed word and no word twice with the destination near, slower and faster than the source, bounded latency, a stopped destination, the held word never changing with a request open
    * - tb_divider, tb_dither, tb_registers
@@ -508,7 +558,7 @@ You run the testbenches with ``python3 -m pytest -v tests/test_rtl.py``. Each te
    * - tb_logic_loop
      - the whole ``eurilo_logic`` closed around real-number models of the DCO (with first-order settling), MMD with ``sync``, DTC, PFD with held edges and TDC, at 29.37: lock within 2000 cycles, the nearest band, the word within 1%, FINE read over the register port every cycle always equal to a recent fine code, lock lost within 14 cycles when fb stops and relocked. It also runs at ss-like and ff-like models with the reset word 40% off, at 29.5, 30.0005, 29.999, 28.8 and 0.2 band from a band edge. 29.001 is not among them, because its word is still 1.2% off 4700 cycles after lock.
 
-The planted bugs ``band_search_sign_swapped``, ``calibration_sign_swapped``, ``handshake_ignores_busy``, ``monitor_counter_not_reset``, ``monitor_timeout_doubled`` and ``fine_reset_removed`` must each be caught by a named check or by the reset test.
+The planted bugs in ``tests/rtl/bugs/`` (among them ``tdc_sign_swapped``, ``tdc_dead_zone``, ``fine_filter_alpha_beta_swapped``, ``modulator_residue_uncomplemented``, ``band_search_sign_swapped``, ``calibration_sign_swapped``, ``handshake_ignores_busy``, ``monitor_counter_not_reset``, ``monitor_timeout_doubled`` and ``fine_reset_removed``) must each be caught by a named check or by the reset test.
 
 The reset test is ``benches/logic_reset.py``. It compiles ``rtl/*.sv`` with ``tests/rtl/tb_logic_reset.sv`` in Icarus, holds the reset with the reference running and no fb edge, releases it, and counts the output bits and the bits of ``reg_rdata`` at all 32 addresses that are X or Z. It does this again with fb running, after a second reset with fb running, after one monitor run with ``mon_clk`` running and after fb stops. It prints ``reset_unknowns = N`` last and exits non-zero if the compile, the run or the parsing fails. It prints ``reset_unknowns = 0`` on this release.
 

@@ -7,6 +7,7 @@ module eurilo_code_monitor (
     input  logic              detect,
     input  logic signed [6:0] error,
     input  logic              valid,
+    input  logic              saturated,
     input  logic [7:0]        fine,
     output logic              settled,
     output logic              stall,
@@ -22,7 +23,6 @@ module eurilo_code_monitor (
     localparam int RAIL_CYCLES    = 512;
     localparam int ALARM_HOLD     = 7;
 
-    logic        saturated;
     logic        at_rail;
     logic [5:0]  settled_count;
     logic [2:0]  run;
@@ -30,6 +30,7 @@ module eurilo_code_monitor (
     logic [2:0]  rail_hold;
     logic [6:0]  window_count;
     logic [7:0]  window_saturated;
+    logic        window_closed;
     logic [7:0]  previous;
     logic [2:0]  idle_windows;
     logic [9:0]  rail_count;
@@ -37,7 +38,6 @@ module eurilo_code_monitor (
     logic signed [12:0] lock_sum;
     logic signed [12:0] lock_sum_next;
 
-    assign saturated = valid && (error == 7'sd33 || error == -7'sd33);
     assign at_rail   = fine == 8'd0 || fine == 8'd255;
 
     // Four saturated codes in a row, and the fine code at an end. Each
@@ -89,10 +89,12 @@ module eurilo_code_monitor (
     // a row without progress, or the fine code at an end for 512 cycles, is
     // a stall. One window alone is not enough, because a pull-in from one
     // band away at the fast corner saturates every code for over 256 cycles.
+    // A window's count is judged at the edge after it closes.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_count     <= '0;
             window_saturated <= '0;
+            window_closed    <= 1'b0;
             previous         <= 8'd255;
             idle_windows     <= '0;
             rail_count       <= '0;
@@ -100,6 +102,7 @@ module eurilo_code_monitor (
         end else if (!acquire) begin
             window_count     <= '0;
             window_saturated <= '0;
+            window_closed    <= 1'b0;
             previous         <= 8'd255;
             idle_windows     <= '0;
             rail_count       <= '0;
@@ -114,21 +117,23 @@ module eurilo_code_monitor (
                 rail_count <= '0;
             end
 
-            if (valid) begin
+            // Count the saturated codes of the window, then judge it
+            window_closed <= valid && window_count == 7'(PROGRESS_CODES - 1);
+            if (window_closed)
+                window_saturated <= {7'd0, valid && saturated};
+            else if (valid)
+                window_saturated <= window_saturated + {7'd0, saturated};
+            if (valid)
                 window_count <= window_count + 1'b1;
-                if (window_count == 7'(PROGRESS_CODES - 1)) begin
-                    window_saturated <= '0;
-                    previous         <= window_saturated + {7'd0, saturated};
-                    if (window_saturated + {7'd0, saturated} < previous
-                        || window_saturated + {7'd0, saturated} == 8'd0) begin
-                        idle_windows <= '0;
-                    end else if (idle_windows == 3'(STALL_WINDOWS - 1)) begin
-                        stall <= 1'b1;
-                    end else begin
-                        idle_windows <= idle_windows + 1'b1;
-                    end
+
+            if (window_closed) begin
+                previous <= window_saturated;
+                if (window_saturated < previous || window_saturated == 8'd0) begin
+                    idle_windows <= '0;
+                end else if (idle_windows == 3'(STALL_WINDOWS - 1)) begin
+                    stall <= 1'b1;
                 end else begin
-                    window_saturated <= window_saturated + {7'd0, saturated};
+                    idle_windows <= idle_windows + 1'b1;
                 end
             end
         end

@@ -30,7 +30,8 @@ module eurilo_fb_logic (
     output logic [3:0]         p,
     output logic [6:0]         code,
     output logic [7:0]         fine,
-    output logic signed [23:0] drift,
+    output logic               drift_negative,
+    output logic [23:0]        drift_size,
     output logic               drift_ready,
     output logic               settled,
     output logic               stall,
@@ -49,26 +50,42 @@ module eurilo_fb_logic (
 );
 
     logic [15:0]        residue;
+    logic [15:0]        residue_next;
     logic [4:0]         nint_delay1;
     logic [4:0]         nint_used;
     logic [15:0]        nfrac_used;
     logic signed [16:0] shift;
     logic signed [11:0] dither;
     logic signed [6:0]  error;
+    logic signed [6:0]  error_copy;
     logic               valid;
+    logic               saturated;
+    logic [3:0]         low_plus;
+    logic [3:0]         low_minus;
+    logic [3:0]         high_plus;
+    logic [3:0]         high_minus;
+    logic               positive;
+    logic               high_negative;
+    logic               high_negative_n;
+    logic [3:0]         low_plus_copy;
+    logic [3:0]         low_minus_copy;
+    logic [3:0]         high_up_copy;
+    logic [3:0]         high_down_copy;
+    logic               positive_n;
     logic [7:0]         fine_next;
     logic [20:0]        integral;
     logic [11:0]        scale;
-    logic [11:0]        factor;
     logic               narrow;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [22:0]        lock_product;
-    /* verilator lint_on UNUSEDSIGNAL */
     logic [6:0]         wide_hold;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [23:0]        alpha_product;
-    logic [23:0]        beta_product;
-    /* verilator lint_on UNUSEDSIGNAL */
+    logic [3:0][14:0]   alpha_odd;
+    logic [1:0][15:0]   alpha_negative;
+    logic [3:0][14:0]   beta_odd;
+    logic [1:0][15:0]   beta_negative;
+
+    // The fb domain is pipelined so that every path has a whole fb cycle,
+    // except the TDC decode, which has the window from done to the next fb
+    // edge. A conversion made at fb edge n is registered at edge n + 1, the
+    // fine code moves at edge n + 2, and the loop latency is two cycles.
 
     // NINT reaches the modulator one fb edge after NFRAC, because the carry
     // made from a fraction sets the ratio one period later. A commit of
@@ -84,14 +101,15 @@ module eurilo_fb_logic (
     end
 
     eurilo_modulator modulator (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .reset   (1'b0),
-        .nint    (nint_used),
-        .nfrac   (nfrac_used),
-        .shift   (shift),
-        .p       (p),
-        .residue (residue)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .reset        (1'b0),
+        .nint         (nint_used),
+        .nfrac        (nfrac_used),
+        .shift        (shift),
+        .p            (p),
+        .residue      (residue),
+        .residue_next (residue_next)
     );
 
     eurilo_dither dither_source (
@@ -108,32 +126,48 @@ module eurilo_fb_logic (
         .rst_n   (rst_n),
         .reset   (1'b0),
         .gain    (gain),
-        .residue (residue),
+        .residue (residue_next),
         .dither  (dither),
         .code    (code)
     );
 
     eurilo_tdc_capture tdc_capture (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .reset (1'b0),
-        .done  (done),
-        .sign  (sign),
-        .q     (q),
-        .error (error),
-        .valid (valid)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .reset        (1'b0),
+        .done         (done),
+        .sign         (sign),
+        .q            (q),
+        .error        (error),
+        .error_copy   (error_copy),
+        .valid        (valid),
+        .saturated    (saturated),
+        .low_plus     (low_plus),
+        .low_minus    (low_minus),
+        .high_plus    (high_plus),
+        .high_minus   (high_minus),
+        .positive        (positive),
+        .high_negative   (high_negative),
+        .low_plus_copy   (low_plus_copy),
+        .low_minus_copy  (low_minus_copy),
+        .high_up_copy    (high_up_copy),
+        .high_down_copy  (high_down_copy),
+        .positive_n      (positive_n),
+        .high_negative_n (high_negative_n)
     );
 
     eurilo_band_tracker band_tracker (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .active      (track),
-        .window      (window),
-        .error       (error),
-        .valid       (valid),
-        .shift       (shift),
-        .drift       (drift),
-        .drift_ready (drift_ready)
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .active         (track),
+        .window         (window),
+        .error          (error),
+        .error_copy     (error_copy),
+        .saturated      (saturated),
+        .shift          (shift),
+        .drift_negative (drift_negative),
+        .drift_size     (drift_size),
+        .drift_ready    (drift_ready)
     );
 
     // Scale alpha and beta by the calibration (Q2.10), and in lock also by
@@ -157,33 +191,50 @@ module eurilo_fb_logic (
             wide_hold <= wide_hold - 1'b1;
     end
 
-    assign narrow        = lock && wide_hold == '0;
-    assign lock_product  = 23'(scale) * 23'(lock_scale);
-    assign factor        = !narrow ? scale : lock_product[22:22] != 1'b0 ? 12'd4095 : lock_product[21:10];
-    assign alpha_product = 24'(alpha) * 24'(factor);
-    assign beta_product  = 24'(beta) * 24'(factor);
+    assign narrow = lock && wide_hold == '0;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            alpha_used <= 12'd577;
-            beta_used  <= 12'd234;
-        end else begin
-            alpha_used <= alpha_product[23:22] != 2'b00 ? 12'd4095 : alpha_product[21:10];
-            beta_used  <= beta_product[23:22] != 2'b00 ? 12'd4095 : beta_product[21:10];
-        end
-    end
+    eurilo_gains #(
+        .ALPHA_RESET (12'd443),
+        .BETA_RESET  (12'd179)
+    ) gains (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .alpha          (alpha),
+        .beta           (beta),
+        .scale          (scale),
+        .lock_scale     (lock_scale),
+        .narrow         (narrow),
+        .alpha_used     (alpha_used),
+        .beta_used      (beta_used),
+        .alpha_odd      (alpha_odd),
+        .alpha_negative (alpha_negative),
+        .beta_odd       (beta_odd),
+        .beta_negative  (beta_negative)
+    );
 
-    eurilo_loop_filter loop_filter (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .reset     (hold),
-        .preset    (8'd128),
-        .alpha     (alpha_used),
-        .beta      (beta_used),
-        .error     (error),
-        .valid     (valid),
-        .fine_next (fine_next),
-        .integral  (integral)
+    eurilo_fine_filter loop_filter (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .reset          (hold),
+        .preset         (8'd128),
+        .alpha_odd      (alpha_odd),
+        .alpha_negative (alpha_negative),
+        .beta_odd       (beta_odd),
+        .beta_negative  (beta_negative),
+        .low_plus       (low_plus),
+        .low_minus      (low_minus),
+        .high_plus      (high_plus),
+        .high_minus     (high_minus),
+        .positive        (positive),
+        .high_negative   (high_negative),
+        .low_plus_copy   (low_plus_copy),
+        .low_minus_copy  (low_minus_copy),
+        .high_up_copy    (high_up_copy),
+        .high_down_copy  (high_down_copy),
+        .positive_n      (positive_n),
+        .high_negative_n (high_negative_n),
+        .fine_next      (fine_next),
+        .integral       (integral)
     );
 
     // Hold the fine code at mid-scale until acquisition
@@ -203,6 +254,7 @@ module eurilo_fb_logic (
         .detect           (detect),
         .error            (error),
         .valid            (valid),
+        .saturated        (saturated),
         .fine             (fine),
         .settled          (settled),
         .stall            (stall),
@@ -227,6 +279,7 @@ module eurilo_fb_logic (
         .nfrac        (nfrac),
         .error        (error),
         .valid        (valid),
+        .saturated    (saturated),
         .residue      (residue),
         .fine         (fine),
         .integral     (integral),

@@ -99,9 +99,10 @@ module eurilo_logic (
     logic               ref_calibration_failed;
     logic               ref_calibration_shifted;
     logic               ref_edge_toggle;
-    logic signed [23:0] drift;
+    logic               drift_negative;
+    logic [23:0]        drift_size;
     logic               drift_ready;
-    logic [23:0]        ref_drift;
+    logic [24:0]        ref_drift;
     logic               drift_strobe;
     logic [15:0]        gain;
     logic [11:0]        alpha_used;
@@ -224,7 +225,8 @@ module eurilo_logic (
         .power_wait         (power_wait),
         .settle_wait        (settle_wait),
         .commit_busy        (commit_pending || settings_busy),
-        .drift              ($signed(ref_drift)),
+        .drift_negative     (ref_drift[24]),
+        .drift_size         (ref_drift[23:0]),
         .drift_strobe       (drift_strobe),
         .settled            (ref_settled),
         .stall              (ref_stall),
@@ -312,7 +314,8 @@ module eurilo_logic (
         .p                   (p),
         .code                (code),
         .fine                (fine),
-        .drift               (drift),
+        .drift_negative      (drift_negative),
+        .drift_size          (drift_size),
         .drift_ready         (drift_ready),
         .settled             (settled),
         .stall               (stall),
@@ -342,12 +345,12 @@ module eurilo_logic (
     eurilo_sync_bit edge_sync       (.clk (ref_clk), .rst_n (ref_rst_n), .d (edge_toggle),         .q (ref_edge_toggle));
 
     eurilo_handshake #(
-        .WIDTH (24)
+        .WIDTH (25)
     ) drift_crossing (
         .source_clk   (fb),
         .source_rst_n (fb_rst_n),
         .load         (drift_ready),
-        .source_word  (drift),
+        .source_word  ({drift_negative, drift_size}),
         .busy         (drift_busy),
         .dest_clk     (ref_clk),
         .dest_rst_n   (ref_rst_n),

@@ -70,7 +70,7 @@ module eurilo_monitor (
     logic [12:0]            conversions;
     logic signed [18:0]     sum;
     logic [22:0]            squares;
-    logic [5:0]             magnitude;
+    logic [4:0]             half_count;
     logic [10:0]            square;
     logic                   stats_ready;
     logic                   stats_pending;
@@ -253,8 +253,32 @@ module eurilo_monitor (
 
     eurilo_sync_bit stats_gate_sync (.clk (fb), .rst_n (stats_rst_n), .d (gate), .q (fb_gate));
 
-    assign magnitude = tdc_error[6] ? 6'(-tdc_error) : 6'(tdc_error);
-    assign square    = 11'(magnitude) * 11'(magnitude);
+    // The decoded word is sign x (2 count + 1), so its square is one of
+    // 17 values, read from a table of the count
+    function automatic logic [10:0] odd_square(input logic [4:0] half);
+        case (half)
+            5'd0:    return 11'd1;
+            5'd1:    return 11'd9;
+            5'd2:    return 11'd25;
+            5'd3:    return 11'd49;
+            5'd4:    return 11'd81;
+            5'd5:    return 11'd121;
+            5'd6:    return 11'd169;
+            5'd7:    return 11'd225;
+            5'd8:    return 11'd289;
+            5'd9:    return 11'd361;
+            5'd10:   return 11'd441;
+            5'd11:   return 11'd529;
+            5'd12:   return 11'd625;
+            5'd13:   return 11'd729;
+            5'd14:   return 11'd841;
+            5'd15:   return 11'd961;
+            default: return 11'd1089;
+        endcase
+    endfunction
+
+    assign half_count = tdc_error[5:1] ^ {5{tdc_error[6]}};
+    assign square     = odd_square(half_count);
 
     always_ff @(posedge fb or negedge stats_rst_n) begin
         if (!stats_rst_n) begin

@@ -8,7 +8,9 @@ module eurilo_sequencer (
     input  logic [15:0]        power_wait,
     input  logic [7:0]         settle_wait,
     input  logic               commit_busy,
-    input  logic signed [23:0] drift,
+    // Drift over the window (eurilo_band_tracker), held with the strobe
+    input  logic               drift_negative,
+    input  logic [23:0]        drift_size,
     input  logic               drift_strobe,
     input  logic               settled,
     input  logic               stall,
@@ -35,7 +37,11 @@ module eurilo_sequencer (
     output logic               acquisition_failed
 );
 
-    localparam int PULL_CYCLES     = 56;
+    // The tracker's drift comes six cycles later than in the first design
+    // (its loop latency). The pull is eight cycles shorter, so a band step
+    // takes 98 cycles: with the first design's 56, a retune in acquisition
+    // relocked in 20.2 us at tt, over the 20 us limit.
+    localparam int PULL_CYCLES     = 48;
     localparam int PULL_TIMEOUT    = 120;
     localparam int WINDOW_CYCLES   = 32;
     localparam int RESULT_TIMEOUT  = 32;
@@ -64,8 +70,8 @@ module eurilo_sequencer (
     logic [2:0]         step_next;
     logic [4:0]         kept_code;
     logic [4:0]         kept_code_next;
-    logic signed [23:0] kept_drift;
-    logic signed [23:0] kept_drift_next;
+    logic [23:0]        kept_size;
+    logic [23:0]        kept_size_next;
     logic [4:0]         coarse_next;
     logic [10:0]        backstop;
     logic [10:0]        backstop_next;
@@ -76,8 +82,6 @@ module eurilo_sequencer (
     logic [3:0]         edge_count;
     logic               edge_last;
     logic               edges_stopped;
-    logic [23:0]        drift_size;
-    logic [23:0]        kept_size;
     logic [4:0]         search_code;
     logic [4:0]         other_code;
     logic               start_search;
@@ -99,13 +103,9 @@ module eurilo_sequencer (
 
     assign edges_stopped = edge_count == 4'(EDGE_TIMEOUT);
 
-    // Magnitudes for the sixth step
-    assign drift_size = drift[23] ? 24'(-drift) : 24'(drift);
-    assign kept_size  = kept_drift[23] ? 24'(-kept_drift) : 24'(kept_drift);
-
     // The binary search keeps a bit when the DCO ran fast (fb drifted early),
     // because a higher coarse code lowers the frequency
-    assign search_code = drift[23] ? trial : code;
+    assign search_code = drift_negative ? trial : code;
 
     // The band next to the final code that the last binary step did not measure
     assign other_code = (trial == search_code) ? search_code + 5'd1 : search_code;
@@ -117,7 +117,7 @@ module eurilo_sequencer (
         trial_next      = trial;
         step_next       = step;
         kept_code_next  = kept_code;
-        kept_drift_next = kept_drift;
+        kept_size_next  = kept_size;
         coarse_next     = coarse;
         backstop_next   = backstop;
         tries_next      = tries;
@@ -179,7 +179,7 @@ module eurilo_sequencer (
                     if (step < 3'd5) begin
                         code_next       = search_code;
                         kept_code_next  = trial;
-                        kept_drift_next = drift;
+                        kept_size_next  = drift_size;
                         step_next       = step + 1'b1;
                         if (step < 3'd4) begin
                             trial_next  = search_code | (5'd8 >> step);
@@ -294,7 +294,7 @@ module eurilo_sequencer (
             trial              <= 5'd16;
             step               <= '0;
             kept_code          <= 5'd16;
-            kept_drift         <= '0;
+            kept_size          <= '0;
             coarse             <= 5'd16;
             backstop           <= '0;
             tries              <= 2'd1;
@@ -319,7 +319,7 @@ module eurilo_sequencer (
             trial              <= trial_next;
             step               <= step_next;
             kept_code          <= kept_code_next;
-            kept_drift         <= kept_drift_next;
+            kept_size          <= kept_size_next;
             coarse             <= coarse_next;
             backstop           <= backstop_next;
             tries              <= tries_next;

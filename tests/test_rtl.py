@@ -22,20 +22,22 @@ _spec.loader.exec_module(logic_reset)
 # Testbench, the RTL files it needs, and every check it must report
 BENCHES = {
     "tb_modulator": (
-        ["eurilo_modulator.sv"],
+        ["eurilo_modulator.sv", "eurilo_csa.sv"],
         [f"{check} nint={nint} nfrac={nfrac}"
          for nint, nfrac in [(29, 24248), (28, 1), (30, 65535), (29, 0), (27, 40000), (31, 40000)]
-         for check in ("mean_ratio", "ratio_range", "residue_alignment")],
+         for check in ("mean_ratio", "ratio_range", "residue_alignment", "residue_next_ahead")],
     ),
     "tb_dtc_path": (
-        ["eurilo_dtc_path.sv"],
-        ["within_one_step", "mean_error", "error_feedback_fraction", "error_feedback_eighths",
-         "clamp_high", "gain_zero", "falling_edge_only"],
+        ["eurilo_dtc_path.sv", "eurilo_csa.sv"],
+        ["within_one_step", "direct_within_one_step", "mean_error", "error_feedback_fraction",
+         "error_feedback_eighths", "clamp_high", "gain_zero", "falling_edge_only"],
     ),
     "tb_tdc_capture": (
         ["eurilo_tdc_capture.sv"],
-        ["decode_all_counts", "zero_reference_led", "zero_feedback_led", "full_reference_led",
-         "full_feedback_led", "bubble", "no_conversion", "conversion_after_gap"],
+        ["decode_all_counts", "digits_all_counts", "direct_decode_all_counts", "registered_one_edge_later",
+         "zero_reference_led", "zero_feedback_led", "full_reference_led", "full_feedback_led",
+         "direct_bubble_counts_ones", "bubble_flagged", "double_done_flagged", "no_conversion",
+         "conversion_after_gap"],
     ),
     "tb_loop_filter": (
         ["eurilo_loop_filter.sv", "eurilo_dco_ctrl.sv"],
@@ -43,9 +45,15 @@ BENCHES = {
          "integral_ramp", "integral_output", "alpha_first_step", "beta_slope", "invalid_holds", "saturate_low",
          "recover_low", "saturate_high", "recover_high", "coarse_held"],
     ),
+    "tb_fine_filter": (
+        ["eurilo_fine_filter.sv", "eurilo_gains.sv", "eurilo_csa.sv", "eurilo_loop_filter.sv"],
+        ["wide_words", "narrow_words_in_two_cycles", "words_saturate", "multiples", "matches_first_design",
+         "invalid_holds", "late_lowers_fine", "saturate_low", "recover_low", "saturate_high", "recover_high",
+         "hold_presets"],
+    ),
     "tb_loop": (
         sorted(path.name for path in RTL_DIR.glob("*.sv")),
-        ["reset_presets", "first_code", "latency_one_cycle", "late_fb_lowers_fine", "coarse_held",
+        ["reset_presets", "first_code", "latency_two_cycles", "late_fb_lowers_fine", "coarse_held",
          "code_follows_residue"],
     ),
     "tb_sequencer": (
@@ -66,9 +74,9 @@ BENCHES = {
          "no_conversion_ignored"],
     ),
     "tb_calibration": (
-        ["eurilo_calibration.sv", "eurilo_divider.sv"],
+        ["eurilo_calibration.sv", "eurilo_divider.sv", "eurilo_csa.sv"],
         ["hold_uses_reset_word", "acquisition_calibration_off", "acquisition_steps", "fast_step_size", "fast_converges", "scale_ratio", "track_waits",
-         "track_step_bounded", "track_follows", "no_update_still_residue", "track_fail_restores",
+         "track_step_bounded", "track_follows", "no_update_still_residue", "rebuilt_aligned", "track_fail_restores",
          "startup_fail_restores_reset", "startup_fail_low", "shift_in", "ratio_scaled", "shift_returned",
          "shift_down", "shift_timeout_fails", "shift_half_up", "shift_averages", "ratio_scaled_half",
          "shift_half_returned", "half_holds", "half_tracks_after_drift", "shift_half_down",
@@ -85,7 +93,7 @@ BENCHES = {
         ["small", "scale_known", "divide_by_one", "divide_by_zero_saturates", "quotient_zero", "random_quotients"],
     ),
     "tb_dither": (
-        ["eurilo_dither.sv"],
+        ["eurilo_dither.sv", "eurilo_csa.sv"],
         ["mean_zero", "peak_to_peak", "high_pass", "never_negative", "largest_amplitude", "disabled_zero"],
     ),
     "tb_registers": (
@@ -128,6 +136,7 @@ PLANTED_BUGS = [
     ("tdc_sign_swapped", "tb_tdc_capture", "zero_reference_led"),
     ("tdc_dead_zone", "tb_tdc_capture", "zero_feedback_led"),
     ("filter_alpha_beta_swapped", "tb_loop_filter", "alpha_first_step"),
+    ("fine_filter_alpha_beta_swapped", "tb_fine_filter", "matches_first_design"),
     ("dtc_rising_edge", "tb_dtc_path", "falling_edge_only"),
     ("dtc_no_error_feedback", "tb_dtc_path", "error_feedback_fraction"),
     ("modulator_residue_uncomplemented", "tb_modulator", "residue_alignment nint=29 nfrac=24248"),

@@ -19,6 +19,7 @@ module tb_calibration;
     logic [15:0]       nfrac = 16'h8000;
     logic signed [6:0] error = 7'sd1;
     logic              valid = 1'b0;
+    logic              saturated;
     logic [15:0]       residue = '0;
     logic [7:0]        fine = 8'd128;
     logic [20:0]       integral = {8'd128, 13'd0};
@@ -45,6 +46,7 @@ module tb_calibration;
         .nfrac        (nfrac),
         .error        (error),
         .valid        (valid),
+        .saturated    (saturated),
         .residue      (residue),
         .fine         (fine),
         .integral     (integral),
@@ -58,16 +60,22 @@ module tb_calibration;
 
     `include "check.svh"
 
+    // The capture registers this flag with the error
+    assign saturated = valid && (error == 7'sd33 || error == -7'sd33);
+
     // Synthetic loop: the residue follows the fraction in use, and the TDC
     // sign is the correlation a gain error leaves (late when the word is
-    // too small and the residue high), two cycles after the residue, with
-    // a seeded noise. A saturated code can be forced.
+    // too small and the residue high), with a seeded noise. The error is
+    // the registered conversion, three fb edges after the residue that set
+    // its DTC code. A saturated code can be forced.
     real         true_word = 62.0;
     logic [15:0] accumulator = '0;
     logic [15:0] residue_delay1 = '0;
     logic [15:0] residue_delay2 = '0;
+    logic [15:0] residue_delay3 = '0;
     logic [31:0] lfsr = 32'h5EED_1234;
     logic        force_saturated = 1'b0;
+    int          forced_error = 0;
     logic        wide_codes = 1'b0;
     logic        frozen_residue = 1'b0;
 
@@ -86,10 +94,11 @@ module tb_calibration;
 
     task automatic cycle();
         real value;
-        value = (true_word - real'(dut.word) / 4096.0) / true_word * (real'(residue_delay2) / 65536.0 - 0.5) + noise();
-        error = force_saturated ? 7'sd33
-              : wide_codes      ? (value > 0.0 ? 7'sd31 : -7'sd31)
-              :                   (value > 0.0 ? 7'sd1 : -7'sd1);
+        value = (true_word - real'(dut.word) / 4096.0) / true_word * (real'(residue_delay3) / 65536.0 - 0.5) + noise();
+        error = forced_error != 0 ? 7'(forced_error)
+              : force_saturated   ? 7'sd33
+              : wide_codes        ? (value > 0.0 ? 7'sd31 : -7'sd31)
+              :                     (value > 0.0 ? 7'sd1 : -7'sd1);
         valid = 1'b1;
         word_before = dut.word;
         geared_before = dut.geared;
@@ -109,6 +118,7 @@ module tb_calibration;
             if (int'(word_before) - int'(dut.word) > largest_step)
                 largest_step = int'(word_before) - int'(dut.word);
         end
+        residue_delay3 = residue_delay2;
         residue_delay2 = residue_delay1;
         residue_delay1 = residue;
         if (!frozen_residue)
@@ -228,6 +238,41 @@ module tb_calibration;
         updates = 0;
         cycles(500);
         check("no_update_still_residue", updates == 0, $sformatf("%0d updates with a constant residue", updates));
+
+        // The rebuilt error pairs each conversion with the phase of every
+        // fine code before its fb edge. With a fine gain of one half step a
+        // code, a fine code 2 above its mean for one cycle moves every later
+        // conversion by 2 half steps, from the conversion registered two
+        // cycles after that fine code. An error that makes up for it must
+        // leave the rebuilt error flat; a pairing one cycle off would show a
+        // step of 2 half steps for one cycle.
+        $display("INFO rebuilt error alignment");
+        begin
+            int lowest;
+            int highest;
+            fine_gain = 16'hFFFF;
+            forced_error = -1;
+            cycles(40);
+            lowest = 1 << 30;
+            highest = -(1 << 30);
+            fine = 8'd130;
+            cycle();
+            fine = 8'd128;
+            cycle();
+            forced_error = 1;
+            for (int k = 0; k < 24; k++) begin
+                cycle();
+                if (int'(dut.rebuilt) < lowest)
+                    lowest = int'(dut.rebuilt);
+                if (int'(dut.rebuilt) > highest)
+                    highest = int'(dut.rebuilt);
+            end
+            check("rebuilt_aligned", highest - lowest < 128,
+                  $sformatf("rebuilt error moved between %0d and %0d (1/256 half steps)", lowest, highest));
+            forced_error = 0;
+            fine_gain = 16'd0;
+            cycles(3000);
+        end
         frozen_residue = 1'b0;
 
         // Tracking into the top end fails and restores the last converged
@@ -260,14 +305,15 @@ module tb_calibration;
               $sformatf("done %b failed %b gain %h", done, calibration_failed, gain));
 
         // Near an integer: calibrate 1/16 further in, then scale the word by
-        // the ratio of the two periods and return
+        // the ratio of the two periods and return. The fraction moves to the
+        // shifted one over 16 cycles.
         $display("INFO near an integer");
         fresh_start();
         lock = 1'b0;
         nfrac = 16'd100;
         true_word = 58.0;
         start_calibration();
-        cycles(5);
+        cycles(20);
         check("shift_in", nfrac_used == 16'd4196 && shifted, $sformatf("fraction in use %0d", nfrac_used));
         for (int k = 0; k < 6000 && dut.state != dut.RATIO; k++)
             cycle();
@@ -280,7 +326,7 @@ module tb_calibration;
 
         nfrac = 16'd65000;
         start_calibration();
-        cycles(5);
+        cycles(20);
         check("shift_down", nfrac_used == 16'd60904, $sformatf("fraction in use %0d", nfrac_used));
 
         // Saturated codes at the shifted fraction never settle: fail
@@ -297,7 +343,7 @@ module tb_calibration;
         nfrac = 16'h8000;
         true_word = 61.0;
         start_calibration();
-        cycles(5);
+        cycles(20);
         check("shift_half_up", nfrac_used == 16'h9000 && shifted, $sformatf("fraction in use %h", nfrac_used));
         updates = 0;
         for (int k = 0; k < 6000 && dut.state != dut.RATIO; k++)
@@ -333,7 +379,7 @@ module tb_calibration;
 
         nfrac = 16'h7800;
         start_calibration();
-        cycles(5);
+        cycles(20);
         check("shift_half_down", nfrac_used == 16'h6800, $sformatf("fraction in use %h", nfrac_used));
 
         // Calibration off keeps the word

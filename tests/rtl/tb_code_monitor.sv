@@ -10,6 +10,7 @@ module tb_code_monitor;
     logic              detect = 1'b0;
     logic signed [6:0] error = 7'sd1;
     logic              valid = 1'b0;
+    logic              saturated;
     logic [7:0]        fine = 8'd128;
     logic              settled;
     logic              stall;
@@ -24,6 +25,7 @@ module tb_code_monitor;
         .detect           (detect),
         .error            (error),
         .valid            (valid),
+        .saturated        (saturated),
         .fine             (fine),
         .settled          (settled),
         .stall            (stall),
@@ -33,6 +35,9 @@ module tb_code_monitor;
     );
 
     `include "check.svh"
+
+    // The capture registers a full count with the code
+    assign saturated = valid && (error == 7'sd33 || error == -7'sd33);
 
     // One fb cycle with a conversion of the given code
     task automatic code(input int value);
@@ -185,12 +190,16 @@ module tb_code_monitor;
         window(5);
         window(5);
         window(3);
+        idle();
         check("progress_no_stall", !stall, "stalled while the saturated codes fell");
         window(20);
         window(20);
         window(25);
+        // A window is judged at the edge after it closes
+        idle();
         ok = !stall;
         window(25);
+        idle();
         check("stall_four_windows", ok && stall, $sformatf("stall after three %b, after four %b", !ok, stall));
 
         acquire = 1'b0;

@@ -80,7 +80,10 @@ module tb_dither;
         check("largest_amplitude", low >= -3.97 && high <= 3.97 && high - low > 7.5 && lowest >= 0.0,
               $sformatf("range %0.3f to %0.3f steps, lowest word %0.0f", low, high, lowest));
 
+        // The dither is registered, so it reads zero from the next edge
         enable = 1'b0;
+        #1 clk = 1'b1;
+        #1 clk = 1'b0;
         #1;
         check("disabled_zero", dither == 12'sd0, $sformatf("dither %0d", dither));
 

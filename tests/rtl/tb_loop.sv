@@ -74,15 +74,17 @@ module tb_loop;
         check("first_code", code == 7'd68, $sformatf("code %0d, expected 68", code));
 
         // A late fb (reference led by 3 steps) moves fine down by
-        // alpha x 3.5 steps at the next fb edge, one reference cycle on
+        // alpha x 3.5 steps two fb edges after its done: the first edge
+        // registers the decoded word, the second the fine code
         $display("INFO latency and sign");
         cycle(1'b0, 1'b0, 0);
         fine_before = fine;
         cycle(1'b1, 1'b1, 3);
         fine_after_done = fine;
         cycle(1'b0, 1'b0, 0);
-        check("latency_one_cycle", fine_after_done == fine_before,
-              $sformatf("fine moved to %0d in the conversion cycle", fine_after_done));
+        check("latency_two_cycles", fine_after_done == fine_before && fine == fine_before,
+              $sformatf("fine moved to %0d in the conversion cycle and %0d one edge later", fine_after_done, fine));
+        cycle(1'b0, 1'b0, 0);
         check("late_fb_lowers_fine", fine == 8'd122,
               $sformatf("fine %0d after the next fb edge, expected 122", fine));
         check("coarse_held", coarse == 5'd17, $sformatf("coarse %0d", coarse));

@@ -10,17 +10,19 @@ module tb_modulator;
     logic [15:0] nfrac = '0;
     logic [3:0]  p;
     logic [15:0] residue;
+    logic [15:0] residue_next;
 
 
     eurilo_modulator dut (
-        .clk     (clk),
-        .rst_n   (1'b1),
-        .reset   (reset),
-        .nint    (nint),
-        .nfrac   (nfrac),
-        .shift   (17'sd0),
-        .p       (p),
-        .residue (residue)
+        .clk          (clk),
+        .rst_n        (1'b1),
+        .reset        (reset),
+        .nint         (nint),
+        .nfrac        (nfrac),
+        .shift        (17'sd0),
+        .p            (p),
+        .residue      (residue),
+        .residue_next (residue_next)
     );
 
     `include "check.svh"
@@ -31,9 +33,10 @@ module tb_modulator;
     endtask
 
     // Run one accumulator cycle (65536 fb periods) at a setting, after the
-    // first period out of reset, whose ratio predates any carry. The
-    // lateness of each fb edge, in 1/65536 DCO periods, must follow the
-    // residue that the DTC path latched one edge earlier.
+    // first two periods out of reset, whose ratios predate any carry (the
+    // accumulator runs one period ahead of p). The lateness of each fb
+    // edge, in 1/65536 DCO periods, must follow the residue of one edge
+    // earlier, and residue_next must be the residue of the next edge.
     task automatic run_case(input int set_nint, input int set_nfrac, input int used_nint);
         longint ratio_sum;
         longint lateness;
@@ -42,7 +45,9 @@ module tb_modulator;
         int     ratio_low;
         int     ratio_high;
         int     residue_before;
+        int     next_before;
         int     misaligned;
+        int     not_ahead;
         string  label;
 
         label = $sformatf("nint=%0d nfrac=%0d", set_nint, set_nfrac);
@@ -55,6 +60,7 @@ module tb_modulator;
         tick();
         reset = 1'b0;
         tick();
+        tick();
 
         ratio_sum  = 0;
         lateness   = 0;
@@ -62,10 +68,14 @@ module tb_modulator;
         ratio_low  = 99;
         ratio_high = 0;
         misaligned = 0;
+        not_ahead  = 0;
 
         for (int period = 0; period < 65536; period++) begin
             residue_before = residue;
+            next_before    = residue_next;
             tick();
+            if (residue != next_before)
+                not_ahead++;
             ratio = 16 + int'(p);
             ratio_sum += ratio;
             if (ratio < ratio_low)
@@ -90,6 +100,8 @@ module tb_modulator;
               $sformatf("ratios %0d to %0d", ratio_low, ratio_high));
         check($sformatf("residue_alignment %s", label), misaligned == 0,
               $sformatf("%0d periods where the residue does not track the fb lateness", misaligned));
+        check($sformatf("residue_next_ahead %s", label), not_ahead == 0,
+              $sformatf("%0d periods where residue_next was not the next residue", not_ahead));
     endtask
 
     initial begin

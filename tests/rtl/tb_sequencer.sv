@@ -12,6 +12,8 @@ module tb_sequencer;
     logic [7:0]         settle_wait = 8'd5;
     logic               commit_busy = 1'b0;
     logic signed [23:0] drift = '0;
+    logic               drift_negative;
+    logic [23:0]        drift_size;
     logic               drift_strobe = 1'b0;
     logic               settled = 1'b0;
     logic               stall = 1'b0;
@@ -45,7 +47,8 @@ module tb_sequencer;
         .power_wait         (power_wait),
         .settle_wait        (settle_wait),
         .commit_busy        (commit_busy),
-        .drift              (drift),
+        .drift_negative     (drift_negative),
+        .drift_size         (drift_size),
         .drift_strobe       (drift_strobe),
         .settled            (settled),
         .stall              (stall),
@@ -94,6 +97,10 @@ module tb_sequencer;
         return 24'(int'(value));
     endfunction
 
+    // The crossing hands over the drift as its sign and magnitude
+    assign drift_negative = drift < 0;
+    assign drift_size     = drift < 0 ? 24'(-drift) : 24'(drift);
+
     // The fb domain answers a few cycles after each window
     always @(negedge window) begin
         if (respond) begin
@@ -137,7 +144,7 @@ module tb_sequencer;
         if (track && !window)
             pull_cycles++;
         if (window && pull_cycles != 0) begin
-            if (pull_cycles != 56)
+            if (pull_cycles != 48)
                 pull_bad++;
             pull_cycles = 0;
         end
