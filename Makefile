@@ -177,8 +177,13 @@ $(EVENT_DIR)/eurilo_probe: $(EVENT_PROBE) $(EVENT_HEADERS)
 	@mkdir -p $(EVENT_DIR)
 	$(CXX) -O2 -std=c++17 -Wall -Wextra -o $@ $(EVENT_PROBE)
 
-# OpenROAD flow of the logic, outside CI (the first run took over an hour on
-# two threads, see the flow description); writes build/flow/
-.PHONY: flow
+# OpenROAD flow of the logic on 4 threads, as the flow bench runs it; writes
+# build/flow/
+.PHONY: flow flow-plot
 flow:
 	$(PYTHON) flow/run.py
+
+# Routed logic plot from the last flow run, with the klayout module of
+# $$PYTHON_EXE
+flow-plot:
+	$(PYTHON_EXE) flow/plot_layout.py

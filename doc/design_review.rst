@@ -79,7 +79,7 @@ First review
    * - DR-11
      - With no strobe, a TDC code read at fb plus clock insertion mixes stages of two conversions.
      - moderate
-     - The TDC raises done after its last stop tap, the code is registered on done and read at the next fb edge. The latency is in the coefficient script.
+     - The code is registered on done and read at the next fb edge. The latency is in the coefficient script. (done now follows the earlier edge, RW-3.)
      - tdc bench (every conversion one reference period after the last, with late_codes and rearm_errors); RTL test of the capture; loop bench (loop_sign).
      - run here
    * - DR-12
@@ -220,3 +220,56 @@ The first whole loop was simulated on transistors and its netlists, benches and 
      - Budget the INL fundamental left after a gain fit, in phase at most 0.3 ps and in quadrature at most 0.5 ps.
      - dtc bench prints both parts at every corner; spur row with the extracted INL.
      - dtc bench prints both parts at every corner on the extracted DTC (project rows dtc_inl_fundamental_inphase and _quadrature); the spur row uses the INL that the model bench fits to the extracted DTC
+
+Review of the logic, the model and the drawn DTC
+------------------------------------------------
+
+The logic, the fitted model, the noise budget and the drawn DTC were read as at a design review, with an event-driven sweep of the TDC thresholds and the dither, and a synthesis of the logic timed by OpenSTA at the slow corner. The plan was revised and read once more, which gave RW-1 to RW-5. The rows below are those that the pipelined logic and the flow bench cover. LM-1, LM-4, LM-5 and RW-1 (the linear loop in lock, the degraded loop, the noise lines and the spur budget) are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - LM-2
+     - The logic misses the fb cycle at the slow corner. Synthesis alone reads a worst fb setup slack of -25.2 ns with -noabc and -39.3 ns without, with 36 ns of logic from the TDC register through the calibration's rebuilt mean, and the flow's setup repair spends 44 minutes on paths it can't close.
+     - serious
+     - Only the decode and the sign sit between done and the next fb edge, and their result is registered. The filter has a whole cycle, so the latency is two cycles. Long sums are split or accumulated and dumped, slow words are formed by a serial engine, and the DTC product is formed a cycle ahead.
+     - Rows flow_setup and flow_hold at both corners with the 5% derate, and flow_routing, from the flow bench.
+     - synthesis timed by OpenSTA reads +0.51 ns for the fb group at ss (note on the logic's setup timing at the slow corner); flow bench FLOWSTATUS
+   * - LM-3
+     - One cycle of latency in the calibration and the monitors failed the logic bench cases backstop_ss, drift_29p5 and gain_far_ss.
+     - serious
+     - The calibration's residue flags are delayed to match the registered conversion, its means are dumped every 128 cycles, and its fast decision compares the error with its running mean.
+     - Logic bench, those three cases with their limits unchanged, on the pipelined logic.
+     - logic bench runs here with 0 failures: backstop_ss 476 saturated codes (at least 100), gain_far_ss -0.22%, drift_29p5 +0.01% (limit 1%)
+   * - RW-2
+     - Two cycles of latency and the hold of the fine code take the s-domain design to 2.70 MHz, 61 degrees and 1.6 dB of peaking.
+     - serious
+     - alpha and beta are scaled together until the z-domain loop with its latency and hold reads 2.0 MHz (scale 0.767, 60.8 degrees, 1.9 dB).
+     - Known-answer test of the scale in the coefficient script; row bandwidth.
+     - test runs here; reset words ALPHA 443 and BETA 179; the bandwidth row is listed in signoff/pending
+   * - RW-3
+     - done comes after the later edge, so in acquisition at ss it lands about 2.7 ns before the next fb edge. A missing done with a subtracted dither gives an error of several steps.
+     - moderate
+     - done follows the earlier edge by a fixed delay. A cycle with no done, two done toggles or a thermometer bubble counts as empty, feeds zero to the filter and skips every update.
+     - tdc bench case at +-5 ns (done_after_earlier_ps); logic bench case dropped_done_ss, one conversion in 100 without done in lock.
+     - runs here: done 2243, 2935 and 1783 ps after the earlier edge at tt, ss and ff (tdc bench, signoff sim); dropped_done_ss holds lock with the word -0.22% off
+   * - RW-4
+     - fb was constrained at 10 ns, but a ratio of 28 at 28.999 runs 9.655 ns.
+     - moderate
+     - fb is constrained at 9.6 ns with the derate on top. The retime of the DTC code onto the falling reference edge is bounded by half a reference period.
+     - Rows flow_setup and flow_hold.
+     - flow bench FLOWSTATUS
+   * - RW-5
+     - Closing timing alone does not fit the flow into CI. Its detailed route took 82 minutes of CPU from 7,388 violations.
+     - moderate
+     - Fewer paths to repair, cell padding and less of met1 in global routing, and 4 threads.
+     - The flow bench's CPU and wall time, in the README and the flow description.
+     - flow bench FLOWTIME
+

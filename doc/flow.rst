@@ -1,7 +1,43 @@
 OpenROAD flow of the loop logic
 ===============================
 
-The loop logic (top ``eurilo_logic``, every file in ``rtl/``) goes through the stock OpenROAD-flow-scripts of the kit for sky130hd. ``flow/config.mk`` reads the SystemVerilog with read_slang and synthesises without ABC (``SYNTH_ARGS = -noabc``, a trap of this machine's flow), places at 40% utilisation and times the slow and fast corners together in one run. ``flow/run.py`` runs the stages into ``build/flow/`` and prints the route and antenna violations, the worst setup and hold slack of the two corners, the area and the power. You start it with ``make flow``. The flow's own ``make lvs`` fails as installed, so it is not run.
+The loop logic (top ``eurilo_logic``, every file in ``rtl/``) goes through the stock OpenROAD-flow-scripts of the kit for sky130hd. ``flow/config.mk`` reads the SystemVerilog with read_slang, synthesises flat without ABC's adder mapping (``SYNTH_ARGS = -noabc``, a trap of this machine's flow), and times the slow and fast corners together in one run. ``flow/run.py`` runs the stages on 4 threads into ``build/flow/`` and prints the figures below, and it is the command bench ``flow`` of ``signoff/eurilo.toml``. The bench has no corners of its own, so you run it without ``--corner``::
+
+    signoff sim signoff/eurilo.toml flow
+
+``make flow`` runs the same script outside signoff, and ``make flow-plot`` then draws the routed logic into ``doc/plots/eurilo_logic_layout.png`` (``flow/plot_layout.py``, with the klayout module of ``$PYTHON_EXE``). The flow's own ``make lvs`` fails as installed, so it is not run. A missing report or an unread line stops the bench with an error, and never gives a figure.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Meaning
+   * - route_violations
+     - drc_violations plus antenna_violations, judged by the row flow_routing
+   * - drc_violations
+     - violations in the router's last DRC report, which must agree with its last count
+   * - antenna_violations
+     - nets that fail the antenna check after the router's antenna repair
+   * - setup_slack_ns, hold_slack_ns
+     - worst setup and hold slack of the two corners, judged by flow_setup and flow_hold
+   * - setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns, hold_slack_fast_ns
+     - worst slack of each corner, from ``flow/final_report.tcl`` after the final extraction
+   * - cells
+     - standard cells after routing, without fill and tap cells
+   * - area_um2
+     - standard cell area after routing (``report_design_area``)
+   * - die_area_um2
+     - die area of the floorplan
+   * - power_mw
+     - total power at the fast corner (sky130_fd_sc_hd__ff_n40C_1v95), the higher of the two corners
+   * - cpu_seconds, wall_seconds
+     - CPU and wall time of the whole run
+
+The power is OpenSTA's vectorless estimate in the flow's final report: the clocks run at their SDC frequencies and every input toggles at OpenSTA's default activity, with no simulation behind it.
 
 Corners and constraints
 -----------------------
@@ -30,20 +66,45 @@ Corners and constraints
      - 10 ns
      - the 100 MHz reference
    * - fb
-     - 10 ns
-     - the retimed MMD output, with the DTC delay (0.77 to 2.76 ns over the corners and codes, from the DTC's schematic bench) as its source latency; the spread of that delay is given as uncertainty between fb and ref_clk
+     - 9.6 ns
+     - the retimed MMD output, shorter than the reference when a ratio of 28 runs at the bottom of the range (9.655 ns at 28.999). The middle of the DTC delay in lock (0.77 to 1.94 ns over the corners, from the DTC's schematic bench) is its source latency, and half of that spread is uncertainty between fb and ref_clk
    * - done
-     - 10 ns
+     - 9.6 ns
      - the TDC's done, 1.5 to 3.0 ns after fb (from the tdc bench)
    * - mon_clk
      - 10.26 ns
      - the prescaler output, the DCO at up to 3.12 GHz divided by 32, asynchronous to the others
 
-Words that cross clock domains go through the handshake and synchroniser cells, so the paths between ref_clk and fb, and between ref_clk and mon_clk, are bounded to 5 ns with their hold checks removed. The DTC code leaves the fb domain retimed on the falling edge of ref_clk and stays timed.
+Words that cross clock domains go through the handshake and synchroniser cells, so the paths between ref_clk and fb, and between ref_clk and mon_clk, are bounded to 5 ns with their hold checks removed. The DTC code leaves the fb domain retimed on the falling edge of ref_clk. That path is bounded to half a reference period with the fb latency in, because OpenSTA would otherwise pair edges of the two unequal periods 0.2 ns apart (note on the DTC code retime with fb at 9.6 ns).
 
-Timing is repaired after the clock tree is built (``SKIP_CTS_REPAIR_TIMING = 1`` and ``flow/post_cts.tcl``), with the SDC read again so that the port delays follow the tree.
+Timing is repaired after the clock tree is built (``SKIP_CTS_REPAIR_TIMING = 1`` and ``flow/post_cts.tcl``), with the SDC read again so that the port delays follow the tree. The second repair after global routing is skipped (``SKIP_INCREMENTAL_REPAIR = 1``), and the hold margin of 0.2 ns covers the change from placement to routed parasitics.
+
+Placement and routing
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORE_UTILIZATION
+     - 40%
+     - room for the padding below
+   * - PLACE_DENSITY
+     - 0.60
+     - the platform's default
+   * - CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT
+     - 1 site
+     - pin access sees one cell at a time, about five times faster, and the router starts from a quarter fewer violations
+   * - met1 capacity in global routing (``flow/fastroute.tcl``)
+     - 0.5
+     - moves horizontal wiring to met3 and leaves met1 to the cells' pins (0.2 on the other layers, as the platform sets)
+
+Synthesis stays flat. ``SYNTH_HIERARCHICAL = 1`` gave more cells and no shorter path. The routing settings were measured run by run on the logic of commit db9e1cc (note on the flow's run time). The first three detailed-route iterations reroute the whole design whatever its violations, so the stage's time follows the number of nets and the wire length, and an antenna left after detailed routing costs one more routing pass of 3 to 4 minutes.
 
 Results
 -------
 
-No run has finished yet. The first run, on the logic as it stood before the frequency monitor was complete, synthesised 15,984 cells (158,232 µm² of cell area) and reached global routing with a worst setup slack of −21.89 ns at the slow corner and a total of −4102 ns. The run took about 2.5 hours of CPU on two threads and was stopped by its own 90-minute time-out while the router rerouted the nets that the antenna repair had given diodes, after detailed routing had reached zero violations. Global routing alone took 44 minutes of CPU, because the resizer keeps repairing paths that cannot be met (note on the flow's run time). The worst hold paths in the global-route report have 0.16 ns of slack or more. The failing paths and the changes they need are described in the note on the logic's setup timing at the slow corner. The rows flow_routing, flow_setup and flow_hold are listed in ``signoff/pending``, and the flow is not yet a bench of ``signoff/eurilo.toml``.
+RESULTS

@@ -18,9 +18,16 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan and placement
+# Floorplan and placement. A site of padding each side of every cell keeps
+# neighbours' pins apart, so pin access sees one cell at a time (note on the
+# flow's run time).
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Global routing with less of met1
+export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 
 # Timing repair after the tree, with the SDC read again
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -37,4 +44,4 @@ export SKIP_INCREMENTAL_REPAIR = 1
 # Worst slack of each corner for run.py
 export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/final_report.tcl
 
-export NUM_CORES ?= 2
+export NUM_CORES ?= 4

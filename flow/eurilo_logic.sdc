@@ -9,6 +9,7 @@
 # (PFD and TDC bench, Results), widened to 1.5 to 3.0 ns for shorter
 # conversions.
 set reference_period 10.0
+set fb_period 9.6
 set dtc_fast 0.766
 set dtc_slow [expr {1.597 + 0.347}]
 set dtc_longest [expr {1.597 + 1.160}]
@@ -25,7 +26,9 @@ create_clock -name mon_clk -period [expr {32 / 3.12}] [get_ports mon_clk]
 # clock uncertainty on the paths between fb and ref_clk instead.
 set fb_latency [expr {($dtc_fast + $dtc_slow) / 2}]
 set fb_spread  [expr {($dtc_slow - $dtc_fast) / 2}]
-create_clock -name fb -period $reference_period [get_ports fb]
+# fb runs shorter than the reference when a ratio of 28 runs at the bottom
+# of the range (9.655 ns at 28.999), so it is timed at 9.6 ns
+create_clock -name fb -period $fb_period [get_ports fb]
 set_clock_latency -source $fb_latency [get_clocks fb]
 set_clock_uncertainty -from [get_clocks fb] -to [get_clocks ref_clk] $fb_spread
 
@@ -33,8 +36,8 @@ set_clock_uncertainty -from [get_clocks fb] -to [get_clocks ref_clk] $fb_spread
 # next fb edge
 set done_offset [expr {($done_fast + $done_slow) / 2}]
 set done_spread [expr {($done_slow - $done_fast) / 2}]
-create_clock -name done -period $reference_period \
-    -waveform [list $done_offset [expr {$done_offset + $reference_period / 2}]] [get_ports done]
+create_clock -name done -period $fb_period \
+    -waveform [list $done_offset [expr {$done_offset + $fb_period / 2}]] [get_ports done]
 set_clock_latency -source $fb_latency [get_clocks done]
 set_clock_uncertainty -from [get_clocks done] -to [get_clocks fb] $done_spread
 
@@ -52,6 +55,12 @@ set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
 # stays timed. Every path from fb to a rising edge crosses as above.
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks fb] -rise_to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks fb] -rise_to [get_clocks ref_clk]
+
+# With fb at 9.6 ns and ref_clk at 10 ns, OpenSTA pairs an fb edge with a
+# falling reference edge 0.2 ns later. In lock the fb edge follows the
+# rising reference edge by the DTC delay that its source latency carries,
+# so the retime is bounded by half a reference period with that latency in.
+set_max_delay [expr {$reference_period / 2}] -from [get_clocks fb] -fall_to [get_clocks ref_clk]
 
 # The only path from fb to done is the fb reset of the TDC registers. It is
 # released once, before the loop runs, and the deeper fb tree can put the
@@ -73,7 +82,7 @@ set_false_path -hold -from [get_ports rst_n]
 # TDC code. The tdc bench finds q and sign settled 0.1 ns before done and
 # unchanged 2 ns after it.
 set tdc_outputs [get_ports {q[*] sign}]
-set_input_delay -clock done -max [expr {$reference_period - 0.1}] $tdc_outputs
+set_input_delay -clock done -max [expr {$fb_period - 0.1}] $tdc_outputs
 set_input_delay -clock done -min 2.0 $tdc_outputs
 
 # Register port of the test controller

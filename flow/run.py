@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """OpenROAD flow of the Eurilo logic"""
 
+import argparse
 import os
 import pathlib
 import re
@@ -14,11 +15,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 WORK = ROOT / "build" / "flow" / "eurilo_logic"
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
-THREADS = 2
+THREADS = 4
 CORNERS = ["slow", "fast"]
+LIBRARIES = {"slow": "sky130_fd_sc_hd__ss_100C_1v60", "fast": "sky130_fd_sc_hd__ff_n40C_1v95"}
 
-# Corner whose power the table takes: the fast library at 1.95 V gives the
-# highest figure of the two
+# The fast library at 1.95 V gives the higher power of the two corners
 POWER_CORNER = "fast"
 
 
@@ -30,7 +31,13 @@ def log(text):
     print(text, flush=True)
 
 
-def run_stages():
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+def run_stages(config, work):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (pathlib.Path(flow_home) / "Makefile").exists():
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
@@ -38,26 +45,27 @@ def run_stages():
         raise FlowError("PDK_ROOT is not set")
 
     # Start from an empty work folder, so no stage is taken from an old run
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
 
-    command = ["make", "-f", str(pathlib.Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+    command = ["make", "-f", str(pathlib.Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={config}",
                f"NUM_CORES={THREADS}"]
     for stage in STAGES:
         log(f"running {stage}")
         started = time.time()
-        with open(WORK / f"{stage}.log", "w") as output:
-            result = subprocess.run(command + [stage], cwd=WORK, stdout=output, stderr=subprocess.STDOUT)
+        cpu_before = cpu_seconds()
+        with open(work / f"{stage}.log", "w") as output:
+            result = subprocess.run(command + [stage], cwd=work, stdout=output, stderr=subprocess.STDOUT)
         if result.returncode != 0:
-            tail = (WORK / f"{stage}.log").read_text().splitlines()[-30:]
+            tail = (work / f"{stage}.log").read_text().splitlines()[-30:]
             log("\n".join(tail))
             raise FlowError(f"stage {stage} exited {result.returncode}")
-        log(f"  {stage} done in {time.time() - started:.0f} s")
+        log(f"  {stage} done in {time.time() - started:.0f} s, {cpu_seconds() - cpu_before:.0f} s of CPU")
 
 
 def read(path):
     if not path.exists():
-        raise FlowError(f"{path.relative_to(ROOT)} was not written")
+        raise FlowError(f"{path.name} was not written")
     return path.read_text()
 
 
@@ -82,12 +90,16 @@ def route_violations(reports, logs):
     if int(counts[-1]) != drc_count:
         raise FlowError(f"the router counts {counts[-1]} violations, its report lists {drc_count}")
 
-    # The last antenna check follows the antenna repair
-    read(reports / "drt_antennas.log")
+    # The last antenna check follows the antenna repair. Its report is empty
+    # when the check is clean, so it must agree with the log's count.
+    antenna_report = read(reports / "drt_antennas.log")
     nets = re.findall(r"^\[INFO ANT-0002\] Found (\d+) net violations", route_log, re.M)
     if not nets:
         raise FlowError("5_2_route.log has no antenna check")
-    return drc_count, int(nets[-1])
+    antenna_count = int(nets[-1])
+    if (antenna_count == 0) != (antenna_report.strip() == ""):
+        raise FlowError(f"the antenna check counts {antenna_count} nets, drt_antennas.log disagrees")
+    return drc_count, antenna_count
 
 
 def worst_slacks(reports):
@@ -124,34 +136,73 @@ def area_um2(logs):
     return one_number(r"^Design area ([\d.]+) um\^2", text, "6_report.log")
 
 
-def main():
-    started = time.time()
-    run_stages()
+def die_area_um2(logs):
+    text = read(logs / "2_1_floorplan.log")
+    box = re.findall(r"^\[INFO IFP-0100\] Die BBox:\s+\(\s*(-?[\d.]+)\s+(-?[\d.]+)\s*\)\s+\(\s*(-?[\d.]+)\s+(-?[\d.]+)\s*\) um$",
+                     text, re.M)
+    if len(box) != 1:
+        raise FlowError(f"2_1_floorplan.log: expected one die box, found {len(box)}")
+    left, bottom, right, top = (float(value) for value in box[0])
+    return (right - left) * (top - bottom)
 
-    base = pathlib.Path("sky130hd") / "eurilo_logic" / "base"
-    reports = WORK / "reports" / base
-    logs = WORK / "logs" / base
 
+def cell_count(logs):
+    # Standard cells of the cell type report, without the fill and tap cells
+    text = read(logs / "6_report.log")
+    table = re.search(r"^Cell type report:\s+Count\s+Area\n(.*?)^\s*Total\s+(\d+)\s", text, re.M | re.S)
+    if not table:
+        raise FlowError("6_report.log has no cell type report")
+    counts = dict(re.findall(r"^\s+(\S.*?\S)\s+(\d+)\s+[\d.]+$", table[1], re.M))
+    for kind in ["Fill cell", "Tap cell"]:
+        if kind not in counts:
+            raise FlowError(f"6_report.log: no {kind.lower()} row in the cell type report")
+    return int(table[2]) - int(counts["Fill cell"]) - int(counts["Tap cell"])
+
+
+def figures(reports, logs):
     drc, antenna = route_violations(reports, logs)
     setup, hold = worst_slacks(reports)
-    power = power_mw(reports)
-    area = area_um2(logs)
+    return {
+        "drc_violations": drc,
+        "antenna_violations": antenna,
+        "route_violations": drc + antenna,
+        "setup_slack_slow_ns": setup["slow"],
+        "setup_slack_fast_ns": setup["fast"],
+        "hold_slack_slow_ns": hold["slow"],
+        "hold_slack_fast_ns": hold["fast"],
+        "setup_slack_ns": min(setup.values()),
+        "hold_slack_ns": min(hold.values()),
+        "cells": cell_count(logs),
+        "area_um2": area_um2(logs),
+        "die_area_um2": die_area_um2(logs),
+        "power_mw": power_mw(reports),
+    }
 
-    log(f"router violations {drc}, antenna violations {antenna}")
-    for corner in CORNERS:
-        log(f"{corner}: setup slack {setup[corner]:.3f} ns, hold slack {hold[corner]:.3f} ns")
-    log(f"power at the {POWER_CORNER} corner {power:.3f} mW")
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
-    log(f"route_violations = {drc + antenna}")
-    log(f"setup_slack_ns = {min(setup.values()):.3f}")
-    log(f"hold_slack_ns = {min(hold.values()):.3f}")
-    log(f"area_um2 = {area:.0f}")
-    log(f"power_mw = {power:.3f}")
-    log(f"cpu_seconds = {cpu:.1f}")
-    log(f"wall_seconds = {time.time() - started:.1f}")
+def print_figures(values):
+    log(f"power at the {POWER_CORNER} corner ({LIBRARIES[POWER_CORNER]})")
+    formats = {"area_um2": "{:.0f}", "die_area_um2": "{:.0f}", "power_mw": "{:.3f}"}
+    for name, value in values.items():
+        if isinstance(value, int):
+            log(f"{name} = {value}")
+        else:
+            log(f"{name} = " + formats.get(name, "{:.3f}").format(value))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the logic through the OpenROAD flow and print its figures")
+    parser.add_argument("--config", type=pathlib.Path, default=CONFIG, help="flow configuration")
+    parser.add_argument("--work", type=pathlib.Path, default=WORK, help="work folder, emptied first")
+    arguments = parser.parse_args()
+
+    started = time.time()
+    run_stages(arguments.config.resolve(), arguments.work.resolve())
+
+    design = pathlib.Path("sky130hd") / "eurilo_logic" / "base"
+    work = arguments.work.resolve()
+    print_figures(figures(work / "reports" / design, work / "logs" / design))
+    log(f"cpu_seconds = {cpu_seconds():.0f}")
+    log(f"wall_seconds = {time.time() - started:.0f}")
     return 0
 
 
