@@ -348,16 +348,16 @@ The budget of the architecture is set against the figures measured at the typica
      - 1.5
      - 0.391
      - ``signoff sim signoff/eurilo.toml prescaler --corner tt``, bench prescaler
-   * - Logic
+   * - Logic, slow and fast corner, default activity (estimate)
      - about 2
-     - not measured
-     - the flow has not finished a run (flow description)
+     - 34.2, 50.2
+     - flow run7 outside CI, the flow's power report
    * - Analog blocks together in lock
      - 17.5
      - 13.30
      - clean-clone CI run of commit 49c599d, bench loop on the extracted DTC (row power)
 
-The specification allows 50 mW at the typical corner. The prescaler is on only while the monitor runs. The logic's power will come from the flow's power report once a run finishes.
+The specification allows 50 mW at the typical corner. The prescaler is on only while the monitor runs. The logic's figures come from the flow's power report at its two corners (sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v95), with OpenSTA's default switching activity and every clock running at its constrained rate. They are upper estimates, far above the plan's 2 mW, and the logic's share at the typical corner is not known until an activity from the logic bench is read (``signoff/pending``, logic_power).
 
 Noise budget
 ------------
@@ -444,7 +444,7 @@ What was not run
 ----------------
 
 - Only the DTC is drawn. The other blocks are simulated as schematics with estimated wire loads.
-- The logic's OpenROAD flow is a make target outside CI and has not finished a run, so the logic has no routed slack, no routing figures and no power figure.
+- The logic's OpenROAD flow runs as the flow bench in CI. Its routed figures above come from runs outside CI (run6 and run7 of the flow description), and its power has no measured switching activity. The flow's ``make lvs`` fails as installed and is not run.
 - The downspread spread-spectrum profile is later work.
 - Random jitter is not given from any transient, because the transient runs have no device noise. The TDC, PFD, MMD and buffer are left out of the noise budget.
 

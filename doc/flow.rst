@@ -77,7 +77,7 @@ Corners and constraints
 
 Words that cross clock domains go through the handshake and synchroniser cells, so the paths between ref_clk and fb, and between ref_clk and mon_clk, are bounded to 5 ns with their hold checks removed. The DTC code leaves the fb domain retimed on the falling edge of ref_clk. That path is bounded to half a reference period with the fb latency in, because OpenSTA would otherwise pair edges of the two unequal periods 0.2 ns apart (note on the DTC code retime with fb at 9.6 ns).
 
-Timing is repaired after the clock tree is built (``SKIP_CTS_REPAIR_TIMING = 1`` and ``flow/post_cts.tcl``), with the SDC read again so that the port delays follow the tree. The second repair after global routing is skipped (``SKIP_INCREMENTAL_REPAIR = 1``), and the hold margin of 0.2 ns covers the change from placement to routed parasitics.
+Timing is repaired after the clock tree is built (``SKIP_CTS_REPAIR_TIMING = 1`` and ``flow/post_cts.tcl``), with the SDC read again so that the port delays follow the tree, and again on the global routes. The setup margin is 0.05 ns and the hold margin 0.2 ns. On the pipelined logic the global routes took the worst setup slack from +0.02 ns after the tree to -0.68 ns, and without the second repair the routed logic read -0.05 ns at the slow corner. Both repairs then took under half a minute. On logic that can't close, the second repair runs for most of an hour, which the bench's time-out stops.
 
 Placement and routing
 ---------------------

@@ -36,10 +36,10 @@ export SETUP_SLACK_MARGIN     = 0.05
 export HOLD_SLACK_MARGIN      = 0.2
 export TNS_END_PERCENT        = 100
 
-# Skip the second repair after global routing. It took 44 minutes of CPU
-# on setup paths that it can't close, and the hold margin above covers the
-# change from placement to routed parasitics.
-export SKIP_INCREMENTAL_REPAIR = 1
+# Repair again on the global routes, which cost the pipelined logic up to
+# 0.7 ns of setup slack after the tree. On logic that can't close, this
+# repair runs for most of an hour (note on the flow's run time).
+export SKIP_INCREMENTAL_REPAIR = 0
 
 # Worst slack of each corner for run.py
 export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/final_report.tcl

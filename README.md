@@ -143,22 +143,38 @@ The jitter is an estimate, and its figures come from the same CI run's noise bud
 
 ### Logic
 
-The logic is described in `doc/logic.rst`. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 26 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, a cold start at a band edge with the ss fit of the first drawn DTC's extraction (`model/fits/ss_extracted.json`, before its ramp driver was widened, whose 11.5 ps step puts the right word 2.1 times below the reset word), the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`. A case that misses and is listed in `signoff/pending` as `logic_case_NAME` is printed as a listed miss and not counted in `logic.failures`; one is listed now, drift_29p5, whose word tracked at exactly one half after a 3% DTC step reads −1.25% against a 1% limit (note on tracking at exactly one half).
+The logic is described in `doc/logic.rst`. It is pipelined in the fb domain: only the thermometer decode and the sign sit between the TDC's done and the next fb edge, the decoded word is registered there, and the filter has the whole next cycle, so the fine code moves two fb edges after its conversion. A cycle without exactly one done, or with a bubble in the thermometer word, counts as empty, feeds zero to the filter and skips every calibration update. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 27 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, a cold start at a band edge with the ss fit of the first drawn DTC's extraction (`model/fits/ss_extracted.json`, before its ramp driver was widened, whose 11.5 ps step puts the right word 2.1 times below the reset word), the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, one conversion in 100 without done while locked at ss, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`. A case that misses and is listed in `signoff/pending` as `logic_case_NAME` is printed as a listed miss and not counted in `logic.failures`; none is listed now.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| Logic bench cases missed and not listed (logic.failures) | 0 | 0 of 26 (1 listed miss) | model, bench logic |
+| Logic bench cases missed and not listed (logic.failures) | 0 | 0 of 27 | model, bench logic |
 | Outputs unknown after reset (logic.reset_unknowns) | 0 | 0 | Icarus, bench logic |
-| Cold start to lock at 28.8, 29.5 and 30.2, tt fit (µs) | | 13.3, 15.8, 12.8 | model, bench logic |
-| Cold start to lock at the band 8 edge 29.3686, ss fit of the first drawn DTC (µs) | ≤ 20 | 13.9 | model, bench logic |
-| Calibrated word error at 29.5, 29.001, 29.999 and 30.0005, tt fit (%) | | −0.36, +0.01, −0.18, −0.16 | model, bench logic |
-| Calibrated word error with the reset word 50% off, ss and ff fits (%) | | −0.58, −0.27 | model, bench logic |
-| Word error after a supply and temperature move at 29.5 and 29.999 (%) | | −1.25 (listed miss), −0.15 | model, bench logic |
-| Relock after fb stops (µs) | ≤ 20 | 15.2 | model, bench logic |
-| FINE read back mixed during a retune from 29.99 to 30.01 | 0 | 0 of 5336 | model, bench logic |
-| Cells after Yosys `synth -top eurilo_logic` (read_slang, no latches) | | 17821 | Yosys, by hand |
+| Cold start to lock at 28.8, 29.5 and 30.2, tt fit (µs) | | 13.9, 17.3, 12.7 | model, bench logic |
+| Cold start to lock at the band 8 edge 29.3686, ss fit of the first drawn DTC (µs) | ≤ 20 | 15.1 | model, bench logic |
+| Calibrated word error at 29.5, 29.001, 29.999 and 30.0005, tt fit (%) | | −0.39, −0.22, −0.09, −0.21 | model, bench logic |
+| Calibrated word error with the reset word 50% off, ss and ff fits (%) | | +0.14, −0.28 | model, bench logic |
+| Word error after a supply and temperature move at 29.5 and 29.999 (%) | ±1 | +0.01, −0.12 | model, bench logic |
+| Word error with one conversion in 100 dropped in lock, ss fit (%) | ±1 | +0.26 | model, bench logic |
+| Relock after fb stops, and after a retune during acquisition (µs) | ≤ 20 | 17.5, 19.6 | model, bench logic |
+| FINE read back mixed during a retune from 29.99 to 30.01 | 0 | 0 of 5348 | model, bench logic |
 
-The figures come from `signoff sim signoff/eurilo.toml logic` on this release's RTL. The fits of the logic bench are the schematic block figures of an earlier CI run, while the model bench fits its own at each corner.
+The figures come from `signoff sim signoff/eurilo.toml logic` on this release's RTL. The fits of the logic bench are the schematic block figures of an earlier CI run, while the model bench fits its own at each corner. The relock during acquisition is within 0.4 µs of its limit. Over seeds 1 to 16 of 21 cases, run outside CI, it missed once (22.17 µs at seed 7), and the relock after fb stops missed once (20.06 µs at seed 1), while the word tracked at exactly one half read −0.46% on average and −0.83% at worst (notes on the pipelined band tracker and calibration).
+
+### Flow
+
+The logic goes through the kit's stock OpenROAD flow for sky130hd (`flow/`, `doc/flow.rst`) as the command bench flow of `signoff/eurilo.toml`, on 4 threads. fb is constrained at 9.6 ns, because a ratio of 28 at 28.999 runs 9.655 ns, and both corners (ss_100C_1v60 and ff_n40C_1v95) carry a 5% derate. The flow's `make lvs` fails as installed, so it is not run. Timing is repaired after the clock tree and again on the global routes.
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| Router and antenna violations (flow.route_violations) | 0 | 0 | flow run7, outside CI |
+| Worst setup slack, slow and fast (ns) | ≥ 0 | +0.252, +0.213 | flow run7, outside CI |
+| Worst hold slack, slow and fast (ns) | ≥ 0 | +0.480, +0.197 | flow run7, outside CI |
+| Cells after synthesis | below 15,984 | 15,711 | flow run6 |
+| Design area (µm²), utilization | | 185,443, 46% | flow run7 |
+| Power, slow and fast corner (mW), default activity, estimate | about 2 (plan) | 34.2, 50.2 | flow run7 |
+| Wall time and CPU on 4 threads (min) | 30 (plan) | 29.3, 79 | flow run6 to the clock tree, run7 from it, beside a CI run |
+
+Run6 took the committed configuration of this release, without the repair on the global routes, and ended at −0.054 ns of setup slack at the slow corner, on a read path into reg_rdata that a hold buffer had lengthened. Run7 repeated the routing from run6's clock tree with that repair, which fixed 14 endpoints in 11 s, and the configuration keeps it (note on the flow's run time). The CI run of commit 879cf76 had the earlier configuration and is not a figure of this one. The power comes from the flow's report with OpenSTA's default switching activity and every clock running, so it is an upper estimate, and it is far above the plan's 2 mW; no activity from the logic bench is read yet (listed in `signoff/pending` as logic_power). The routed logic is shown in `doc/plots/` (`make flow-plot`).
 
 ### Frequency monitor and prescaler
 

@@ -13,7 +13,7 @@ The first complete pass of the stock flow over the logic (build/flow/try, 15,984
 | Global route | 44.1 | setup repair on global-route parasitics, about 2,500 passes that left the worst slack at -21.7 ns |
 | Detailed route | 82 | pin access 19 minutes, then six iterations from 7,388 violations down to 0 |
 
-Nearly all of the global-route time was the second setup repair, which could not move the worst paths of the fb domain (note on the logic's setup timing at the slow corner). The flow sets SKIP_INCREMENTAL_REPAIR = 1, so that repair is not run, and HOLD_SLACK_MARGIN = 0.2 ns, so that the hold repair after the clock tree keeps a margin for the change from placement to routed parasitics.
+Nearly all of the global-route time was the second setup repair, which could not move the worst paths of the fb domain (note on the logic's setup timing at the slow corner). The cure was to close the logic's paths in the RTL, not to drop the repair.
 
 ## Routing on four threads
 
@@ -37,3 +37,14 @@ Every antenna left after detailed routing costs another routing call (pin access
 Discarding the resizing of timing-driven placement (run4) removed 3,460 cells and shortened placement from 4.5 to 3.3 minutes, but it did not shorten routing, and the worst setup slack at the slow corner fell from -26.4 to -29.6 ns. It was not kept.
 
 Hierarchical synthesis (SYNTH_HIERARCHICAL = 1) was measured on the same RTL with flow/synth_sta.tcl: 16,096 cells and a worst slack of -25.61 ns at the slow corner (TNS -4882 ns), against 15,365 cells and -25.64 ns (TNS -4629 ns) flat. It shortens no path, so synthesis stays flat.
+
+## On the pipelined logic
+
+The pipelined logic of commit d670201 (copied to build/flowwork/rtl1 before it was committed, with only eurilo_loop.sv different, which eurilo_logic does not use) went through the committed configuration in run6, with the second repair on the global routes still skipped. The repair after the clock tree found 11 failing setup endpoints (-0.22 ns) and took 13 s. The global routes then read -0.68 ns (fb_logic.band_tracker.partial[17]), and the routed logic ended at -0.054 ns at the slow corner with zero router and antenna violations. Run7 repeated the routing from run6's clock tree with the second repair on. It fixed 14 endpoints in 11 s and the routed logic read +0.252 ns (slow) and +0.213 ns (fast) of setup slack and +0.480 and +0.197 ns of hold slack, so the flow keeps that repair.
+
+| Run | Synthesis | Floorplan | Placement | Clock tree | Route | Finish | Whole flow, wall and CPU |
+|---|---|---|---|---|---|---|---|
+| run6 | 1.4 min | 0.8 min | 4.0 min | 1.2 min | 18.2 min | 1.8 min | 27.4 min, 74 min |
+| run7 | | | | | 20.4 min | 1.5 min | |
+
+Both ran while the machine's load average stood between 12 and 23 on 8 cores, so their detailed routes took 37 and 40 minutes of CPU against 30 for the same size of logic in run2 to run4, and each needed one antenna reroute.
