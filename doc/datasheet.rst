@@ -351,7 +351,7 @@ The budget of the architecture is set against the figures measured at the typica
    * - Logic, slow and fast corner, default activity (estimate)
      - about 2
      - 34.2, 50.2
-     - flow run7 outside CI, the flow's power report
+     - ``signoff sim signoff/eurilo.toml flow`` on commit f8cf4ed, the flow's power report
    * - Analog blocks together in lock
      - 17.5
      - 13.30
@@ -431,6 +431,11 @@ Each plot of the model is drawn by ``model/plots.py`` and names its run at its f
 
    DTC layout, 96.5 × 83.0 µm: the switch bank on the left with one row for each bit, the MIM array on the right with one bit to a row, bit 6 in the middle, dummies round it and vss guards between the rows. Drawn by ``layout/eurilo_dtc.py`` and plotted by ``layout/plot_dtc.py`` with the klayout module (``make layout-plot``). DRC and LVS clean in the clean-clone CI run of commit 49c599d.
 
+.. figure:: plots/eurilo_logic_layout.png
+   :width: 90%
+
+   Routed logic on sky130hd, 15,711 cells after synthesis in a die of 409,798 µm², from ``signoff sim signoff/eurilo.toml flow`` on commit f8cf4ed, plotted by ``flow/plot_layout.py`` with the klayout module (``make flow-plot``). Zero router and antenna violations, and no negative setup or hold slack at the slow and fast corners with the 5% derate. The flow's LVS was not run.
+
 You redraw the first and third plots from the noise budget files of the three model bench runs, and the second and fourth from the tt run's folder with an event-driven model built from the same RTL:
 
 .. code-block:: text
@@ -444,7 +449,7 @@ What was not run
 ----------------
 
 - Only the DTC is drawn. The other blocks are simulated as schematics with estimated wire loads.
-- The logic's OpenROAD flow runs as the flow bench in CI. Its routed figures above come from runs outside CI (run6 and run7 of the flow description), and its power has no measured switching activity. The flow's ``make lvs`` fails as installed and is not run.
+- The logic's OpenROAD flow runs as the flow bench in CI. Its routed figures come from ``signoff sim signoff/eurilo.toml flow`` on commit f8cf4ed, and its power has no measured switching activity. The flow's ``make lvs`` fails as installed and is not run.
 - The downspread spread-spectrum profile is later work.
 - Random jitter is not given from any transient, because the transient runs have no device noise. The TDC, PFD, MMD and buffer are left out of the noise budget.
 

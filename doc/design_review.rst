@@ -241,7 +241,7 @@ The logic, the fitted model, the noise budget and the drawn DTC were read as at 
      - serious
      - Only the decode and the sign sit between done and the next fb edge, and their result is registered. The filter has a whole cycle, so the latency is two cycles. Long sums are split or accumulated and dumped, slow words are formed by a serial engine, and the DTC product is formed a cycle ahead.
      - Rows flow_setup and flow_hold at both corners with the 5% derate, and flow_routing, from the flow bench.
-     - synthesis timed by OpenSTA reads +0.51 ns for the fb group at ss (note on the logic's setup timing at the slow corner); the routed logic reads +0.252 and +0.213 ns of setup slack and +0.480 and +0.197 ns of hold slack at slow and fast, with zero router and antenna violations (flow run7 outside CI; the flow bench runs in CI)
+     - synthesis timed by OpenSTA reads +0.51 ns for the fb group at ss (note on the logic's setup timing at the slow corner); the routed logic reads +0.252 and +0.213 ns of setup slack and +0.480 and +0.197 ns of hold slack at slow and fast, with zero router and antenna violations (``signoff sim signoff/eurilo.toml flow`` on commit f8cf4ed; the flow bench runs in CI)
    * - LM-3
      - One cycle of latency in the calibration and the monitors failed the logic bench cases backstop_ss, drift_29p5 and gain_far_ss.
      - serious
@@ -265,11 +265,11 @@ The logic, the fitted model, the noise budget and the drawn DTC were read as at 
      - moderate
      - fb is constrained at 9.6 ns with the derate on top. The retime of the DTC code onto the falling reference edge is bounded by half a reference period.
      - Rows flow_setup and flow_hold.
-     - runs here; routed setup slack +0.252 ns at slow and +0.213 ns at fast (flow run7 outside CI)
+     - runs here; routed setup slack +0.252 ns at slow and +0.213 ns at fast (``signoff sim signoff/eurilo.toml flow`` on commit f8cf4ed)
    * - RW-5
      - Closing timing alone does not fit the flow into CI. Its detailed route took 82 minutes of CPU from 7,388 violations.
      - moderate
      - Fewer paths to repair, cell padding and less of met1 in global routing, and 4 threads.
      - The flow bench's CPU and wall time, in the README and the flow description.
-     - 29.3 minutes of wall time and 79 minutes of CPU on 4 threads beside a CI run (flow runs 6 and 7); the flow bench prints its own cpu_seconds and wall_seconds in CI
+     - 24.6 minutes of wall time and 63.4 minutes of CPU on 4 threads beside other runs (``signoff sim`` on commit f8cf4ed); the flow bench prints its own cpu_seconds and wall_seconds in CI
 

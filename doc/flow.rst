@@ -5,7 +5,7 @@ The loop logic (top ``eurilo_logic``, every file in ``rtl/``) goes through the s
 
     signoff sim signoff/eurilo.toml flow
 
-``make flow`` runs the same script outside signoff, and ``make flow-plot`` then draws the routed logic into ``doc/plots/eurilo_logic_layout.png`` (``flow/plot_layout.py``, with the klayout module of ``$PYTHON_EXE``). The flow's own ``make lvs`` fails as installed, so it is not run. A missing report or an unread line stops the bench with an error, and never gives a figure.
+``make flow`` runs the same script outside signoff, and ``make flow-plot`` then draws the routed logic into ``doc/plots/eurilo_logic_layout.png`` (``flow/plot_layout.py``, with the klayout module of ``$PYTHON_EXE``). The flow's own ``make lvs`` fails as installed, so it is not run, and the routed logic has no LVS check. A missing report or an unread line stops the bench with an error, and never gives a figure.
 
 Figures
 -------
@@ -107,4 +107,67 @@ Synthesis stays flat. ``SYNTH_HIERARCHICAL = 1`` gave more cells and no shorter 
 Results
 -------
 
-RESULTS
+The bench was run once on the pipelined logic and the configuration of commit f8cf4ed, with ``signoff sim signoff/eurilo.toml flow`` into ``build/flowwork/bench``. All three rows were met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Worst setup slack
+     - +0.252 ns
+     - +0.213 ns
+   * - Worst hold slack
+     - +0.480 ns
+     - +0.197 ns
+   * - Power (vectorless)
+     -
+     - 50.2 mW
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Router violations, antenna violations
+     - 0, 0
+   * - Cells after routing (without fill and tap cells)
+     - 16,625
+   * - Standard cell area
+     - 185,443 µm²
+   * - Die
+     - 640.2 × 640.2 µm (409,798 µm²)
+
+The run took 24.6 minutes of wall time and 63.4 minutes of CPU on 4 threads, while other benches held the machine's load average between 9 and 13 on its 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Stage
+     - Wall time
+     - CPU time
+   * - Synthesis
+     - 1.5 min
+     - 1.5 min
+   * - Floorplan
+     - 0.8 min
+     - 0.9 min
+   * - Placement
+     - 5.1 min
+     - 7.6 min
+   * - Clock tree and its repair
+     - 1.2 min
+     - 1.8 min
+   * - Global route, pin access and the second repair
+     - 2.3 min
+     - 6.2 min
+   * - Detailed route, with one antenna reroute
+     - 12.4 min
+     - 44.0 min
+   * - Final report and extraction
+     - 1.2 min
+     - 1.4 min

@@ -109,7 +109,7 @@ The figures come from the clean-clone CI run of commit 49c599d, with the DTC as 
 
 ### Settling runs
 
-The settle bench (`signoff sim signoff/eurilo.toml settle --corner CORNER`) keeps the DTC, PFD and TDC on transistors and runs the DCO, buffer and MMD as one behavioural block through d_cosim, fitted at the corner from the same gain runs. It starts from the preset codes and an error of 5.25 TDC steps and runs 36 reference cycles.
+The settle bench (`signoff sim signoff/eurilo.toml settle --corner CORNER`) keeps the DTC, PFD and TDC on transistors and runs the DCO, buffer and MMD as one behavioural block through d_cosim, fitted at the corner from the same gain runs. It starts from the preset codes and an error of 5.25 TDC steps and runs 40 reference cycles, four more than before the loop's latency became two cycles (note on the settling run with two cycles of latency).
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -166,15 +166,15 @@ The logic goes through the kit's stock OpenROAD flow for sky130hd (`flow/`, `doc
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| Router and antenna violations (flow.route_violations) | 0 | 0 | flow run7, outside CI |
-| Worst setup slack, slow and fast (ns) | ≥ 0 | +0.252, +0.213 | flow run7, outside CI |
-| Worst hold slack, slow and fast (ns) | ≥ 0 | +0.480, +0.197 | flow run7, outside CI |
+| Router and antenna violations (flow.route_violations) | 0 | 0 | `signoff sim signoff/eurilo.toml flow` on commit f8cf4ed |
+| Worst setup slack, slow and fast (ns) | ≥ 0 | +0.252, +0.213 | the same |
+| Worst hold slack, slow and fast (ns) | ≥ 0 | +0.480, +0.197 | the same |
 | Cells after synthesis | below 15,984 | 15,711 | flow run6 |
-| Design area (µm²), utilization | | 185,443, 46% | flow run7 |
-| Power, slow and fast corner (mW), default activity, estimate | about 2 (plan) | 34.2, 50.2 | flow run7 |
-| Wall time and CPU on 4 threads (min) | 30 (plan) | 29.3, 79 | flow run6 to the clock tree, run7 from it, beside a CI run |
+| Cell area and die area (µm²) | | 185,443, 409,798 | the same |
+| Power, slow and fast corner (mW), default activity, estimate | about 2 (plan) | 34.2, 50.2 | the same |
+| Wall time and CPU on 4 threads (min) | 30 (plan) | 24.6, 63.4 | `signoff sim signoff/eurilo.toml flow` on commit f8cf4ed, beside other runs |
 
-Run6 took the committed configuration of this release, without the repair on the global routes, and ended at −0.054 ns of setup slack at the slow corner, on a read path into reg_rdata that a hold buffer had lengthened. Run7 repeated the routing from run6's clock tree with that repair, which fixed 14 endpoints in 11 s, and the configuration keeps it (note on the flow's run time). The CI run of commit 879cf76 had the earlier configuration and is not a figure of this one. The power comes from the flow's report with OpenSTA's default switching activity and every clock running, so it is an upper estimate, and it is far above the plan's 2 mW; no activity from the logic bench is read yet (listed in `signoff/pending` as logic_power). The routed logic is shown in `doc/plots/` (`make flow-plot`).
+Run6 took the committed configuration of this release, without the repair on the global routes, and ended at −0.054 ns of setup slack at the slow corner, on a read path into reg_rdata that a hold buffer had lengthened. Run7 repeated the routing from run6's clock tree with that repair, which fixed 14 endpoints in 11 s, and the configuration keeps it (note on the flow's run time). The bench run on commit f8cf4ed, with that configuration, gave the figures above. The power comes from the flow's report with OpenSTA's default switching activity and every clock running, so it is an upper estimate, and it is far above the plan's 2 mW; no activity from the logic bench is read yet (listed in `signoff/pending` as logic_power). The routed logic is shown in `doc/plots/` (`make flow-plot`).
 
 ### Frequency monitor and prescaler
 

@@ -46,5 +46,8 @@ The pipelined logic of commit d670201 (copied to build/flowwork/rtl1 before it w
 |---|---|---|---|---|---|---|---|
 | run6 | 1.4 min | 0.8 min | 4.0 min | 1.2 min | 18.2 min | 1.8 min | 27.4 min, 74 min |
 | run7 | | | | | 20.4 min | 1.5 min | |
+| bench | 1.5 min | 0.8 min | 5.1 min | 1.2 min | 14.8 min | 1.2 min | 24.6 min, 63 min |
 
-Both ran while the machine's load average stood between 12 and 23 on 8 cores, so their detailed routes took 37 and 40 minutes of CPU against 30 for the same size of logic in run2 to run4, and each needed one antenna reroute.
+Run6 and run7 ran while the machine's load average stood between 12 and 23 on 8 cores, so their first detailed routes took 37 and 40 minutes of CPU against about 30 for logic of a similar size in run2 to run4. The bench run (`signoff sim signoff/eurilo.toml flow` into build/flowwork/bench, the RTL and configuration of commit f8cf4ed) ran at a load average of 9 to 13 and gave the same figures as run7. Its route stage was 2.3 minutes of global routing, a 9.1-minute first detailed route and one antenna reroute. Every run on the pipelined logic needed one antenna reroute.
+
+The bench's time-out (`minutes` in signoff/eurilo.toml) must leave room for a loaded machine, on which the same stages took 27 minutes in run6.
