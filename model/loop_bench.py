@@ -930,7 +930,7 @@ SETTLE_HOLD = 5
 
 # initial error of the settling run, in TDC steps, and its length
 SETTLE_STEP_TDC = 5.25
-SETTLE_RUN_CYCLES = 36
+SETTLE_RUN_CYCLES = 40
 
 
 def loop_coefficients(tdc_step, k_fine):

@@ -9,3 +9,5 @@ The loop now has the designed 2.0 MHz bandwidth with one more cycle of delay, wh
 ## Fix
 
 The settling run is 40 reference cycles long (SETTLE_RUN_CYCLES in model/loop_bench.py), which adds about 70 s of CPU a corner. The row's limit of 20 cycles held is unchanged.
+
+`signoff sim signoff/eurilo.toml settle --corner ss` with the 40-cycle run then held 23 cycles, with no correction of the wrong sign and 1016 s of CPU. The 40-cycle run was not repeated at tt and ff before this release.
