@@ -45,7 +45,7 @@ LOCK_SETTLE_CYCLES = 2000
 # TDC (about 3 ps rms, set by the dither). At 1 to 2 ps the response at 29.5
 # already depends on the seed, and at 4 ps the loop is visibly compressed.
 MODULATION_PS = 0.5
-MODULATION_MHZ = [0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0, 12.0]
+MODULATION_MHZ = [0.25, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0, 8.0, 12.0]
 # Six seeds, because the in-lock TDC gain near an integer moves the response
 # by about 1 dB from seed to seed (model/lock_gain.txt)
 BANDWIDTH_SEEDS = [101, 102, 103, 104, 105, 106]

@@ -49,7 +49,7 @@ import model_bench  # noqa: E402
 
 LOCK_SCALE_ONE = 1024
 SEEDS = [101, 102, 103, 104, 105, 106]
-GAIN_GRID = np.linspace(0.5, 6.0, 221)
+GAIN_GRID = np.linspace(0.1, 12.0, 477)
 LATENCY = coefficients.LATENCY
 START = 310
 RUNS = 4
