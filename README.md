@@ -123,6 +123,8 @@ The figures come from the clean-clone CI run of commit 49c599d, with the DTC as 
 
 ### Loop model
 
+With the pipelined logic (two cycles of latency, α and β scaled by 0.767) the model bench read, in the rehearsal CI run of commit 879cf76 at tt and ss and in `signoff sim signoff/eurilo.toml model --corner ff` on commit bdebecf: bandwidth 2.81, 3.78 and 0.37 MHz at the worst fraction (row listed in `signoff/pending`), jitter 1.10, 1.59 and 1.25 ps (estimates), worst spur −40.53, −41.51 and −43.16 dBc, and monitor +162.6 ppm at each corner, so the spur row is now met at every corner. The table below is the earlier release's, from the CI run of commit 49c599d (note on the model bench at ff with a narrow loop).
+
 The model bench (`signoff sim signoff/eurilo.toml model --corner CORNER`) measures the blocks at its corner with short transistor runs (`model/fit_blocks.py`: the DCO band law, its settling, every DTC delay, the TDC thresholds, the PFD and MMD delays), fits the event-driven loop of `model/event/`, and runs it with the logic as built. Bandwidth is taken from a 0.5 ps sinusoidal phase modulation of the reference in lock, with 0.5 ps of seeded reference jitter, and is an estimate. Lock time runs from ENABLE to lock detection with the calibration time left out. The spur is the worst fractional tone of the DCO phase after calibration, and a run that leaves lock counts as 0 dBc.
 
 | Figure | Limit | tt | ss | ff | Source |
