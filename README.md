@@ -253,6 +253,8 @@ The logic's reset words, ALPHA 443 (Q4.8, 1.730) and BETA 179 (Q0.12, 0.0437), a
 
 ## Bench CPU time
 
+No whole `.ci/run` has finished on this release yet. A clean-clone rehearsal of commit 879cf76 ran beside 4-thread flow runs outside it and was still running after 85 minutes, so the table and the CI time below are still those of commit 49c599d. In that rehearsal the flow bench took over 45 minutes of wall time beside the other benches, the model bench 625 to 652 s of CPU a corner, and the settle bench 1186 to 1274 s at tt and ss.
+
 Every ngspice run uses one thread, so the wall time of one deck run is its CPU time. The figures below come from the clean-clone CI run of commit 49c599d with an empty HOME, with up to eight runs sharing the 8-core machine: for the deck benches, the time from writing each run's deck to its log; the command benches print their own cpu_seconds.
 
 | Bench | CPU per run | Runs in CI | Note |
