@@ -3,7 +3,8 @@
 
 Compiles rtl/*.sv with tests/rtl/tb_logic_reset.sv in Icarus, runs it, and
 counts the output bits of eurilo_logic, and the bits of reg_rdata at every
-address, that are X or Z after the reset.  The last line printed is
+address, that are X or Z after the reset.  It also prints what every address
+reads just after the reset.  The last line printed is
 "reset_unknowns = N".  The script exits non-zero when the compile or the
 run fails or a line of the testbench cannot be parsed.
 """
@@ -22,6 +23,7 @@ TESTBENCH = BENCH_DIR / "tb_logic_reset.sv"
 LINE = re.compile(
     r"^(?:INFO (?P<info>.+)"
     r"|UNKNOWN (?P<unknown_checkpoint>\w+) (?P<signal>[\w\[\]]+) (?P<bits>\d+)"
+    r"|VALUE (?P<value_checkpoint>\w+) (?P<address>[0-9a-f]{2}) (?P<data>[0-9a-fxz]{4})"
     r"|CHECKPOINT (?P<checkpoint>\w+) unknowns=(?P<checkpoint_unknowns>\d+)"
     r"|SUMMARY unknowns=(?P<total>\d+))$"
 )
@@ -32,9 +34,10 @@ class ResetOutputError(Exception):
 
 
 def parse_reset_output(text):
-    """Return the total of unknown bits and the bits per checkpoint."""
+    """Return the total of unknown bits, the bits per checkpoint and the values read."""
     checkpoints = {}
     reported = {}
+    values = {}
     total = None
     for number, line in enumerate(text.splitlines(), start=1):
         if total is not None:
@@ -47,6 +50,12 @@ def parse_reset_output(text):
             if name in checkpoints:
                 raise ResetOutputError(f"line {number}: signal reported after checkpoint {name} closed")
             reported[name] = reported.get(name, 0) + int(match["bits"])
+        elif match["value_checkpoint"] is not None:
+            read = values.setdefault(match["value_checkpoint"], {})
+            address = int(match["address"], 16)
+            if address in read:
+                raise ResetOutputError(f"line {number}: address {address:#04x} read twice")
+            read[address] = match["data"]
         elif match["checkpoint"] is not None:
             name = match["checkpoint"]
             if name in checkpoints:
@@ -63,7 +72,7 @@ def parse_reset_output(text):
         raise ResetOutputError("no checkpoint was reported")
     if total != sum(checkpoints.values()):
         raise ResetOutputError(f"summary {total} disagrees with the checkpoints {checkpoints}")
-    return total, checkpoints
+    return total, checkpoints, values
 
 
 def run(rtl_dir, work_dir):
@@ -89,10 +98,12 @@ def run(rtl_dir, work_dir):
     if result.stderr:
         sys.stdout.write(result.stderr)
         raise ResetOutputError("the simulator wrote to stderr")
-    total, checkpoints = parse_reset_output(result.stdout)
+    total, checkpoints, values = parse_reset_output(result.stdout)
     for line in result.stdout.splitlines():
         if line.startswith("UNKNOWN"):
             print(line)
+    for address, data in sorted(values.get("released_no_fb", {}).items()):
+        print(f"after reset 0x{address:02X} reads 0x{data.upper()}")
     for name, count in checkpoints.items():
         print(f"checkpoint {name}: {count} unknown bits")
     return total

@@ -417,7 +417,7 @@ Every register is 16 bits and sits in the ``ref_clk`` domain. Reserved bits and 
 Gain in lock
 ------------
 
-ALPHA and BETA are the closed form for 2 MHz at ζ = 1 with the TDC's nominal gain, one code a step, which is what large errors see during acquisition and calibration, scaled together so that the loop with two cycles of latency reads 2 MHz. In lock the error at the TDC stays within about a step. The DTC delays the reference in whole DTC steps (5.5 ps at the typical corner against an 8 ps TDC step), so the dither and the error feedback put the TDC input on zero and one DTC step either side, and near an integer most conversions sit within the reference jitter of the sign boundary. The TDC gain there is about three times its nominal value, which alone took the bandwidth in lock to 6 to 8 MHz in the model bench. On entry to LOCKED the logic therefore multiplies α and β by LOCKSCALE as well as by the calibration's scale, which is the closed form with the gain that the event-driven model measures in lock (``make lock-gain``, record in model/lock_gain.txt). Leaving LOCKED (loss of lock, RESTART) returns to the calibrated ALPHA and BETA, so acquisition keeps its speed. A conversion of four steps or more in LOCKED (a disturbance such as a supply step; the error in lock stays within about a step) also returns to them for the next 64 conversions, so the loop corrects it at the acquisition bandwidth instead of dropping lock; the logic bench's drift cases, a 3 MHz step of the DCO after lock, need this. ALPHAUSED and BETAUSED read the words in use. Both the acquisition words and the words with LOCKSCALE are kept, so the change of gain at lock and the return take one cycle, while a new ALPHA, BETA, LOCKSCALE or calibration scale is in use within 140 fb cycles.
+ALPHA and BETA are the closed form for 2 MHz at ζ = 1 with the TDC's nominal gain, one code a step, which is what large errors see during acquisition and calibration, scaled together so that the loop with two cycles of latency reads 2 MHz. In lock the error at the TDC stays within about a step. The DTC delays the reference in whole DTC steps (5.5 ps at the typical corner against an 8 ps TDC step), so the dither and the error feedback put the TDC input on zero and one DTC step either side, and near an integer most conversions sit within the reference jitter of the sign boundary. The TDC gain there is about three times its nominal value, which alone took the bandwidth in lock to 6 to 8 MHz in the model bench. On entry to LOCKED the logic therefore multiplies α and β by LOCKSCALE as well as by the calibration's scale, which is the closed form with the gain that the event-driven model measures in lock (``make lock-gain``, record in model/lock_gain.txt). Leaving LOCKED (loss of lock, RESTART) returns to the calibrated ALPHA and BETA, so acquisition keeps its speed. A conversion of four steps or more in LOCKED (a disturbance such as a supply step; the error in lock stays within about a step) also returns to them for the next 64 conversions, so at the tt and ss fits the loop corrects a 3 MHz step of the DCO after lock at the acquisition bandwidth instead of dropping lock (the logic bench's drift cases). At the ff fit such a step drops lock, and the loop relocks. ALPHAUSED and BETAUSED read the words in use. Both the acquisition words and the words with LOCKSCALE are kept, so the change of gain at lock and the return take one cycle, while a new ALPHA, BETA, LOCKSCALE or calibration scale is in use within 140 fb cycles.
 
 FINE, GAIN, ALPHAUSED and BETAUSED are copied from the fb domain by handshake every few cycles, so a read always returns one whole sample. They stop changing while fb is stopped.
 
@@ -560,6 +560,6 @@ You run the testbenches with ``python3 -m pytest -v tests/test_rtl.py``. Each te
 
 The planted bugs in ``tests/rtl/bugs/`` (among them ``tdc_sign_swapped``, ``tdc_dead_zone``, ``fine_filter_alpha_beta_swapped``, ``modulator_residue_uncomplemented``, ``band_search_sign_swapped``, ``calibration_sign_swapped``, ``handshake_ignores_busy``, ``monitor_counter_not_reset``, ``monitor_timeout_doubled`` and ``fine_reset_removed``) must each be caught by a named check or by the reset test.
 
-The reset test is ``benches/logic_reset.py``. It compiles ``rtl/*.sv`` with ``tests/rtl/tb_logic_reset.sv`` in Icarus, holds the reset with the reference running and no fb edge, releases it, and counts the output bits and the bits of ``reg_rdata`` at all 32 addresses that are X or Z. It does this again with fb running, after a second reset with fb running, after one monitor run with ``mon_clk`` running and after fb stops. It prints ``reset_unknowns = N`` last and exits non-zero if the compile, the run or the parsing fails. It prints ``reset_unknowns = 0`` on this release.
+The reset test is ``benches/logic_reset.py``. It compiles ``rtl/*.sv`` with ``tests/rtl/tb_logic_reset.sv`` in Icarus, holds the reset with the reference running and no fb edge, releases it, and counts the output bits and the bits of ``reg_rdata`` at all 32 addresses that are X or Z. It does this again with fb running, after a second reset with fb running, after one monitor run with ``mon_clk`` running and after fb stops. It also prints what each address reads just after the first release, and ``tests/test_rtl.py`` compares those values with the reset column of the datasheet's register table. It prints ``reset_unknowns = N`` last and exits non-zero if the compile, the run or the parsing fails. It prints ``reset_unknowns = 0`` on this release.
 
 The closed-loop testbench uses ideal block models with no jitter, INL or DCO noise, so its figures show the logic works, not the loop's performance. The event-driven model and the logic bench test the same RTL at the fitted corners.

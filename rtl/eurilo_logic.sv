@@ -29,8 +29,8 @@ module eurilo_logic (
     // FINEGAIN, CALSTEP, DITHER, BETA, ALPHA, DTCGAIN, NFRAC, NINT. The
     // settings register takes the registers' values at the first commit.
     localparam logic [SETTINGS_WIDTH-1:0] SETTINGS_RESET =
-        {11'd343, 1'b0, 3'b111, 16'd5884, 16'h0100, 7'd24, 12'd234, 12'd577, 16'h3E00, 16'h8000, 5'd29};
-    localparam logic [READBACK_WIDTH-1:0] READBACK_RESET = {8'd128, 16'h3E00, 12'd577, 12'd234};
+        {11'd343, 1'b0, 3'b111, 16'd5884, 16'h0100, 7'd24, 12'd179, 12'd443, 16'h3E00, 16'h8000, 5'd29};
+    localparam logic [READBACK_WIDTH-1:0] READBACK_RESET = {8'd128, 16'h3E00, 12'd443, 12'd179};
 
     logic ref_rst_n;
     logic fb_rst_n;

@@ -259,6 +259,25 @@ def test_reset_leaves_no_unknowns():
     assert run_reset_test(RTL_DIR) == 0
 
 
+def datasheet_reset_values():
+    """Reset column of the datasheet's register table, by address."""
+    text = (ROOT / "doc" / "datasheet.rst").read_text()
+    rows = re.findall(r"\* - 0x([0-9A-F]{2})\n\s+- (\w+)\n\s+- ([RW, ]+)\n\s+- (\S+)\n", text)
+    assert len(rows) >= 20, "register table not found in the datasheet"
+    return {int(address, 16): (name, int(reset, 0)) for address, name, _, reset in rows}
+
+
+def test_reset_values_match_the_datasheet():
+    result = subprocess.run([sys.executable, str(RESET_SCRIPT)], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    read = {int(address, 16): data for address, data in
+            re.findall(r"^after reset 0x([0-9A-F]{2}) reads 0x([0-9A-FXZ]{4})$", result.stdout, re.M)}
+    assert len(read) == 32, result.stdout
+    for address, (name, reset) in sorted(datasheet_reset_values().items()):
+        print(f"{name} (0x{address:02X}) reads 0x{read[address]}, datasheet {reset}")
+        assert read[address] == f"{reset:04X}", f"{name} reads 0x{read[address]} after reset, datasheet {reset}"
+
+
 def test_reset_test_catches_missing_reset(tmp_path):
     copy = tmp_path / "design"
     shutil.copytree(RTL_DIR, copy / "rtl")
@@ -285,10 +304,13 @@ def test_reset_test_fails_without_sources(tmp_path):
     ("CHECKPOINT first unknowns=0\nWARNING: odd\nSUMMARY unknowns=0\n", "not understood"),
     ("CHECKPOINT first unknowns=x\nSUMMARY unknowns=0\n", "not understood"),
     ("CHECKPOINT first unknowns=0\nSUMMARY unknowns=0\nINFO late\n", "after the summary"),
+    ("VALUE first 10 01bb\nCHECKPOINT first unknowns=0\nSUMMARY unknowns=0\n", None),
+    ("VALUE first 10 01bb\nVALUE first 10 01bb\nCHECKPOINT first unknowns=0\nSUMMARY unknowns=0\n", "read twice"),
+    ("VALUE first 10 1bb\nCHECKPOINT first unknowns=0\nSUMMARY unknowns=0\n", "not understood"),
 ])
 def test_reset_parser(text, reason):
     if reason is None:
-        total, checkpoints = logic_reset.parse_reset_output(text)
+        total, checkpoints, _ = logic_reset.parse_reset_output(text)
         assert total == sum(checkpoints.values())
     else:
         with pytest.raises(logic_reset.ResetOutputError, match=reason):

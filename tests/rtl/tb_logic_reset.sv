@@ -109,6 +109,16 @@ module tb_logic_reset;
         total += unknowns;
     endtask
 
+    // Report what every address reads
+    task automatic report_values(input string checkpoint);
+        for (int address = 0; address < 32; address++) begin
+            reg_addr = 5'(address);
+            #0.1;
+            $display("VALUE %s %02h %04h", checkpoint, address[4:0], reg_rdata);
+        end
+        reg_addr = '0;
+    endtask
+
     initial begin
         // Reset and release with the reference running and no fb edge at
         // all, as before the DCO starts
@@ -121,6 +131,7 @@ module tb_logic_reset;
         repeat (20)
             @(posedge ref_clk);
         #2 count_unknowns("released_no_fb");
+        report_values("released_no_fb");
 
         $display("INFO fb running");
         fb_running = 1'b1;
