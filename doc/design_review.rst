@@ -272,4 +272,9 @@ The logic, the fitted model, the noise budget and the drawn DTC were read as at 
      - Fewer paths to repair, cell padding and less of met1 in global routing, and 4 threads.
      - The flow bench's CPU and wall time, in the README and the flow description.
      - 24.6 minutes of wall time and 63.4 minutes of CPU on 4 threads beside other runs (``signoff sim`` on commit f8cf4ed); the flow bench prints its own cpu_seconds and wall_seconds in CI
-
+   * - BS-1
+     - At ff, 125 C and 1.89 V, bands 0 and 1 both read saturated drifts at 30.1, and the sixth step kept band 1.
+     - serious
+     - Same-sign drifts keep the band measured last.
+     - Logic bench case cold_30p1_ff_hot.
+     - passes here

@@ -110,9 +110,9 @@ In the closed-loop testbench with typical block models, lock was declared about 
 Band search
 ~~~~~~~~~~~
 
-Band search is a five-step binary search on the coarse code from 16 down to single bits, followed by a sixth step. Each step sets the trial code with ``sync`` high for SETTLE reference cycles (50 ns, against 30 ns of code-change settling), releases ``sync`` on a rising ``ref_clk`` edge, lets the fb domain pull the phase in for 48 cycles and then measures the phase drift over a 32-cycle window. A drift towards an early fb edge means the DCO runs fast, so the bit is kept, because a higher coarse code lowers the frequency. The sixth step measures the neighbour of the final code that the fifth step did not measure and keeps the band with the smaller drift, which is the band nearer the target. A step takes 98 reference cycles, so the search takes about 6 µs.
+Band search is a five-step binary search on the coarse code from 16 down to single bits, followed by a sixth step. Each step sets the trial code with ``sync`` high for SETTLE reference cycles (50 ns, against 30 ns of code-change settling), releases ``sync`` on a rising ``ref_clk`` edge, lets the fb domain pull the phase in for 48 cycles and then measures the phase drift over a 32-cycle window. A drift towards an early fb edge means the DCO runs fast, so the bit is kept, because a higher coarse code lowers the frequency. The sixth step measures the neighbour of the final code that the fifth step did not measure. When the two drifts have opposite signs, the target lies between the two bands and the band with the smaller drift is kept. When they have the same sign, the target lies beyond the band measured last, so that band is kept whatever the sizes, because a saturated drift size does not grow with the distance (see the tracker below). This happens where the target lies above the middle of band 0. A step takes 98 reference cycles, so the search takes about 6 µs.
 
-One coarse band moves the phase by only about 1.3 ns over 32 cycles, well beyond the TDC's ±128 ps, so the drift is measured by a phase tracker in the fb domain. While the MMD runs during a step, the tracker adds a phase shift to the modulator's accumulator every cycle against the TDC code, so the fb edge follows the DTC edge, and the drift is the sum of the shifts over the window plus the change of the TDC code's phase between its ends. A shift reaches the TDC code six fb cycles after the code it was made from, so within the TDC's range the tracker takes out at once the code's phase plus the shifts still on their way (828/65536 DCO period a half step). Its drift reaches the reference domain as a sign and a magnitude. The shift moves every later fb edge by shift/65536 DCO periods, so the ratio may briefly be NINT − 1 to NINT + 2. After the restart, the PFD can pair the first fb edges with the reference edge before them and read nearly a whole reference period late, so the tracker starts with a slew of one DCO period a cycle and halves it each time the saturated error changes sign, down to 1/8 of a period. Because the sign change is seen six cycles late, the five shifts made meanwhile are first taken back. Inside the window the slew is at most 1/8 of a period, about one band of drift, so larger drifts read as saturated but keep their sign. A drift above about 2 DCO periods over the window leaves the tracker's phase near the TDC's range, so two readings of the same band can differ by about 20% (see the note on the pipelined band tracker).
+One coarse band moves the phase by only about 1.3 ns over 32 cycles, well beyond the TDC's ±128 ps, so the drift is measured by a phase tracker in the fb domain. While the MMD runs during a step, the tracker adds a phase shift to the modulator's accumulator every cycle against the TDC code, so the fb edge follows the DTC edge, and the drift is the sum of the shifts over the window plus the change of the TDC code's phase between its ends. A shift reaches the TDC code six fb cycles after the code it was made from, so within the TDC's range the tracker takes out at once the code's phase plus the shifts still on their way (828/65536 DCO period a half step). Its drift reaches the reference domain as a sign and a magnitude. The shift moves every later fb edge by shift/65536 DCO periods, so the ratio may briefly be NINT − 1 to NINT + 2. After the restart, the PFD can pair the first fb edges with the reference edge before them and read nearly a whole reference period late, so the tracker starts with a slew of one DCO period a cycle and halves it each time the saturated error changes sign, down to 1/8 of a period. Because the sign change is seen six cycles late, the five shifts made meanwhile are first taken back. Inside the window the slew is at most 1/8 of a period, about one band of drift, so larger drifts read as saturated but keep their sign. Their size is no measure of the distance. Once the phase slips faster than the slew, the pull no longer holds it within the TDC's range, and a band further from the target can read a smaller drift than a nearer one. A drift above about 2 DCO periods over the window leaves the tracker's phase near the TDC's range, so two readings of the same band can differ by about 20% (see the note on the pipelined band tracker).
 
 If the fb domain does not return a drift within 32 cycles of the window, or a settings commit is still in flight 120 cycles after the release, the try counts as failed.
 
@@ -544,7 +544,7 @@ You run the testbenches with ``python3 -m pytest -v tests/test_rtl.py``. Each te
    * - tb_modulator, tb_dtc_path
      - the next residue one cycle ahead of the residue at six ratios, the pipelined DTC code and residue equal to the first design's one cycle later, within one step of the exact code, the error feedback
    * - tb_sequencer
-     - power-up wait, band search on made-up drift sequences at nine targets (band edges, both ends and beyond the range), one release a step with the SETTLE hold, 48-cycle pull-in and 32-cycle window, a missing drift as a failed try, lock, loss on saturation, rail and stopped edges (8 to 12 cycles), alarms ignored during band search, stall retries, ACQFAIL after three, the 2000-cycle backstop
+     - power-up wait, band search on made-up drift sequences at nine targets (band edges, both ends and beyond the range) and at three more near both ends whose drift falls again past saturation, one release a step with the SETTLE hold, 48-cycle pull-in and 32-cycle window, a missing drift as a failed try, lock, loss on saturation, rail and stopped edges (8 to 12 cycles), alarms ignored during band search, stall retries, ACQFAIL after three, the 2000-cycle backstop
    * - tb_code_monitor
      - lock exactly at the 64th code, restart on a saturated code, the ±1 step mean limit from both sides, four saturated codes and not three, alarm hold time, rail at 0 and 255, acquisition end after 32 codes, the progress rule, the 512-cycle rail stall
    * - tb_calibration
@@ -558,7 +558,7 @@ You run the testbenches with ``python3 -m pytest -v tests/test_rtl.py``. Each te
    * - tb_logic_loop
      - the whole ``eurilo_logic`` closed around real-number models of the DCO (with first-order settling), MMD with ``sync``, DTC, PFD with held edges and TDC, at 29.37: lock within 2000 cycles, the nearest band, the word within 1%, FINE read over the register port every cycle always equal to a recent fine code, lock lost within 14 cycles when fb stops and relocked. It also runs at ss-like and ff-like models with the reset word 40% off, at 29.5, 30.0005, 29.999, 28.8 and 0.2 band from a band edge. 29.001 is not among them, because its word is still 1.2% off 4700 cycles after lock.
 
-The planted bugs in ``tests/rtl/bugs/`` (among them ``tdc_sign_swapped``, ``tdc_dead_zone``, ``fine_filter_alpha_beta_swapped``, ``modulator_residue_uncomplemented``, ``band_search_sign_swapped``, ``calibration_sign_swapped``, ``handshake_ignores_busy``, ``monitor_counter_not_reset``, ``monitor_timeout_doubled`` and ``fine_reset_removed``) must each be caught by a named check or by the reset test.
+The planted bugs in ``tests/rtl/bugs/`` (among them ``tdc_sign_swapped``, ``tdc_dead_zone``, ``fine_filter_alpha_beta_swapped``, ``modulator_residue_uncomplemented``, ``band_search_sign_swapped``, ``band_search_size_decides``, ``calibration_sign_swapped``, ``handshake_ignores_busy``, ``monitor_counter_not_reset``, ``monitor_timeout_doubled`` and ``fine_reset_removed``) must each be caught by a named check or by the reset test.
 
 The reset test is ``benches/logic_reset.py``. It compiles ``rtl/*.sv`` with ``tests/rtl/tb_logic_reset.sv`` in Icarus, holds the reset with the reference running and no fb edge, releases it, and counts the output bits and the bits of ``reg_rdata`` at all 32 addresses that are X or Z. It does this again with fb running, after a second reset with fb running, after one monitor run with ``mon_clk`` running and after fb stops. It also prints what each address reads just after the first release, and ``tests/test_rtl.py`` compares those values with the reset column of the datasheet's register table. It prints ``reset_unknowns = N`` last and exits non-zero if the compile, the run or the parsing fails. It prints ``reset_unknowns = 0`` on this release.
 

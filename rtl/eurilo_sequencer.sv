@@ -72,6 +72,8 @@ module eurilo_sequencer (
     logic [4:0]         kept_code_next;
     logic [23:0]        kept_size;
     logic [23:0]        kept_size_next;
+    logic               kept_negative;
+    logic               kept_negative_next;
     logic [4:0]         coarse_next;
     logic [10:0]        backstop;
     logic [10:0]        backstop_next;
@@ -118,6 +120,7 @@ module eurilo_sequencer (
         step_next       = step;
         kept_code_next  = kept_code;
         kept_size_next  = kept_size;
+        kept_negative_next = kept_negative;
         coarse_next     = coarse;
         backstop_next   = backstop;
         tries_next      = tries;
@@ -180,6 +183,7 @@ module eurilo_sequencer (
                         code_next       = search_code;
                         kept_code_next  = trial;
                         kept_size_next  = drift_size;
+                        kept_negative_next = drift_negative;
                         step_next       = step + 1'b1;
                         if (step < 3'd4) begin
                             trial_next  = search_code | (5'd8 >> step);
@@ -194,8 +198,13 @@ module eurilo_sequencer (
                             state_next  = SETTLE;
                         end
                     end else begin
-                        // Keep the nearer band; on a tie keep the search result
-                        if (drift_size < kept_size || (drift_size == kept_size && trial == code))
+                        // Keep the band measured last when both drifted the same
+                        // way, because the target then lies beyond it, and a
+                        // saturated tracker's drift size does not grow with the
+                        // distance. Otherwise keep the nearer band, and on a tie
+                        // the search result.
+                        if (drift_negative == kept_negative || drift_size < kept_size
+                            || (drift_size == kept_size && trial == code))
                             coarse_next = trial;
                         else
                             coarse_next = kept_code;
@@ -295,6 +304,7 @@ module eurilo_sequencer (
             step               <= '0;
             kept_code          <= 5'd16;
             kept_size          <= '0;
+            kept_negative      <= 1'b0;
             coarse             <= 5'd16;
             backstop           <= '0;
             tries              <= 2'd1;
@@ -320,6 +330,7 @@ module eurilo_sequencer (
             step               <= step_next;
             kept_code          <= kept_code_next;
             kept_size          <= kept_size_next;
+            kept_negative      <= kept_negative_next;
             coarse             <= coarse_next;
             backstop           <= backstop_next;
             tries              <= tries_next;

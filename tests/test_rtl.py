@@ -60,7 +60,8 @@ BENCHES = {
         ["eurilo_sequencer.sv"],
         ["reset_off", "fresh_commit_on_enable", "power_wait", "first_search"]
         + [f"search_{check}_{label}" for label in ("12_4", "12_6", "15_55", "16_45", "0_3", "above_range",
-                                                    "30_8", "31_4", "below_range")
+                                                    "30_8", "31_4", "below_range", "top_saturated",
+                                                    "top_half_saturated", "bottom_saturated")
            for check in ("band", "steps")]
         + ["no_answer_retries", "lock", "lock_held", "loss_saturation", "disarmed_in_search", "relock",
            "loss_no_edges", "loss_rail", "stall_retry_1", "stall_retry_2", "acquisition_failed", "backstop",
@@ -141,6 +142,7 @@ PLANTED_BUGS = [
     ("dtc_no_error_feedback", "tb_dtc_path", "error_feedback_fraction"),
     ("modulator_residue_uncomplemented", "tb_modulator", "residue_alignment nint=29 nfrac=24248"),
     ("band_search_sign_swapped", "tb_sequencer", "search_band_12_4"),
+    ("band_search_size_decides", "tb_sequencer", "search_band_top_half_saturated"),
     ("calibration_sign_swapped", "tb_calibration", "fast_converges"),
     ("handshake_ignores_busy", "tb_handshake", "held_stable_while_busy"),
     ("monitor_counter_not_reset", "tb_monitor", "no_partial_carried"),

@@ -87,14 +87,21 @@ module tb_sequencer;
     logic respond = 1'b1;
     logic edges_run = 1'b1;
 
+    // With fold set, the size falls again past saturation with its sign
+    // kept, as the tracker's does once the phase slips faster than its
+    // slew (the top band at ff, 125 C and 1.89 V)
+    logic fold = 1'b0;
+
     function automatic logic signed [23:0] drift_at(input int code);
         real value;
+        real size;
         value = (real'(code) - target_band) * 266000.0;
-        if (value > 262144.0)
-            value = 262144.0;
-        if (value < -262144.0)
-            value = -262144.0;
-        return 24'(int'(value));
+        size = value < 0.0 ? -value : value;
+        if (fold && size > 262144.0)
+            size = 524288.0 - size < 65536.0 ? 65536.0 : 524288.0 - size;
+        else if (size > 262144.0)
+            size = 262144.0;
+        return 24'(int'(value < 0.0 ? -size : size));
     endfunction
 
     // The crossing hands over the drift as its sign and magnitude
@@ -253,6 +260,13 @@ module tb_sequencer;
         search_case(30.8, 31, 6, "30_8");
         search_case(31.4, 31, 5, "31_4");
         search_case(40.0, 31, 5, "below_range");
+
+        // Saturated readings in both bands at the ends of the range
+        fold = 1'b1;
+        search_case(-1.2, 0, 6, "top_saturated");
+        search_case(-0.6, 0, 6, "top_half_saturated");
+        search_case(32.4, 31, 5, "bottom_saturated");
+        fold = 1'b0;
 
         // A missing answer from the fb domain is a failed try
         $display("INFO no answer");

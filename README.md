@@ -145,14 +145,15 @@ The jitter is an estimate, and its figures come from the same CI run's noise bud
 
 ### Logic
 
-The logic is described in `doc/logic.rst`. It is pipelined in the fb domain: only the thermometer decode and the sign sit between the TDC's done and the next fb edge, the decoded word is registered there, and the filter has the whole next cycle, so the fine code moves two fb edges after its conversion. A cycle without exactly one done, or with a bubble in the thermometer word, counts as empty, feeds zero to the filter and skips every calibration update. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 27 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, a cold start at a band edge with the ss fit of the first drawn DTC's extraction (`model/fits/ss_extracted.json`, before its ramp driver was widened, whose 11.5 ps step puts the right word 2.1 times below the reset word), the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, one conversion in 100 without done while locked at ss, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`. A case that misses and is listed in `signoff/pending` as `logic_case_NAME` is printed as a listed miss and not counted in `logic.failures`; none is listed now.
+The logic is described in `doc/logic.rst`. It is pipelined in the fb domain: only the thermometer decode and the sign sit between the TDC's done and the next fb edge, the decoded word is registered there, and the filter has the whole next cycle, so the fine code moves two fb edges after its conversion. A cycle without exactly one done, or with a bubble in the thermometer word, counts as empty, feeds zero to the filter and skips every calibration update. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 29 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, cold starts at 30.1 and 30.2 with the model bench's fit at ff, 125 °C and 1.89 V (`model/fits/ff_hot.json`, on the circuits of commit 03271f7, whose top band starts at 3.0155 GHz), a cold start at a band edge with the ss fit of the first drawn DTC's extraction (`model/fits/ss_extracted.json`, before its ramp driver was widened, whose 11.5 ps step puts the right word 2.1 times below the reset word), the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, one conversion in 100 without done while locked at ss, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`. A case that misses and is listed in `signoff/pending` as `logic_case_NAME` is printed as a listed miss and not counted in `logic.failures`. The cold start at 30.2 on `ff_hot.json` is listed, because 3.02 GHz lies above that fit's top band.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| Logic bench cases missed and not listed (logic.failures) | 0 | 0 of 27 | model, bench logic |
+| Logic bench cases missed and not listed (logic.failures) | 0 | 0 of 29, 1 listed | model, bench logic |
 | Outputs unknown after reset (logic.reset_unknowns) | 0 | 0 | Icarus, bench logic |
 | Cold start to lock at 28.8, 29.5 and 30.2, tt fit (µs) | | 13.9, 17.3, 12.7 | model, bench logic |
 | Cold start to lock at the band 8 edge 29.3686, ss fit of the first drawn DTC (µs) | ≤ 20 | 15.1 | model, bench logic |
+| Cold start to lock at 30.1, fit at ff, 125 °C and 1.89 V (µs) | ≤ 20 | 15.8 | model, bench logic |
 | Calibrated word error at 29.5, 29.001, 29.999 and 30.0005, tt fit (%) | | −0.39, −0.22, −0.09, −0.21 | model, bench logic |
 | Calibrated word error with the reset word 50% off, ss and ff fits (%) | | +0.14, −0.28 | model, bench logic |
 | Word error after a supply and temperature move at 29.5 and 29.999 (%) | ±1 | +0.01, −0.12 | model, bench logic |
