@@ -16,12 +16,14 @@ xsi4 reset syncb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * form next q1 while clk is low, x1 = !(q1 | q2 & c1q2 & m2 & p0)
 * 3 um stack: x1 reaches 1.5 V within half a 3.3 GHz period at ss (own sweep)
-xa1 a1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=3.3 ps=6.58
-xa2 a2 q1 a1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.45 pd=3.3 ps=3.3
-xa3 x1 q2 a2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.45 pd=3.3 ps=3.3
-xa4 x1 c1q2 a2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.45 pd=3.3 ps=3.3
-xa5 x1 m2 a2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.45 pd=3.3 ps=3.3
-xa6 x1 p0 a2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.45 pd=3.3 ps=3.3
+* The clocked PMOS sits next to x1 in this and every other first stage, so that the precharged
+* stack nodes can't share charge onto a floating low output while the clock is high.
+xa2 a2 q1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=3.3 ps=6.58
+xa3 a1 q2 a2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.45 pd=3.3 ps=3.3
+xa4 a1 c1q2 a2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.45 pd=3.3 ps=3.3
+xa5 a1 m2 a2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.45 pd=3.3 ps=3.3
+xa6 a1 p0 a2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.45 as=0.45 pd=3.3 ps=3.3
+xa1 x1 clk a1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=3.3
 xa7 x1 syncb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xa8 x1 q1 a3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3
 xa9 a3 syncb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
@@ -39,8 +41,8 @@ xb5 q1 clk b2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58
 xb6 b2 y1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=1.8 ps=3.58
 
 * copy q1 into q2
-xc1 c1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
-xc2 x2 q1b c1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3
+xc2 c1 q1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
+xc1 x2 clk c1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3
 xc3 x2 q1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc4 y2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc5 y2 x2 c2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3
@@ -61,15 +63,16 @@ xd4 ck1 q1b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 * ck1 stays high while sync is high, so sync sets the evaluated nodes directly.
 
 * form next c1q1 while ck1 is low, x3 = !(c1q1 | c1q2 & m2 & p1)
-xe1 e1 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=1.8 ps=3.58
-xe2 e2 c1q1 e1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.225 pd=1.8 ps=1.8
-xe3 x3 c1q2 e2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.225 pd=1.8 ps=1.8
-xe4 x3 m2 e2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.225 pd=1.8 ps=1.8
-xe5 x3 p1 e2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.225 pd=1.8 ps=1.8
+* p1 is at the top of the NMOS stack, so with p1 low the stack nodes left high are cut off from x3.
+xe2 e2 c1q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.435 pd=1.8 ps=3.58
+xe3 e1 c1q2 e2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.225 pd=1.8 ps=1.8
+xe4 e1 m2 e2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.225 pd=1.8 ps=1.8
+xe5 e1 p1 e2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.225 as=0.225 pd=1.8 ps=1.8
+xe1 x3 ck1 e1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.225 pd=3.58 ps=1.8
 xe6 x3 c1q1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xe7 x3 c1q2 e3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=1.56
-xe8 e3 m2 e4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.189 pd=1.56 ps=1.56
-xe9 e4 p1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=1.56 ps=3.1
+xe9 x3 p1 e4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.189 pd=3.1 ps=1.56
+xe8 e4 m2 e3 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.189 pd=1.56 ps=1.56
+xe7 e3 c1q2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.189 as=0.3654 pd=1.56 ps=3.1
 
 * evaluate and hold c1q1, set by sync
 xf1 y3 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,8 +84,8 @@ xf6 c1q1 ck1 f2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 p
 xf7 f2 y3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
 
 * copy c1q1 into c1q2, cleared by sync
-xg1 g1 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
-xg2 x4 c1q1b g1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3
+xg2 g1 c1q1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
+xg1 x4 ck1 g1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3
 xg3 x4 c1q1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xg4 x4 reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xg5 y4 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -119,9 +122,9 @@ xk6 k2 c1q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.126 as=0.2436 pd=
 * 2.4 times as wide as those of stage 3 in every flip-flop, which keeps such dips under 0.6 V.
 xr1 q2b q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr2 q2b q2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xr3 r1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=2.3 ps=4.58
-xr4 r2 count_endb r1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.3 as=0.3 pd=2.3 ps=2.3
-xr5 x5 q2b r2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3
+xr4 r1 count_endb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.3 as=0.58 pd=2.3 ps=4.58
+xr5 r2 q2b r1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.3 as=0.3 pd=2.3 ps=2.3
+xr3 x5 clk r2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3
 xr6 x5 q2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xr7 x5 count_endb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xr8 y5 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -134,8 +137,8 @@ xr13 r4 y5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=
 * delay retime1 by one clk period
 xt1 retime1b retime1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xt2 retime1b retime1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xt3 t1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
-xt4 x6 retime1b t1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3
+xt4 t1 retime1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.15 as=0.29 pd=1.3 ps=2.58
+xt3 x6 clk t1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.15 pd=2.58 ps=1.3
 xt5 x6 retime1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xt6 y6 clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xt7 y6 x6 t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.3 pd=4.58 ps=2.3
