@@ -26,16 +26,12 @@ xmn1 ta tb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 p
 xmn2 tb ta vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12
 
 * fixed tank capacitance
-* Most of it is NMOS gate, which moves by about 2% between corners, while MIM moves by 13 to 14%.
-* The gate capacitance rises with the tank's common mode, though, and hot at ff the common mode
-* follows the supply, so the top band fell below 3.02 GHz at 1.89 V. About a sixth of the fixed
-* capacitance is therefore MIM, which follows neither and is low at ff, where the top band is short.
+* Most of the fixed capacitance is NMOS gate rather than MIM. MIM moves by 13 to 14% between
+* the ss and ff corners, which would shift both band ends, while gate capacitance moves by 2%.
 * L=0.3 keeps the channel resistance low (Q about 60 at 3 GHz by hand). Note that the kit model
 * has no channel resistance at this frequency, so this loss is missing from simulation.
-xmxa vss ta vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=173
-xmxb vss tb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=173
-xmfa ta vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2
-xmfb tb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2
+xmxa vss ta vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=213
+xmxb vss tb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=213
 
 * wire estimate
 cwta ta vss 30f

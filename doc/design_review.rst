@@ -272,9 +272,43 @@ The logic, the fitted model, the noise budget and the drawn DTC were read as at 
      - Fewer paths to repair, cell padding and less of met1 in global routing, and 4 threads.
      - The flow bench's CPU and wall time, in the README and the flow description.
      - 24.6 minutes of wall time and 63.4 minutes of CPU on 4 threads beside other runs (``signoff sim`` on commit f8cf4ed); the flow bench prints its own cpu_seconds and wall_seconds in CI
+
+Faults found on the released design
+-----------------------------------
+
+Runs of the released design at crossings that its benches had not covered, and a reading of its documents against its logic, gave the rows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - MD-1
+     - At ff and 1.89 V, from 27 C up, cell 1's first stage shared charge onto x3 while ck1 was high, and 9 to 12 of 18 periods were counted wrong.
+     - serious
+     - The clocked PMOS sits next to the output in every TSPC first stage.
+     - Rows mmd_ratios_fast_hot_high_supply and mmd_ratios_fast_warm_high_supply.
+     - runs here
+   * - DC-1
+     - At ff, 125 C and 1.89 V the top band ended at 3.016 GHz, because the NMOS fixed capacitance rises with the tank's common mode.
+     - serious
+     - A sixth of the fixed capacitance as MIM was tried (3.052 GHz), but the model bench at ss then stopped.
+     - Rows dco_high_fast_hot_high_supply, dco_low_fast_hot_high_supply, dco_overlap_fast_hot_high_supply.
+     - listed in signoff/pending
    * - BS-1
      - At ff, 125 C and 1.89 V, bands 0 and 1 both read saturated drifts at 30.1, and the sixth step kept band 1.
      - serious
      - Same-sign drifts keep the band measured last.
      - Logic bench case cold_30p1_ff_hot.
+     - passes here
+   * - DR-1
+     - ALPHAUSED and BETAUSED left reset at 577 and 234 against 443 and 179 in the register tables.
+     - minor
+     - Both reset constants of eurilo_logic hold 443 and 179.
+     - The reset test compares every address with the datasheet's reset column.
      - passes here
