@@ -26,12 +26,17 @@ xmn1 ta tb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 p
 xmn2 tb ta vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12
 
 * fixed tank capacitance
-* Most of the fixed capacitance is NMOS gate rather than MIM. MIM moves by 13 to 14% between
-* the ss and ff corners, which would shift both band ends, while gate capacitance moves by 2%.
+* Most of it is NMOS gate, which moves by about 2% between corners, while MIM moves by 13 to 14%.
+* The gate capacitance rises with the tank's common mode, which follows the supply when hot, so at
+* ff, 125 C and 1.89 V an all-NMOS load ends the top band below 3.02 GHz. About a sixth is MIM,
+* which follows neither and is low at ff, where the top band is shortest.
 * L=0.3 keeps the channel resistance low (Q about 60 at 3 GHz by hand). Note that the kit model
 * has no channel resistance at this frequency, so this loss is missing from simulation.
-xmxa vss ta vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=213
-xmxb vss tb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=213
+xmxa vss ta vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=173
+xmxb vss tb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=173
+* MIM part, equal at tt to the 40 gate fingers that it replaces, top plate on the tank
+xmfa ta vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2
+xmfb tb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2
 
 * wire estimate
 cwta ta vss 30f

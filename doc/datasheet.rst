@@ -252,13 +252,12 @@ Jitter and phase noise are estimates. ngspice has no periodic noise analysis and
 Rows not met
 ~~~~~~~~~~~~
 
-In the clean-clone CI run of commit 49c599d, on the extracted DTC, three rows of the specification miss:
+Two rows of the specification miss, the bandwidth in the model bench runs of this release (``signoff sim signoff/eurilo.toml model`` at tt, ss and ff, on the extracted DTC) and the model agreement in the clean-clone CI run of commit 49c599d:
 
-- Bandwidth. After calibration the logic scales α and β by the calibrated DTC word, but the DTC step moves more over the corners than the TDC step over the DCO's fine gain, so the words in lock end too high at ss and too low at ff. The worst fractions read 2.88 MHz at tt (within the row), 3.12 MHz at ss (30.000) and 0.60 MHz at ff (29.5).
-- Spur, at ff. At 29 + 8 LSB after the 5% supply move the residue wraps only every 8192 cycles, and the calibration in lock has not followed the move by the end of the window (−35.74 dBc, the word 1.35% off).
+- Bandwidth. After calibration the logic scales α and β by the calibrated DTC word, but the DTC step moves more over the corners than the TDC step over the DCO's fine gain, so the words in lock end too high at ss and too low at ff. The worst fractions read 3.02 MHz at tt (30.000), 4.36 MHz at ss and 1.52 MHz at ff (within the row). At tt the response at 30.000 reads −2.9 dB at both 2.5 and 3 MHz, so its −3 dB point moves by tenths of a MHz with small changes of the fits (2.00 MHz there with the previous tank, whose tt band table differs by 0.4% in fine gain).
 - Model agreement, at ff. The behavioural loop's uniform TDC reads one count less than the transistor TDC, whose first threshold sits near half a step (25.64% of the step; 14.80% at tt and 8.24% at ss are within the row).
 
-The logic's OpenROAD flow has not finished a run, so its three rows have no figure (flow description).
+The logic's OpenROAD flow rows were met in the clean-clone CI run of commit f8c821c (flow description).
 
 Further characteristics
 -----------------------

@@ -119,7 +119,7 @@ If the fb domain does not return a drift within 32 cycles of the window, or a se
 Acquisition, calibration and lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Acquisition runs the proportional-integral filter at α and β (after any earlier scaling). Its progress is judged on windows of 128 conversions. A window makes progress when its saturated codes are fewer than in the window before, or none saturate. Four windows in a row without progress, or the fine code at 0 or 255 for 512 cycles, is a stall and restarts band search. A single window is not enough, because a pull-in from one band away at the fast corner saturates every conversion for over 256 cycles. A backstop of 2000 reference cycles counts in ACQUIRE and DETECT. It starts when band search ends and starts again when the loop returns to the wanted fraction after calibration. Calibration does not count against it.
+Acquisition runs the proportional-integral filter at α and β (after any earlier scaling). Its progress is judged on windows of 128 conversions. A window makes progress when its saturated codes are fewer than in the window before, or none saturate. Four windows in a row without progress is a stall and restarts band search. A single window is not enough, because a pull-in from one band away at the fast corner saturates every conversion for over 256 cycles. The fine code at 0 or 255 for 512 cycles in ACQUIRE, CALIBRATE or DETECT is a rail stall. The first after a band search steps to the neighbouring band on that side (a lower coarse code at fine 0) with one settle, pull-in and window like a search step, and acquires there whatever the drift. A second rail stall, or one at coarse 0 or 31 towards the end, restarts band search. The step is needed because band search can keep a band whose top lies less than 1/16 of the reference (6.25 MHz) above the target, and calibration near an integer moves the DCO up by that much (see Near an integer or one half), so the fine code rails at 0 there. A backstop of 2000 reference cycles counts in ACQUIRE and DETECT. It starts when band search ends and starts again when the loop returns to the wanted fraction after calibration. Calibration does not count against it.
 
 The calibration already takes fast steps of the gain word during acquisition (below), on every conversion whose residue moved, unless calibration is off. A word far from the right one leaves the cancelled residue wider than the TDC's range. With the extracted DTC at ss the reset word is 2.1 times the right one, and before this change more than half of the conversions saturated there whatever the pull-in did, so at the band-edge fractions no window made progress and band search restarted until ACQFAIL. During pull-in the sign of the error does not correlate with the residue, so the pull-in alone moves the word only by a random walk.
 
@@ -173,7 +173,7 @@ In LOCKED the detector drops lock and restarts band search on any of these:
    * - no fb edge for 8 reference cycles
      - 3
 
-The fb-domain alarms are held for at least 7 fb cycles so that the reference domain always sees them. The fb edge watchdog runs in the reference domain, because while ``sync`` is high or the DCO is stopped there is no fb clock. The detector is disarmed whenever band search starts and armed at each lock, so a retune or a failed first acquisition never restarts it in a loop. A loss of lock starts a new acquisition with TRIES at 1. A stall, the backstop or a failed band-search step starts another band search and increases TRIES, and after the third STATE goes to FAILED and ACQFAIL is set.
+The fb-domain alarms are held for at least 7 fb cycles so that the reference domain always sees them. The fb edge watchdog runs in the reference domain, because while ``sync`` is high or the DCO is stopped there is no fb clock. The detector is disarmed whenever band search starts and armed at each lock, so a retune or a failed first acquisition never restarts it in a loop. A loss of lock starts a new acquisition with TRIES at 1. A stall, the backstop or a failed band-search step starts another band search and increases TRIES, and after the third STATE goes to FAILED and ACQFAIL is set. The step to a neighbouring band after a rail stall does not change TRIES.
 
 Calibration failure
 ~~~~~~~~~~~~~~~~~~~
@@ -544,9 +544,9 @@ You run the testbenches with ``python3 -m pytest -v tests/test_rtl.py``. Each te
    * - tb_modulator, tb_dtc_path
      - the next residue one cycle ahead of the residue at six ratios, the pipelined DTC code and residue equal to the first design's one cycle later, within one step of the exact code, the error feedback
    * - tb_sequencer
-     - power-up wait, band search on made-up drift sequences at nine targets (band edges, both ends and beyond the range) and at three more near both ends whose drift falls again past saturation, one release a step with the SETTLE hold, 48-cycle pull-in and 32-cycle window, a missing drift as a failed try, lock, loss on saturation, rail and stopped edges (8 to 12 cycles), alarms ignored during band search, stall retries, ACQFAIL after three, the 2000-cycle backstop
+     - power-up wait, band search on made-up drift sequences at nine targets (band edges, both ends and beyond the range) and at three more near both ends whose drift falls again past saturation, one release a step with the SETTLE hold, 48-cycle pull-in and 32-cycle window, a missing drift as a failed try, lock, loss on saturation, rail and stopped edges (8 to 12 cycles), alarms ignored during band search, a rail stall at either end stepping once to the band on its side with TRIES kept, a second rail stall and one at coarse 0 restarting band search, stall retries, ACQFAIL after three, the 2000-cycle backstop
    * - tb_code_monitor
-     - lock exactly at the 64th code, restart on a saturated code, the ±1 step mean limit from both sides, four saturated codes and not three, alarm hold time, rail at 0 and 255, acquisition end after 32 codes, the progress rule, the 512-cycle rail stall
+     - lock exactly at the 64th code, restart on a saturated code, the ±1 step mean limit from both sides, four saturated codes and not three, alarm hold time, rail at 0 and 255, acquisition end after 32 codes, the progress rule, the 512-cycle rail stall flagged by its end
    * - tb_calibration
      - the word stays at DTCGAIN in band search, fast steps during acquisition and none there with calibration off, fast steps of CALSTEP/4096 and four times that in a long run one way, convergence from 62 to 50 within 1.5%, the α-β scale against a divided answer, no update in the first 1000 cycles of lock, steps in lock of at most 1/128 step, tracking within 0.5%, no update once a still residue's mean has caught up, restore of the last converged word and of DTCGAIN at either end, the shift near an integer and near one half both ways, at least 512 updates before the ratio after a shift, the period ratio against an exact answer at both, the word held at exactly one half and tracked once the DCO has moved 9 codes, failure when the shifted loop never settles, calibration off, and the rebuilt error paired with the fine code of its own cycle (a pipeline one cycle off either way fails)
    * - tb_handshake
@@ -558,7 +558,7 @@ You run the testbenches with ``python3 -m pytest -v tests/test_rtl.py``. Each te
    * - tb_logic_loop
      - the whole ``eurilo_logic`` closed around real-number models of the DCO (with first-order settling), MMD with ``sync``, DTC, PFD with held edges and TDC, at 29.37: lock within 2000 cycles, the nearest band, the word within 1%, FINE read over the register port every cycle always equal to a recent fine code, lock lost within 14 cycles when fb stops and relocked. It also runs at ss-like and ff-like models with the reset word 40% off, at 29.5, 30.0005, 29.999, 28.8 and 0.2 band from a band edge. 29.001 is not among them, because its word is still 1.2% off 4700 cycles after lock.
 
-The planted bugs in ``tests/rtl/bugs/`` (among them ``tdc_sign_swapped``, ``tdc_dead_zone``, ``fine_filter_alpha_beta_swapped``, ``modulator_residue_uncomplemented``, ``band_search_sign_swapped``, ``band_search_size_decides``, ``calibration_sign_swapped``, ``handshake_ignores_busy``, ``monitor_counter_not_reset``, ``monitor_timeout_doubled`` and ``fine_reset_removed``) must each be caught by a named check or by the reset test.
+The planted bugs in ``tests/rtl/bugs/`` (among them ``tdc_sign_swapped``, ``tdc_dead_zone``, ``fine_filter_alpha_beta_swapped``, ``modulator_residue_uncomplemented``, ``band_search_sign_swapped``, ``band_search_size_decides``, ``rail_hop_wrong_side``, ``calibration_sign_swapped``, ``handshake_ignores_busy``, ``monitor_counter_not_reset``, ``monitor_timeout_doubled`` and ``fine_reset_removed``) must each be caught by a named check or by the reset test.
 
 The reset test is ``benches/logic_reset.py``. It compiles ``rtl/*.sv`` with ``tests/rtl/tb_logic_reset.sv`` in Icarus, holds the reset with the reference running and no fb edge, releases it, and counts the output bits and the bits of ``reg_rdata`` at all 32 addresses that are X or Z. It does this again with fb running, after a second reset with fb running, after one monitor run with ``mon_clk`` running and after fb stops. It also prints what each address reads just after the first release, and ``tests/test_rtl.py`` compares those values with the reset column of the datasheet's register table. It prints ``reset_unknowns = N`` last and exits non-zero if the compile, the run or the parsing fails. It prints ``reset_unknowns = 0`` on this release.
 

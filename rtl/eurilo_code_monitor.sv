@@ -11,6 +11,8 @@ module eurilo_code_monitor (
     input  logic [7:0]        fine,
     output logic              settled,
     output logic              stall,
+    output logic              rail_stall_fast,
+    output logic              rail_stall_slow,
     output logic              quiet,
     output logic              saturation_alarm,
     output logic              rail_alarm
@@ -86,10 +88,12 @@ module eurilo_code_monitor (
 
     // Acquisition makes progress while the saturated codes in a 128-code
     // window fall from the window before, or none saturate. Four windows in
-    // a row without progress, or the fine code at an end for 512 cycles, is
-    // a stall. One window alone is not enough, because a pull-in from one
-    // band away at the fast corner saturates every code for over 256 cycles.
-    // A window's count is judged at the edge after it closes.
+    // a row without progress is a stall. One window alone is not enough,
+    // because a pull-in from one band away at the fast corner saturates
+    // every code for over 256 cycles. A window's count is judged at the
+    // edge after it closes. The fine code at an end for 512 cycles is a
+    // rail stall, flagged by the end, so that the sequencer can step to the
+    // neighbouring band on that side.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_count     <= '0;
@@ -99,6 +103,8 @@ module eurilo_code_monitor (
             idle_windows     <= '0;
             rail_count       <= '0;
             stall            <= 1'b0;
+            rail_stall_fast  <= 1'b0;
+            rail_stall_slow  <= 1'b0;
         end else if (!acquire) begin
             window_count     <= '0;
             window_saturated <= '0;
@@ -107,11 +113,14 @@ module eurilo_code_monitor (
             idle_windows     <= '0;
             rail_count       <= '0;
             stall            <= 1'b0;
+            rail_stall_fast  <= 1'b0;
+            rail_stall_slow  <= 1'b0;
         end else begin
             if (at_rail) begin
-                if (rail_count == 10'(RAIL_CYCLES - 1))
-                    stall <= 1'b1;
-                else
+                if (rail_count == 10'(RAIL_CYCLES - 1)) begin
+                    rail_stall_fast <= fine == 8'd0;
+                    rail_stall_slow <= fine == 8'd255;
+                end else
                     rail_count <= rail_count + 1'b1;
             end else begin
                 rail_count <= '0;

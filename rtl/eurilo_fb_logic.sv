@@ -35,6 +35,8 @@ module eurilo_fb_logic (
     output logic               drift_ready,
     output logic               settled,
     output logic               stall,
+    output logic               rail_stall_fast,
+    output logic               rail_stall_slow,
     output logic               quiet,
     output logic               saturation_alarm,
     output logic               rail_alarm,
@@ -258,6 +260,8 @@ module eurilo_fb_logic (
         .fine             (fine),
         .settled          (settled),
         .stall            (stall),
+        .rail_stall_fast  (rail_stall_fast),
+        .rail_stall_slow  (rail_stall_slow),
         .quiet            (quiet),
         .saturation_alarm (saturation_alarm),
         .rail_alarm       (rail_alarm)

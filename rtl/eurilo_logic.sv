@@ -83,6 +83,8 @@ module eurilo_logic (
     // fb domain results, raw and synchronized
     logic               settled;
     logic               stall;
+    logic               rail_stall_fast;
+    logic               rail_stall_slow;
     logic               quiet;
     logic               saturation_alarm;
     logic               rail_alarm;
@@ -92,6 +94,8 @@ module eurilo_logic (
     logic               edge_toggle;
     logic               ref_settled;
     logic               ref_stall;
+    logic               ref_rail_stall_fast;
+    logic               ref_rail_stall_slow;
     logic               ref_quiet;
     logic               ref_saturation_alarm;
     logic               ref_rail_alarm;
@@ -230,6 +234,8 @@ module eurilo_logic (
         .drift_strobe       (drift_strobe),
         .settled            (ref_settled),
         .stall              (ref_stall),
+        .rail_stall_fast    (ref_rail_stall_fast),
+        .rail_stall_slow    (ref_rail_stall_slow),
         .quiet              (ref_quiet),
         .saturation_alarm   (ref_saturation_alarm),
         .rail_alarm         (ref_rail_alarm),
@@ -319,6 +325,8 @@ module eurilo_logic (
         .drift_ready         (drift_ready),
         .settled             (settled),
         .stall               (stall),
+        .rail_stall_fast     (rail_stall_fast),
+        .rail_stall_slow     (rail_stall_slow),
         .quiet               (quiet),
         .saturation_alarm    (saturation_alarm),
         .rail_alarm          (rail_alarm),
@@ -336,6 +344,8 @@ module eurilo_logic (
     // Results into the reference domain
     eurilo_sync_bit settled_sync    (.clk (ref_clk), .rst_n (ref_rst_n), .d (settled),             .q (ref_settled));
     eurilo_sync_bit stall_sync      (.clk (ref_clk), .rst_n (ref_rst_n), .d (stall),               .q (ref_stall));
+    eurilo_sync_bit fast_sync       (.clk (ref_clk), .rst_n (ref_rst_n), .d (rail_stall_fast),     .q (ref_rail_stall_fast));
+    eurilo_sync_bit slow_sync       (.clk (ref_clk), .rst_n (ref_rst_n), .d (rail_stall_slow),     .q (ref_rail_stall_slow));
     eurilo_sync_bit quiet_sync      (.clk (ref_clk), .rst_n (ref_rst_n), .d (quiet),               .q (ref_quiet));
     eurilo_sync_bit saturation_sync (.clk (ref_clk), .rst_n (ref_rst_n), .d (saturation_alarm),    .q (ref_saturation_alarm));
     eurilo_sync_bit rail_sync       (.clk (ref_clk), .rst_n (ref_rst_n), .d (rail_alarm),          .q (ref_rail_alarm));

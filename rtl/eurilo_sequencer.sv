@@ -14,6 +14,8 @@ module eurilo_sequencer (
     input  logic               drift_strobe,
     input  logic               settled,
     input  logic               stall,
+    input  logic               rail_stall_fast,
+    input  logic               rail_stall_slow,
     input  logic               quiet,
     input  logic               saturation_alarm,
     input  logic               rail_alarm,
@@ -88,6 +90,14 @@ module eurilo_sequencer (
     logic [4:0]         other_code;
     logic               start_search;
     logic               retry;
+    logic               hop;
+    logic               hopping;
+    logic               hopping_next;
+    logic               hopped;
+    logic               hopped_next;
+    logic               rail_stall;
+    logic               can_hop;
+    logic [4:0]         hop_code;
 
     // fb edge watchdog, counted only in lock
     always_ff @(posedge clk or negedge rst_n) begin
@@ -112,6 +122,12 @@ module eurilo_sequencer (
     // The band next to the final code that the last binary step did not measure
     assign other_code = (trial == search_code) ? search_code + 5'd1 : search_code;
 
+    // A fine code stuck at an end asks for the neighbouring band on that
+    // side, a lower code when it wanted a faster DCO, once after each search
+    assign rail_stall = rail_stall_fast || rail_stall_slow;
+    assign can_hop    = !hopped && (rail_stall_fast ? coarse != 5'd0 : coarse != 5'd31);
+    assign hop_code   = rail_stall_fast ? coarse - 5'd1 : coarse + 5'd1;
+
     always_comb begin
         state_next      = state;
         count_next      = count + 1'b1;
@@ -127,8 +143,11 @@ module eurilo_sequencer (
         loss_next       = loss;
         failed_next     = acquisition_failed;
         fresh_next      = 1'b0;
+        hopping_next    = hopping;
+        hopped_next     = hopped;
         start_search    = 1'b0;
         retry           = 1'b0;
+        hop             = 1'b0;
 
         case (state)
             OFF: begin
@@ -179,7 +198,10 @@ module eurilo_sequencer (
             RESULT: begin
                 if (drift_strobe) begin
                     count_next = '0;
-                    if (step < 3'd5) begin
+                    if (hopping) begin
+                        hopping_next = 1'b0;
+                        state_next   = ACQUIRE;
+                    end else if (step < 3'd5) begin
                         code_next       = search_code;
                         kept_code_next  = trial;
                         kept_size_next  = drift_size;
@@ -220,14 +242,18 @@ module eurilo_sequencer (
             // Fine acquisition, then calibration, then lock detection
             ACQUIRE: begin
                 backstop_next = backstop + 1'b1;
-                if (stall || backstop >= 11'(BACKSTOP_CYCLES - 1))
+                if (rail_stall && can_hop)
+                    hop = 1'b1;
+                else if (stall || rail_stall || backstop >= 11'(BACKSTOP_CYCLES - 1))
                     retry = 1'b1;
                 else if (settled)
                     state_next = CALIBRATE;
             end
 
             CALIBRATE: begin
-                if (stall) begin
+                if (rail_stall && can_hop) begin
+                    hop = 1'b1;
+                end else if (stall || rail_stall) begin
                     retry = 1'b1;
                 end else if (calibration_done) begin
                     state_next    = DETECT;
@@ -237,7 +263,9 @@ module eurilo_sequencer (
 
             DETECT: begin
                 backstop_next = backstop + 1'b1;
-                if (stall || backstop >= 11'(BACKSTOP_CYCLES - 1))
+                if (rail_stall && can_hop)
+                    hop = 1'b1;
+                else if (stall || rail_stall || backstop >= 11'(BACKSTOP_CYCLES - 1))
                     retry = 1'b1;
                 else if (quiet)
                     state_next = LOCKED;
@@ -258,6 +286,17 @@ module eurilo_sequencer (
             default: state_next = OFF;
         endcase
 
+        // Step to the neighbouring band, which settles, pulls and measures
+        // like a search step and then acquires whatever the drift
+        if (hop) begin
+            state_next   = SETTLE;
+            count_next   = '0;
+            trial_next   = hop_code;
+            coarse_next  = hop_code;
+            hopping_next = 1'b1;
+            hopped_next  = 1'b1;
+        end
+
         // Another band search, or give up after three
         if (retry) begin
             if (tries == 2'(MAX_TRIES)) begin
@@ -271,27 +310,31 @@ module eurilo_sequencer (
 
         // First binary step at the middle code
         if (start_search) begin
-            state_next  = SETTLE;
-            count_next  = '0;
-            code_next   = '0;
-            trial_next  = 5'd16;
-            coarse_next = 5'd16;
-            step_next   = '0;
+            state_next   = SETTLE;
+            count_next   = '0;
+            code_next    = '0;
+            trial_next   = 5'd16;
+            coarse_next  = 5'd16;
+            step_next    = '0;
+            hopping_next = 1'b0;
+            hopped_next  = 1'b0;
         end
 
         if (restart && state != OFF) begin
-            state_next  = POWERUP;
-            count_next  = '0;
-            coarse_next = 5'd16;
-            fresh_next  = 1'b1;
-            tries_next  = 2'd1;
-            loss_next   = '0;
-            failed_next = 1'b0;
+            state_next   = POWERUP;
+            count_next   = '0;
+            coarse_next  = 5'd16;
+            fresh_next   = 1'b1;
+            tries_next   = 2'd1;
+            loss_next    = '0;
+            failed_next  = 1'b0;
+            hopping_next = 1'b0;
         end
 
         if (!enable) begin
-            state_next  = OFF;
-            coarse_next = 5'd16;
+            state_next   = OFF;
+            coarse_next  = 5'd16;
+            hopping_next = 1'b0;
         end
     end
 
@@ -305,6 +348,8 @@ module eurilo_sequencer (
             kept_code          <= 5'd16;
             kept_size          <= '0;
             kept_negative      <= 1'b0;
+            hopping            <= 1'b0;
+            hopped             <= 1'b0;
             coarse             <= 5'd16;
             backstop           <= '0;
             tries              <= 2'd1;
@@ -331,6 +376,8 @@ module eurilo_sequencer (
             kept_code          <= kept_code_next;
             kept_size          <= kept_size_next;
             kept_negative      <= kept_negative_next;
+            hopping            <= hopping_next;
+            hopped             <= hopped_next;
             coarse             <= coarse_next;
             backstop           <= backstop_next;
             tries              <= tries_next;

@@ -64,7 +64,8 @@ BENCHES = {
                                                     "top_half_saturated", "bottom_saturated")
            for check in ("band", "steps")]
         + ["no_answer_retries", "lock", "lock_held", "loss_saturation", "disarmed_in_search", "relock",
-           "loss_no_edges", "loss_rail", "stall_retry_1", "stall_retry_2", "acquisition_failed", "backstop",
+           "loss_no_edges", "loss_rail", "rail_hop_fast", "rail_hop_once", "rail_hop_slow",
+           "rail_at_end_searches", "stall_retry_1", "stall_retry_2", "acquisition_failed", "backstop",
            "disable"],
     ),
     "tb_code_monitor": (
@@ -72,7 +73,7 @@ BENCHES = {
         ["lock_after_64", "lock_restarts_on_saturation", "lock_mean_at_limit", "lock_mean_over_limit",
          "lock_never_with_offset", "lock_cleared", "saturation_four", "saturation_alarm_held", "rail_both_ends",
          "settled_after_32", "progress_no_stall", "stall_four_windows", "stall_cleared", "stall_rail_512",
-         "no_conversion_ignored"],
+         "rail_stall_cleared", "stall_rail_fast", "no_conversion_ignored"],
     ),
     "tb_calibration": (
         ["eurilo_calibration.sv", "eurilo_divider.sv", "eurilo_csa.sv"],
@@ -143,6 +144,7 @@ PLANTED_BUGS = [
     ("modulator_residue_uncomplemented", "tb_modulator", "residue_alignment nint=29 nfrac=24248"),
     ("band_search_sign_swapped", "tb_sequencer", "search_band_12_4"),
     ("band_search_size_decides", "tb_sequencer", "search_band_top_half_saturated"),
+    ("rail_hop_wrong_side", "tb_sequencer", "rail_hop_fast"),
     ("calibration_sign_swapped", "tb_calibration", "fast_converges"),
     ("handshake_ignores_busy", "tb_handshake", "held_stable_while_busy"),
     ("monitor_counter_not_reset", "tb_monitor", "no_partial_carried"),

@@ -14,6 +14,8 @@ module tb_code_monitor;
     logic [7:0]        fine = 8'd128;
     logic              settled;
     logic              stall;
+    logic              rail_stall_fast;
+    logic              rail_stall_slow;
     logic              quiet;
     logic              saturation_alarm;
     logic              rail_alarm;
@@ -29,6 +31,8 @@ module tb_code_monitor;
         .fine             (fine),
         .settled          (settled),
         .stall            (stall),
+        .rail_stall_fast  (rail_stall_fast),
+        .rail_stall_slow  (rail_stall_slow),
         .quiet            (quiet),
         .saturation_alarm (saturation_alarm),
         .rail_alarm       (rail_alarm)
@@ -209,9 +213,23 @@ module tb_code_monitor;
         fine = 8'd255;
         for (int k = 0; k < 511; k++)
             idle();
-        ok = !stall;
+        ok = !rail_stall_slow;
         idle();
-        check("stall_rail_512", ok && stall, $sformatf("stall after 511 %b, after 512 %b", !ok, stall));
+        check("stall_rail_512", ok && rail_stall_slow && !rail_stall_fast && !stall,
+              $sformatf("slow after 511 %b, after 512 %b, fast %b, stall %b", !ok, rail_stall_slow,
+                        rail_stall_fast, stall));
+        fine = 8'd128;
+
+        // The other end flags the other side
+        acquire = 1'b0;
+        idle();
+        acquire = 1'b1;
+        check("rail_stall_cleared", !rail_stall_slow && !rail_stall_fast, "rail stall stayed after acquisition ended");
+        fine = 8'd0;
+        for (int k = 0; k < 512; k++)
+            idle();
+        check("stall_rail_fast", rail_stall_fast && !rail_stall_slow && !stall,
+              $sformatf("fast %b slow %b stall %b", rail_stall_fast, rail_stall_slow, stall));
         fine = 8'd128;
 
         // Cycles without a conversion are not counted
@@ -220,7 +238,8 @@ module tb_code_monitor;
         acquire = 1'b1;
         for (int k = 0; k < 40; k++)
             idle();
-        check("no_conversion_ignored", !settled && !stall, $sformatf("settled %b stall %b", settled, stall));
+        check("no_conversion_ignored", !settled && !stall && !rail_stall_fast && !rail_stall_slow,
+              $sformatf("settled %b stall %b", settled, stall));
 
         $display("SUMMARY passed=%0d failed=%0d", passed, failed);
         $finish(0);

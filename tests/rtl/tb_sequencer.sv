@@ -17,6 +17,8 @@ module tb_sequencer;
     logic               drift_strobe = 1'b0;
     logic               settled = 1'b0;
     logic               stall = 1'b0;
+    logic               rail_stall_fast = 1'b0;
+    logic               rail_stall_slow = 1'b0;
     logic               quiet = 1'b0;
     logic               saturation_alarm = 1'b0;
     logic               rail_alarm = 1'b0;
@@ -52,6 +54,8 @@ module tb_sequencer;
         .drift_strobe       (drift_strobe),
         .settled            (settled),
         .stall              (stall),
+        .rail_stall_fast    (rail_stall_fast),
+        .rail_stall_slow    (rail_stall_slow),
         .quiet              (quiet),
         .saturation_alarm   (saturation_alarm),
         .rail_alarm         (rail_alarm),
@@ -334,6 +338,55 @@ module tb_sequencer;
         wait_cycles(3);
         rail_alarm = 1'b0;
         check("loss_rail", !locked && loss == 2'd2, $sformatf("locked %b loss %0d", locked, loss));
+
+        // Fine code stuck at an end in acquisition: one step to the band on
+        // that side, then a whole search
+        $display("INFO rail stalls");
+        wait_state(4'd3, 2000, reached);
+        wait_cycles(100);
+        releases = 0;
+        rail_stall_fast = 1'b1;
+        wait_cycles(3);
+        rail_stall_fast = 1'b0;
+        wait_state(4'd3, 400, reached);
+        check("rail_hop_fast", reached && coarse == 5'd19 && tries == 2'd1 && releases == 1,
+              $sformatf("state %0d coarse %0d tries %0d releases %0d", status_state, coarse, tries, releases));
+        settled = 1'b1;
+        wait_state(4'd4, 10, reached);
+        wait_cycles(40);
+        rail_stall_fast = 1'b1;
+        wait_cycles(3);
+        rail_stall_fast = 1'b0;
+        clear_levels();
+        check("rail_hop_once", status_state == 4'd2 && tries == 2'd2 && coarse == 5'd16,
+              $sformatf("state %0d coarse %0d tries %0d", status_state, coarse, tries));
+        wait_state(4'd3, 2000, reached);
+        wait_cycles(100);
+        rail_stall_slow = 1'b1;
+        wait_cycles(3);
+        rail_stall_slow = 1'b0;
+        wait_state(4'd3, 400, reached);
+        check("rail_hop_slow", reached && coarse == 5'd21 && tries == 2'd2,
+              $sformatf("state %0d coarse %0d tries %0d", status_state, coarse, tries));
+
+        // At the end of the range there is no band to step to
+        target_band = -3.0;
+        @(negedge clk);
+        restart = 1'b1;
+        @(negedge clk);
+        restart = 1'b0;
+        wait_state(4'd3, 2000, reached);
+        wait_cycles(100);
+        rail_stall_fast = 1'b1;
+        wait_cycles(3);
+        rail_stall_fast = 1'b0;
+        check("rail_at_end_searches", reached && status_state == 4'd2 && tries == 2'd2 && coarse == 5'd16,
+              $sformatf("state %0d coarse %0d tries %0d", status_state, coarse, tries));
+        target_band = 20.2;
+        @(negedge clk);
+        restart = 1'b1;
+        @(negedge clk);
+        restart = 1'b0;
 
         // Stalled acquisition three times gives up
         $display("INFO stalls");

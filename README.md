@@ -17,13 +17,13 @@ This release completes the parts of the specification. Every analog block is a t
 
 ## Results
 
-Each figure names the run that made it. The DTC's figures, and those of every run that uses it, come from its netlist extracted from the layout (capacitance only); the other blocks are schematics with junction areas and estimated wire loads, because only the DTC is drawn. Figures of the loop model come from the model fitted to those runs. The block figures in the table below were read from the whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit 0f1ae2f with an empty HOME. The circuits of the blocks have not changed since commit 383c1a6, and its CI run gave the same values.
+Each figure names the run that made it. The DTC's figures, and those of every run that uses it, come from its netlist extracted from the layout (capacitance only); the other blocks are schematics with junction areas and estimated wire loads, because only the DTC is drawn. Figures of the loop model come from the model fitted to those runs. The block figures in the table below were read from the whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit 0f1ae2f with an empty HOME, except the DCO's range and overlap, which come from `signoff sim signoff/eurilo.toml dco` at each corner on this release's circuits. The DCO's tank (a sixth of its fixed capacitance is now MIM) and the MMD's TSPC first stages have changed since commit 0f1ae2f, so the other DCO and MMD rows are those of the previous circuits.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| DCO lowest frequency (GHz) | ≤ 2.88 | 2.723 | 2.641 | 2.774 | schematic, bench dco |
-| DCO highest frequency (GHz) | ≥ 3.02 | 3.117 | 3.098 | 3.111 | schematic, bench dco |
-| Least coarse band overlap (%) | ≥ 25 | 51.2 | 46.6 | 56.2 | schematic, bench dco |
+| DCO lowest frequency (GHz) | ≤ 2.88 | 2.724 | 2.629 | 2.788 | schematic, bench dco |
+| DCO highest frequency (GHz) | ≥ 3.02 | 3.117 | 3.076 | 3.133 | schematic, bench dco |
+| Least coarse band overlap (%) | ≥ 25 | 51.7 | 48.1 | 56.6 | schematic, bench dco |
 | DCO fine step, middle band (kHz) | ≤ 150 (plan) | 103.1 | 118.8 | 104.4 | schematic, bench dco |
 | DCO power (mW) | ≤ 10 (plan) | 7.85 | 6.37 | 9.73 | schematic, bench dco |
 | DCO settling after the largest coarse step (ns) | ≤ 30 | 21.7 | 26.8 | 17.8 | schematic, bench dco_settle |
@@ -145,7 +145,7 @@ The jitter is an estimate, and its figures come from the same CI run's noise bud
 
 ### Logic
 
-The logic is described in `doc/logic.rst`. It is pipelined in the fb domain: only the thermometer decode and the sign sit between the TDC's done and the next fb edge, the decoded word is registered there, and the filter has the whole next cycle, so the fine code moves two fb edges after its conversion. A cycle without exactly one done, or with a bubble in the thermometer word, counts as empty, feeds zero to the filter and skips every calibration update. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 29 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, cold starts at 30.1 and 30.2 with the model bench's fit at ff, 125 °C and 1.89 V (`model/fits/ff_hot.json`, on the circuits of commit 03271f7, whose top band starts at 3.0155 GHz), a cold start at a band edge with the ss fit of the first drawn DTC's extraction (`model/fits/ss_extracted.json`, before its ramp driver was widened, whose 11.5 ps step puts the right word 2.1 times below the reset word), the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, one conversion in 100 without done while locked at ss, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`. A case that misses and is listed in `signoff/pending` as `logic_case_NAME` is printed as a listed miss and not counted in `logic.failures`. The cold start at 30.2 on `ff_hot.json` is listed, because 3.02 GHz lies above that fit's top band.
+The logic is described in `doc/logic.rst`. It is pipelined in the fb domain: only the thermometer decode and the sign sit between the TDC's done and the next fb edge, the decoded word is registered there, and the filter has the whole next cycle, so the fine code moves two fb edges after its conversion. A cycle without exactly one done, or with a bubble in the thermometer word, counts as empty, feeds zero to the filter and skips every calibration update. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 30 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, cold starts at 30.1 and 30.2 with the model bench's fit at ff, 125 °C and 1.89 V (`model/fits/ff_hot.json`, on this release's circuits, whose top band ends at 3.0511 GHz), a cold start at 29 + 1 LSB with the model bench's ss fit of this release (`model/fits/ss_model_bench.json`) where band search keeps a band too low for the calibration's shift and the sequencer steps to the next band, a cold start at a band edge with the ss fit of the first drawn DTC's extraction (`model/fits/ss_extracted.json`, before its ramp driver was widened, whose 11.5 ps step puts the right word 2.1 times below the reset word), the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, one conversion in 100 without done while locked at ss, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`. A case that misses and is listed in `signoff/pending` as `logic_case_NAME` is printed as a listed miss and not counted in `logic.failures`.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
@@ -196,12 +196,13 @@ The prescaler figures come from `signoff sim signoff/eurilo.toml prescaler --cor
 
 ### Crossed corners
 
-The shortest bench of each block was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 1.71 V). Each case that once failed is kept as a row of `signoff/eurilo.toml` or listed in `signoff/pending`. The DCO, settling and buffer cases at the crossings are rows and come from the CI run named above. The buffer at the hot fast crossing comes from a single run of the buf bench (`--corner ff --at temp=125 --at vdd=1.71`) on the committed buffer, and the DTC cases from the previous release's runs, because the DTC has not changed since.
+The shortest bench of each block was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 1.71 V). Each case that once failed is kept as a row of `signoff/eurilo.toml` or listed in `signoff/pending`. The settling and buffer cases at the crossings are rows and come from the CI run named above, and the DCO's from the run named in their lines. The buffer at the hot fast crossing comes from a single run of the buf bench (`--corner ff --at temp=125 --at vdd=1.71`) on the committed buffer, and the DTC cases from the previous release's runs, because the DTC has not changed since.
 
 | Block | Case | Result |
 |---|---|---|
-| DCO | ss, −40 °C | f_min 2.753 GHz, f_max 3.253 GHz, overlap 36.1%, coarse settling 28.5 ns, fine 9.0 ns (rows) |
-| DCO | ff, 125 °C, 1.71 V | f_min 2.711 GHz, f_max 3.040 GHz, overlap 69.2%, coarse settling 17.9 ns, fine 7.4 ns (rows) |
+| DCO | ss, −40 °C | f_min 2.726 GHz, f_max 3.212 GHz, overlap 38.4% (rows, `signoff sim signoff/eurilo.toml dco --corner ss,ff` on this release's circuits) |
+| DCO | ff, 125 °C, 1.71 V | f_min 2.735 GHz, f_max 3.074 GHz, overlap 69.9% (rows, the same run) |
+| DCO | ff, 125 °C, 1.89 V | f_min 2.718 GHz, f_max 3.052 GHz, overlap 68.8% (rows, the same run) |
 | DCO | tt, −40 °C and 125 °C | coarse settling 22.1 and 21.4 ns, fine 8.1 and 7.9 ns (rows) |
 | DCO | ss, −40 °C, cap low | first missed f_min at 2.891 GHz, mended by more fixed capacitance; not rerun with the lvt pair |
 | Buffer | ss, −40 °C | toggles at 3.243 GHz, duty 49.2% (row buffer_slow_cold) |
@@ -255,9 +256,7 @@ The logic's reset words, ALPHA 443 (Q4.8, 1.730) and BETA 179 (Q0.12, 0.0437), a
 
 ## Bench CPU time
 
-No whole `.ci/run` has finished on this release yet. A clean-clone rehearsal of commit 879cf76 ran beside 4-thread flow runs outside it and was still running after 85 minutes, so the table and the CI time below are still those of commit 49c599d. In that rehearsal the flow bench took over 45 minutes of wall time beside the other benches, the model bench 625 to 652 s of CPU a corner, and the settle bench 1186 to 1274 s at tt and ss.
-
-Every ngspice run uses one thread, so the wall time of one deck run is its CPU time. The figures below come from the clean-clone CI run of commit 49c599d with an empty HOME, with up to eight runs sharing the 8-core machine: for the deck benches, the time from writing each run's deck to its log; the command benches print their own cpu_seconds.
+Every ngspice run uses one thread, so the wall time of one deck run is its CPU time. The command benches print their own cpu_seconds, and their figures below come from the clean-clone CI run of commit f8c821c with an empty HOME, which passed in 31.6 minutes (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml`, exit 0). The deck benches' figures are still those of the clean-clone CI run of commit 49c599d (the time from writing each run's deck to its log), with up to eight runs sharing the 8-core machine.
 
 | Bench | CPU per run | Runs in CI | Note |
 |---|---|---|---|
@@ -268,9 +267,10 @@ Every ngspice run uses one thread, so the wall time of one deck run is its CPU t
 | mmd | 11.3 to 13.5 min | 3 | 18 output periods over all 16 ratios |
 | buf | 0.4 to 0.6 min | 4 | |
 | prescaler | 3.1 to 4.7 min | 3 | five TSPC stages from the buffer at the DCO's top band |
-| loop | 54.7 min at tt, 30.5 at ss, 36.6 at ff | 3 | parallel gain runs, one placement run of the whole deck, the behavioural loop, then the loop |
-| settle | 21.5 min at tt, 19.4 at ss, 22.6 at ff | 3 | the same gain runs, then a placement and a 36-cycle run around the behavioural oscillator |
-| model | 9.7 min at tt, 8.4 at ss, 9.1 at ff | 3 | block fits (about 6 min of ngspice), 468 event-driven runs and the noise budget |
-| logic | under 1 min | 1 | 26 event-driven cases and the Icarus reset test |
+| loop | 25.1 min at tt, 14.7 at ss, 17.4 at ff | 3 | parallel gain runs, one placement run of the whole deck, the behavioural loop, then the loop |
+| settle | 8.9 min at tt, 8.4 at ss, 9.4 at ff | 3 | the same gain runs, then a placement and a 36-cycle run around the behavioural oscillator |
+| model | 4.3 min at tt, 3.8 at ss, 4.4 at ff | 3 | block fits (ngspice), event-driven runs and the noise budget |
+| flow | about 38 min | 1 | the kit's stock OpenROAD flow on 4 threads, both corners in one run |
+| logic | under 1 min | 1 | the event-driven cases and the Icarus reset test |
 
-The whole `.ci/run` took 78 minutes on a clean clone of commit 49c599d with an empty HOME, with only short plot runs beside it, and passed (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml`, exit 0). The loop bench at tt is the long pole: it started 20 minutes into the run and took 55 minutes beside the other benches. The merged extracted DTC keeps the benches near their cost on the schematic: the clean-clone run of commit fe92e06, on the schematic, took 75.5 minutes, with the loop bench at 54.4, 32.3 and 37.8 minutes of CPU at tt, ss and ff. The dco, dco_settle, dtc, tdc, mmd and prescaler benches take longer than the 1 to 3 minutes that the plan allows each block bench, the loop at ss and ff takes longer than its 20 minutes, and the settle bench is just over its 20 minutes at tt and ff. The loop bench's cost is broken down in the notes on the loop's CPU time.
+The dco, dco_settle, dtc, tdc, mmd and prescaler benches take longer than the 1 to 3 minutes that the plan allows each block bench. The loop bench's cost is broken down in the notes on the loop's CPU time.
