@@ -77,7 +77,10 @@ aseqout [r3 r2 r1 r0] [set_p3 set_p2 set_p1 set_p0] seq_dac
 .control
 
 * run with 6 ps steps, at least 50 a cycle up to 3.3 GHz
-tran 6p 160n 0 6p
+* Stop between the points of the 0.2 ps grid that the time points lie on while every step is the
+* 6 ps maximum (restarted at stimulus events), because a step that lands a rounding error short
+* of the stop time leaves a last step too small to converge.
+tran 6p 160.0005n 0 6p
 let half = supply/2
 
 * find the 19 fb rising edges that bound the 18 periods

@@ -209,9 +209,9 @@ The shortest bench of each block was also run at the crossings of the specificat
 | Buffer | ff, 125 °C, 1.71 V | duty 52.7% |
 | DTC | ss, −40 °C | full scale 1044.9 ps, INL 3.2 ps over all codes and 0.58 ps over the codes used |
 | DTC | ff, 125 °C, 1.71 V | full scale 517.4 ps, INL 0.41 ps |
-| MMD | ss, −40 °C | 18 periods counted right, but ngspice stops at the last time point, so no figure is read (one run of the mmd bench on this release's circuits) |
-| MMD | ff, 125 °C, 1.71 V | 0 ratio errors, retime slack 121.4 ps (the same) |
-| MMD | ff, 125 °C and 27 °C, 1.89 V | 0 ratio errors, retime slack 129.8 and 127.3 ps (rows) |
+| MMD | ss, −40 °C | 0 ratio errors, retime slack 68.9 ps (one run of the mmd bench on this release's circuits) |
+| MMD | ff, 125 °C, 1.71 V | 0 ratio errors, retime slack 121.4 ps (one run on the previous DCO tank) |
+| MMD | ff, 125 °C and 27 °C, 1.89 V | 0 ratio errors, retime slack 129.8 and 127.3 ps (rows, runs on the previous DCO tank) |
 | TDC | ss, −40 °C | largest code width 16.21 ps; within about 0.015 ps of zero no valid done comes out, and up to 0.1 ps a runt one (one run of the tdc bench, commit 284da72; listed in `signoff/pending`) |
 | TDC | ff, 125 °C, 1.71 V | largest code width 11.13 ps (the same) |
 | Prescaler | ss, −40 °C | 0 ratio errors at 3.253 GHz, 0.353 mW (`make prescaler-crossings`) |
