@@ -221,6 +221,15 @@ module tb_sequencer;
         wait_state(4'd6, 10, reached);
     endtask
 
+    // Hold a rail stall from one end for three cycles
+    task automatic rail_stall(input bit at_fast_end);
+        rail_stall_fast = at_fast_end;
+        rail_stall_slow = !at_fast_end;
+        wait_cycles(3);
+        rail_stall_fast = 1'b0;
+        rail_stall_slow = 1'b0;
+    endtask
+
     task automatic clear_levels();
         settled = 1'b0;
         calibration_done = 1'b0;
@@ -345,26 +354,20 @@ module tb_sequencer;
         wait_state(4'd3, 2000, reached);
         wait_cycles(100);
         releases = 0;
-        rail_stall_fast = 1'b1;
-        wait_cycles(3);
-        rail_stall_fast = 1'b0;
+        rail_stall(1'b1);
         wait_state(4'd3, 400, reached);
         check("rail_hop_fast", reached && coarse == 5'd19 && tries == 2'd1 && releases == 1,
               $sformatf("state %0d coarse %0d tries %0d releases %0d", status_state, coarse, tries, releases));
         settled = 1'b1;
         wait_state(4'd4, 10, reached);
         wait_cycles(40);
-        rail_stall_fast = 1'b1;
-        wait_cycles(3);
-        rail_stall_fast = 1'b0;
+        rail_stall(1'b1);
         clear_levels();
         check("rail_hop_once", status_state == 4'd2 && tries == 2'd2 && coarse == 5'd16,
               $sformatf("state %0d coarse %0d tries %0d", status_state, coarse, tries));
         wait_state(4'd3, 2000, reached);
         wait_cycles(100);
-        rail_stall_slow = 1'b1;
-        wait_cycles(3);
-        rail_stall_slow = 1'b0;
+        rail_stall(1'b0);
         wait_state(4'd3, 400, reached);
         check("rail_hop_slow", reached && coarse == 5'd21 && tries == 2'd2,
               $sformatf("state %0d coarse %0d tries %0d", status_state, coarse, tries));
@@ -377,9 +380,7 @@ module tb_sequencer;
         restart = 1'b0;
         wait_state(4'd3, 2000, reached);
         wait_cycles(100);
-        rail_stall_fast = 1'b1;
-        wait_cycles(3);
-        rail_stall_fast = 1'b0;
+        rail_stall(1'b1);
         check("rail_at_end_searches", reached && status_state == 4'd2 && tries == 2'd2 && coarse == 5'd16,
               $sformatf("state %0d coarse %0d tries %0d", status_state, coarse, tries));
         target_band = 20.2;
