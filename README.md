@@ -256,7 +256,7 @@ The logic's reset words, ALPHA 443 (Q4.8, 1.730) and BETA 179 (Q0.12, 0.0437), a
 
 ## Bench CPU time
 
-Every ngspice run uses one thread, so the wall time of one deck run is its CPU time. The command benches print their own cpu_seconds, and their figures below come from the clean-clone CI run of commit f8c821c with an empty HOME, which passed in 31.6 minutes (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml`, exit 0). The deck benches' figures are still those of the clean-clone CI run of commit 49c599d (the time from writing each run's deck to its log), with up to eight runs sharing the 8-core machine.
+Every ngspice run uses one thread, so the wall time of one deck run is its CPU time. The command benches print their own cpu_seconds, and their figures below come from the clean-clone CI run of commit 3cc1c1f with an empty HOME, which passed in 89.7 minutes (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml`, exit 0). The deck benches' figures are still those of the clean-clone CI run of commit 49c599d (the time from writing each run's deck to its log), with up to eight runs sharing the 8-core machine.
 
 | Bench | CPU per run | Runs in CI | Note |
 |---|---|---|---|
@@ -267,10 +267,10 @@ Every ngspice run uses one thread, so the wall time of one deck run is its CPU t
 | mmd | 11.3 to 13.5 min | 3 | 18 output periods over all 16 ratios |
 | buf | 0.4 to 0.6 min | 4 | |
 | prescaler | 3.1 to 4.7 min | 3 | five TSPC stages from the buffer at the DCO's top band |
-| loop | 25.1 min at tt, 14.7 at ss, 17.4 at ff | 3 | parallel gain runs, one placement run of the whole deck, the behavioural loop, then the loop |
-| settle | 8.9 min at tt, 8.4 at ss, 9.4 at ff | 3 | the same gain runs, then a placement and a 36-cycle run around the behavioural oscillator |
-| model | 4.3 min at tt, 3.8 at ss, 4.4 at ff | 3 | block fits (ngspice), event-driven runs and the noise budget |
-| flow | about 38 min | 1 | the kit's stock OpenROAD flow on 4 threads, both corners in one run |
+| loop | 58.5 min at tt, 35.1 at ss, 42.9 at ff | 3 | parallel gain runs, one placement run of the whole deck, the behavioural loop, then the loop |
+| settle | 20.6 min at tt, 24.0 at ss, 28.0 at ff | 3 | the same gain runs, then a placement and a 36-cycle run around the behavioural oscillator |
+| model | 9.8 min at tt, 9.5 at ss, 10.3 at ff | 3 | block fits (ngspice), event-driven runs and the noise budget |
+| flow | 80.2 min | 1 | the kit's stock OpenROAD flow on 4 threads, both corners in one run |
 | logic | under 1 min | 1 | the event-driven cases and the Icarus reset test |
 
-The dco, dco_settle, dtc, tdc, mmd and prescaler benches take longer than the 1 to 3 minutes that the plan allows each block bench. The loop bench's cost is broken down in the notes on the loop's CPU time.
+The dco, dco_settle, dtc, tdc, mmd and prescaler benches take longer than the 1 to 3 minutes that the plan allows each block bench. The loop bench's cost is broken down in the notes on the loop's CPU time. In the clean-clone run of commit f8c821c, before a sixth of the DCO's fixed capacitance became MIM, the whole run took 31.6 minutes, with the loop at 25.1, 14.7 and 17.4 minutes of CPU and the settle bench at 8.9, 8.4 and 9.4. The cause of the rise has not been measured. In `signoff sim signoff/eurilo.toml model --corner tt` on this machine the previous and the new tank took 463 and 469 s of CPU, and the flow, whose logic gained a few flip-flops, took 80.2 minutes against about 38, which points to the machine rather than to the tank. The run is now just under the 90 minutes allowed.
