@@ -91,8 +91,6 @@ module eurilo_sequencer (
     logic               start_search;
     logic               retry;
     logic               hop;
-    logic               hopping;
-    logic               hopping_next;
     logic               hopped;
     logic               hopped_next;
     logic               rail_stall;
@@ -143,7 +141,6 @@ module eurilo_sequencer (
         loss_next       = loss;
         failed_next     = acquisition_failed;
         fresh_next      = 1'b0;
-        hopping_next    = hopping;
         hopped_next     = hopped;
         start_search    = 1'b0;
         retry           = 1'b0;
@@ -198,9 +195,8 @@ module eurilo_sequencer (
             RESULT: begin
                 if (drift_strobe) begin
                     count_next = '0;
-                    if (hopping) begin
-                        hopping_next = 1'b0;
-                        state_next   = ACQUIRE;
+                    if (hopped) begin
+                        state_next = ACQUIRE;
                     end else if (step < 3'd5) begin
                         code_next       = search_code;
                         kept_code_next  = trial;
@@ -289,12 +285,11 @@ module eurilo_sequencer (
         // Step to the neighbouring band, which settles, pulls and measures
         // like a search step and then acquires whatever the drift
         if (hop) begin
-            state_next   = SETTLE;
-            count_next   = '0;
-            trial_next   = hop_code;
-            coarse_next  = hop_code;
-            hopping_next = 1'b1;
-            hopped_next  = 1'b1;
+            state_next  = SETTLE;
+            count_next  = '0;
+            trial_next  = hop_code;
+            coarse_next = hop_code;
+            hopped_next = 1'b1;
         end
 
         // Another band search, or give up after three
@@ -310,31 +305,28 @@ module eurilo_sequencer (
 
         // First binary step at the middle code
         if (start_search) begin
-            state_next   = SETTLE;
-            count_next   = '0;
-            code_next    = '0;
-            trial_next   = 5'd16;
-            coarse_next  = 5'd16;
-            step_next    = '0;
-            hopping_next = 1'b0;
-            hopped_next  = 1'b0;
+            state_next  = SETTLE;
+            count_next  = '0;
+            code_next   = '0;
+            trial_next  = 5'd16;
+            coarse_next = 5'd16;
+            step_next   = '0;
+            hopped_next = 1'b0;
         end
 
         if (restart && state != OFF) begin
-            state_next   = POWERUP;
-            count_next   = '0;
-            coarse_next  = 5'd16;
-            fresh_next   = 1'b1;
-            tries_next   = 2'd1;
-            loss_next    = '0;
-            failed_next  = 1'b0;
-            hopping_next = 1'b0;
+            state_next  = POWERUP;
+            count_next  = '0;
+            coarse_next = 5'd16;
+            fresh_next  = 1'b1;
+            tries_next  = 2'd1;
+            loss_next   = '0;
+            failed_next = 1'b0;
         end
 
         if (!enable) begin
-            state_next   = OFF;
-            coarse_next  = 5'd16;
-            hopping_next = 1'b0;
+            state_next  = OFF;
+            coarse_next = 5'd16;
         end
     end
 
@@ -348,7 +340,6 @@ module eurilo_sequencer (
             kept_code          <= 5'd16;
             kept_size          <= '0;
             kept_negative      <= 1'b0;
-            hopping            <= 1'b0;
             hopped             <= 1'b0;
             coarse             <= 5'd16;
             backstop           <= '0;
@@ -376,7 +367,6 @@ module eurilo_sequencer (
             kept_code          <= kept_code_next;
             kept_size          <= kept_size_next;
             kept_negative      <= kept_negative_next;
-            hopping            <= hopping_next;
             hopped             <= hopped_next;
             coarse             <= coarse_next;
             backstop           <= backstop_next;
