@@ -256,17 +256,17 @@ The logic's reset words, ALPHA 443 (Q4.8, 1.730) and BETA 179 (Q0.12, 0.0437), a
 
 ## Bench CPU time
 
-Every ngspice run uses one thread, so the wall time of one deck run is its CPU time. The command benches print their own cpu_seconds, and their figures below come from the clean-clone CI run of commit 3cc1c1f with an empty HOME, which passed in 89.7 minutes (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml`, exit 0). The deck benches' figures are still those of the clean-clone CI run of commit 49c599d (the time from writing each run's deck to its log), with up to eight runs sharing the 8-core machine.
+Every ngspice run uses one thread. The command benches print their own cpu_seconds, and their figures below come from the clean-clone CI run of commit 3cc1c1f with an empty HOME, which passed in 89.7 minutes (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml`, exit 0). The deck benches' figures come from the same run, as the wall time from writing each run's deck to its log. Up to eight runs and the flow's four threads shared the 8-core machine, so they are longer than a run alone would take.
 
 | Bench | CPU per run | Runs in CI | Note |
 |---|---|---|---|
-| dco | 3.6 to 6.9 min | 5 | band runs over the coarse and fine codes, and two settled runs at the band ends |
-| dco_settle | 3.0 to 3.5 min | 7 | one transient: power-up, a fine step and the largest coarse step each way |
-| dtc | 2.8 to 4.4 min | 8 | one transient through all 128 codes, on the merged extracted netlist |
-| tdc | 9.5 to 10.7 min | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
-| mmd | 11.3 to 13.5 min | 3 | 18 output periods over all 16 ratios |
-| buf | 0.4 to 0.6 min | 4 | |
-| prescaler | 3.1 to 4.7 min | 3 | five TSPC stages from the buffer at the DCO's top band |
+| dco | 6.4 to 8.9 min | 6 | band runs over the coarse and fine codes, and two settled runs at the band ends |
+| dco_settle | 6.7 to 8.9 min | 7 | one transient: power-up, a fine step and the largest coarse step each way |
+| dtc | 2.8 to 5.0 min | 8 | one transient through all 128 codes, on the merged extracted netlist |
+| tdc | 12.2 to 14.2 min | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
+| mmd | 8.5 to 11.6 min | 5 | 18 output periods over all 16 ratios |
+| buf | 0.5 to 0.8 min | 4 | |
+| prescaler | 3.5 to 4.4 min | 3 | five TSPC stages from the buffer at the DCO's top band |
 | loop | 58.5 min at tt, 35.1 at ss, 42.9 at ff | 3 | parallel gain runs, one placement run of the whole deck, the behavioural loop, then the loop |
 | settle | 20.6 min at tt, 24.0 at ss, 28.0 at ff | 3 | the same gain runs, then a placement and a 36-cycle run around the behavioural oscillator |
 | model | 9.8 min at tt, 9.5 at ss, 10.3 at ff | 3 | block fits (ngspice), event-driven runs and the noise budget |
