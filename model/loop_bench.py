@@ -14,9 +14,11 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import coefficients  # noqa: E402
+import shared_run  # noqa: E402
 import waveform  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+SHARED_RUN = ROOT / "model" / "shared_run.py"
 COSIM = ROOT / "build" / "cosim" / "eurilo_loop_cosim.so"
 
 F_REF = 100e6
@@ -114,8 +116,12 @@ class Run:
                         % (name, corner.header, corner.netlist, OPTIONS, body))
         print("running %s" % deck.name, flush=True)
         self.handle = open(self.log, "w")
-        self.process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=corner.folder,
-                                        stdout=self.handle, stderr=subprocess.STDOUT)
+        command = ["ngspice", "-b", str(deck)]
+        # run a gain run once for the loop and settle benches of a corner
+        if name.startswith("gain_"):
+            command = [sys.executable, str(SHARED_RUN), str(deck)]
+        self.process = subprocess.Popen(command, cwd=corner.folder, stdout=self.handle,
+                                        stderr=subprocess.STDOUT)
 
     def finish(self, status, usage, cpu):
         """Book the CPU of the reaped process and return its log, or fail."""
@@ -129,7 +135,10 @@ class Run:
         if code != 0 or errors:
             raise BenchError("ngspice failed in %s (exit %d): %s; see %s"
                              % (self.name, code, "; ".join(errors[:3]), self.log))
-        print("  %s took %.1f s of CPU" % (self.name, cpu[self.name]), flush=True)
+        if shared_run.REUSED in text:
+            print("  %s reused the other bench's run" % self.name, flush=True)
+        else:
+            print("  %s took %.1f s of CPU" % (self.name, cpu[self.name]), flush=True)
         return text
 
 
