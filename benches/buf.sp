@@ -31,7 +31,7 @@ vlow set_low 0 0
 .ic v(ta)=1.0 v(tb)=0.4
 
 .csparam supply={vdd}
-.options method=trap
+.options method=trap klu
 
 .control
 

@@ -59,7 +59,7 @@ vf0 set_f0 0 pwl(0 0 1 0)
 ikick ta tb pwl(0 0 10p 0 30p 15m 90p 15m 110p 0)
 
 .csparam supply={vdd}
-.options method=trap
+.options method=trap klu
 .save v(ta) v(tb) i(vdco) i(vbias)
 
 .control
@@ -69,11 +69,13 @@ ikick ta tb pwl(0 0 10p 0 30p 15m 90p 15m 110p 0)
 * same share for every code, so it cancels in steps and overlaps but not in f_min and f_max.
 * The first 1.2 ns after the kick are skipped, then 3 periods are timed at the band edges and 5 in
 * the middle band, whose fine steps are a hundred times smaller. The swing still grows while it is
-* timed, so codes are only compared when they were timed over the same periods. Each run stops soon
-* after its last crossing, from a guess 5% below the frequency of the run before.
+* timed, so codes are only compared when they were timed over the same periods. A run stops soon
+* after its last crossing, from a guess 5% below the frequency of the run before, except at the band
+* extremes (below).
 * The tail gate is then still recovering from the start of oscillation (about 8 ns), which reads
 * every code a few MHz low but nearly equally for neighbouring codes. The band runs therefore give
-* only differences (overlaps and steps), and f_min and f_max come from two longer settled runs.
+* only differences (overlaps and steps), and f_min and f_max come from the two band extremes, whose
+* runs go on until they have settled.
 let step = 6e-12
 let settle = 1.2e-9
 let guess = vector(2)*0 + 2.5e9
@@ -96,6 +98,19 @@ let mid_coarse = 16
 let target_ghz = 2.937
 let target_coarse = -1
 let target_fine = 0
+
+* settled band extremes
+* Runs 0 and 63 (coarse 0 fine 0, coarse 31 fine 255) go on to 36 ns after the same kick, so the
+* tail gate has recovered for about three of its 8 ns time constants, and their band figures are
+* read over the same span as a short run's. The mean of the last 30 periods gives f_max and f_min.
+* The swing over those periods must be at least 99% of the swing 1.2 ns after the kick, which shows
+* that the lowest band keeps oscillating. The 1% allows for a band that the kick already left at its
+* final swing (coarse 0 at ss and -40 C ends 0.07% lower as its tail gate recovers), while a ring
+* that is dying decays by tens of percent in a few ns.
+let settled_stop = 36e-9
+let f_settled = vector(2)*0
+let settled_ok = vector(2)*0
+let settled_ratio = vector(2)*0
 
 * sweep band edges, then fine codes in the middle band, then the target code
 * Codes 0 and 255 of the middle band come from its band edge runs.
@@ -156,7 +171,18 @@ while run < runs
       let periods = 3
     end
   end
-  let stop = settle + (periods + 1.5)/guess[0]
+  let timed_end = settle + (periods + 1.5)/guess[0]
+  let stop = timed_end
+  let extreme = -1
+  if run = 0
+    let extreme = 1
+  end
+  if run = 63
+    let extreme = 0
+  end
+  if extreme >= 0
+    let stop = settled_stop
+  end
   tran $&step $&stop 0 $&step
   let vdiff = v(ta) - v(tb)
   let last = periods + 1
@@ -164,8 +190,8 @@ while run < runs
   meas tran cross_second when vdiff=0 rise=2 td=$&settle
   meas tran cross_before when vdiff=0 rise=$&periods td=$&settle
   meas tran cross_last when vdiff=0 rise=$&last td=$&settle
-  meas tran vdiff_max max vdiff from=$&settle
-  meas tran vdiff_min min vdiff from=$&settle
+  meas tran vdiff_max max vdiff from=$&settle to=$&timed_end
+  meas tran vdiff_min min vdiff from=$&settle to=$&timed_end
   let freq = periods/(cross_last - cross_first)
   let amp = (vdiff_max - vdiff_min)/2
   if amp < amp_min[0]
@@ -209,59 +235,27 @@ while run < runs
     let f_target[0] = freq
   end
 
+  * settled frequency and swing of a band extreme
+  if extreme >= 0
+    let tail = settled_stop - 12.5e-9
+    let early_end = settle + 1e-9
+    let span_final = 0
+    meas tran span_final trig vdiff val=0 rise=1 td=$&tail targ vdiff val=0 rise=31 td=$&tail
+    meas tran swing_early max vdiff from=$&settle to=$&early_end
+    meas tran swing_late max vdiff from=$&tail to=$&settled_stop
+    if span_final > 0
+      let f_settled[extreme] = 30/span_final
+    end
+    if swing_late >= swing_keep*swing_early
+      let settled_ok[extreme] = 1
+    end
+    let settled_ratio[extreme] = swing_late/swing_early
+    let f_ghz = f_settled[extreme]/1e9
+    echo "settled: coarse $&coarse fine $&fine, $&f_ghz GHz, peak $&swing_early V early and $&swing_late V late"
+  end
+
   destroy all
   let run = run + 1
-end
-
-* settled band extremes
-* Each extreme is started from its operating point with the same kick and run for 36 ns, so the
-* tail gate has recovered from the start of oscillation for about three of its 8 ns time constants.
-* The mean of the last 30 periods gives f_min and f_max. The swing over those periods must be at
-* least 99% of the swing 1.2 ns after the kick, which shows that the lowest band keeps oscillating.
-* The 1% allows for a band that the kick already left at its final swing (coarse 0 at ss and -40 C
-* ends 0.07% lower as its tail gate recovers), while a ring that is dying decays by tens of percent
-* in a few ns.
-let settled_stop = 36e-9
-let f_settled = vector(2)*0
-let settled_ok = vector(2)*0
-let settled_ratio = vector(2)*0
-compose extreme_coarse values 31 0
-compose extreme_fine values 255 0
-let extreme = 0
-while extreme < 2
-  let coarse = extreme_coarse[extreme]
-  let fine = extreme_fine[extreme]
-  let bit = 0
-  while bit < 5
-    let level = supply*(floor(coarse/2^bit) - 2*floor(coarse/2^(bit+1)))
-    alter vc$&bit pwl = [ 0 $&level 1 $&level ]
-    let bit = bit + 1
-  end
-  let bit = 0
-  while bit < 8
-    let level = supply*(floor(fine/2^bit) - 2*floor(fine/2^(bit+1)))
-    alter vf$&bit pwl = [ 0 $&level 1 $&level ]
-    let bit = bit + 1
-  end
-  tran $&step $&settled_stop 0 $&step
-  let vdiff = v(ta) - v(tb)
-  let tail = settled_stop - 12.5e-9
-  let early_end = settle + 1e-9
-  let span_final = 0
-  meas tran span_final trig vdiff val=0 rise=1 td=$&tail targ vdiff val=0 rise=31 td=$&tail
-  meas tran swing_early max vdiff from=$&settle to=$&early_end
-  meas tran swing_late max vdiff from=$&tail to=$&settled_stop
-  if span_final > 0
-    let f_settled[extreme] = 30/span_final
-  end
-  if swing_late >= swing_keep*swing_early
-    let settled_ok[extreme] = 1
-  end
-  let settled_ratio[extreme] = swing_late/swing_early
-  let f_ghz = f_settled[extreme]/1e9
-  echo "settled: coarse $&coarse fine $&fine, $&f_ghz GHz, peak $&swing_early V early and $&swing_late V late"
-  destroy all
-  let extreme = extreme + 1
 end
 
 * band edges, overlap of each adjacent pair, and the coarsest fine step of the bands in use

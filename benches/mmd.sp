@@ -72,15 +72,19 @@ aseqout [r3 r2 r1 r0] [set_p3 set_p2 set_p1 set_p0] seq_dac
 .ic v(ta)=1.0 v(tb)=0.4
 
 .csparam supply={vdd}
-.options method=trap
+.options method=trap klu
 
 .control
 
+* keep only the vectors that the measures read
+save fb clk_div p3 p2 p1 p0 xmmd.x5 vmmd#branch
+
 * run with 6 ps steps, at least 50 a cycle up to 3.3 GHz
-* Stop between the points of the 0.2 ps grid that the time points lie on while every step is the
-* 6 ps maximum (restarted at stimulus events), because a step that lands a rounding error short
-* of the stop time leaves a last step too small to converge.
-tran 6p 160.0005n 0 6p
+* The last fb edge comes before 149 ns with clk at 3.02 GHz or above. Stop between the points of
+* the 0.2 ps grid that the time points lie on while every step is the 6 ps maximum (restarted at
+* stimulus events), because a step that lands a rounding error short of the stop time leaves a
+* last step too small to converge.
+tran 6p 150.0005n 0 6p
 let half = supply/2
 
 * find the 19 fb rising edges that bound the 18 periods

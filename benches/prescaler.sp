@@ -27,32 +27,37 @@ xcount out vdd_logic vdd_logic 0 0 vdd_logic vdd_logic count_q sky130_fd_sc_hd__
 cwout out 0 5f
 
 * drive enables and DCO code through kit buffers
-* The prescaler is enabled at 4 ns, once the tank swings, and disabled at 110 ns, after the last
-* timed output edge. The last 4 ns give its supply current with en low while clk_div still runs.
+* The prescaler is enabled at 4 ns, once the tank swings, and disabled at 44 ns, after the last
+* timed output edge even at 3 GHz. The last 6 ns give its supply current with en low while clk_div
+* still runs.
 xden set_en 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2
 xdpre set_pre 0 0 vdd_logic vdd_logic en_pre sky130_fd_sc_hd__buf_2
 xdcode set_code 0 0 vdd_logic vdd_logic code sky130_fd_sc_hd__buf_2
 ven set_en 0 {vdd}
-vset_pre set_pre 0 pwl(0 0 4n 0 4.04n {vdd} 110n {vdd} 110.04n 0)
+vset_pre set_pre 0 pwl(0 0 4n 0 4.04n {vdd} 44n {vdd} 44.04n 0)
 vcode set_code 0 0
 
 * kick the tank differentially
 .ic v(ta)=1.0 v(tb)=0.4
 
 .csparam supply={vdd}
-.options method=trap
+.options method=trap klu
 
 .control
 
+* keep only the vectors that the measures read
+save out clk_div vpre#branch vpin#branch
+
 * run with 6 ps steps, at least 50 a cycle up to 3.3 GHz
-tran 6p 116n 0 6p
+tran 6p 50n 0 6p
 let half = supply/2
 let failed = 0
 
 * find the out rising edges that bound the timed periods
-* The first edge after enable is skipped as start-up. Every measure starts from -1, because a
-* failed measure keeps the value of the one before it.
-let periods = 8
+* The first edge after enable is skipped as start-up. Every period takes the five stages through
+* the same 32 states, so two periods check every transition and the wrap from one to the next.
+* Every measure starts from -1, because a failed measure keeps the value of the one before it.
+let periods = 2
 let edges = periods + 1
 let t_out = vector(edges)
 let k = 0
@@ -68,8 +73,8 @@ while k < edges
 end
 let t_start = t_out[0]
 let t_stop = t_out[edges-1]
-if t_stop gt 109n
-  echo "prescaler bench: the timed periods run past the disable at 110 ns"
+if t_stop gt 43n
+  echo "prescaler bench: the timed periods run past the disable at 44 ns"
   let failed = 1
 end
 
@@ -122,16 +127,16 @@ let t_off1 = -1
 let t_off2 = -1
 let i_off = 1
 let out_off = -10
-meas tran t_off1 when v(clk_div)=$&half rise=1 td=112n
-meas tran t_off2 when v(clk_div)=$&half rise=11 td=112n
-if t_off1 le 112n
+meas tran t_off1 when v(clk_div)=$&half rise=1 td=46n
+meas tran t_off2 when v(clk_div)=$&half rise=11 td=46n
+if t_off1 le 46n
   let failed = 1
 end
 if t_off2 le t_off1
   let failed = 1
 end
 meas tran i_off avg i(vpre) from=$&t_off1 to=$&t_off2
-meas tran out_off max v(out) from=112n to=$&t_off2
+meas tran out_off max v(out) from=46n to=$&t_off2
 if i_off ge 0.5
   let failed = 1
 end

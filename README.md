@@ -181,11 +181,11 @@ Run6 took the committed configuration of this release, without the repair on the
 
 ### Frequency monitor and prescaler
 
-The prescaler (`circuits/eurilo_prescaler.spice`) divides the buffer's clk_div by 32 in five TSPC divide-by-2 stages behind a NAND of clk and en, and with en low it holds its output low and draws almost nothing. Its bench (`benches/prescaler.sp`) drives it from the DCO's top band through the buffer and times 8 output periods against the clk_div period. The monitor logic counts the prescaler's output over 4096 reference cycles and hands the count to the register block (`doc/logic.rst`, Frequency monitor). The model bench reads the monitor in lock at 2.88, 2.95 and 3.02 GHz and prints the worst error against the DCO's mean frequency over the gate.
+The prescaler (`circuits/eurilo_prescaler.spice`) divides the buffer's clk_div by 32 in five TSPC divide-by-2 stages behind a NAND of clk and en, and with en low it holds its output low and draws almost nothing. Its bench (`benches/prescaler.sp`) drives it from the DCO's top band through the buffer and times 2 output periods against the clk_div period. The monitor logic counts the prescaler's output over 4096 reference cycles and hands the count to the register block (`doc/logic.rst`, Frequency monitor). The model bench reads the monitor in lock at 2.88, 2.95 and 3.02 GHz and prints the worst error against the DCO's mean frequency over the gate.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Prescaler periods differing from 32 input periods, of 8 | 0 | 0 | 0 | 0 | schematic, bench prescaler |
+| Prescaler periods differing from 32 input periods, of 2 | 0 | 0 | 0 | 0 | schematic, bench prescaler |
 | Prescaler input frequency (GHz) | | 3.117 | 3.098 | 3.111 | schematic, bench prescaler |
 | Prescaler power, enabled (mW) | ≤ 1.5 (plan) | 0.391 | 0.358 | 0.419 | schematic, bench prescaler |
 | Prescaler clock pin (fF) | | 8.27 | 7.17 | 8.62 | schematic, bench prescaler |
