@@ -273,4 +273,4 @@ Every ngspice run uses one thread. The command benches print their own cpu_secon
 | flow | 80.2 min | 1 | the kit's stock OpenROAD flow on 4 threads, both corners in one run |
 | logic | under 1 min | 1 | the event-driven cases and the Icarus reset test |
 
-The dco, dco_settle, dtc, tdc, mmd and prescaler benches take longer than the 1 to 3 minutes that the plan allows each block bench. The loop bench's cost is broken down in the notes on the loop's CPU time. In the clean-clone run of commit f8c821c, before a sixth of the DCO's fixed capacitance became MIM, the whole run took 31.6 minutes, with the loop at 25.1, 14.7 and 17.4 minutes of CPU and the settle bench at 8.9, 8.4 and 9.4. The cause of the rise has not been measured. In `signoff sim signoff/eurilo.toml model --corner tt` on this machine the previous and the new tank took 463 and 469 s of CPU, and the flow, whose logic gained a few flip-flops, took 80.2 minutes against about 38, which points to the machine rather than to the tank. The run is now just under the 90 minutes allowed.
+The dco, dco_settle, dtc, tdc, mmd and prescaler benches take longer than the 1 to 3 minutes that the plan allows each block bench. The loop bench's cost is broken down in the notes on the loop's CPU time. A CI run is bound by throughput: at its start about 24 processes share the 8 cores, and the same ngspice decks then cost 1.3 to 1.5 times the CPU that they take on a machine with a few free cores (the loop bench's placement and loop runs at tt 2185 s against 3096 s, the model bench at tt 469 s against 590 s). The loop and settle benches of a corner now share their gain runs, and the dco, mmd, prescaler and buf decks are shorter or use KLU (note on the CI run time).
