@@ -252,17 +252,17 @@ Jitter and phase noise are estimates. ngspice has no periodic noise analysis and
 Rows not met
 ~~~~~~~~~~~~
 
-Two rows of the specification miss, the bandwidth in the model bench runs of this release (``signoff sim signoff/eurilo.toml model`` at tt, ss and ff, on the extracted DTC) and the model agreement in the clean-clone CI run of commit 49c599d:
+Two rows of the specification miss in the clean-clone CI run of commit a7b6997, the bandwidth of the model bench and the model agreement of the loop bench, both on the extracted DTC:
 
 - Bandwidth. After calibration the logic scales α and β by the calibrated DTC word, but the DTC step moves more over the corners than the TDC step over the DCO's fine gain, so the words in lock end too high at ss and too low at ff. The worst fractions read 3.02 MHz at tt (30.000), 4.36 MHz at ss and 1.52 MHz at ff (within the row). At tt the response at 30.000 reads −2.9 dB at both 2.5 and 3 MHz, so its −3 dB point moves by tenths of a MHz with small changes of the fits (2.00 MHz there with the previous tank, whose tt band table differs by 0.4% in fine gain).
-- Model agreement, at ff. The behavioural loop's uniform TDC reads one count less than the transistor TDC, whose first threshold sits near half a step (25.64% of the step; 14.80% at tt and 8.24% at ss are within the row).
+- Model agreement, at ff. The behavioural loop's uniform TDC reads one count less than the transistor TDC, whose first threshold sits near half a step (23.91% of the step; 17.63% at tt and 12.06% at ss are within the row).
 
-The logic's OpenROAD flow rows were met in the clean-clone CI run of commit f8c821c (flow description).
+The logic's OpenROAD flow rows were met in the same run, with +0.061 ns of setup slack and +0.186 ns of hold slack (flow description).
 
 Further characteristics
 -----------------------
 
-These figures are not rows of the specification. The DCO and TDC figures come from the CI run of commit 0f1ae2f, whose DCO and TDC circuits and benches are those of this release, and the DTC step and the model figures from the dtc and model benches of the clean-clone CI run of commit 49c599d, which the noise budget below also comes from.
+These figures are not rows of the specification. The DCO, DTC and TDC figures come from the clean-clone CI run of commit a7b6997, and the model figures from the model bench of the clean-clone CI run of commit 49c599d, which the noise budget below also comes from.
 
 .. list-table::
    :header-rows: 1
@@ -274,14 +274,14 @@ These figures are not rows of the specification. The DCO and TDC figures come fr
      - ff
      - Source
    * - DCO fine step, middle band (kHz)
-     - 103.1
-     - 118.8
-     - 104.4
+     - 103.9
+     - 116.4
+     - 107.8
      - schematic, bench dco
    * - DCO settling after power-up (ns)
-     - 102.2
-     - 121.3
-     - 90.7
+     - 104.7
+     - 119.8
+     - 91.7
      - schematic, bench dco_settle
    * - DTC step (ps)
      - 5.86
@@ -321,40 +321,40 @@ The budget of the architecture is set against the figures measured at the typica
      - Run
    * - DCO
      - 7
-     - 7.85
-     - CI run of commit 0f1ae2f, bench dco
+     - 7.86
+     - clean-clone CI run of commit a7b6997, bench dco
    * - Bias
      - 0.5
      - 0.072
-     - ``signoff sim signoff/eurilo.toml dco --corner tt`` on commit a4d7ed0
+     - the same, bench dco
    * - Buffer
      - 4
-     - 4.21
-     - CI run of commit 0f1ae2f, bench buf
+     - 4.20
+     - the same, bench buf
    * - MMD
      - 3
-     - 0.74
-     - CI run of commit 0f1ae2f, bench mmd
+     - 0.75
+     - the same, bench mmd
    * - DTC
      - 0.5
-     - 0.356
-     - ``signoff sim signoff/eurilo.toml dtc --corner tt`` on commit a4d7ed0
+     - 0.435
+     - the same, bench dtc on the extracted DTC
    * - TDC and PFD
      - 1
-     - 0.454
-     - CI run of commit 0f1ae2f, bench tdc
+     - 0.444
+     - the same, bench tdc
    * - Prescaler, enabled
      - 1.5
      - 0.391
-     - ``signoff sim signoff/eurilo.toml prescaler --corner tt``, bench prescaler
+     - the same, bench prescaler
    * - Logic, slow and fast corner, default activity (estimate)
      - about 2
      - 34.2, 50.2
      - ``signoff sim signoff/eurilo.toml flow`` on commit f8cf4ed, the flow's power report
    * - Analog blocks together in lock
      - 17.5
-     - 13.30
-     - clean-clone CI run of commit 49c599d, bench loop on the extracted DTC (row power)
+     - 13.29
+     - clean-clone CI run of commit a7b6997, bench loop on the extracted DTC (row power)
 
 The specification allows 50 mW at the typical corner. The prescaler is on only while the monitor runs. The logic's figures come from the flow's power report at its two corners (sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v95), with OpenSTA's default switching activity and every clock running at its constrained rate. They are upper estimates, far above the plan's 2 mW, and the logic's share at the typical corner is not known until an activity from the logic bench is read (``signoff/pending``, logic_power).
 

@@ -17,18 +17,18 @@ This release completes the parts of the specification. Every analog block is a t
 
 ## Results
 
-Each figure names the run that made it. The DTC's figures, and those of every run that uses it, come from its netlist extracted from the layout (capacitance only); the other blocks are schematics with junction areas and estimated wire loads, because only the DTC is drawn. Figures of the loop model come from the model fitted to those runs. The block figures in the table below were read from the whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit 0f1ae2f with an empty HOME, except the DCO's range and overlap, which come from `signoff sim signoff/eurilo.toml dco` at each corner on this release's circuits. The DCO's tank (a sixth of its fixed capacitance is now MIM) and the MMD's TSPC first stages have changed since commit 0f1ae2f, so the other DCO and MMD rows are those of the previous circuits.
+Each figure names the run that made it. The DTC's figures, and those of every run that uses it, come from its netlist extracted from the layout (capacitance only); the other blocks are schematics with junction areas and estimated wire loads, because only the DTC is drawn. Figures of the loop model come from the model fitted to those runs. The block figures in the table below were read from the whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit a7b6997 with an empty HOME.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | DCO lowest frequency (GHz) | ≤ 2.88 | 2.724 | 2.629 | 2.788 | schematic, bench dco |
 | DCO highest frequency (GHz) | ≥ 3.02 | 3.117 | 3.076 | 3.133 | schematic, bench dco |
 | Least coarse band overlap (%) | ≥ 25 | 51.7 | 48.1 | 56.6 | schematic, bench dco |
-| DCO fine step, middle band (kHz) | ≤ 150 (plan) | 103.1 | 118.8 | 104.4 | schematic, bench dco |
-| DCO power (mW) | ≤ 10 (plan) | 7.85 | 6.37 | 9.73 | schematic, bench dco |
-| DCO settling after the largest coarse step (ns) | ≤ 30 | 21.7 | 26.8 | 17.8 | schematic, bench dco_settle |
-| DCO settling after a fine step (ns) | ≤ 30 | 8.3 | 8.3 | 7.8 | schematic, bench dco_settle |
-| DCO settling after power-up (ns) | | 102.2 | 121.3 | 90.7 | schematic, bench dco_settle |
+| DCO fine step, middle band (kHz) | ≤ 150 (plan) | 103.9 | 116.4 | 107.8 | schematic, bench dco |
+| DCO power (mW) | ≤ 10 (plan) | 7.86 | 6.38 | 9.68 | schematic, bench dco |
+| DCO settling after the largest coarse step (ns) | ≤ 30 | 21.2 | 26.3 | 17.7 | schematic, bench dco_settle |
+| DCO settling after a fine step (ns) | ≤ 30 | 8.3 | 7.9 | 8.2 | schematic, bench dco_settle |
+| DCO settling after power-up (ns) | | 104.7 | 119.8 | 91.7 | schematic, bench dco_settle |
 | DTC full scale (ps) | ≥ 380 | 743.9 | 1261.5 | 442.6 | extracted layout, bench dtc |
 | DTC full scale, 5 mismatch samples at tt (ps) | ≥ 380 | 726.3 to 762.7 | | | extracted layout, bench dtc |
 | DTC step (ps) | | 5.86 | 9.93 | 3.49 | extracted layout, bench dtc |
@@ -37,11 +37,11 @@ Each figure names the run that made it. The DTC's figures, and those of every ru
 | DTC INL fundamental after the gain fit, in phase (ps) | ≤ 0.3 | 0.048 | 0.027 | 0.042 | extracted layout, bench dtc |
 | DTC INL fundamental after the gain fit, in quadrature (ps) | ≤ 0.5 | 0.029 | 0.105 | 0.098 | extracted layout, bench dtc |
 | MMD ratio errors, ratios 16 to 31 | 0 | 0 | 0 | 0 | schematic, bench mmd |
-| MMD power (mW) | ≤ 4 (plan) | 0.74 | 0.68 | 0.80 | schematic, bench mmd |
-| Buffer duty cycle (%), stretch | 45 to 55 | 51.4 | 53.6 | 52.8 | schematic, bench buf |
-| Buffer power (mW) | ≤ 5 (plan) | 4.21 | 3.43 | 4.91 | schematic, bench buf |
+| MMD power (mW) | ≤ 4 (plan) | 0.75 | 0.68 | 0.81 | schematic, bench mmd |
+| Buffer duty cycle (%), stretch | 45 to 55 | 51.3 | 53.5 | 52.8 | schematic, bench buf |
+| Buffer power (mW) | ≤ 5 (plan) | 4.20 | 3.42 | 4.91 | schematic, bench buf |
 
-The DTC rows come from `signoff sim signoff/eurilo.toml dtc --corner CORNER` on this release's extracted layout (the mismatch samples from the merged netlist, whose merged fingers each take one mismatch draw). The DTC's INL fundamental is taken over the codes used in lock, one DCO period, after a least-squares gain and offset fit (`benches/dtc_post.py`), in phase with the sawtooth that a residual gain error leaves and in quadrature with it; the two limits are the plan's, held as rows of `signoff/eurilo.toml`. The settling limit of 30 ns (to within 50 kHz of the final frequency) is the plan's, held as rows of `signoff/eurilo.toml`. The DCO settles more slowly after power-up, mostly while the bias cell comes up, so the loop bench waits before it reads the DCO, and the start-up sequencer will have to wait at least 150 ns. The power figures of the DCO are taken in the middle band. At ff the DCO takes 9.73 mW of its 10 mW plan, and the buffer 4.91 of its 5 mW.
+The DTC rows come from `signoff sim signoff/eurilo.toml dtc --corner CORNER` on this release's extracted layout (the mismatch samples from the merged netlist, whose merged fingers each take one mismatch draw). The DTC's INL fundamental is taken over the codes used in lock, one DCO period, after a least-squares gain and offset fit (`benches/dtc_post.py`), in phase with the sawtooth that a residual gain error leaves and in quadrature with it; the two limits are the plan's, held as rows of `signoff/eurilo.toml`. The settling limit of 30 ns (to within 50 kHz of the final frequency) is the plan's, held as rows of `signoff/eurilo.toml`. The DCO settles more slowly after power-up, mostly while the bias cell comes up, so the loop bench waits before it reads the DCO, and the start-up sequencer will have to wait at least 150 ns. The power figures of the DCO are taken in the middle band. At ff the DCO takes 9.68 mW of its 10 mW plan, and the buffer 4.91 of its 5 mW.
 
 ### TDC
 
@@ -186,10 +186,10 @@ The prescaler (`circuits/eurilo_prescaler.spice`) divides the buffer's clk_div b
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Prescaler periods differing from 32 input periods, of 2 | 0 | 0 | 0 | 0 | schematic, bench prescaler |
-| Prescaler input frequency (GHz) | | 3.117 | 3.098 | 3.111 | schematic, bench prescaler |
-| Prescaler power, enabled (mW) | ≤ 1.5 (plan) | 0.391 | 0.358 | 0.419 | schematic, bench prescaler |
-| Prescaler clock pin (fF) | | 8.27 | 7.17 | 8.62 | schematic, bench prescaler |
-| Prescaler supply current, disabled (µA) | | 0.135 | 0.210 | 0.156 | schematic, bench prescaler |
+| Prescaler input frequency (GHz) | | 3.117 | 3.076 | 3.133 | schematic, bench prescaler |
+| Prescaler power, enabled (mW) | ≤ 1.5 (plan) | 0.391 | 0.356 | 0.422 | schematic, bench prescaler |
+| Prescaler clock pin (fF) | | 8.26 | 7.27 | 8.55 | schematic, bench prescaler |
+| Prescaler supply current, disabled (µA) | | 0.32 | 0.18 | 0.26 | schematic, bench prescaler |
 | Monitor error, worst of 2.88, 2.95 and 3.02 GHz (ppm) | ±1000 | +162.65 | +162.60 | +162.64 | model, bench model |
 
 The prescaler figures come from `signoff sim signoff/eurilo.toml prescaler --corner CORNER` and the monitor's from `signoff sim signoff/eurilo.toml model --corner CORNER`, both on this release's circuits and RTL. Every monitor reading is the whole count nearest to 128 times the ratio (3687, 3776 and 3866), so the error is the gating's rounding, at most ±2 counts. At both crossed corners the prescaler also divides by exactly 32 (`benches/prescaler_crossings.txt`).
@@ -203,19 +203,19 @@ The shortest bench of each block was also run at the crossings of the specificat
 | DCO | ss, −40 °C | f_min 2.726 GHz, f_max 3.212 GHz, overlap 38.4% (rows, `signoff sim signoff/eurilo.toml dco --corner ss,ff` on this release's circuits) |
 | DCO | ff, 125 °C, 1.71 V | f_min 2.735 GHz, f_max 3.074 GHz, overlap 69.9% (rows, the same run) |
 | DCO | ff, 125 °C, 1.89 V | f_min 2.718 GHz, f_max 3.052 GHz, overlap 68.8% (rows, the same run) |
-| DCO | tt, −40 °C and 125 °C | coarse settling 22.1 and 21.4 ns, fine 8.1 and 7.9 ns (rows) |
+| DCO | tt, −40 °C and 125 °C | coarse settling 21.6 and 21.4 ns, fine 8.6 and 7.9 ns (rows) |
 | DCO | ss, −40 °C, cap low | first missed f_min at 2.891 GHz, mended by more fixed capacitance; not rerun with the lvt pair |
-| Buffer | ss, −40 °C | toggles at 3.243 GHz, duty 49.2% (row buffer_slow_cold) |
+| Buffer | ss, −40 °C | toggles at 3.204 GHz, duty 48.8% (row buffer_slow_cold) |
 | Buffer | ff, 125 °C, 1.71 V | duty 52.7% |
 | DTC | ss, −40 °C | full scale 1044.9 ps, INL 3.2 ps over all codes and 0.58 ps over the codes used |
 | DTC | ff, 125 °C, 1.71 V | full scale 517.4 ps, INL 0.41 ps |
-| MMD | ss, −40 °C | 0 ratio errors, retime slack 68.9 ps (one run of the mmd bench on this release's circuits) |
-| MMD | ff, 125 °C, 1.71 V | 0 ratio errors, retime slack 121.4 ps (one run on the previous DCO tank) |
-| MMD | ff, 125 °C and 27 °C, 1.89 V | 0 ratio errors, retime slack 129.8 and 127.3 ps (rows, runs on the previous DCO tank) |
+| MMD | ss, −40 °C | 0 ratio errors, retime slack 68.9 ps (one run of the mmd bench on this release's circuits and bench) |
+| MMD | ff, 125 °C, 1.71 V | 0 ratio errors, retime slack 119.5 ps (one run of the mmd bench on this release's circuits and bench) |
+| MMD | ff, 125 °C and 27 °C, 1.89 V | 0 ratio errors, retime slack 127.8 and 125.9 ps (rows) |
 | TDC | ss, −40 °C | largest code width 16.21 ps; within about 0.015 ps of zero no valid done comes out, and up to 0.1 ps a runt one (one run of the tdc bench, commit 284da72; listed in `signoff/pending`) |
 | TDC | ff, 125 °C, 1.71 V | largest code width 11.13 ps (the same) |
-| Prescaler | ss, −40 °C | 0 ratio errors at 3.253 GHz, 0.353 mW (`make prescaler-crossings`) |
-| Prescaler | ff, 125 °C, 1.71 V | 0 ratio errors at 3.040 GHz, 0.357 mW (the same) |
+| Prescaler | ss, −40 °C | 0 ratio errors at 3.212 GHz, 0.350 mW (`make prescaler-crossings`) |
+| Prescaler | ff, 125 °C, 1.71 V | 0 ratio errors at 3.074 GHz, 0.361 mW (the same) |
 
 The DCO's oscillation first died at ss and −40 °C in the lowest band, where the thresholds of a regular PMOS and NMOS pair nearly fill the 1.71 V supply. The PMOS pair is now low-threshold, and the dco bench checks that the swing of every band run is still growing or steady at its end, so a dying tank fails there.
 
@@ -256,21 +256,23 @@ The logic's reset words, ALPHA 443 (Q4.8, 1.730) and BETA 179 (Q0.12, 0.0437), a
 
 ## Bench CPU time
 
-Every ngspice run uses one thread. The command benches print their own cpu_seconds, and their figures below come from the clean-clone CI run of commit 3cc1c1f with an empty HOME, which passed in 89.7 minutes (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml`, exit 0). The deck benches' figures come from the same run, as the wall time from writing each run's deck to its log. Up to eight runs and the flow's four threads shared the 8-core machine, so they are longer than a run alone would take.
+Every ngspice run uses one thread. The command benches print their own cpu_seconds, and their figures below come from the clean-clone CI run of commit a7b6997 with an empty HOME, which passed in 74.2 minutes (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml`, exit 0), with two other ngspice runs on the machine. The deck benches' figures come from the same run, as the wall time from writing each run's deck to its log. Up to eight runs and the flow's four threads shared the 8-core machine, so they are longer than a run alone would take.
 
-| Bench | CPU per run | Runs in CI | Note |
+| Bench | Time per run | Runs in CI | Note |
 |---|---|---|---|
-| dco | 6.4 to 8.9 min | 6 | band runs over the coarse and fine codes, and two settled runs at the band ends |
-| dco_settle | 6.7 to 8.9 min | 7 | one transient: power-up, a fine step and the largest coarse step each way |
-| dtc | 2.8 to 5.0 min | 8 | one transient through all 128 codes, on the merged extracted netlist |
-| tdc | 12.2 to 14.2 min | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
-| mmd | 8.5 to 11.6 min | 5 | 18 output periods over all 16 ratios |
-| buf | 0.5 to 0.8 min | 4 | |
-| prescaler | 3.5 to 4.4 min | 3 | five TSPC stages from the buffer at the DCO's top band |
-| loop | 58.5 min at tt, 35.1 at ss, 42.9 at ff | 3 | parallel gain runs, one placement run of the whole deck, the behavioural loop, then the loop |
-| settle | 20.6 min at tt, 24.0 at ss, 28.0 at ff | 3 | the same gain runs, then a placement and a 36-cycle run around the behavioural oscillator |
-| model | 9.8 min at tt, 9.5 at ss, 10.3 at ff | 3 | block fits (ngspice), event-driven runs and the noise budget |
-| flow | 80.2 min | 1 | the kit's stock OpenROAD flow on 4 threads, both corners in one run |
+| dco | 4.1 to 8.0 min of wall time | 6 | band runs over the coarse and fine codes, the two band extremes run on until settled |
+| dco_settle | 3.6 to 4.3 min of wall time | 7 | one transient: power-up, a fine step and the largest coarse step each way |
+| dtc | 3.9 to 4.6 min of wall time | 8 | one transient through all 128 codes, on the merged extracted netlist |
+| tdc | 9.8 to 12.6 min of wall time | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
+| mmd | 5.2 to 6.3 min of wall time | 5 | 18 output periods over all 16 ratios |
+| buf | 0.3 to 0.5 min of wall time | 4 | |
+| prescaler | 0.9 to 1.2 min of wall time | 3 | 2 output periods of five TSPC stages from the buffer at the DCO's top band |
+| loop | 40.7 min of CPU at tt, 22.8 at ss, 33.9 at ff | 3 | gain runs shared with the settle bench, one placement run of the whole deck, the behavioural loop, then the loop |
+| settle | 18.7 min of CPU at tt, 19.3 at ss, 16.5 at ff | 3 | the same gain runs, then a placement and a 40-cycle run around the behavioural oscillator |
+| model | 9.2 min of CPU at tt, 8.8 at ss, 8.1 at ff | 3 | block fits (ngspice), event-driven runs and the noise budget |
+| flow | 82.6 min of CPU, 52.5 of wall time | 1 | the kit's stock OpenROAD flow on 4 threads, both corners in one run |
 | logic | under 1 min | 1 | the event-driven cases and the Icarus reset test |
 
-The dco, dco_settle, dtc, tdc, mmd and prescaler benches take longer than the 1 to 3 minutes that the plan allows each block bench. The loop bench's cost is broken down in the notes on the loop's CPU time. A CI run is bound by throughput: at its start about 24 processes share the 8 cores, and the same ngspice decks then cost 1.3 to 1.5 times the CPU that they take on a machine with a few free cores (the loop bench's placement and loop runs at tt 2185 s against 3096 s, the model bench at tt 469 s against 590 s). The loop and settle benches of a corner now share their gain runs, and the dco, mmd, prescaler and buf decks are shorter or use KLU (note on the CI run time).
+The loop bench at tt took 65.5 minutes of wall time for its 40.7 minutes of CPU, and the settle bench at ff 33.2 minutes for 16.5.
+
+The dco, dco_settle, dtc, tdc, mmd and prescaler benches take longer than the 1 to 3 minutes that the plan allows each block bench. The loop bench's cost is broken down in the notes on the loop's CPU time. A CI run is bound by throughput: at its start far more processes than cores share the machine, and the same ngspice decks then cost 1.3 to 1.5 times the CPU that they take with a few cores free (the loop bench's placement and loop runs at tt took 3096 s in the CI run of commit 3cc1c1f and 2185 s alone, the model bench at tt 590 s and 469 s). The loop and settle benches of a corner now share their gain runs, and the dco, mmd, prescaler and buf decks are shorter or use KLU (note on the CI run time).

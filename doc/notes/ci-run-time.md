@@ -25,3 +25,7 @@ The ngspice runs cost 1.3 to 1.5 times more CPU in the full machine, while the f
 - The dco bench's two settled runs repeated the band runs at the extremes, which now run on to 36 ns instead. With KLU the bench takes about 9% less CPU, with the same figures.
 - The mmd bench stops at 150 ns, where its last fb edge is at most 146.7 ns, and saves only the vectors its measures read. With KLU it takes 0.74 to 0.81 of its CPU. The prescaler bench times 2 output periods instead of 8 (0.41 to 0.48 of its CPU). The buf bench with KLU takes about 0.83.
 - Measured and not kept: `bypass=1` moved f_max by 0.05% in the dco and mmd benches, a time step above 6 ps moves every frequency by the square of the step, and KLU in the dco_settle bench flipped one of its 0.5 ns settling windows at ff.
+
+## The run with these changes
+
+The clean-clone CI run of commit a7b6997 passed in 74.2 minutes, with two ngspice runs of another job on the machine. The settle benches ran at 16.5 to 19.3 minutes of CPU, against 20.6 to 28.0 before, but the one at ff still took 33.2 minutes of wall time, most of it waiting for the loop bench's gain runs and sharing the cores, so its time-out is now 60 minutes instead of 40. The loop bench at tt took 40.7 minutes of CPU and 65.5 of wall time, and the last deck benches ended four minutes after it.
