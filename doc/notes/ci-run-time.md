@@ -28,4 +28,4 @@ The ngspice runs cost 1.3 to 1.5 times more CPU in the full machine, while the f
 
 ## The run with these changes
 
-The clean-clone CI run of commit a7b6997 passed in 74.2 minutes, with two ngspice runs of another job on the machine. The settle benches ran at 16.5 to 19.3 minutes of CPU, against 20.6 to 28.0 before, but the one at ff still took 33.2 minutes of wall time, most of it waiting for the loop bench's gain runs and sharing the cores, so its time-out is now 60 minutes instead of 40. The loop bench at tt took 40.7 minutes of CPU and 65.5 of wall time, and the last deck benches ended four minutes after it.
+The clean-clone CI run of commit a7b6997 passed in 74.2 minutes, with two ngspice runs of another job on the machine. The settle benches ran at 16.5 to 19.3 minutes of CPU, against 20.6 to 28.0 before, but the one at ff still took 33.2 minutes of wall time, ten minutes of it in the gain runs, which it waited for or ran beside the loop bench, and the rest slowed by the full machine, so its time-out is now 60 minutes instead of 40. The loop bench at tt took 40.7 minutes of CPU and 65.5 of wall time, and the last deck benches ended four minutes after it.
