@@ -92,16 +92,19 @@ test: setup cosim osdi
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; an open row is listed in signoff/pending.
-# The DTC's own configuration is short, so it runs beside the project's and its
-# output follows once both have ended.
+# The DTC's configuration and the DCO's passives crossings are short, so they
+# run beside the project's and their output follows once all have ended.
 signoff: setup cosim osdi layout
 	@mkdir -p $(BUILD)
 	@echo "signoff run signoff/eurilo_dtc.toml (output in $(BUILD)/signoff_dtc.log)"
+	@echo "signoff run signoff/eurilo_crossings.toml (output in $(BUILD)/signoff_crossings.log)"
 	@signoff run signoff/eurilo_dtc.toml > $(BUILD)/signoff_dtc.log 2>&1 & dtc=$$!; \
+		signoff run signoff/eurilo_crossings.toml > $(BUILD)/signoff_crossings.log 2>&1 & crossings=$$!; \
 		echo "signoff run signoff/eurilo.toml"; signoff run signoff/eurilo.toml; main=$$?; \
-		wait $$dtc; drawn=$$?; \
+		wait $$dtc; drawn=$$?; wait $$crossings; crossed=$$?; \
 		echo "signoff run signoff/eurilo_dtc.toml"; cat $(BUILD)/signoff_dtc.log; \
-		test $$main -eq 0 && test $$drawn -eq 0
+		echo "signoff run signoff/eurilo_crossings.toml"; cat $(BUILD)/signoff_crossings.log; \
+		test $$main -eq 0 && test $$drawn -eq 0 && test $$crossed -eq 0
 	@echo "signoff/pending:"; grep -v '^\s*\(#\|$$\)' signoff/pending
 
 # DTC layout and its extracted netlist, merged for simulation, written to
@@ -129,7 +132,7 @@ tables:
 # Results table of the datasheet from the last signoff run of every
 # configuration; RUN names that run in the text, for example
 # make results RUN="clean-clone CI run of commit 05884f8"
-RESULTS_CONFIGS := signoff/eurilo.toml signoff/eurilo_dtc.toml
+RESULTS_CONFIGS := signoff/eurilo.toml signoff/eurilo_dtc.toml signoff/eurilo_crossings.toml
 
 .PHONY: results
 

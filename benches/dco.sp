@@ -65,8 +65,9 @@ ikick ta tb pwl(0 0 10p 0 30p 15m 90p 15m 110p 0)
 .control
 
 * timing: 6 ps steps give at least 50 a cycle up to 3.3 GHz
-* Trapezoidal integration at this step reads every frequency about 0.1% low (3 MHz), nearly the
-* same share for every code, so it cancels in steps and overlaps but not in f_min and f_max.
+* Trapezoidal integration at a fixed step h turns a tank frequency f into atan(pi f h)/(pi h),
+* about 0.1% (3 MHz) low at this step, so every timed frequency is mapped back through the tangent.
+* At ss, -40 C with low passives this reads the lowest band within 0.03 MHz of runs at 3 and 1.5 ps.
 * The first 1.2 ns after the kick are skipped, then 3 periods are timed at the band edges and 5 in
 * the middle band, whose fine steps are a hundred times smaller. The swing still grows while it is
 * timed, so codes are only compared when they were timed over the same periods. A run stops soon
@@ -193,6 +194,7 @@ while run < runs
   meas tran vdiff_max max vdiff from=$&settle to=$&timed_end
   meas tran vdiff_min min vdiff from=$&settle to=$&timed_end
   let freq = periods/(cross_last - cross_first)
+  let freq = tan(pi*freq*step)/(pi*step)
   let amp = (vdiff_max - vdiff_min)/2
   if amp < amp_min[0]
     let amp_min[0] = amp
@@ -244,7 +246,8 @@ while run < runs
     meas tran swing_early max vdiff from=$&settle to=$&early_end
     meas tran swing_late max vdiff from=$&tail to=$&settled_stop
     if span_final > 0
-      let f_settled[extreme] = 30/span_final
+      let f_timed = 30/span_final
+      let f_settled[extreme] = tan(pi*f_timed*step)/(pi*step)
     end
     if swing_late >= swing_keep*swing_early
       let settled_ok[extreme] = 1

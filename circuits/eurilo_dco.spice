@@ -26,17 +26,16 @@ xmn1 ta tb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 p
 xmn2 tb ta vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12
 
 * fixed tank capacitance
-* Most of it is NMOS gate, which moves by about 2% between corners, while MIM moves by 13 to 14%.
-* The gate capacitance rises with the tank's common mode, which follows the supply when hot, so at
-* ff, 125 C and 1.89 V an all-NMOS load ends the top band below 3.02 GHz. About a sixth is MIM,
-* which follows neither and is low at ff, where the top band is shortest.
+* All of it is NMOS gate, which follows the transistor corner by about 2%. MIM would follow the
+* capacitor corner (13 to 14% between its ends) whatever the transistors do, and high MIM with fast,
+* hot transistors at 1.89 V, or low MIM with slow, cold ones at 1.71 V, would take a band extreme
+* out of range. The gate capacitance rises with the tank's common mode, which follows the supply
+* when hot, so the top band is lowest at ff, 125 C and 1.89 V. 206 fingers leave it about 24 MHz
+* above 3.02 GHz there.
 * L=0.3 keeps the channel resistance low (Q about 60 at 3 GHz by hand). Note that the kit model
 * has no channel resistance at this frequency, so this loss is missing from simulation.
-xmxa vss ta vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=173
-xmxb vss tb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=173
-* MIM part, equal at tt to the 40 gate fingers that it replaces, top plate on the tank
-xmfa ta vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2
-xmfb tb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=2
+xmxa vss ta vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=206
+xmxb vss tb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=206
 
 * wire estimate
 cwta ta vss 30f
@@ -45,74 +44,76 @@ cwtp vtp vss 10f
 cwib ibias vss 5f
 
 * coarse bank, bit k is 2^k units of MIM - switch - MIM
-* Unit MIM 45 fF gives about 12 MHz a coarse step at mid band (tt). Each MIM has its bottom plate (c1)
+* Unit MIM 4.8 um (about 49 fF) brings the lowest band below 2.88 GHz with low MIM on slow, cold
+* transistors at 1.71 V, and gives coarse steps of 12 to 23 MHz over the corners, so the fine range
+* still overlaps the next band by at least 30%. Each MIM has its bottom plate (c1)
 * on the switch side, so the bottom-plate capacitance loads the switch node and not the tank.
 * Unit switch 4x 4/0.15 is 48 Ohm at tt, a branch Q of about 50.
 * An off switch has its nodes pulled to vdd through the resistors from coarseb, which reverse-biases
 * its junctions. Their capacitance is in series with the MIM, so the node voltage sets the frequency
-* and the nodes must settle within a few ns of a code change. The resistors are 27 kOhm per unit
-* (2 ns with the node's 60 fF, about 4 ns in the bench with the drivers and junctions), and with
-* every bit off they add about 8% to the tank loss.
+* and the nodes must settle within a few ns of a code change. The resistors are about 25 kOhm per unit
+* (under 2 ns with the node's 65 fF, about 4 ns in the bench with the drivers and junctions), and
+* with every bit off they add about 9% to the tank loss.
 * When a bit is on, the pull-downs hold its nodes at vss, which keeps the switch resistance from
 * drifting while the resistors discharge the node and keeps the junctions from pumping it below vss.
 * Note that neither m nor mult multiplies a kit resistor here, so the larger bits use wider ones.
 
 xci0 vdd vss coarse0 coarseb0 eurilo_dco_inv
-xcma0 ta bota0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-xcmb0 tb botb0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xcma0 ta bota0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+xcmb0 tb botb0 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
 xms0 bota0 coarse0 botb0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xra0 bota0 coarseb0 vss sky130_fd_pr__res_high_po_0p35 l=26
-xrb0 botb0 coarseb0 vss sky130_fd_pr__res_high_po_0p35 l=26
+xra0 bota0 coarseb0 vss sky130_fd_pr__res_high_po_0p35 l=24
+xrb0 botb0 coarseb0 vss sky130_fd_pr__res_high_po_0p35 l=24
 xpa0 bota0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpb0 botb0 coarse0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 xci1 vdd vss coarse1 coarseb1 eurilo_dco_inv units=2
-xcma1 ta bota1 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=2
-xcmb1 tb botb1 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=2
+xcma1 ta bota1 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=2
+xcmb1 tb botb1 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=2
 xms1 bota1 coarse1 botb1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-xra1 bota1 coarseb1 vss sky130_fd_pr__res_high_po_0p35 l=12.5
-xrb1 botb1 coarseb1 vss sky130_fd_pr__res_high_po_0p35 l=12.5
+xra1 bota1 coarseb1 vss sky130_fd_pr__res_high_po_0p35 l=11.5
+xrb1 botb1 coarseb1 vss sky130_fd_pr__res_high_po_0p35 l=11.5
 xpa1 bota1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 xpb1 botb1 coarse1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 
 xci2 vdd vss coarse2 coarseb2 eurilo_dco_inv units=4
-xcma2 ta bota2 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=4
-xcmb2 tb botb2 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=4
+xcma2 ta bota2 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=4
+xcmb2 tb botb2 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=4
 xms2 bota2 coarse2 botb2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
-xra2 bota2 coarseb2 vss sky130_fd_pr__res_high_po_0p69 l=13
-xrb2 botb2 coarseb2 vss sky130_fd_pr__res_high_po_0p69 l=13
+xra2 bota2 coarseb2 vss sky130_fd_pr__res_high_po_0p69 l=12
+xrb2 botb2 coarseb2 vss sky130_fd_pr__res_high_po_0p69 l=12
 xpa2 bota2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 xpb2 botb2 coarse2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
 
 xci3 vdd vss coarse3 coarseb3 eurilo_dco_inv units=8
-xcma3 ta bota3 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=8
-xcmb3 tb botb3 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=8
+xcma3 ta bota3 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=8
+xcmb3 tb botb3 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=8
 xms3 bota3 coarse3 botb3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32
-xra3 bota3 coarseb3 vss sky130_fd_pr__res_high_po_1p41 l=13
-xrb3 botb3 coarseb3 vss sky130_fd_pr__res_high_po_1p41 l=13
+xra3 bota3 coarseb3 vss sky130_fd_pr__res_high_po_1p41 l=12
+xrb3 botb3 coarseb3 vss sky130_fd_pr__res_high_po_1p41 l=12
 xpa3 bota3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 xpb3 botb3 coarse3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
 
 xci4 vdd vss coarse4 coarseb4 eurilo_dco_inv units=16
-xcma4 ta bota4 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=16
-xcmb4 tb botb4 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 m=16
+xcma4 ta bota4 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=16
+xcmb4 tb botb4 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 m=16
 xms4 bota4 coarse4 botb4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=64
-xra4 bota4 coarseb4 vss sky130_fd_pr__res_high_po_2p85 l=13
-xrb4 botb4 coarseb4 vss sky130_fd_pr__res_high_po_2p85 l=13
+xra4 bota4 coarseb4 vss sky130_fd_pr__res_high_po_2p85 l=12
+xrb4 botb4 coarseb4 vss sky130_fd_pr__res_high_po_2p85 l=12
 xpa4 bota4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
 xpb4 botb4 coarse4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
 
 * bottom plates, 15% of the MIM (wire estimate)
-cwa0 bota0 vss 6.8f
-cwb0 botb0 vss 6.8f
-cwa1 bota1 vss 13.5f
-cwb1 botb1 vss 13.5f
-cwa2 bota2 vss 27.1f
-cwb2 botb2 vss 27.1f
-cwa3 bota3 vss 54.1f
-cwb3 botb3 vss 54.1f
-cwa4 bota4 vss 108f
-cwb4 botb4 vss 108f
+cwa0 bota0 vss 7.4f
+cwb0 botb0 vss 7.4f
+cwa1 bota1 vss 14.7f
+cwb1 botb1 vss 14.7f
+cwa2 bota2 vss 29.5f
+cwb2 botb2 vss 29.5f
+cwa3 bota3 vss 58.9f
+cwb3 botb3 vss 58.9f
+cwa4 bota4 vss 118f
+cwb4 botb4 vss 118f
 
 * fine bank, bit k is 2^k NMOS capacitor pairs on a shared control line
 * Control low inverts the channels and adds capacitance, so an odd chain of three inverters drives

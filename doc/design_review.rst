@@ -16,12 +16,6 @@ First review
      - Fix
      - Test or run
      - Status
-   * - CS-1
-     - Band search can keep a band whose top lies less than 6.25 MHz above the target. Calibration near an integer then rails the fine code at 0, and the search repeats.
-     - serious
-     - The first rail stall after a search steps one band towards the rail.
-     - Logic bench case cold_29p00002_ss_rail, RTL checks rail_hop_*.
-     - passes here
    * - DR-1
      - Band search with the modulator off centres on NINT x 100 MHz, so at 2.95 GHz (NINT 29, fraction 0.5) the fine range can't reach the target and band search repeats forever.
      - serious
@@ -76,48 +70,24 @@ First review
      - The next code is computed one fb cycle ahead and only retimed on the falling ref_clk edge. alpha and beta are scaled once after calibration.
      - RTL test (code changes only at the falling ref_clk edge); flow rows flow_setup and flow_hold.
      - RTL test run here; flow open
-   * - CS-1
-     - Band search can keep a band whose top lies less than 6.25 MHz above the target. Calibration near an integer then rails the fine code at 0, and the search repeats.
-     - serious
-     - The first rail stall after a search steps one band towards the rail.
-     - Logic bench case cold_29p00002_ss_rail, RTL checks rail_hop_*.
-     - passes here
    * - DR-10
      - The loop bench repeated all block fits and the monitor window would be 6 million ngspice points.
      - moderate
      - The loop bench measures only the gains it needs and starts from preset codes. Long runs go to the event-driven model.
      - The loop bench prints cpu_seconds, and its cost is recorded in the notes on the loop's CPU time.
      - run here; the settle bench runs the settling run at every corner
-   * - CS-1
-     - Band search can keep a band whose top lies less than 6.25 MHz above the target. Calibration near an integer then rails the fine code at 0, and the search repeats.
-     - serious
-     - The first rail stall after a search steps one band towards the rail.
-     - Logic bench case cold_29p00002_ss_rail, RTL checks rail_hop_*.
-     - passes here
    * - DR-11
      - With no strobe, a TDC code read at fb plus clock insertion mixes stages of two conversions.
      - moderate
      - The code is registered on done and read at the next fb edge. The latency is in the coefficient script. (done now follows the earlier edge, RW-3.)
      - tdc bench (every conversion one reference period after the last, with late_codes and rearm_errors); RTL test of the capture; loop bench (loop_sign).
      - run here
-   * - CS-1
-     - Band search can keep a band whose top lies less than 6.25 MHz above the target. Calibration near an integer then rails the fine code at 0, and the search repeats.
-     - serious
-     - The first rail stall after a search steps one band towards the rail.
-     - Logic bench case cold_29p00002_ss_rail, RTL checks rail_hop_*.
-     - passes here
    * - DR-12
      - Multi-bit words crossing by two-flop synchronizers, and NINT and NFRAC written separately, give transient wrong ratios.
      - moderate
      - Multi-bit words cross by handshake, NINT and NFRAC are committed together on one fb edge.
      - Logic bench retune from 29.99 to 30.01; FINE read in lock is never mixed.
      - logic bench case retune_29p99_30p01 runs here and passes (no unlocked cycle, no mixed FINE read)
-   * - CS-1
-     - Band search can keep a band whose top lies less than 6.25 MHz above the target. Calibration near an integer then rails the fine code at 0, and the search repeats.
-     - serious
-     - The first rail stall after a search steps one band towards the rail.
-     - Logic bench case cold_29p00002_ss_rail, RTL checks rail_hop_*.
-     - passes here
    * - DR-13
      - The TDC range is +-128 ps at ff and acquisition saturates it for hundreds of cycles, so a saturation rule active then reruns band search forever.
      - moderate
@@ -327,7 +297,7 @@ Runs of the released design at crossings that its benches had not covered, and a
    * - DC-1
      - At ff, 125 C and 1.89 V the top band ended at 3.016 GHz, because the NMOS fixed capacitance rises with the tank's common mode.
      - serious
-     - A sixth of the fixed capacitance is MIM, which follows neither the supply nor the common mode (3.051 GHz there).
+     - Fewer fixed NMOS fingers (206 a side), with a larger coarse unit plate to hold the lowest band (3.044 GHz there).
      - Rows dco_high_fast_hot_high_supply, dco_low_fast_hot_high_supply, dco_overlap_fast_hot_high_supply.
      - passes here
    * - BS-1
@@ -342,9 +312,15 @@ Runs of the released design at crossings that its benches had not covered, and a
      - The first rail stall after a search steps one band towards the rail.
      - Logic bench case cold_29p00002_ss_rail, RTL checks rail_hop_*.
      - passes here
-   * - DR-1
+   * - RS-1
      - ALPHAUSED and BETAUSED left reset at 577 and 234 against 443 and 179 in the register tables.
      - minor
      - Both reset constants of eurilo_logic hold 443 and 179.
      - The reset test compares every address with the datasheet's reset column.
+     - passes here
+   * - DC-2
+     - With passives against transistors, the top band ended at 3.011 GHz and the bottom at 2.880 GHz, because MIM fixed capacitance follows the capacitor corner.
+     - serious
+     - All-NMOS fixed capacitance, 4.8 µm coarse unit.
+     - Rows of signoff/eurilo_crossings.toml.
      - passes here

@@ -17,18 +17,18 @@ This release completes the parts of the specification. Every analog block is a t
 
 ## Results
 
-Each figure names the run that made it. The DTC's figures, and those of every run that uses it, come from its netlist extracted from the layout (capacitance only); the other blocks are schematics with junction areas and estimated wire loads, because only the DTC is drawn. Figures of the loop model come from the model fitted to those runs. The block figures in the table below were read from the whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit a7b6997 with an empty HOME.
+Each figure names the run that made it. The DTC's figures, and those of every run that uses it, come from its netlist extracted from the layout (capacitance only); the other blocks are schematics with junction areas and estimated wire loads, because only the DTC is drawn. Figures of the loop model come from the model fitted to those runs. The DCO, MMD and buffer rows of the table below come from `signoff sim signoff/eurilo.toml BENCH --corner tt,ss,ff` on this release's circuits, and the DTC rows from the whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit a7b6997 with an empty HOME, because the DTC has not changed since.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| DCO lowest frequency (GHz) | ≤ 2.88 | 2.724 | 2.629 | 2.788 | schematic, bench dco |
-| DCO highest frequency (GHz) | ≥ 3.02 | 3.117 | 3.076 | 3.133 | schematic, bench dco |
-| Least coarse band overlap (%) | ≥ 25 | 51.7 | 48.1 | 56.6 | schematic, bench dco |
-| DCO fine step, middle band (kHz) | ≤ 150 (plan) | 103.9 | 116.4 | 107.8 | schematic, bench dco |
-| DCO power (mW) | ≤ 10 (plan) | 7.86 | 6.38 | 9.68 | schematic, bench dco |
-| DCO settling after the largest coarse step (ns) | ≤ 30 | 21.2 | 26.3 | 17.7 | schematic, bench dco_settle |
-| DCO settling after a fine step (ns) | ≤ 30 | 8.3 | 7.9 | 8.2 | schematic, bench dco_settle |
-| DCO settling after power-up (ns) | | 104.7 | 119.8 | 91.7 | schematic, bench dco_settle |
+| DCO lowest frequency (GHz) | ≤ 2.88 | 2.712 | 2.625 | 2.766 | schematic, bench dco |
+| DCO highest frequency (GHz) | ≥ 3.02 | 3.145 | 3.126 | 3.139 | schematic, bench dco |
+| Least coarse band overlap (%) | ≥ 25 | 47.4 | 41.9 | 52.2 | schematic, bench dco |
+| DCO fine step, middle band (kHz) | ≤ 150 (plan) | 104.0 | 119.4 | 105.1 | schematic, bench dco |
+| DCO power (mW) | ≤ 10 (plan) | 7.87 | 6.38 | 9.73 | schematic, bench dco |
+| DCO settling after the largest coarse step (ns) | ≤ 30 | 22.2 | 27.7 | 18.2 | schematic, bench dco_settle |
+| DCO settling after a fine step (ns) | ≤ 30 | 8.2 | 8.3 | 8.2 | schematic, bench dco_settle |
+| DCO settling after power-up (ns) | | 103.2 | 121.2 | 91.2 | schematic, bench dco_settle |
 | DTC full scale (ps) | ≥ 380 | 743.9 | 1261.5 | 442.6 | extracted layout, bench dtc |
 | DTC full scale, 5 mismatch samples at tt (ps) | ≥ 380 | 726.3 to 762.7 | | | extracted layout, bench dtc |
 | DTC step (ps) | | 5.86 | 9.93 | 3.49 | extracted layout, bench dtc |
@@ -37,11 +37,11 @@ Each figure names the run that made it. The DTC's figures, and those of every ru
 | DTC INL fundamental after the gain fit, in phase (ps) | ≤ 0.3 | 0.048 | 0.027 | 0.042 | extracted layout, bench dtc |
 | DTC INL fundamental after the gain fit, in quadrature (ps) | ≤ 0.5 | 0.029 | 0.105 | 0.098 | extracted layout, bench dtc |
 | MMD ratio errors, ratios 16 to 31 | 0 | 0 | 0 | 0 | schematic, bench mmd |
-| MMD power (mW) | ≤ 4 (plan) | 0.75 | 0.68 | 0.81 | schematic, bench mmd |
-| Buffer duty cycle (%), stretch | 45 to 55 | 51.3 | 53.5 | 52.8 | schematic, bench buf |
-| Buffer power (mW) | ≤ 5 (plan) | 4.20 | 3.42 | 4.91 | schematic, bench buf |
+| MMD power (mW) | ≤ 4 (plan) | 0.75 | 0.69 | 0.81 | schematic, bench mmd |
+| Buffer duty cycle (%), stretch | 45 to 55 | 51.3 | 53.2 | 52.8 | schematic, bench buf |
+| Buffer power (mW) | ≤ 5 (plan) | 4.21 | 3.42 | 4.91 | schematic, bench buf |
 
-The DTC rows come from `signoff sim signoff/eurilo.toml dtc --corner CORNER` on this release's extracted layout (the mismatch samples from the merged netlist, whose merged fingers each take one mismatch draw). The DTC's INL fundamental is taken over the codes used in lock, one DCO period, after a least-squares gain and offset fit (`benches/dtc_post.py`), in phase with the sawtooth that a residual gain error leaves and in quadrature with it; the two limits are the plan's, held as rows of `signoff/eurilo.toml`. The settling limit of 30 ns (to within 50 kHz of the final frequency) is the plan's, held as rows of `signoff/eurilo.toml`. The DCO settles more slowly after power-up, mostly while the bias cell comes up, so the loop bench waits before it reads the DCO, and the start-up sequencer will have to wait at least 150 ns. The power figures of the DCO are taken in the middle band. At ff the DCO takes 9.68 mW of its 10 mW plan, and the buffer 4.91 of its 5 mW.
+The DTC rows come from `signoff sim signoff/eurilo.toml dtc --corner CORNER` on this release's extracted layout (the mismatch samples from the merged netlist, whose merged fingers each take one mismatch draw). The DTC's INL fundamental is taken over the codes used in lock, one DCO period, after a least-squares gain and offset fit (`benches/dtc_post.py`), in phase with the sawtooth that a residual gain error leaves and in quadrature with it; the two limits are the plan's, held as rows of `signoff/eurilo.toml`. The settling limit of 30 ns (to within 50 kHz of the final frequency) is the plan's, held as rows of `signoff/eurilo.toml`. The DCO settles more slowly after power-up, mostly while the bias cell comes up, so the loop bench waits before it reads the DCO, and the start-up sequencer will have to wait at least 150 ns. The power figures of the DCO are taken in the middle band. At ff the DCO takes 9.73 mW of its 10 mW plan, and the buffer 4.91 of its 5 mW.
 
 ### TDC
 
@@ -145,7 +145,7 @@ The jitter is an estimate, and its figures come from the same CI run's noise bud
 
 ### Logic
 
-The logic is described in `doc/logic.rst`. It is pipelined in the fb domain: only the thermometer decode and the sign sit between the TDC's done and the next fb edge, the decoded word is registered there, and the filter has the whole next cycle, so the fine code moves two fb edges after its conversion. A cycle without exactly one done, or with a bubble in the thermometer word, counts as empty, feeds zero to the filter and skips every calibration update. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 30 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, cold starts at 30.1 and 30.2 with the model bench's fit at ff, 125 °C and 1.89 V (`model/fits/ff_hot.json`, on this release's circuits, whose top band ends at 3.0511 GHz), a cold start at 29 + 1 LSB with the model bench's ss fit of this release (`model/fits/ss_model_bench.json`) where band search keeps a band too low for the calibration's shift and the sequencer steps to the next band, a cold start at a band edge with the ss fit of the first drawn DTC's extraction (`model/fits/ss_extracted.json`, before its ramp driver was widened, whose 11.5 ps step puts the right word 2.1 times below the reset word), the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, one conversion in 100 without done while locked at ss, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`. A case that misses and is listed in `signoff/pending` as `logic_case_NAME` is printed as a listed miss and not counted in `logic.failures`.
+The logic is described in `doc/logic.rst`. It is pipelined in the fb domain: only the thermometer decode and the sign sit between the TDC's done and the next fb edge, the decoded word is registered there, and the filter has the whole next cycle, so the fine code moves two fb edges after its conversion. A cycle without exactly one done, or with a bubble in the thermometer word, counts as empty, feeds zero to the filter and skips every calibration update. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 30 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, cold starts at 30.1 and 30.2 with the model bench's fit at ff, 125 °C and 1.89 V (`model/fits/ff_hot.json`, on this release's circuits, whose top band ends at 3.0404 GHz), a cold start at 29 + 1 LSB with the model bench's ss fit of the circuits of commit 9deb1b3, whose tank had a sixth of its fixed capacitance as MIM (`model/fits/ss_model_bench.json`) where band search keeps a band too low for the calibration's shift and the sequencer steps to the next band, a cold start at a band edge with the ss fit of the first drawn DTC's extraction (`model/fits/ss_extracted.json`, before its ramp driver was widened, whose 11.5 ps step puts the right word 2.1 times below the reset word), the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, one conversion in 100 without done while locked at ss, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`. A case that misses and is listed in `signoff/pending` as `logic_case_NAME` is printed as a listed miss and not counted in `logic.failures`.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
@@ -196,26 +196,28 @@ The prescaler figures come from `signoff sim signoff/eurilo.toml prescaler --cor
 
 ### Crossed corners
 
-The shortest bench of each block was also run at the crossings of the specification's ranges (slow and cold, fast and hot at 1.71 V). Each case that once failed is kept as a row of `signoff/eurilo.toml` or listed in `signoff/pending`. The settling and buffer cases at the crossings are rows and come from the CI run named above, and the DCO's from the run named in their lines. The buffer at the hot fast crossing comes from a single run of the buf bench (`--corner ff --at temp=125 --at vdd=1.71`) on the committed buffer, and the DTC cases from the previous release's runs, because the DTC has not changed since.
+The shortest bench of each block was also run at the crossings of the specification's ranges (slow and cold, fast and hot at low and high supply, passives against transistors). Each case that once failed is kept as a row of `signoff/eurilo.toml` or listed in `signoff/pending`. The two DCO crossings with the passives against the transistors are rows of their own configuration, `signoff/eurilo_crossings.toml`, because a corner added to `signoff/eurilo.toml` would also run every row that names no corner, the whole transistor loop among them. The DCO, settling, MMD and buffer cases come from `signoff sim` runs of their benches on this release's circuits (the crossing rows with `--corner tt,ss,ff`, the others with the corner and `--at` values of their line), the DTC cases from the runs of an earlier release and the TDC's from the run named in its line, because those blocks have not changed since.
 
 | Block | Case | Result |
 |---|---|---|
-| DCO | ss, −40 °C | f_min 2.726 GHz, f_max 3.212 GHz, overlap 38.4% (rows, `signoff sim signoff/eurilo.toml dco --corner ss,ff` on this release's circuits) |
-| DCO | ff, 125 °C, 1.71 V | f_min 2.735 GHz, f_max 3.074 GHz, overlap 69.9% (rows, the same run) |
-| DCO | ff, 125 °C, 1.89 V | f_min 2.718 GHz, f_max 3.052 GHz, overlap 68.8% (rows, the same run) |
-| DCO | tt, −40 °C and 125 °C | coarse settling 21.6 and 21.4 ns, fine 8.6 and 7.9 ns (rows) |
-| DCO | ss, −40 °C, cap low | first missed f_min at 2.891 GHz, mended by more fixed capacitance; not rerun with the lvt pair |
-| Buffer | ss, −40 °C | toggles at 3.204 GHz, duty 48.8% (row buffer_slow_cold) |
+| DCO | ss, −40 °C | f_min 2.731 GHz, f_max 3.282 GHz, overlap 32.3% (rows) |
+| DCO | ff, 125 °C, 1.71 V | f_min 2.705 GHz, f_max 3.069 GHz, overlap 66.1% (rows) |
+| DCO | ff, 125 °C, 1.89 V | f_min 2.687 GHz, f_max 3.044 GHz, overlap 66.8% (rows) |
+| DCO | ff, 125 °C, 1.89 V, resistors and capacitors high | f_max 3.047 GHz, f_min 2.574 GHz (row dco_high_fast_hot_passives_high) |
+| DCO | ss, −40 °C, 1.71 V, resistors and capacitors low | f_min 2.859 GHz, f_max 3.257 GHz (row dco_low_slow_cold_passives_low) |
+| DCO | tt, −40 °C and 125 °C | coarse settling 22.0 and 21.8 ns, fine 8.6 and 7.9 ns (rows) |
+| DCO | ss, −40 °C | coarse settling 27.9 ns, fine 8.9 ns (rows) |
+| Buffer | ss, −40 °C | toggles at 3.267 GHz, duty 49.3% (row buffer_slow_cold) |
 | Buffer | ff, 125 °C, 1.71 V | duty 52.7% |
 | DTC | ss, −40 °C | full scale 1044.9 ps, INL 3.2 ps over all codes and 0.58 ps over the codes used |
 | DTC | ff, 125 °C, 1.71 V | full scale 517.4 ps, INL 0.41 ps |
-| MMD | ss, −40 °C | 0 ratio errors, retime slack 68.9 ps (one run of the mmd bench on this release's circuits and bench) |
-| MMD | ff, 125 °C, 1.71 V | 0 ratio errors, retime slack 119.5 ps (one run of the mmd bench on this release's circuits and bench) |
-| MMD | ff, 125 °C and 27 °C, 1.89 V | 0 ratio errors, retime slack 127.8 and 125.9 ps (rows) |
+| MMD | ss, −40 °C | 0 ratio errors at 3.277 GHz, retime slack 65.0 ps |
+| MMD | ff, 125 °C, 1.71 V | 0 ratio errors, retime slack 120.0 ps |
+| MMD | ff, 125 °C and 27 °C, 1.89 V | 0 ratio errors, retime slack 128.4 and 126.0 ps (rows) |
 | TDC | ss, −40 °C | largest code width 16.21 ps; within about 0.015 ps of zero no valid done comes out, and up to 0.1 ps a runt one (one run of the tdc bench, commit 284da72; listed in `signoff/pending`) |
 | TDC | ff, 125 °C, 1.71 V | largest code width 11.13 ps (the same) |
-| Prescaler | ss, −40 °C | 0 ratio errors at 3.212 GHz, 0.350 mW (`make prescaler-crossings`) |
-| Prescaler | ff, 125 °C, 1.71 V | 0 ratio errors at 3.074 GHz, 0.361 mW (the same) |
+| Prescaler | ss, −40 °C | 0 ratio errors at 3.277 GHz, 0.355 mW (`make prescaler-crossings`) |
+| Prescaler | ff, 125 °C, 1.71 V | 0 ratio errors at 3.065 GHz, 0.360 mW (the same) |
 
 The DCO's oscillation first died at ss and −40 °C in the lowest band, where the thresholds of a regular PMOS and NMOS pair nearly fill the 1.71 V supply. The PMOS pair is now low-threshold, and the dco bench checks that the swing of every band run is still growing or steady at its end, so a dying tank fails there.
 
@@ -230,7 +232,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make loop` | installs the Python packages, builds the co-simulation model and runs the whole transistor loop at the typical corner |
-| `make check` | installs, builds, draws the DTC, runs the tests and then `signoff run` on both configurations (`signoff/eurilo.toml` and `signoff/eurilo_dtc.toml`), and prints `signoff/pending`; this is what CI runs |
+| `make check` | installs, builds, draws the DTC, runs the tests and then `signoff run` on the three configurations (`signoff/eurilo.toml`, `signoff/eurilo_dtc.toml` and `signoff/eurilo_crossings.toml`), and prints `signoff/pending`; this is what CI runs |
 
 Other targets are `make event` (the event-driven loop model and its probe), `make layout` (the DTC's GDS and the schematic that LVS compares it with, under `build/layout/`), `make layout-plot` (the layout PNG), `make flow` (the OpenROAD flow of the logic), `make prescaler-crossings` (the prescaler at the crossed corners, with its record), `make results RUN=...` (the datasheet's results table from the last signoff reports), `make lock-gain` (the TDC gain in lock and the LOCKSCALE word), `make behav-loop` (the behavioural loop, with the Verilog-A DCO), `make tables` (the sizing tables in `model/tables/`) and `make test` (pytest only).
 
@@ -245,7 +247,7 @@ Other targets are `make event` (the event-driven loop model and its probe), `mak
 | `flow/` | the logic's OpenROAD flow: script, configuration and constraints |
 | `model/` | loop and settle bench script, block fits, coefficient script, TDC gain in lock (`lock_gain.py` and its record), the jitter noise budget and phase-noise tool (`noise_budget.py`, `phase_noise.py`), plot generator (`plots.py`, plots in `doc/plots/`), sizing tables, co-simulation wrapper, behavioural blocks, the event-driven loop (`model/event/`) and its per-corner fits (`model/fits/`) |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `signoff/` | the project's configuration, the DTC's drawn configuration, the locked limits and the pending list |
+| `signoff/` | the project's configuration, the DTC's drawn configuration, the DCO's passives crossings, the locked limits and the pending list |
 | `doc/` | the datasheet and its results-table generator, the logic and flow descriptions, the design review table, the plots, and one note for each design failure met |
 
 ## Loop coefficients

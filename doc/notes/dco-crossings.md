@@ -13,4 +13,4 @@ With 226 fixed-capacitor fingers on each side, ss transistors at -40 °C and 1.7
 
 The margins left are 16 MHz at the bottom and 23 MHz at the top. The bench reads every frequency about 3 MHz low (trapezoidal integration at 6 ps), so the true margin at the bottom is nearer 13 MHz. The overlap at ss and -40 °C is the thinnest figure, because the fine units also lose capacitance when cold and slow (a mean fine step of 89 kHz there against 109 kHz at ss) while the MIM coarse step stays high. Note that a larger input capacitance of the buffer moves the whole range down and eats into the top margin.
 
-The PMOS pair has since become low-threshold with longer gates (see dco-cold-start.md), and the fixed capacitance went from 234 to 213 fingers a side to keep coarse 0, fine 0 at tt where it was. The table above is from the earlier circuit. The crossings with passives against transistors were not run again.
+The PMOS pair has since become low-threshold with longer gates (note on the DCO start-up at the slow corner when cold), and the tank has changed twice more (notes on the top band at ff, 125 °C and 1.89 V, and on the DCO range with the passives against the transistors). The table above is from the earlier circuit. The two crossings with passives against transistors that take the band extremes furthest are now rows of `signoff/eurilo_crossings.toml`.

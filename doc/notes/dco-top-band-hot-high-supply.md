@@ -8,25 +8,14 @@ The tail runs at its knee, so its current follows the supply (4.69 mA at 1.71 V,
 
 ## Fix
 
-40 of the 213 fixed NMOS fingers on each side are replaced by two 10 by 10 µm MIM plates (top plate on the tank, bottom plate on vss), which keep coarse 0, fine 0 at tt where it was. MIM does not follow the supply and is low at ff, where the top band is short, and high at ss, where the top band has room.
+40 of the 213 fixed NMOS fingers on each side were first replaced by two 10 by 10 µm MIM plates (top plate on the tank, bottom plate on vss), which kept coarse 0, fine 0 at tt where it was and read 3.0517 GHz here. MIM follows the capacitor corner, though, and with resistors and capacitors high the same crossing then read 3.0111 GHz (note on the DCO range with the passives against the transistors). The fixed capacitance is now all NMOS again with 206 fingers a side, which raises the whole range, and the coarse unit plate grew from 4.6 to 4.8 µm to hold the bottom band. The top band here is 3.0444 GHz with the corner's own passives and 3.0468 GHz with them high.
 
-The first clean-clone `.ci/run` with this tank (commit 4d78725) met every dco and dco_settle row, but the model bench at ss stopped in its noise budget, because one bandwidth run at 29 + 1 LSB locked too late. That was a fault of the logic, which this tank's band table exposed: band search kept a band whose top lay less than 6.25 MHz above the target, and calibration's shift of 1/16 railed the fine code there (note on the calibration shift that rails the fine code). With the logic mended, the tank is in.
+The first clean-clone `.ci/run` with the MIM tank (commit 4d78725) met every dco and dco_settle row, but the model bench at ss stopped in its noise budget, because one bandwidth run at 29 + 1 LSB locked too late. That was a fault of the logic, which that tank's band table exposed: band search kept a band whose top lay less than 6.25 MHz above the target, and calibration's shift of 1/16 railed the fine code there (note on the calibration shift that rails the fine code). The logic is mended, and the logic bench keeps that band table as `model/fits/ss_model_bench.json`.
 
 ## Runs
 
-Schematic, `signoff sim signoff/eurilo.toml dco` with the options given, this release's circuits.
+The dco runs of this release are in the note on the DCO range with the passives against the transistors.
 
-| Crossing | f_min (GHz) | f_max (GHz) | Overlap (%) |
-|---|---|---|---|
-| tt (`--corner tt`) | 2.7235 | 3.1170 | 51.7 |
-| ss, 125 °C, 1.71 V (`--corner ss,ff`) | 2.6294 | 3.0760 | 48.1 |
-| ss, −40 °C, 1.71 V (the same) | 2.7259 | 3.2116 | 38.4 |
-| ff, −40 °C, 1.89 V (the same) | 2.7883 | 3.1325 | 56.6 |
-| ff, 125 °C, 1.71 V (the same) | 2.7355 | 3.0739 | 69.9 |
-| ff, 125 °C, 1.89 V (the same) | 2.7185 | 3.0517 | 68.8 |
+The model bench's fit at ff, 125 °C and 1.89 V (`signoff sim signoff/eurilo.toml model --corner ff --at temp=125` on this release's circuits, now `model/fits/ff_hot.json`) puts band 0 at 3.0021 to 3.0404 GHz and band 1 at 2.9901 to 3.0280 GHz. On it the logic bench's cold starts at 30.1 and 30.2 lock in band 1 (fine 121) and band 0 (fine 136), in 13.16 and 17.85 µs.
 
-Every dco row is met in these runs. The dco_settle rows were not rerun here.
-
-The model bench's fit at ff, 125 °C and 1.89 V (`signoff sim signoff/eurilo.toml model --corner ff --at temp=125`, now `model/fits/ff_hot.json`) puts band 0 at 3.0123 to 3.0511 GHz and band 1 at 3.0013 to 3.0398 GHz. On it the logic bench's cold starts at 30.1 and 30.2 lock in band 2 (fine 124) and band 1 (fine 131), in 12.66 and 16.08 µs.
-
-In the model bench at tt the worst spur moved from -42.09 to -40.06 dBc (at 29 + 8 LSB) and the jitter estimate from 1.11 to 1.25 ps (`signoff sim signoff/eurilo.toml model --corner tt` before and after). The tt band tables differ by 0.4% in fine gain and 0.01% in frequency. Swapping only the band table of the new fit into the old one gave -40.3 dBc at 29 + 8 LSB in the event-driven model, and swapping only the fine settling time changed nothing, so the near-integer spurs follow where the targets fall between fine codes rather than the tank itself.
+With the MIM tank, the worst spur of the model bench at tt had moved from -42.09 to -40.06 dBc (at 29 + 8 LSB). Swapping only the band table of the new fit into the old one gave -40.3 dBc at 29 + 8 LSB in the event-driven model, and swapping only the fine settling time changed nothing, so the near-integer spurs follow where the targets fall between fine codes rather than the tank itself. With this release's tank the model bench at tt reads -40.04 dBc (`signoff sim signoff/eurilo.toml model --corner tt`).
