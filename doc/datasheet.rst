@@ -252,17 +252,17 @@ Jitter and phase noise are estimates. ngspice has no periodic noise analysis and
 Rows not met
 ~~~~~~~~~~~~
 
-Two rows of the specification miss in the clean-clone CI run of commit a7b6997, the bandwidth of the model bench and the model agreement of the loop bench, both on the extracted DTC:
+Two rows of the specification miss in the clean-clone CI run of commit 0fa66f4, the bandwidth of the model bench and the model agreement of the loop bench, both on the extracted DTC:
 
-- Bandwidth. After calibration the logic scales α and β by the calibrated DTC word, but the DTC step moves more over the corners than the TDC step over the DCO's fine gain, so the words in lock end too high at ss and too low at ff. The worst fractions read 3.02 MHz at tt (30.000), 4.36 MHz at ss and 1.52 MHz at ff (within the row). At tt the response at 30.000 reads −2.9 dB at both 2.5 and 3 MHz, so its −3 dB point moves by tenths of a MHz with small changes of the fits (2.00 MHz there with the previous tank, whose tt band table differs by 0.4% in fine gain).
-- Model agreement, at ff. The behavioural loop's uniform TDC reads one count less than the transistor TDC, whose first threshold sits near half a step (23.91% of the step; 17.63% at tt and 12.06% at ss are within the row).
+- Bandwidth. After calibration the logic scales α and β by the calibrated DTC word, but the DTC step moves more over the corners than the TDC step over the DCO's fine gain, so the words in lock end too high at ss and too low at ff. The worst fractions read 3.28 MHz at tt (30.000), 4.20 MHz at ss (29.5) and 0.74 MHz at ff (29.5), where the TDC gain in lock is 1.23 against 4.2 to 5.5 at the other fractions.
+- Model agreement, at ff. The behavioural loop's uniform TDC reads one count less than the transistor TDC, whose first threshold sits near half a step (23.86% of the step; 16.67% at tt and 9.60% at ss are within the row).
 
 The logic's OpenROAD flow rows were met in the same run, with +0.061 ns of setup slack and +0.186 ns of hold slack (flow description).
 
 Further characteristics
 -----------------------
 
-These figures are not rows of the specification. The DCO, DTC and TDC figures come from the clean-clone CI run of commit a7b6997, and the model figures from the model bench of the clean-clone CI run of commit 49c599d, which the noise budget below also comes from.
+These figures are not rows of the specification. The DCO figures come from ``signoff sim signoff/eurilo.toml dco --corner tt,ss,ff`` and the same command of dco_settle on commit 0fa66f4, the DTC and TDC figures from the clean-clone CI run of commit 0fa66f4, and the model figures from ``signoff sim signoff/eurilo.toml model --corner tt,ss,ff`` on commit 0fa66f4, which the noise budget below also comes from.
 
 .. list-table::
    :header-rows: 1
@@ -274,14 +274,14 @@ These figures are not rows of the specification. The DCO, DTC and TDC figures co
      - ff
      - Source
    * - DCO fine step, middle band (kHz)
-     - 103.9
-     - 116.4
-     - 107.8
+     - 104.0
+     - 119.4
+     - 105.1
      - schematic, bench dco
    * - DCO settling after power-up (ns)
-     - 104.7
-     - 119.8
-     - 91.7
+     - 103.2
+     - 121.2
+     - 91.2
      - schematic, bench dco_settle
    * - DTC step (ps)
      - 5.86
@@ -294,14 +294,14 @@ These figures are not rows of the specification. The DCO, DTC and TDC figures co
      - 6.77
      - schematic, bench tdc
    * - Cold start to lock detection, calibration included, at 29.5, worst of three seeds (µs)
-     - 18.4
-     - 18.4
-     - 21.5
+     - 16.4
+     - 19.8
+     - 19.8
      - model on the extracted DTC, bench model
    * - Free-running DCO phase noise at 1 MHz (dBc/Hz), estimate
      - −124.9
      - −123.4
-     - −124.5
+     - −124.4
      - schematic sensitivity and .noise, bench model
 
 Of the five fractions of the model bench, 29.5 takes longest at every corner, because its calibration runs 1/16 away from one half and averages its word there.
@@ -321,32 +321,32 @@ The budget of the architecture is set against the figures measured at the typica
      - Run
    * - DCO
      - 7
-     - 7.86
-     - clean-clone CI run of commit a7b6997, bench dco
+     - 7.87
+     - ``signoff sim signoff/eurilo.toml dco --corner tt`` on commit 0fa66f4
    * - Bias
      - 0.5
      - 0.072
-     - the same, bench dco
+     - the same run, bench dco
    * - Buffer
      - 4
-     - 4.20
-     - the same, bench buf
+     - 4.21
+     - ``signoff sim`` of bench buf at tt on commit 0fa66f4
    * - MMD
      - 3
      - 0.75
-     - the same, bench mmd
+     - ``signoff sim`` of bench mmd at tt on commit 0fa66f4
    * - DTC
      - 0.5
      - 0.435
-     - the same, bench dtc on the extracted DTC
+     - clean-clone CI run of commit 0fa66f4, bench dtc on the extracted DTC
    * - TDC and PFD
      - 1
      - 0.444
      - the same, bench tdc
    * - Prescaler, enabled
      - 1.5
-     - 0.391
-     - the same, bench prescaler
+     - 0.394
+     - ``signoff sim`` of bench prescaler at tt on commit 0fa66f4
    * - Logic, slow and fast corner, default activity (estimate)
      - about 2
      - 34.2, 50.2
@@ -354,7 +354,7 @@ The budget of the architecture is set against the figures measured at the typica
    * - Analog blocks together in lock
      - 17.5
      - 13.29
-     - clean-clone CI run of commit a7b6997, bench loop on the extracted DTC (row power)
+     - clean-clone CI run of commit 0fa66f4, bench loop on the extracted DTC (row power)
 
 The specification allows 50 mW at the typical corner. The prescaler is on only while the monitor runs. The logic's figures come from the flow's power report at its two corners (sky130_fd_sc_hd ss_100C_1v60 and ff_n40C_1v95), with OpenSTA's default switching activity and every clock running at its constrained rate. They are upper estimates, far above the plan's 2 mW, and the logic's share at the typical corner is not known until an activity from the logic bench is read (``signoff/pending``, logic_power).
 
@@ -374,31 +374,31 @@ The jitter from 10 kHz to 50 MHz is an estimate, built by the model bench at eac
      - ff
    * - DCO phase noise
      - 0.22
-     - 0.044
-     - 0.047
-     - 0.045
+     - 0.049
+     - 0.054
+     - 0.053
    * - Reference
      - 0.13
+     - 0.148
+     - 0.165
      - 0.142
-     - 0.164
-     - 0.147
    * - DTC ramp noise
      - not planned
-     - 0.317
-     - 0.617
+     - 0.324
+     - 0.627
      - 0.177
    * - Quantization, worst fraction
      - 1.00
-     - 1.003 (29 + 8 LSB)
-     - 1.227 (29 + 7 LSB)
-     - 1.226 (30 + 33 LSB)
+     - 1.029 (30 + 33 LSB)
+     - 1.451 (30 + 33 LSB)
+     - 0.952 (29.5 + 7 LSB)
    * - Total, root sum of squares
      - 1.03
-     - 1.06
-     - 1.38
-     - 1.25
+     - 1.09
+     - 1.59
+     - 0.98
 
-The figures come from the model bench of the clean-clone CI run of commit 49c599d, on the extracted DTC. The plan's quantization line is the root sum of its TDC (0.91 ps), DTC (0.23 ps) and fine-step (0.34 ps) lines. Quantization dominates at every corner and is largest a few LSB from an integer. The specification allows 2.0 ps, with 1.5 ps as its stretch goal.
+The figures come from ``signoff sim signoff/eurilo.toml model --corner tt,ss,ff`` on commit 0fa66f4, on the extracted DTC. The plan's quantization line is the root sum of its TDC (0.91 ps), DTC (0.23 ps) and fine-step (0.34 ps) lines. Quantization dominates at every corner and is largest a few LSB from an integer at tt and ss and a few LSB from one half at ff. The specification allows 2.0 ps, with 1.5 ps as its stretch goal.
 
 Plots
 -----
@@ -408,22 +408,22 @@ Each plot of the model is drawn by ``model/plots.py`` and names its run at its f
 .. figure:: plots/dco_tuning.png
    :width: 90%
 
-   DCO tuning of the block fits at tt, ss and ff, each coarse band from fine 0 to fine 255, with the output range dotted. Schematic, from the block fits of the model bench in the clean-clone CI run of commit 49c599d.
+   DCO tuning of the block fits at tt, ss and ff, each coarse band from fine 0 to fine 255, with the output range dotted. Schematic, from the block fits of ``signoff sim signoff/eurilo.toml model --corner tt,ss,ff`` on commit 0fa66f4.
 
 .. figure:: plots/lock_transient.png
    :width: 90%
 
-   Cold start at 29.5 at tt: DCO frequency error, fine code and TDC code against time, with the sequencer states shaded and lock detection dashed. Model (event-driven loop with the RTL of commit 49c599d), tt fit of the model bench on the extracted DTC in the clean-clone CI run of commit 49c599d. The run (seed 201) locks 8.25 µs after ENABLE without the 10.02 µs of calibration; the row's worst seed reads 8.27 µs. The DCO sits 6.25 MHz high during the calibration, which runs 1/16 away from one half.
+   Cold start at 29.5 at tt: DCO frequency error, fine code and TDC code against time, with the sequencer states shaded and lock detection dashed. Model (event-driven loop with the RTL of commit 0fa66f4), tt fit of the model bench on the extracted DTC in ``signoff sim signoff/eurilo.toml model --corner tt`` on that commit. The run (seed 201) locks 8.29 µs after ENABLE without the 8.09 µs of calibration; the row's worst seed reads 8.33 µs. The DCO sits 6.25 MHz high during the calibration, which runs 1/16 away from one half.
 
 .. figure:: plots/phase_noise_by_source.png
    :width: 90%
 
-   Phase noise by source at ss, the worst corner, an estimate. Model noise budget of the model bench at ss on the extracted DTC in the clean-clone CI run of commit 49c599d. The quantization line is the worst fraction of the noiseless event-driven loop.
+   Phase noise by source at ss, the worst corner, an estimate. Model noise budget of the model bench at ss on the extracted DTC in ``signoff sim signoff/eurilo.toml model --corner ss`` on commit 0fa66f4. The quantization line is the worst fraction of the noiseless event-driven loop.
 
 .. figure:: plots/spur_spectrum.png
    :width: 90%
 
-   Output spectrum at the worst fraction of the spur list at tt, 29 + 8 LSB with the supply moved 5% after calibration, over the 32768-cycle window that the model bench judges. Model (event-driven loop with the RTL of commit 49c599d), tt fit of the model bench on the extracted DTC in the clean-clone CI run of commit 49c599d. The worst tone, −40.29 dBc at 12.21 kHz, repeats that run's figure.
+   Output spectrum at the worst fraction of the spur list at tt, 29 + 8 LSB with the supply moved 5% after calibration, over the 32768-cycle window that the model bench judges. Model (event-driven loop with the RTL of commit 0fa66f4), tt fit of the model bench on the extracted DTC in ``signoff sim signoff/eurilo.toml model --corner tt`` on that commit. The worst tone, −40.04 dBc at 12.21 kHz, repeats that run's figure.
 
 .. figure:: plots/eurilo_dtc_layout.png
    :width: 90%

@@ -31,7 +31,7 @@ ZETA = 1.0
 LATENCY = coefficients.LATENCY
 
 # starting guesses for the preset search, refined by measurement
-COARSE_GUESS = {"tt": 13, "ss": 10, "ff": 16}
+COARSE_GUESS = {"tt": 13, "ss": 10, "ff": 15}
 
 # Settling of the DCO and its bias from the operating point, with the bias
 # enabled from the start as in every deck here. Every DCO frequency is read

@@ -9,7 +9,8 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-FIT = ROOT / "model" / "fits" / "tt.json"
+# a tt fit of an earlier tank with a uniform TDC, kept as the known input of these tests
+FIT = ROOT / "tests" / "cases" / "fit_tt_uniform_tdc.json"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -258,7 +259,7 @@ def locked_rows(count, lock_at, fine=150, coarse=11, gain=15793, status_locked=0
     return rows
 
 
-CASE_29P5 = "fit = tt\nwrite = 8 NINT 29\nwrite = 8 NFRAC 32768\nwrite = 8 CTRL 0x1D\nexpect = locked_end\n"
+CASE_29P5 = f"fit = {FIT}\nwrite = 8 NINT 29\nwrite = 8 NFRAC 32768\nwrite = 8 CTRL 0x1D\nexpect = locked_end\n"
 
 
 def test_bench_lock_time_and_word(tmp_path):

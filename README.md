@@ -17,7 +17,7 @@ This release completes the parts of the specification. Every analog block is a t
 
 ## Results
 
-Each figure names the run that made it. The DTC's figures, and those of every run that uses it, come from its netlist extracted from the layout (capacitance only); the other blocks are schematics with junction areas and estimated wire loads, because only the DTC is drawn. Figures of the loop model come from the model fitted to those runs. The DCO, MMD and buffer rows of the table below come from `signoff sim signoff/eurilo.toml BENCH --corner tt,ss,ff` on this release's circuits, and the DTC rows from the whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit a7b6997 with an empty HOME, because the DTC has not changed since.
+Each figure names the run that made it. The DTC's figures, and those of every run that uses it, come from its netlist extracted from the layout (capacitance only); the other blocks are schematics with junction areas and estimated wire loads, because only the DTC is drawn. Figures of the loop model come from the model fitted to those runs. The block figures in the table below were read from the whole `signoff run signoff/eurilo.toml` that `.ci/run` made on a clean clone of commit 0fa66f4 with an empty HOME.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -91,21 +91,21 @@ The loop bench (`signoff sim signoff/eurilo.toml loop --corner CORNER`) runs eve
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Cycles held in lock at the end | ≥ 20 | 23 of 31 | | | extracted DTC and schematics, bench loop |
+| Cycles held in lock at the end | ≥ 20 | 20 of 31 | | | extracted DTC and schematics, bench loop |
 | Divider periods differing from the command | 0 | 0 of 31 | 0 of 8 | 0 of 9 | extracted DTC and schematics, bench loop |
-| Corrections of the wrong sign | 0 | 0 of 6 | 0 of 5 | 0 of 7 | extracted DTC and schematics, bench loop |
-| Analog power (mW) | ≤ 50 | 13.30 | 11.27 | 16.10 | extracted DTC and schematics, bench loop |
-| Largest difference from the behavioural loop (% of the step) | ≤ 20 | 14.80 | 8.24 | 25.64 | extracted DTC and schematics, and model, bench loop |
-| Initial phase error (ps) | | 45.0 | 40.0 | 40.0 | bench loop |
-| rms TDC code in lock (half steps) | | 2.35 | | | bench loop |
+| Corrections of the wrong sign | 0 | 0 of 7 | 0 of 6 | 0 of 7 | extracted DTC and schematics, bench loop |
+| Analog power (mW) | ≤ 50 | 13.29 | 11.09 | 16.12 | extracted DTC and schematics, bench loop |
+| Largest difference from the behavioural loop (% of the step) | ≤ 20 | 16.67 | 9.60 | 23.86 | extracted DTC and schematics, and model, bench loop |
+| Initial phase error (ps) | | 45.0 | 40.0 | 40.1 | bench loop |
+| rms TDC code in lock (half steps) | | 2.32 | | | bench loop |
 | DTC step (ps) | | 5.84 | 9.93 | 3.49 | extracted DTC, bench loop |
 | TDC step (ps) | | 8.57 | 10.00 | 7.50 | schematic, bench loop |
-| DCO fine gain (kHz per code) | | 113.5 | 123.7 | 105.9 | schematic, bench loop |
-| α, β | | 2.246, 0.0568 | 2.404, 0.0608 | 2.107, 0.0533 | closed form, bench loop |
-| Coarse and fine preset | | 12, 173 | 9, 135 | 15, 87 | schematic, bench loop |
-| CPU (s) | | 3284 | 1829 | 2194 | bench loop |
+| DCO fine gain (kHz per code) | | 112.7 | 123.0 | 106.5 | schematic, bench loop |
+| α, β | | 1.735, 0.0439 | 1.854, 0.0469 | 1.606, 0.0407 | closed form with the latency scale, bench loop |
+| Coarse and fine preset | | 13, 109 | 10, 67 | 15, 133 | schematic, bench loop |
+| CPU (s) | | 1123 | 590 | 1001 | bench loop |
 
-The figures come from the clean-clone CI run of commit 49c599d, with the DTC as its merged extracted netlist. The CI run of commit 4cb4fda, whose loop bench had a tighter limit on the settled placement, read the same at tt and ss and stopped at ff, where the behavioural placement's last two open-loop errors lay 2.04 DTC steps apart. Against the schematic in the CI run of commit 0f1ae2f, the extracted DTC held one more cycle in lock at tt, drew 0.07 mW more at tt, and moved the difference from the behavioural loop from 19.86, 9.66 and 20.94% to 14.80, 8.24 and 25.64% at tt, ss and ff. At tt the phase error falls from 45 ps to within 10 ps in 9 cycles, and the last 23 of the 31 conversions stay within one TDC count. The behavioural loop follows the transistors within 8.2% of the step at ss, 14.8% at tt and 25.6% at ff, where the transistor TDC, whose first threshold sits near half a step, reads one count more than the behavioural one in the first cycles (notes on the behavioural loop beside the transistor loop); the row is listed in `signoff/pending` at ff. Phase noise and random jitter are not given here. The transient has no device noise, so the rms codes above are quantization and residual errors, not random jitter.
+The figures come from the clean-clone CI run of commit 0fa66f4, with the DTC as its merged extracted netlist. At tt the phase error falls from 45 ps to within 10 ps in 13 cycles, and the last 20 of the 31 conversions are held in lock, exactly the row's limit. The behavioural loop follows the transistors within 9.6% of the step at ss, 16.7% at tt and 23.9% at ff, where the transistor TDC, whose first threshold sits near half a step, reads one count more than the behavioural one in the first cycles (notes on the behavioural loop beside the transistor loop); the row is listed in `signoff/pending` at ff. Phase noise and random jitter are not given here. The transient has no device noise, so the rms codes above are quantization and residual errors, not random jitter.
 
 ### Settling runs
 
@@ -113,55 +113,52 @@ The settle bench (`signoff sim signoff/eurilo.toml settle --corner CORNER`) keep
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Cycles held in lock at the end | ≥ 20 | 27 | 24 | 28 | extracted DTC, PFD, TDC on transistors, bench settle |
-| Initial phase error (ps) | | 46.8 | 51.5 | 40.5 | bench settle |
+| Cycles held in lock at the end | ≥ 20 | 26 | 23 | 27 | extracted DTC, PFD, TDC on transistors, bench settle |
+| Initial phase error (ps) | | 46.6 | 52.9 | 40.9 | bench settle |
 | Corrections of the wrong sign | | 0 | 0 | 0 | bench settle |
-| rms TDC code in lock (half steps) | | 2.13 | 2.00 | 2.04 | bench settle |
-| CPU (s) | ≤ 1200 (plan) | 1287 | 1167 | 1354 | bench settle |
+| rms TDC code in lock (half steps) | | 1.94 | 1.66 | 2.27 | bench settle |
+| CPU (s) | ≤ 1200 (plan) | 379 | 507 | 344 | bench settle |
 
-The figures come from the clean-clone CI run of commit 49c599d, with the DTC as its merged extracted netlist. The row lock_corners is met at every corner. The bench's CPU is just over the plan's 20 minutes at tt and ff, most of it in the gain runs of the DCO that fit the oscillator and in the TDC.
+The figures come from the clean-clone CI run of commit 0fa66f4, with the DTC as its merged extracted netlist. The row lock_corners is met at every corner. The loop and settle benches of a corner share their gain runs, and each reuses those that the other ran first, so the CPU of each depends on which bench reached a run first.
 
 ### Loop model
-
-With the pipelined logic (two cycles of latency, α and β scaled by 0.767) the model bench read, in the rehearsal CI run of commit 879cf76 at tt and ss and in `signoff sim signoff/eurilo.toml model --corner ff` on commit bdebecf: bandwidth 2.81, 3.78 and 0.37 MHz at the worst fraction (row listed in `signoff/pending`), jitter 1.10, 1.59 and 1.25 ps (estimates), worst spur −40.53, −41.51 and −43.16 dBc, and monitor +162.6 ppm at each corner, so the spur row is now met at every corner. The table below is the earlier release's, from the CI run of commit 49c599d (note on the model bench at ff with a narrow loop).
 
 The model bench (`signoff sim signoff/eurilo.toml model --corner CORNER`) measures the blocks at its corner with short transistor runs (`model/fit_blocks.py`: the DCO band law, its settling, every DTC delay, the TDC thresholds, the PFD and MMD delays), fits the event-driven loop of `model/event/`, and runs it with the logic as built. Bandwidth is taken from a 0.5 ps sinusoidal phase modulation of the reference in lock, with 0.5 ps of seeded reference jitter, and is an estimate. Lock time runs from ENABLE to lock detection with the calibration time left out. The spur is the worst fractional tone of the DCO phase after calibration, and a run that leaves lock counts as 0 dBc.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Bandwidth, worst fraction (MHz), estimate | 1.3 to 3.0 | 2.88 (29.5) | 3.12 (30.000) | 0.60 (29.5) | model on the extracted DTC, bench model |
-| Bandwidth at 29.000, 30.000, 29 + 1 LSB, 29 + 8 LSB, 30 − 3 LSB, 29.5 (MHz), estimate | | 2.69, 2.81, 2.69, 1.70, 2.86, 2.88 | 1.82, 3.12, 2.42, 2.36, 2.92, 2.39 | 2.49, 2.60, 2.24, 2.11, 2.78, 0.60 | model on the extracted DTC, bench model |
-| Cold start to lock, calibration left out, worst (µs) | ≤ 20 | 8.27 | 8.23 | 8.58 | model on the extracted DTC, bench model |
-| Worst fractional spur (dBc) | ≤ −40 | −40.29 | −42.09 | −35.74 | model on the extracted DTC, bench model |
-| Spur at 29.001, NFRAC 13117, 29.37 (dBc) | ≤ −40 | −45.7, −50.5, −58.3 | −43.1, −46.6, −56.4 | −54.8, −53.5, −54.4 | model on the extracted DTC, bench model |
-| Integrated jitter 10 kHz to 50 MHz (ps), estimate | ≤ 2.0 (1.5 stretch) | 1.06 | 1.38 | 1.25 | model noise budget on the extracted DTC, bench model |
-| Parts: DCO, reference, DTC ramp, quantization (ps), estimate | | 0.04, 0.14, 0.32, 1.00 | 0.05, 0.16, 0.62, 1.23 | 0.05, 0.15, 0.18, 1.23 | model noise budget on the extracted DTC, bench model |
-| Free-running DCO phase noise at 1 MHz (dBc/Hz), estimate | ≤ −112 (plan) | −124.9 | −123.4 | −124.5 | schematic sensitivity and .noise, bench model |
-| CPU (s), of which ngspice | ≤ 600 (plan) | 582, 418 | 505, 344 | 543, 378 | bench model |
+| Bandwidth, worst fraction (MHz), estimate | 1.3 to 3.0 | 3.28 (30.000) | 4.20 (29.5) | 0.74 (29.5) | model on the extracted DTC, bench model |
+| Bandwidth at 29.000, 30.000, 29 + 1 LSB, 29 + 8 LSB, 30 − 3 LSB, 29.5 (MHz), estimate | | 3.04, 3.28, 2.75, 2.25, 2.74, 1.88 | 2.85, 2.78, 2.68, 3.24, 3.17, 4.20 | 2.61, 2.86, 2.48, 2.20, 2.45, 0.74 | model on the extracted DTC, bench model |
+| Cold start to lock, calibration left out, worst (µs) | ≤ 20 | 8.33 | 9.28 | 9.03 | model on the extracted DTC, bench model |
+| Worst fractional spur (dBc) | ≤ −40 | −40.04 | −41.49 | −45.32 | model on the extracted DTC, bench model |
+| Spur at 29.001, NFRAC 13117, 29.37 (dBc) | ≤ −40 | −47.3, −50.2, −59.0 | −41.5, −51.1, −55.6 | −53.3, −53.7, −45.7 | model on the extracted DTC, bench model |
+| Integrated jitter 10 kHz to 50 MHz (ps), estimate | ≤ 2.0 (1.5 stretch) | 1.09 | 1.59 | 0.98 | model noise budget on the extracted DTC, bench model |
+| Parts: DCO, reference, DTC ramp, quantization (ps), estimate | | 0.05, 0.15, 0.32, 1.03 | 0.05, 0.17, 0.63, 1.45 | 0.05, 0.14, 0.18, 0.95 | model noise budget on the extracted DTC, bench model |
+| Free-running DCO phase noise at 1 MHz (dBc/Hz), estimate | ≤ −112 (plan) | −124.9 | −123.4 | −124.4 | schematic sensitivity and .noise, bench model |
 
-The figures come from the clean-clone CI run of commit 49c599d, with every DTC simulated as its merged extracted netlist. Bandwidth is averaged over six seeds. In lock the TDC's input sits on whole DTC steps (5.9 ps at tt against an 8 ps TDC step), so half of the conversions fall within the reference jitter of the sign boundary and the TDC gain there is about three times its nominal value; with α and β from the closed form at the nominal gain the bandwidth read 6.2 to 8.7 MHz. The logic therefore multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock), and the cold start stays near 8 µs, because acquisition still runs at the nominal words. After calibration the logic also scales α and β by the calibrated DTC word against its reset value. The DTC step moves 1.70 times from tt to ss and 0.59 times to ff, while the TDC step over the DCO's fine gain moves about 1.14 and 0.85 times, so at 30.000 the bandwidth reaches 3.12 MHz at ss, and at 29.5 it falls to 0.60 MHz at ff; tt is within the row. A scale a quarter of the way from one to that ratio, tried on the first drawn DTC, did not lift ff (note on the extracted DTC in the loop). The worst spur meets −40 dBc at tt and ss. At ff the run at 29 + 8 LSB after the 5% supply move reads −35.74 dBc, because the calibrated word is still 1.35% off at the end of its window. Both rows are listed in `signoff/pending`.
+The figures come from `signoff sim signoff/eurilo.toml model --corner tt,ss,ff` on this release's circuits, with every DTC simulated as its merged extracted netlist. Bandwidth is averaged over six seeds. The worst spur at tt is the run at 29 + 8 LSB after the 5% supply move. In lock the TDC's input sits on whole DTC steps (5.9 ps at tt against an 8 ps TDC step), so many conversions fall within the reference jitter of the sign boundary and the TDC gain there is several times its nominal value. The logic therefore multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock), and the cold start stays near 9 µs, because acquisition still runs at the nominal words. After calibration the logic also scales α and β by the calibrated DTC word against its reset value. The DTC step moves 1.70 times from tt to ss and 0.59 times to ff, while the TDC step over the DCO's fine gain moves about 1.14 and 0.85 times, so the bandwidth reaches 4.20 MHz at ss. At ff and 29.5 the TDC gain in lock is only 1.23, against 4.2 to 5.5 at the other fractions, and the bandwidth falls to 0.74 MHz (2.52 MHz there with the previous tank, whose band table put the lock elsewhere between fine codes). The bandwidth row is listed in `signoff/pending`.
 
-The jitter is an estimate, and its figures come from the same CI run's noise budget at each corner (`model/noise_budget.py`, note on the jitter noise budget). ngspice has no periodic noise analysis, so the DCO's phase noise is built from the impulse sensitivity of 40 charge kicks in one transient and from .noise at 16 bias points of its cycle. The DTC's ramp noise comes from .noise at its ramp node. The reference's 0.5 ps is the specification's budget line, not a simulation. Quantization comes from the noiseless event-driven loop at NFRAC 0 and every fraction of the spur list, and dominates at every corner. The TDC, PFD, MMD and buffer add no random noise in this budget. The budget adds about 1.5 minutes of CPU a corner; the bench took 9.7, 8.4 and 9.1 minutes of CPU at tt, ss and ff in that CI run. The plots in `doc/plots/` show the phase noise by source at ss, the worst corner, and the DCO tuning of each fit (`model/plots.py`).
+The jitter is an estimate, and its figures come from the same runs' noise budget at each corner (`model/noise_budget.py`, note on the jitter noise budget). ngspice has no periodic noise analysis, so the DCO's phase noise is built from the impulse sensitivity of 40 charge kicks in one transient and from .noise at 16 bias points of its cycle. The DTC's ramp noise comes from .noise at its ramp node. The reference's 0.5 ps is the specification's budget line, not a simulation. Quantization comes from the noiseless event-driven loop at NFRAC 0 and every fraction of the spur list, and dominates at every corner. The TDC, PFD, MMD and buffer add no random noise in this budget. The plots in `doc/plots/` show the phase noise by source at ss, the worst corner, and the DCO tuning of each fit (`model/plots.py`).
 
 ### Logic
 
-The logic is described in `doc/logic.rst`. It is pipelined in the fb domain: only the thermometer decode and the sign sit between the TDC's done and the next fb edge, the decoded word is registered there, and the filter has the whole next cycle, so the fine code moves two fb edges after its conversion. A cycle without exactly one done, or with a bubble in the thermometer word, counts as empty, feeds zero to the filter and skips every calibration update. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (taken from the schematic block benches of the CI run of commit 284da72) and judges 30 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, cold starts at 30.1 and 30.2 with the model bench's fit at ff, 125 °C and 1.89 V (`model/fits/ff_hot.json`, on this release's circuits, whose top band ends at 3.0404 GHz), a cold start at 29 + 1 LSB with the model bench's ss fit of the circuits of commit 9deb1b3, whose tank had a sixth of its fixed capacitance as MIM (`model/fits/ss_model_bench.json`) where band search keeps a band too low for the calibration's shift and the sequencer steps to the next band, a cold start at a band edge with the ss fit of the first drawn DTC's extraction (`model/fits/ss_extracted.json`, before its ramp driver was widened, whose 11.5 ps step puts the right word 2.1 times below the reset word), the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, one conversion in 100 without done while locked at ss, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`. A case that misses and is listed in `signoff/pending` as `logic_case_NAME` is printed as a listed miss and not counted in `logic.failures`.
+The logic is described in `doc/logic.rst`. It is pipelined in the fb domain: only the thermometer decode and the sign sit between the TDC's done and the next fb edge, the decoded word is registered there, and the filter has the whole next cycle, so the fine code moves two fb edges after its conversion. A cycle without exactly one done, or with a bubble in the thermometer word, counts as empty, feeds zero to the filter and skips every calibration update. The logic bench (`signoff sim signoff/eurilo.toml logic`) closes the event-driven loop around the Verilated logic with the fits of `model/fits/` (the model bench's fits at tt, ss and ff of this release's circuits, `signoff sim signoff/eurilo.toml model --corner tt,ss,ff` on commit 0fa66f4) and judges 30 cases: cold starts at 28.8, 29.5, 30.2 and at a band edge, cold starts at 30.1 and 30.2 with the model bench's fit at ff, 125 °C and 1.89 V (`model/fits/ff_hot.json`, on this release's circuits, whose top band ends at 3.0404 GHz), a cold start at 29 + 1 LSB with the model bench's ss fit of the circuits of commit 9deb1b3, whose tank had a sixth of its fixed capacitance as MIM (`model/fits/ss_model_bench.json`) where band search keeps a band too low for the calibration's shift and the sequencer steps to the next band, a cold start at a band edge with the ss fit of the first drawn DTC's extraction (`model/fits/ss_extracted.json`, before its ramp driver was widened, whose 11.5 ps step puts the right word 2.1 times below the reset word), the reset gain word 50% off at the ss and ff fits and 2.1 times too high near an integer at the ss fit, fb stopped, a calibration that cannot succeed, near-integer fractions 29.001, 29.999 and 30.0005, retunes while locked and during acquisition, a long TDC saturation at ff, supply and temperature moved after calibration, cold starts one band off with the backstop active, one conversion in 100 without done while locked at ss, and the frequency monitor at 2.88, 2.95 and 3.02 GHz and with the DCO or the prescaler stopped. It also runs the Icarus reset test of `benches/logic_reset.py`. A case that misses and is listed in `signoff/pending` as `logic_case_NAME` is printed as a listed miss and not counted in `logic.failures`.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
 | Logic bench cases missed and not listed (logic.failures) | 0 | 0 of 29, 1 listed | model, bench logic |
 | Outputs unknown after reset (logic.reset_unknowns) | 0 | 0 | Icarus, bench logic |
-| Cold start to lock at 28.8, 29.5 and 30.2, tt fit (µs) | | 13.9, 17.3, 12.7 | model, bench logic |
+| Cold start to lock at 28.8, 29.5 and 30.2, tt fit (µs) | | 13.4, 15.8, 13.8 | model, bench logic |
 | Cold start to lock at the band 8 edge 29.3686, ss fit of the first drawn DTC (µs) | ≤ 20 | 15.1 | model, bench logic |
-| Cold start to lock at 30.1, fit at ff, 125 °C and 1.89 V (µs) | ≤ 20 | 15.8 | model, bench logic |
-| Calibrated word error at 29.5, 29.001, 29.999 and 30.0005, tt fit (%) | | −0.39, −0.22, −0.09, −0.21 | model, bench logic |
-| Calibrated word error with the reset word 50% off, ss and ff fits (%) | | +0.14, −0.28 | model, bench logic |
-| Word error after a supply and temperature move at 29.5 and 29.999 (%) | ±1 | +0.01, −0.12 | model, bench logic |
-| Word error with one conversion in 100 dropped in lock, ss fit (%) | ±1 | +0.26 | model, bench logic |
-| Relock after fb stops, and after a retune during acquisition (µs) | ≤ 20 | 17.5, 19.6 | model, bench logic |
+| Cold start to lock at 30.1 and 30.2, fit at ff, 125 °C and 1.89 V (µs) | ≤ 20 | 13.2, 17.9 | model, bench logic |
+| Calibrated word error at 29.5, 29.001, 29.999 and 30.0005, tt fit (%) | | −0.36, −0.37, −0.35, −0.36 | model, bench logic |
+| Calibrated word error with the reset word 50% off, ss and ff fits (%) | | −0.33, −0.75 | model, bench logic |
+| Word error after a supply and temperature move at 29.5 and 29.999 (%) | ±1 | −0.38, −0.29 | model, bench logic |
+| Word error with one conversion in 100 dropped in lock, ss fit (%) | ±1 | −0.67 | model, bench logic |
+| Relock after fb stops, and after a retune during acquisition (µs) | ≤ 20 | 15.6, 23.5 (listed miss) | model, bench logic |
 | FINE read back mixed during a retune from 29.99 to 30.01 | 0 | 0 of 5348 | model, bench logic |
 
-The figures come from `signoff sim signoff/eurilo.toml logic` on this release's RTL. The fits of the logic bench are the schematic block figures of an earlier CI run, while the model bench fits its own at each corner. The relock during acquisition is within 0.4 µs of its limit. Over seeds 1 to 16 of 21 cases, run outside CI, it missed once (22.17 µs at seed 7), and the relock after fb stops missed once (20.06 µs at seed 1), while the word tracked at exactly one half read −0.46% on average and −0.83% at worst (notes on the pipelined band tracker and calibration).
+The figures come from `signoff sim signoff/eurilo.toml logic` on this release's RTL. The fits of the logic bench are the model bench's at tt, ss and ff on this release's circuits, and those of the extracted DTC's first layout, of the MIM tank at ss and of the crossing at ff, 125 °C and 1.89 V named above, while the model bench fits its own at each corner in CI. The relock after a retune during acquisition misses its 20 µs on this release's tt fit and is listed in `signoff/pending` (logic_case_retune_acquiring); on the earlier fits of the CI run of commit 284da72 it read 19.6 µs, and over seeds 1 to 16 of 21 cases, run outside CI on those fits, it missed once (22.17 µs at seed 7), the relock after fb stops missed once (20.06 µs at seed 1), and the word tracked at exactly one half read −0.46% on average and −0.83% at worst (notes on the pipelined band tracker and calibration).
 
 ### Flow
 
@@ -258,23 +255,24 @@ The logic's reset words, ALPHA 443 (Q4.8, 1.730) and BETA 179 (Q0.12, 0.0437), a
 
 ## Bench CPU time
 
-Every ngspice run uses one thread. The command benches print their own cpu_seconds, and their figures below come from the clean-clone CI run of commit a7b6997 with an empty HOME, which passed in 74.2 minutes (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml`, exit 0), with two other ngspice runs on the machine. The deck benches' figures come from the same run, as the wall time from writing each run's deck to its log. Up to eight runs and the flow's four threads shared the 8-core machine, so they are longer than a run alone would take.
+Every ngspice run uses one thread. The command benches print their own cpu_seconds, and their figures below come from the clean-clone CI run of commit 0fa66f4 with an empty HOME, which passed in 25.7 minutes (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml` and `signoff/eurilo_crossings.toml`, exit 0). The deck benches' figures come from the same run, as the wall time from writing each run's deck to its log. Up to eight runs and the flow's four threads shared the 8-core machine, so they are longer than a run alone would take.
 
 | Bench | Time per run | Runs in CI | Note |
 |---|---|---|---|
-| dco | 4.1 to 8.0 min of wall time | 6 | band runs over the coarse and fine codes, the two band extremes run on until settled |
-| dco_settle | 3.6 to 4.3 min of wall time | 7 | one transient: power-up, a fine step and the largest coarse step each way |
-| dtc | 3.9 to 4.6 min of wall time | 8 | one transient through all 128 codes, on the merged extracted netlist |
-| tdc | 9.8 to 12.6 min of wall time | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
-| mmd | 5.2 to 6.3 min of wall time | 5 | 18 output periods over all 16 ratios |
-| buf | 0.3 to 0.5 min of wall time | 4 | |
-| prescaler | 0.9 to 1.2 min of wall time | 3 | 2 output periods of five TSPC stages from the buffer at the DCO's top band |
-| loop | 40.7 min of CPU at tt, 22.8 at ss, 33.9 at ff | 3 | gain runs shared with the settle bench, one placement run of the whole deck, the behavioural loop, then the loop |
-| settle | 18.7 min of CPU at tt, 19.3 at ss, 16.5 at ff | 3 | the same gain runs, then a placement and a 40-cycle run around the behavioural oscillator |
-| model | 9.2 min of CPU at tt, 8.8 at ss, 8.1 at ff | 3 | block fits (ngspice), event-driven runs and the noise budget |
-| flow | 82.6 min of CPU, 52.5 of wall time | 1 | the kit's stock OpenROAD flow on 4 threads, both corners in one run |
+| dco | 1.3 to 2.3 min of wall time | 6 | band runs over the coarse and fine codes, the two band extremes run on until settled |
+| dco, `signoff/eurilo_crossings.toml` | 3.8 and 3.9 min of wall time | 2 | the same deck at the two crossings with the passives against the transistors |
+| dco_settle | 1.3 to 1.4 min of wall time | 7 | one transient: power-up, a fine step and the largest coarse step each way |
+| dtc | 1.2 to 1.6 min of wall time | 8 | one transient through all 128 codes, on the merged extracted netlist |
+| tdc | 2.7 to 3.1 min of wall time | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
+| mmd | 1.4 to 1.9 min of wall time | 5 | 18 output periods over all 16 ratios |
+| buf | 0.1 min of wall time | 4 | |
+| prescaler | 0.3 min of wall time | 3 | 2 output periods of five TSPC stages from the buffer at the DCO's top band |
+| loop | 18.7 min of CPU at tt, 9.8 at ss, 16.7 at ff | 3 | gain runs shared with the settle bench, one placement run of the whole deck, the behavioural loop, then the loop |
+| settle | 6.3 min of CPU at tt, 8.4 at ss, 5.7 at ff | 3 | the same gain runs, then a placement and a 40-cycle run around the behavioural oscillator |
+| model | 4.7 min of CPU at tt, 3.7 at ss, 3.7 at ff | 3 | block fits (ngspice), event-driven runs and the noise budget |
+| flow | 38.6 min of CPU, 20.5 of wall time | 1 | the kit's stock OpenROAD flow on 4 threads, both corners in one run |
 | logic | under 1 min | 1 | the event-driven cases and the Icarus reset test |
 
-The loop bench at tt took 65.5 minutes of wall time for its 40.7 minutes of CPU, and the settle bench at ff 33.2 minutes for 16.5.
+The loop bench at tt took 22.5 minutes of wall time for its 18.7 minutes of CPU. The same decks took about half the CPU of the clean-clone CI run of commit a7b6997 (the model bench at tt 280 s against 555 s, and the loop bench's placement and loop runs at tt 957 s against 2185 s in a run alone there), on the machine that ran this one.
 
-The dco, dco_settle, dtc, tdc, mmd and prescaler benches take longer than the 1 to 3 minutes that the plan allows each block bench. The loop bench's cost is broken down in the notes on the loop's CPU time. A CI run is bound by throughput: at its start far more processes than cores share the machine, and the same ngspice decks then cost 1.3 to 1.5 times the CPU that they take with a few cores free (the loop bench's placement and loop runs at tt took 3096 s in the CI run of commit 3cc1c1f and 2185 s alone, the model bench at tt 590 s and 469 s). The loop and settle benches of a corner now share their gain runs, and the dco, mmd, prescaler and buf decks are shorter or use KLU (note on the CI run time).
+The tdc bench and the two crossing runs of the dco bench take longer than the 1 to 3 minutes that the plan allows each block bench. The loop bench's cost is broken down in the notes on the loop's CPU time. A CI run is bound by throughput: at its start far more processes than cores share the machine, and the same ngspice decks then cost 1.3 to 1.5 times the CPU that they take with a few cores free (note on the CI run time). The loop and settle benches of a corner share their gain runs, and the dco, mmd, prescaler and buf decks are shorter or use KLU.

@@ -8,7 +8,7 @@ MIM follows the capacitor corner, 13 to 14% between its ends, whatever the trans
 
 ## Fix
 
-The fixed capacitance is all NMOS gate again, which follows the transistor corner by about 2%. Its 213 fingers a side became 206, which raises the whole range, and the unit plate of the coarse bank grew from 4.6 to 4.8 µm (9% more area), which takes the bottom band back down. Scratch runs of the two extremes at 6 ps gave these trials, against the top at ff, 125 °C and 1.89 V with either passives (the lower of the two is shown) and the bottom at the slow, cold crossing.
+The fixed capacitance is all NMOS gate again, which follows the transistor corner by about 2%. Its 213 fingers a side became 206, which raises the whole range, and the unit plate of the coarse bank grew from 4.6 to 4.8 µm (9% more area), which takes the bottom band back down. Scratch runs of only the two band extremes (the dco bench's blocks and loads, to 36 ns at 6 ps) gave these trials, against the top at ff, 125 °C and 1.89 V with either passives (the lower of the two is shown) and the bottom at the slow, cold crossing.
 
 | Fingers | Unit plate (µm) | Top (GHz) | Bottom (GHz) |
 |---|---|---|---|
@@ -22,7 +22,7 @@ These figures are about 3 MHz low, because they were read before the bench's cor
 
 ## Bench
 
-Trapezoidal integration at a fixed step h turns a tank frequency f into atan(πfh)/(πh), which at 6 ps reads 3 GHz about 3 MHz low. At the slow, cold crossing that error alone had hidden the miss, because the bench read f_min 2.8775 GHz. The dco bench now maps every timed frequency back through the tangent. On the new tank the corrected extremes at 6, 3 and 1.5 ps agree within 0.03 MHz at both crossings.
+Trapezoidal integration at a fixed step h turns a tank frequency f into atan(πfh)/(πh), which at 6 ps reads 3 GHz about 3 MHz low. At the slow, cold crossing that error alone had hidden the miss, because the bench read f_min 2.8775 GHz. The dco bench now maps every timed frequency back through the tangent. In scratch runs of the two extremes on the new tank at 6, 3 and 1.5 ps, the corrected figures agree within 0.03 MHz at both crossings.
 
 ## Runs
 
@@ -39,4 +39,8 @@ This release's circuits and bench, schematic. The two crossings with the passive
 | ff, 125 °C, 1.89 V, res and cap high | 2.5736 | 3.0468 | 51.6 |
 | ss, −40 °C, 1.71 V, res and cap low | 2.8586 | 3.2565 | 52.4 |
 
-Every dco and dco_settle row holds at every corner and crossing in these runs. The largest coarse settling is 27.9 ns at ss and −40 °C. The least band overlap fell from 38.4% to 32.3% at ss and −40 °C, because the coarse step grew there to 22.9 MHz. The largest mean fine step of a band in use is 150.8 kHz at ff, 125 °C and 1.89 V, where the top band now lies 24 MHz above 3.02 GHz (the plan's 150 kHz; 126.7 kHz in the middle band). The MMD, buffer and prescaler benches, which run from the DCO's top band, were run again at tt, ss and ff and at their crossings, and hold their rows.
+Every dco and dco_settle row holds at every corner and crossing in these runs. The largest coarse settling is 27.9 ns at ss and −40 °C. The least band overlap fell from 38.4% to 32.3% at ss and −40 °C, because the coarse step grew there to 22.9 MHz. The largest mean fine step of a band in use is 150.8 kHz at ff, 125 °C and 1.89 V, against the plan's 150 kHz (152.6 kHz on the previous tank in the same bench, 126.7 kHz in the middle band). The MMD, buffer and prescaler benches, which run from the DCO's top band, were run again at tt, ss and ff and at their crossings, and hold their rows.
+
+## Logic bench
+
+The logic bench's tt, ss and ff fits are now the model bench's on this tank (`signoff sim signoff/eurilo.toml model --corner tt,ss,ff` on commit 0fa66f4), and its fit at ff, 125 °C and 1.89 V the model bench's at that crossing. Three cases were placed again so that they keep their scenario: cold_band_edge on the top edge of band 12 (NFRAC 41163), and the two backstop cases with the DCO moved 17 and 15 MHz faster, so that the target needs fine 233 and 235. The other 29 cases pass on the new fits. retune_acquiring relocks in 23.48 µs against its 20 µs (19.61 µs on the earlier fits), because the acquisition goes on railed for 10.1 µs after the commit before band search starts again, and it is listed in `signoff/pending`.

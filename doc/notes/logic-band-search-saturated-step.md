@@ -37,3 +37,5 @@ When the two drifts of the sixth step have the same sign, the target lies beyond
 | tb_sequencer | | 41 checks pass, among them three targets near both ends with drifts that fall again past saturation |
 
 cold_30p2_ff_hot, a cold start at 30.2 on the same fit, still misses, because 3.02 GHz lies above band 0 at fine 0 there (fine -30). It is listed in signoff/pending until the fit of a DCO whose top band clears 3.02 GHz at this crossing replaces ff_hot.json.
+
+The ff_hot fit named above is that of the all-NMOS tank before its MIM part. On the fit of this release's tank (`model/fits/ff_hot.json`) both cold_30p1_ff_hot and cold_30p2_ff_hot lock, in band 1 and band 0.
