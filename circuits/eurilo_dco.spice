@@ -48,7 +48,7 @@ cwib ibias vss 5f
 * transistors at 1.71 V, and gives coarse steps of 12 to 23 MHz over the corners, so the fine range
 * still overlaps the next band by at least 30%. Each MIM has its bottom plate (c1)
 * on the switch side, so the bottom-plate capacitance loads the switch node and not the tank.
-* Unit switch 4x 4/0.15 is 48 Ohm at tt, a branch Q of about 50.
+* Unit switch 4x 4/0.15 is 48 Ohm at tt, a branch Q of about 46 with the 4.8 um plates.
 * An off switch has its nodes pulled to vdd through the resistors from coarseb, which reverse-biases
 * its junctions. Their capacitance is in series with the MIM, so the node voltage sets the frequency
 * and the nodes must settle within a few ns of a code change. The resistors are about 25 kOhm per unit

@@ -201,7 +201,7 @@ The first whole loop was simulated on transistors and its netlists, benches and 
      - serious
      - A high-pass shaped pseudo-random dither of one TDC step peak to peak on the DTC code at every fraction.
      - Row bandwidth at 29.000, 30.000, 1 to 8 LSB and a wideband fraction, with seeded reference jitter.
-     - dither built and tested (tb_dither); the bandwidth row at 29.000, 30.000, 1 and 8 LSB and 29.5 runs here with six seeds; in the clean-clone CI run of commit 49c599d, on the extracted DTC, it reads 1.70 to 2.88 MHz at tt, 1.82 to 3.12 MHz at ss and 0.60 to 2.78 MHz at ff, so it misses at 30.000 at ss and at 29.5 at ff (signoff/pending)
+     - dither built and tested (tb_dither); the bandwidth row at 29.000, 30.000, 1 and 8 LSB and 29.5 runs here with six seeds; in the clean-clone CI run of commit 0fa66f4, on the extracted DTC, it reads 1.88 to 3.28 MHz at tt, 2.68 to 4.20 MHz at ss and 0.74 to 2.86 MHz at ff, so it misses at 29.000 and 30.000 at tt, at 29 + 8 LSB, 30 - 3 LSB and 29.5 at ss, and at 29.5 at ff (signoff/pending)
    * - RV-3
      - Locked at 29.999 at ss, a 5% supply move changes the DTC gain by 3% and in-lock calibration barely moves, because the loop follows the slow residue.
      - serious
