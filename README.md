@@ -273,6 +273,6 @@ Every ngspice run uses one thread. The command benches print their own cpu_secon
 | flow | 38.6 min of CPU, 20.5 of wall time | 1 | the kit's stock OpenROAD flow on 4 threads, both corners in one run |
 | logic | under 1 min | 1 | the event-driven cases and the Icarus reset test |
 
-The loop bench at tt took 22.5 minutes of wall time for its 18.7 minutes of CPU. The same decks took about half the CPU of the clean-clone CI run of commit a7b6997 (the model bench at tt 280 s against 555 s, and the loop bench's placement and loop runs at tt 957 s against 2185 s in a run alone there), on the machine that ran this one.
+The loop bench at tt took 22.5 minutes of wall time for its 18.7 minutes of CPU. The clean-clone CI runs of the two commits after it, 16effa1 and 7dc7c7b, which change the logic bench's fits and the documents, passed in 22.3 and 24.9 minutes with the same verdicts. The same decks took about half the CPU of the clean-clone CI run of commit a7b6997 (the model bench at tt 280 s against 555 s, and the loop bench's placement and loop runs at tt 957 s against 2185 s in a run alone there), on the machine that ran this one.
 
 The tdc bench and the two crossing runs of the dco bench take longer than the 1 to 3 minutes that the plan allows each block bench. The loop bench's cost is broken down in the notes on the loop's CPU time. A CI run is bound by throughput: at its start far more processes than cores share the machine, and the same ngspice decks then cost 1.3 to 1.5 times the CPU that they take with a few cores free (note on the CI run time). The loop and settle benches of a corner share their gain runs, and the dco, mmd, prescaler and buf decks are shorter or use KLU.
