@@ -254,7 +254,7 @@ Rows not met
 
 Two rows of the specification miss in the clean-clone CI run of commit 0fa66f4, the bandwidth of the model bench and the model agreement of the loop bench, both on the extracted DTC:
 
-- Bandwidth. After calibration the logic scales α and β by the calibrated DTC word, but the DTC step moves more over the corners than the TDC step over the DCO's fine gain, so the words in lock end too high at ss and too low at ff. The worst fractions read 3.28 MHz at tt (30.000), 4.20 MHz at ss (29.5) and 0.74 MHz at ff (29.5), where the TDC gain in lock is 1.23 against 4.2 to 5.5 at the other fractions.
+- Bandwidth. After calibration the logic scales α and β by the calibrated DTC word, but the DTC step moves more over the corners than the TDC step over the DCO's fine gain, so the words in lock end too high at ss and too low at ff. The worst fractions read 3.28 MHz at tt (30.000), 4.20 MHz at ss (29.5) and 0.74 MHz at ff (29.5). At ff and 29.5 the target lies 0.05 of a fine step from a code, and the proportional step in lock, below one code, does not move the rounded fine code, so the loop's gain there depends on where the target falls between codes. The row ``bandwidth_fast`` holds the ff case, and both rows are listed.
 - Model agreement, at ff. The behavioural loop's uniform TDC reads one count less than the transistor TDC, whose first threshold sits near half a step (23.86% of the step; 16.67% at tt and 9.60% at ss are within the row).
 
 The logic's OpenROAD flow rows were met in the same run, with +0.061 ns of setup slack and +0.186 ns of hold slack (flow description).

@@ -324,3 +324,9 @@ Runs of the released design at crossings that its benches had not covered, and a
      - All-NMOS fixed capacitance, 4.8 µm coarse unit.
      - Rows of signoff/eurilo_crossings.toml.
      - passes here
+   * - BW-1
+     - At ff, 29.5 read 0.74 MHz: the proportional step, under one fine code, vanished in the rounding with the target on a code.
+     - serious
+     - Not fixed; three attempts failed.
+     - Row bandwidth_fast.
+     - listed

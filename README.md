@@ -136,7 +136,7 @@ The model bench (`signoff sim signoff/eurilo.toml model --corner CORNER`) measur
 | Parts: DCO, reference, DTC ramp, quantization (ps), estimate | | 0.05, 0.15, 0.32, 1.03 | 0.05, 0.17, 0.63, 1.45 | 0.05, 0.14, 0.18, 0.95 | model noise budget on the extracted DTC, bench model |
 | Free-running DCO phase noise at 1 MHz (dBc/Hz), estimate | ≤ −112 (plan) | −124.9 | −123.4 | −124.4 | schematic sensitivity and .noise, bench model |
 
-The figures come from `signoff sim signoff/eurilo.toml model --corner tt,ss,ff` on this release's circuits, with every DTC simulated as its merged extracted netlist. Bandwidth is averaged over six seeds. The worst spur at tt is the run at 29 + 8 LSB after the 5% supply move. In lock the TDC's input sits on whole DTC steps (5.9 ps at tt against an 8 ps TDC step), so many conversions fall within the reference jitter of the sign boundary and the TDC gain there is several times its nominal value. The logic therefore multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock), and the cold start stays near 9 µs, because acquisition still runs at the nominal words. After calibration the logic also scales α and β by the calibrated DTC word against its reset value. The DTC step moves 1.70 times from tt to ss and 0.59 times to ff, while the TDC step over the DCO's fine gain moves about 1.14 and 0.85 times, so the bandwidth reaches 4.20 MHz at ss. At ff and 29.5 the TDC gain in lock is only 1.23, against 4.2 to 5.5 at the other fractions, and the bandwidth falls to 0.74 MHz (2.52 MHz there with the previous tank, whose band table put the lock elsewhere between fine codes). The bandwidth row is listed in `signoff/pending`.
+The figures come from `signoff sim signoff/eurilo.toml model --corner tt,ss,ff` on this release's circuits, with every DTC simulated as its merged extracted netlist. Bandwidth is averaged over six seeds. The worst spur at tt is the run at 29 + 8 LSB after the 5% supply move. In lock the TDC's input sits on whole DTC steps (5.9 ps at tt against an 8 ps TDC step), so many conversions fall within the reference jitter of the sign boundary and the TDC gain there is several times its nominal value. The logic therefore multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock), and the cold start stays near 9 µs, because acquisition still runs at the nominal words. After calibration the logic also scales α and β by the calibrated DTC word against its reset value. The DTC step moves 1.70 times from tt to ss and 0.59 times to ff, while the TDC step over the DCO's fine gain moves about 1.14 and 0.85 times, so the bandwidth reaches 4.20 MHz at ss. At ff and 29.5 the bandwidth falls to 0.74 MHz. There 2.950 GHz lies 0.05 of a fine step from a code, and the proportional step in lock, 0.37 codes for one half step, does not move the rounded fine code while the integrator sits near that code. In the event-driven model the same case reads 1.81 to 2.65 MHz with the band table moved a quarter or half of a fine step. The bandwidth row and the row `bandwidth_fast` (the same limits at ff, kept because every fraction at ff was once in range) are listed in `signoff/pending`. Three attempts on the logic did not hold ff and are not in this release (note on the bandwidth at the fast corner).
 
 The jitter is an estimate, and its figures come from the same runs' noise budget at each corner (`model/noise_budget.py`, note on the jitter noise budget). ngspice has no periodic noise analysis, so the DCO's phase noise is built from the impulse sensitivity of 40 charge kicks in one transient and from .noise at 16 bias points of its cycle. The DTC's ramp noise comes from .noise at its ramp node. The reference's 0.5 ps is the specification's budget line, not a simulation. Quantization comes from the noiseless event-driven loop at NFRAC 0 and every fraction of the spur list, and dominates at every corner. The TDC, PFD, MMD and buffer add no random noise in this budget. The plots in `doc/plots/` show the phase noise by source at ss, the worst corner, and the DCO tuning of each fit (`model/plots.py`).
 
