@@ -30,7 +30,7 @@ None of the three attempts is in this release. Their RTL, testbenches and plante
      - ff: 0.83 to 1.64 MHz;
      - tt: 1.39 to 2.35 MHz;
      - ss: 1.47 to 2.81 MHz.
-   - The worst spur at tt (29 + 8 LSB after the 5% supply move, the model bench's case) fell from −40.04 to −38.97 dBc. The gain word there was 0.83% off after the move, against 0.70%. The in-lock calibration, which adds the fine code's deviation to the TDC code, tracks more slowly with the code's new cycle-to-cycle steps.
+   - The worst spur at tt (29 + 8 LSB after the 5% supply move, the model bench's case) fell from −40.04 to −38.97 dBc. The gain word there was 0.83% off the moved word at the end of the run, against 0.70%. The in-lock calibration adds the fine code's deviation to the TDC code, and the code now steps from cycle to cycle; whether that slows its tracking was not isolated.
 
 2. **Attempt 1, plus a lock scale from the TDC gain measured in lock.** The gain is the regression of the conversion on the dither four fb cycles earlier, sign-weighted: Σ error × sign(dither) / Σ |dither|. The lock scale is a new LOCKGAIN word over that gain. With LOCKGAIN 1.07 (1096 in Q1.10), over seeds 101 to 106:
    - tt: 1.36 to 2.24 MHz;
@@ -54,5 +54,5 @@ The best ff figure of the attempts is 3.95 MHz at 30.000 (attempt 3). It misses,
 
 ## What would remove the cause
 
-- The rounding's remainder carried into the next code (attempt 1), with an in-lock calibration that tracks as fast with a dithered fine code. It could, for example, read the filter's unrounded output in place of the code.
+- The rounding's remainder carried into the next code (attempt 1), with an in-lock calibration that keeps the spur at 29 + 8 LSB after the supply move. Reading the filter's unrounded output in place of the code is one change to try; it was not run.
 - A TDC transfer near zero that does not hang on the clusters: the design review's LM-1, with a dither of about ±2.5 TDC steps subtracted from the TDC word through a learned ratio r. Then the TDC's gain in lock is its nominal one at every fraction, and α and β can follow the measured TDC step.
