@@ -136,7 +136,7 @@ The model bench (`signoff sim signoff/eurilo.toml model --corner CORNER`) measur
 | Parts: DCO, reference, DTC ramp, quantization (ps), estimate | | 0.05, 0.15, 0.32, 1.03 | 0.05, 0.17, 0.63, 1.45 | 0.05, 0.14, 0.18, 0.95 | model noise budget on the extracted DTC, bench model |
 | Free-running DCO phase noise at 1 MHz (dBc/Hz), estimate | ≤ −112 (plan) | −124.9 | −123.4 | −124.4 | schematic sensitivity and .noise, bench model |
 
-The figures come from `signoff sim signoff/eurilo.toml model --corner tt,ss,ff` on this release's circuits, with every DTC simulated as its merged extracted netlist. Bandwidth is averaged over six seeds. The worst spur at tt is the run at 29 + 8 LSB after the 5% supply move. In lock the TDC's input sits on whole DTC steps (5.9 ps at tt against an 8 ps TDC step), so many conversions fall within the reference jitter of the sign boundary and the TDC gain there is several times its nominal value. The logic therefore multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock), and the cold start stays near 9 µs, because acquisition still runs at the nominal words. After calibration the logic also scales α and β by the calibrated DTC word against its reset value. The DTC step moves 1.70 times from tt to ss and 0.59 times to ff, while the TDC step over the DCO's fine gain moves about 1.14 and 0.85 times, so the bandwidth reaches 4.20 MHz at ss. At ff and 29.5 the bandwidth falls to 0.74 MHz. There 2.950 GHz lies 0.05 of a fine step from a code, and the proportional step in lock, 0.37 codes for one half step, does not move the rounded fine code while the integrator sits near that code. In the event-driven model the same case reads 1.81 to 2.65 MHz with the band table moved a quarter or half of a fine step. The bandwidth row and the row `bandwidth_fast` (the same limits at ff, kept because every fraction at ff was once in range) are listed in `signoff/pending`. Three attempts on the logic did not hold ff and are not in this release (note on the bandwidth at the fast corner).
+The figures come from `signoff sim signoff/eurilo.toml model --corner tt,ss,ff` on this release's circuits, with every DTC simulated as its merged extracted netlist. Bandwidth is averaged over six seeds. The worst spur at tt is the run at 29 + 8 LSB after the 5% supply move. In lock the TDC's input sits on whole DTC steps (5.9 ps at tt against an 8 ps TDC step), so many conversions fall within the reference jitter of the sign boundary and the TDC gain there is several times its nominal value. The logic therefore multiplies α and β by LOCKSCALE once it declares lock, the inverse of the TDC gain that `model/lock_gain.py` measures in lock at tt (note on the bandwidth in lock), and the cold start stays near 9 µs, because acquisition still runs at the nominal words. After calibration the logic also scales α and β by the calibrated DTC word against its reset value. The DTC step moves 1.70 times from tt to ss and 0.59 times to ff, while the TDC step over the DCO's fine gain moves about 1.14 and 0.85 times, so the bandwidth reaches 4.20 MHz at ss. At ff and 29.5 the bandwidth falls to 0.74 MHz. There 2.950 GHz lies 0.05 of a fine step from a code, and the proportional step in lock, 0.37 codes for one half step, does not move the rounded fine code while the integrator sits near that code. The event-driven model with the same fit (`model/fits/ff.json`, the model bench's bandwidth cases over seeds 101 to 124, run by hand on commit 6198b0f) reads 1.81 to 2.65 MHz there with the band table moved a quarter or half of a fine step. The bandwidth row and the row `bandwidth_fast` (the same limits at ff, kept because every fraction at ff was once in range) are listed in `signoff/pending`. Three attempts on the logic did not hold ff and are not in this release (note on the bandwidth at the fast corner).
 
 The jitter is an estimate, and its figures come from the same runs' noise budget at each corner (`model/noise_budget.py`, note on the jitter noise budget). ngspice has no periodic noise analysis, so the DCO's phase noise is built from the impulse sensitivity of 40 charge kicks in one transient and from .noise at 16 bias points of its cycle. The DTC's ramp noise comes from .noise at its ramp node. The reference's 0.5 ps is the specification's budget line, not a simulation. Quantization comes from the noiseless event-driven loop at NFRAC 0 and every fraction of the spur list, and dominates at every corner. The TDC, PFD, MMD and buffer add no random noise in this budget. The plots in `doc/plots/` show the phase noise by source at ss, the worst corner, and the DCO tuning of each fit (`model/plots.py`).
 
@@ -255,24 +255,24 @@ The logic's reset words, ALPHA 443 (Q4.8, 1.730) and BETA 179 (Q0.12, 0.0437), a
 
 ## Bench CPU time
 
-Every ngspice run uses one thread. The command benches print their own cpu_seconds, and their figures below come from the clean-clone CI run of commit 0fa66f4 with an empty HOME, which passed in 25.7 minutes (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml` and `signoff/eurilo_crossings.toml`, exit 0). The deck benches' figures come from the same run, as the wall time from writing each run's deck to its log. Up to eight runs and the flow's four threads shared the 8-core machine, so they are longer than a run alone would take.
+Every ngspice run uses one thread. The command benches print their own cpu_seconds, and their figures below come from the clean-clone CI run of commit bd6604c with an empty HOME, which passed in 30.9 minutes (SIGNOFF OPEN for `signoff/eurilo.toml`, SIGNOFF PASS for `signoff/eurilo_dtc.toml` and `signoff/eurilo_crossings.toml`, exit 0). The deck benches' figures come from the same run, as the wall time from writing each run's deck to its log. Up to eight runs and the flow's four threads shared the 8-core machine, so they are longer than a run alone would take.
 
 | Bench | Time per run | Runs in CI | Note |
 |---|---|---|---|
-| dco | 1.3 to 2.3 min of wall time | 6 | band runs over the coarse and fine codes, the two band extremes run on until settled |
-| dco, `signoff/eurilo_crossings.toml` | 3.8 and 3.9 min of wall time | 2 | the same deck at the two crossings with the passives against the transistors |
-| dco_settle | 1.3 to 1.4 min of wall time | 7 | one transient: power-up, a fine step and the largest coarse step each way |
-| dtc | 1.2 to 1.6 min of wall time | 8 | one transient through all 128 codes, on the merged extracted netlist |
-| tdc | 2.7 to 3.1 min of wall time | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
-| mmd | 1.4 to 1.9 min of wall time | 5 | 18 output periods over all 16 ratios |
-| buf | 0.1 min of wall time | 4 | |
-| prescaler | 0.3 min of wall time | 3 | 2 output periods of five TSPC stages from the buffer at the DCO's top band |
-| loop | 18.7 min of CPU at tt, 9.8 at ss, 16.7 at ff | 3 | gain runs shared with the settle bench, one placement run of the whole deck, the behavioural loop, then the loop |
-| settle | 6.3 min of CPU at tt, 8.4 at ss, 5.7 at ff | 3 | the same gain runs, then a placement and a 40-cycle run around the behavioural oscillator |
-| model | 4.7 min of CPU at tt, 3.7 at ss, 3.7 at ff | 3 | block fits (ngspice), event-driven runs and the noise budget |
-| flow | 38.6 min of CPU, 20.5 of wall time | 1 | the kit's stock OpenROAD flow on 4 threads, both corners in one run |
+| dco | 1.9 to 2.3 min of wall time | 6 | band runs over the coarse and fine codes, the two band extremes run on until settled |
+| dco, `signoff/eurilo_crossings.toml` | 2.9 and 3.0 min of wall time | 2 | the same deck at the two crossings with the passives against the transistors |
+| dco_settle | 2.0 to 2.1 min of wall time | 7 | one transient: power-up, a fine step and the largest coarse step each way |
+| dtc | 1.3 to 1.6 min of wall time | 8 | one transient through all 128 codes, on the merged extracted netlist |
+| tdc | 3.0 to 3.8 min of wall time | 8 | about 75 conversions at the tight charge tolerance that the tap nodes need |
+| mmd | 2.1 to 2.9 min of wall time | 5 | 18 output periods over all 16 ratios |
+| buf | 0.1 to 0.2 min of wall time | 4 | |
+| prescaler | 0.3 to 0.4 min of wall time | 3 | 2 output periods of five TSPC stages from the buffer at the DCO's top band |
+| loop | 22.8 min of CPU at tt, 11.8 at ss, 12.4 at ff | 3 | gain runs shared with the settle bench, one placement run of the whole deck, the behavioural loop, then the loop |
+| settle | 8.0 min of CPU at tt, 6.7 at ss, 9.3 at ff | 3 | the same gain runs, then a placement and a 40-cycle run around the behavioural oscillator |
+| model | 4.2 min of CPU at tt, 3.8 at ss, 4.2 at ff | 3 | block fits (ngspice), event-driven runs and the noise budget |
+| flow | 42.0 min of CPU, 21.2 of wall time | 1 | the kit's stock OpenROAD flow on 4 threads, both corners in one run |
 | logic | under 1 min | 1 | the event-driven cases and the Icarus reset test |
 
-The loop bench at tt took 22.5 minutes of wall time for its 18.7 minutes of CPU. The clean-clone CI runs of the two commits after it, 16effa1 and 7dc7c7b, which change the logic bench's fits and the documents, passed in 22.3 and 24.9 minutes with the same verdicts. The same decks took about half the CPU of the clean-clone CI run of commit a7b6997 (the model bench at tt 280 s against 555 s, and the loop bench's placement and loop runs at tt 957 s against 2185 s in a run alone there), on the machine that ran this one.
+The loop bench at tt took 28.6 minutes of wall time for its 22.8 minutes of CPU. The loop and settle benches share their gain runs, so each corner's shared runs are counted in whichever of the two ran them first; the sum over both is the comparable figure (30.9 minutes at tt here, 25.0 in the clean-clone CI run of commit 0fa66f4, which passed in 25.7 minutes with the same circuits and logic).
 
 The tdc bench and the two crossing runs of the dco bench take longer than the 1 to 3 minutes that the plan allows each block bench. The loop bench's cost is broken down in the notes on the loop's CPU time. A CI run is bound by throughput: at its start far more processes than cores share the machine, and the same ngspice decks then cost 1.3 to 1.5 times the CPU that they take with a few cores free (note on the CI run time). The loop and settle benches of a corner share their gain runs, and the dco, mmd, prescaler and buf decks are shorter or use KLU.

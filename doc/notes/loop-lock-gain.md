@@ -26,4 +26,4 @@ A DTC step well below the TDC step, or a TDC whose count thresholds sit at whole
 
 ## The fine code's rounding
 
-The fine code is the filter's output rounded to a whole code. In lock the proportional step is below one code (0.37 codes for one half step at ff), so while the integrator sits near a code a conversion does not move the code, and between codes the rounding adds gain. The bandwidth in lock therefore also depends on where the target falls between fine codes. At ff and 29.5, 0.05 of a step from a code, it reads 0.74 MHz in the model bench of the clean-clone CI run of commit 0fa66f4. In the event-driven model the same case reads 1.81 to 2.65 MHz with the band table moved a quarter or half of a step. Carrying the rounding's remainder to the next code removes that dependence, but with LOCKSCALE it leaves ff at 0.8 to 1.6 MHz and lowers the worst spur at tt. The attempts and their figures are in the note on the bandwidth at the fast corner.
+The fine code is the filter's output rounded to a whole code, and the proportional step in lock is below one code, so the bandwidth in lock also depends on where the target falls between fine codes. The note on the bandwidth at the fast corner gives the measurements and the three attempts at ff.
